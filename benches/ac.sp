@@ -1,0 +1,45 @@
+LNA small-signal gain, pins to mixer load
+
+.include $ROOT/spice/lna.spice
+
+* supply and LNA
+Vdd VDD 0 {vdd}
+XLNA VDD 0 RFIN_P RFIN_N RFOUT_P RFOUT_N lna
+
+* differential source, 50 ohm a side
+Vsp SRCP 0 dc 0 ac 0.5
+Vsn SRCN 0 dc 0 ac 0.5 180
+Rsp SRCP RFIN_P 50
+Rsn SRCN RFIN_N 50
+
+* mixer load
+Clp RFOUT_P 0 150f
+Cln RFOUT_N 0 150f
+
+.control
+set num_threads=1
+op
+let idd_op_ma = -1000 * i(vdd)
+let vout_op_v = v(rfout_p)
+echo "idd_op_ma = $&idd_op_ma"
+echo "vout_op_v = $&vout_op_v"
+
+ac lin 301 1e9 4e9
+let gain = db(v(rfout_p, rfout_n) / v(rfin_p, rfin_n))
+meas ac gain_db find gain at=2.44e9
+
+* find the gain peak
+let peak = vecmax(gain)
+let index = 0
+let k = 0
+while k < length(gain)
+  if gain[k] >= peak
+    let index = k
+  end
+  let k = k + 1
+end
+let peak_ghz = frequency[index] / 1e9
+echo "peak_gain_db = $&peak"
+echo "peak_freq_ghz = $&peak_ghz"
+.endc
+.end

@@ -1,0 +1,50 @@
+* 2.4 GHz differential LNA, top level
+
+.include ind_q10.spice
+
+.subckt lna VDD VSS RFIN_P RFIN_N RFOUT_P RFOUT_N lg=8.5n ls=1.2n ld=14n
+
+* input match
+Xmatch RFIN_P RFIN_N LGP LGN lna_match
+XLgp LGP GGP ind_q10 L={lg}
+XLgn LGN GGN ind_q10 L={lg}
+
+* lumped gate resistance: 100 fingers of 3 um, contacted at both ends,
+* 48 ohm/sq poly gives 0.8 ohm, licon contacts about 0.5 ohm more
+Rgp GGP GP 1.3
+Rgn GGN GN 1.3
+
+* gate bias
+Xgbias VREP GP GN VSS lna_gbias
+
+* neutralized pair and replica
+Xcore GP GN DP DN SP SN VREP DREP VSS lna_core
+XLsp SP VSS ind_q10 L={ls}
+XLsn SN VSS ind_q10 L={ls}
+
+* drain tanks and shunts to the common-mode node
+XLdp DP VCM ind_q10 L={ld}
+XLdn DN VCM ind_q10 L={ld}
+Xload VDD VCM DP DN lna_load
+
+* reference and replica feed
+Xbias VDD VSS DREP VREP NBIAS lna_bias
+
+* followers into the mixer
+Xbufp VDD VSS DP RFOUT_P NBIAS lna_buf
+Xbufn VDD VSS DN RFOUT_N NBIAS lna_buf
+
+* wire-load estimates, removed once lna_core is drawn
+* gate: 120 um of met3 from the gate inductor pad to the pair, 0.08 fF/um
+Cw_gp GP VSS 10f
+Cw_gn GN VSS 10f
+* drain: 150 um of met3 to the drain inductor and the follower, 0.08 fF/um
+Cw_dp DP VSS 12f
+Cw_dn DN VSS 12f
+* source: 60 um of met3 to the source inductor, 0.08 fF/um
+Cw_sp SP VSS 5f
+Cw_sn SN VSS 5f
+* cross wires of C_N: 40 um of met3 each, partly over the other net
+Cw_xp DP GN 1f
+Cw_xn DN GP 1f
+.ends lna

@@ -1,0 +1,47 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Neutralized input pair and replica} 0 -520 0 0 0.5 0.5 {}
+C {devices/iopin.sym} 0 -400 0 0 {name=p1 lab=GP}
+C {devices/iopin.sym} 0 -370 0 0 {name=p2 lab=GN}
+C {devices/iopin.sym} 0 -340 0 0 {name=p3 lab=DP}
+C {devices/iopin.sym} 0 -310 0 0 {name=p4 lab=DN}
+C {devices/iopin.sym} 0 -280 0 0 {name=p5 lab=SP}
+C {devices/iopin.sym} 0 -250 0 0 {name=p6 lab=SN}
+C {devices/iopin.sym} 0 -220 0 0 {name=p7 lab=VREP}
+C {devices/iopin.sym} 0 -190 0 0 {name=p8 lab=DREP}
+C {devices/iopin.sym} 0 -160 0 0 {name=p9 lab=VSS}
+T {pair: 100 fingers of 3 um give Cgs near 0.3 pF and gm near 32 mS at 2.2 mA} 160 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1 W=300 L=0.15 nf=100 mult=1 ad=43.5 as=44.37 pd=329 ps=335.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 -30 0 0 {name=l1 lab=DP}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=GP}
+C {devices/lab_pin.sym} 220 30 0 0 {name=l3 lab=SP}
+C {devices/lab_pin.sym} 220 0 0 0 {name=l4 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M2 W=300 L=0.15 nf=100 mult=1 ad=43.5 as=44.37 pd=329 ps=335.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 520 -30 0 0 {name=l5 lab=DN}
+C {devices/lab_pin.sym} 480 0 0 0 {name=l6 lab=GN}
+C {devices/lab_pin.sym} 520 30 0 0 {name=l7 lab=SN}
+C {devices/lab_pin.sym} 520 0 0 0 {name=l8 lab=VSS}
+T {C_N: 6 x 6 um MIM, 76 fF, equal to the pair's Cgd at tt} 160 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 250 0 0 {name=C1 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 220 0 0 {name=l9 lab=GN}
+C {devices/lab_pin.sym} 200 280 0 0 {name=l10 lab=DP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 250 0 0 {name=C2 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 500 220 0 0 {name=l11 lab=GP}
+C {devices/lab_pin.sym} 500 280 0 0 {name=l12 lab=DN}
+T {replica: same L and finger, 4 fingers, carries I_pair / 25} 660 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MR W=12 L=0.15 nf=4 mult=1 ad=1.74 as=2.61 pd=13.16 ps=19.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 -30 0 0 {name=l13 lab=DREP}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l14 lab=VREP}
+C {devices/lab_pin.sym} 820 30 0 0 {name=l15 lab=VSS}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l16 lab=VSS}
+T {C_ex: 10 x 10 um MIM, 0.2 pF gate-source, brings the gate to 0.5 pF so Lg stays small} 160 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 450 0 0 {name=C3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 420 0 0 {name=l17 lab=GP}
+C {devices/lab_pin.sym} 200 480 0 0 {name=l18 lab=SP}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 450 0 0 {name=C4 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 500 420 0 0 {name=l19 lab=GN}
+C {devices/lab_pin.sym} 500 480 0 0 {name=l20 lab=SN}
