@@ -1,0 +1,102 @@
+# Largest noise contributors
+#
+# tclsh rfmeas.tcl FILE ?FREQ? ?COUNT?
+# FILE: a noise1 plot from .noise with pts_per_summary, written by wrdata with wr_vecnames and
+# wr_singlescale. Prints the COUNT (5) devices of most output noise at FREQ (2.44e9 Hz), each with
+# what it adds to F: (onoise_device / onoise_spectrum)^2 (F - 1), F - 1 as rfmeas.ctl has it.
+# No line is "name = number", so none is taken for a figure.
+
+proc fail {message} {
+    puts "Error: rfmeas.tcl: $message"
+    exit 1
+}
+
+lassign $argv file freq count
+if {$file eq ""} { fail "no file named" }
+if {$freq eq ""} { set freq 2.44e9 }
+if {$count eq ""} { set count 5 }
+
+# read the table
+if {[catch {open $file} in]} { fail "cannot read $file" }
+set lines [split [string trim [read $in]] "\n"]
+close $in
+set names [lindex $lines 0]
+if {[lindex $names 0] ne "frequency" || [llength $lines] < 2} { fail "$file is no wrdata table with vector names" }
+
+# row nearest FREQ
+set best ""
+foreach line [lrange $lines 1 end] {
+    if {[llength $line] != [llength $names]} { fail "$file has a row of [llength $line] columns for [llength $names] names" }
+    set distance [expr {abs([lindex $line 0] - $freq)}]
+    if {$best eq "" || $distance < $bestDistance} {
+        set best $line
+        set bestDistance $distance
+    }
+}
+if {$bestDistance > 1e-3 * $freq} { fail "$file has no point within 0.1 % of $freq Hz" }
+
+# values of the row
+set devices {}
+foreach name $names value $best {
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        fail "$name is $value at $freq Hz"
+    }
+    set at($name) $value
+}
+foreach needed {inoise_spectrum onoise_spectrum} {
+    if {![info exists at($needed)]} { fail "$file has no $needed" }
+}
+if {$at(onoise_spectrum) <= 0} { fail "onoise_spectrum is $at(onoise_spectrum) at $freq Hz" }
+
+# devices: onoise names that do not extend another one by _<source> or .<source>
+# (resistors write onoise_r1 and onoise_r1_thermal, BSIM4 onoise.m.x1.m1 and onoise.m.x1.m1.id)
+set sources [lsearch -all -inline -regexp [array names at] {^onoise[._]}]
+set sources [lsearch -all -inline -not -exact $sources onoise_spectrum]
+foreach name $sources {
+    set parent ""
+    foreach other $sources {
+        if {$other ne $name && ([string first ${other}_ $name] == 0 || [string first ${other}. $name] == 0)} {
+            set parent $other
+            break
+        }
+    }
+    if {$parent eq ""} {
+        lappend devices [list $name $at($name)]
+    } else {
+        lappend parts($parent) [list [string range $name [string length $parent]+1 end] $at($name)]
+    }
+}
+if {[llength $devices] == 0} { fail "$file holds no device contribution (run .noise with pts_per_summary)" }
+
+# kit resistors: rhead and rbody make one device
+foreach device $devices {
+    lassign $device name density
+    set key [string range $name 7 end]
+    set pieces [expr {[info exists parts($name)] ? $parts($name) : {}}]
+    if {[regexp {^r\.(.+)\.(rbody|rhead)$} $key -> instance piece]} {
+        set key $instance
+        set pieces [list [list $piece $density]]
+    }
+    if {![info exists power($key)]} { set power($key) 0.0; set within($key) {} }
+    set power($key) [expr {$power($key) + $density ** 2}]
+    lappend within($key) {*}$pieces
+}
+
+# noise factor less one, and each device's part
+set excess [expr {$at(inoise_spectrum) ** 2 / (4 * 1.380649e-23 * 290 * 100)}]
+set total [expr {$at(onoise_spectrum) ** 2}]
+set ranked [lsort -real -decreasing -stride 2 -index 1 [array get power]]
+puts [format "noise at %.4g GHz: F - 1 is %.4f from %d devices; the largest, with what each adds to F:" \
+    [expr {[lindex $best 0] / 1e9}] $excess [array size power]]
+set rank 0
+foreach {name part} [lrange $ranked 0 [expr {2 * $count - 1}]] {
+    set share [expr {$part / $total}]
+    set line [format "noise %d: %s adds %.4f to F (%.1f %% of the output noise)" \
+        [incr rank] $name [expr {$share * $excess}] [expr {100 * $share}]]
+    # its largest source
+    if {[llength $within($name)] > 0 && $part > 0} {
+        lassign [lindex [lsort -real -decreasing -index 1 $within($name)] 0] piece density
+        append line [format ", mostly %s (%.0f %%)" $piece [expr {100 * $density ** 2 / $part}]]
+    }
+    puts $line
+}

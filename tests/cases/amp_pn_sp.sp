@@ -1,0 +1,15 @@
+Amplifier, P and N exchanged at the input
+.include $ROOT/tests/cases/networks.spice
+VP1 IP 0 dc 0 ac 1 portnum 1 z0 50
+VP2 IN 0 dc 0 ac 1 portnum 2 z0 50
+VP3 OP 0 dc 0 ac 1 portnum 3 z0 50
+VP4 ON 0 dc 0 ac 1 portnum 4 z0 50
+XDUT IN IP OP ON amp
+.control
+sp lin 17 2.40g 2.48g
+set rfmeas_band = $curplot
+sp dec 20 10meg 25g
+set rfmeas_wide = $curplot
+source $ROOT/benches/rfmeas.ctl
+.endc
+.end

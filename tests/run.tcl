@@ -1,0 +1,558 @@
+# Known-answer tests
+#
+# tclsh tests/run.tcl ?PATTERN ...?
+# Runs every test (or those whose group/name matches a glob PATTERN), prints one line per test as it
+# goes, and ends with "N passed, N failed"; the exit code is 1 on any failure. A test that cannot run
+# (no ngspice, a missing deck, a time-out, a crash) fails.
+#
+# Adding tests: a `group NAME { test NAME { ... } ... }` block below, or in a file tests/NAME.group.tcl,
+# which this one sources. A test body is Tcl; `spice DECK` runs tests/cases/DECK.sp with ngspice ($ROOT
+# in the deck becomes the project's root) and returns its result, which `clean`, `near`, `below`,
+# `fails_loudly` and `check` judge. Every check that fails is reported; a Tcl error fails the test.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] initio-lna-tests-[pid]]
+set spice_minutes 5
+set groups {}
+
+# ---- registry ----
+proc group {name body} {
+    lappend ::groups $name
+    set ::tests($name) {}
+    set ::group $name
+    uplevel #0 $body
+}
+
+proc test {name body} {
+    lappend ::tests($::group) [list $name $body]
+}
+
+# ---- checks: each failure is recorded, the test goes on ----
+proc problem {text} {
+    lappend ::problems $text
+}
+
+proc check {ok text} {
+    if {![uplevel 1 [list expr $ok]]} { problem $text }
+}
+
+proc finite {value} {
+    expr {[string is double -strict $value] && ![regexp -nocase {nan|inf} $value]}
+}
+
+proc figure {result name} {
+    set figures [dict get $result figures]
+    if {![dict exists $figures $name]} { return "" }
+    return [dict get $figures $name]
+}
+
+# The run ended normally and printed no error.
+proc clean {result} {
+    if {[dict get $result code] != 0} { problem "[dict get $result deck]: ngspice exit code [dict get $result code]" }
+    foreach line [dict get $result errors] { problem "[dict get $result deck]: $line" }
+}
+
+# A figure printed once as a finite number within tol of expected.
+proc near {result name expected tol} {
+    set value [figure $result $name]
+    if {![finite $value]} {
+        problem "[dict get $result deck]: $name printed as '$value', expected [format %.6g $expected]"
+    } elseif {abs($value - $expected) > $tol} {
+        problem "[dict get $result deck]: $name = $value, expected [format %.6g $expected] +- $tol"
+    }
+}
+
+proc below {result name limit} {
+    set value [figure $result $name]
+    if {![finite $value] || $value >= $limit} {
+        problem "[dict get $result deck]: $name = '$value', expected below $limit"
+    }
+}
+
+# The run failed where ngspice and signoff see it (exit code, a line starting with Error),
+# and printed none of the named figures.
+proc fails_loudly {result names} {
+    set deck [dict get $result deck]
+    if {[dict get $result code] == 0} { problem "$deck: ngspice exited 0, expected a failure" }
+    if {[llength [dict get $result errors]] == 0} { problem "$deck: no line starting with Error" }
+    foreach name $names {
+        if {[figure $result $name] ne ""} { problem "$deck: printed $name = [figure $result $name] although it failed" }
+    }
+}
+
+# A figure picked from the worst end: right value, and the other end differs by over 10 tol.
+proc picks {result name expected other tol} {
+    if {abs($expected - $other) <= 10 * $tol} {
+        problem "[dict get $result deck]: the case does not tell the ends apart for $name ([format %.6g $expected], [format %.6g $other])"
+    }
+    near $result $name $expected $tol
+}
+
+# ---- ngspice ----
+# Runs tests/cases/DECK.sp in a folder of its own. Returns a dict: deck, code, output, figures
+# (name -> printed value, as "name = value" lines), errors (lines starting with Error or Fatal),
+# lines (all output lines).
+proc spice {deck} {
+    set source [file join $::cases $deck.sp]
+    if {![file readable $source]} { error "no deck $source" }
+    set folder [file join $::scratch $deck]
+    file mkdir $folder
+    set in [open $source]
+    set text [regsub -all {\$ROOT\M|\$\{ROOT\}} [read $in] $::root]
+    close $in
+    set out [open [file join $folder $deck.sp] w]
+    puts -nonewline $out $text
+    close $out
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec -ignorestderr timeout [expr {60 * $::spice_minutes}] ngspice -b -n $deck.sp 2>@1} output options]
+    cd $here
+    set code 0
+    if {$failed} {
+        set reason [dict get $options -errorcode]
+        if {[lindex $reason 0] ne "CHILDSTATUS"} { error "ngspice did not run: $output" }
+        set code [lindex $reason 2]
+        if {$code == 124} { error "ngspice timed out after $::spice_minutes minutes" }
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    set out [open [file join $folder run.log] w]
+    puts $out $output
+    close $out
+    set figures [dict create]
+    set errors {}
+    set lines [split $output "\n"]
+    foreach line $lines {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {[dict exists $figures $name]} { set value "printed twice" }
+            dict set figures $name $value
+        }
+        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\M} $line]} { lappend errors [string trim $line] }
+    }
+    dict create deck $deck code $code output $output figures $figures errors $errors lines $lines
+}
+
+# ---- complex numbers as {re im} ----
+proc c {re {im 0}} { list [expr {double($re)}] [expr {double($im)}] }
+proc c+ {a b} { lassign $a p q; lassign $b r s; list [expr {$p + $r}] [expr {$q + $s}] }
+proc c- {a b} { lassign $a p q; lassign $b r s; list [expr {$p - $r}] [expr {$q - $s}] }
+proc c* {a b} { lassign $a p q; lassign $b r s; list [expr {$p*$r - $q*$s}] [expr {$p*$s + $q*$r}] }
+proc c/ {a b} {
+    lassign $a p q; lassign $b r s
+    set d [expr {$r*$r + $s*$s}]
+    list [expr {($p*$r + $q*$s) / $d}] [expr {($q*$r - $p*$s) / $d}]
+}
+proc cabs {a} { lassign $a p q; expr {hypot($p, $q)} }
+proc conj {a} { lassign $a p q; list $p [expr {-$q}] }
+proc neg {a} { c- [c 0] $a }
+
+# ---- two-ports in closed form ----
+# A half circuit as ABCD {A B C D}, or Y {Y11 Y12 Y21 Y22}; S as a dict s11 s12 s21 s22 at z0.
+proc series {z} { list [c 1] $z [c 0] [c 1] }
+proc shunt {y} { list [c 1] [c 0] $y [c 1] }
+proc cascade {args} {
+    set m [list [c 1] [c 0] [c 0] [c 1]]
+    foreach n $args {
+        lassign $m a b cc d
+        lassign $n e f g h
+        set m [list [c+ [c* $a $e] [c* $b $g]] [c+ [c* $a $f] [c* $b $h]] \
+                    [c+ [c* $cc $e] [c* $d $g]] [c+ [c* $cc $f] [c* $d $h]]]
+    }
+    return $m
+}
+
+proc abcd_s {m {z0 50}} {
+    lassign $m a b cc d
+    set bz [c/ $b [c $z0]]
+    set cz [c* $cc [c $z0]]
+    set den [c+ [c+ $a $bz] [c+ $cz $d]]
+    dict create \
+        s11 [c/ [c- [c+ $a $bz] [c+ $cz $d]] $den] \
+        s12 [c/ [c* [c 2] [c- [c* $a $d] [c* $b $cc]]] $den] \
+        s21 [c/ [c 2] $den] \
+        s22 [c/ [c+ [c- $bz $a] [c- $d $cz]] $den]
+}
+
+proc y_s {y {z0 50}} {
+    lassign [lmap v $y { c* $v [c $z0] }] y11 y12 y21 y22
+    set one [c 1]
+    set cross [c* $y12 $y21]
+    set den [c- [c* [c+ $one $y11] [c+ $one $y22]] $cross]
+    dict create \
+        s11 [c/ [c+ [c* [c- $one $y11] [c+ $one $y22]] $cross] $den] \
+        s12 [c/ [c* [c -2] $y12] $den] \
+        s21 [c/ [c* [c -2] $y21] $den] \
+        s22 [c/ [c+ [c* [c+ $one $y11] [c- $one $y22]] $cross] $den]
+}
+
+# mu = (1-|S11|^2)/(|S22 - conj(S11) D| + |S12 S21|)
+proc mu {s} {
+    dict with s {}
+    set det [c- [c* $s11 $s22] [c* $s12 $s21]]
+    expr {(1 - [cabs $s11]**2) / ([cabs [c- $s22 [c* [conj $s11] $det]]] + [cabs [c* $s12 $s21]])}
+}
+
+proc db {s} { expr {20 * log10([cabs $s] + 1e-15)} }
+
+# ---- the test networks of tests/cases/networks.spice, as half circuits ----
+# mode dd: differential half (50 ohm, 100 ohm differential); cc: common half (50 ohm, 25 ohm common).
+proc jw {f} { expr {2 * acos(-1) * $f} }
+
+proc net_pad {mode f} {
+    set a [c [expr {50.0 / 3}]]
+    if {$mode eq "dd"} {
+        abcd_s [cascade [series $a] [shunt [c [expr {3.0 / 200}]]] [series $a]]
+    } else {
+        abcd_s [cascade [series $a] [series $a]]
+    }
+}
+
+proc padg {mode} {
+    set a [c [expr {50.0 / 3}]]
+    set y [expr {$mode eq "dd" ? 1.0 / 200 + 2.0 / 200 : 1.0 / 200}]
+    cascade [series $a] [shunt [c $y]] [series $a]
+}
+
+proc net_tilt_l {mode f} {
+    set l [series [c 0 [expr {[jw $f] * 4e-9}]]]
+    abcd_s [cascade $l [padg $mode] $l]
+}
+
+proc net_tilt_c {mode f} {
+    set c [series [c 0 [expr {-1 / ([jw $f] * 1e-12)}]]]
+    abcd_s [cascade $c [padg $mode] $c]
+}
+
+proc net_amp {mode f} {
+    set w [jw $f]
+    set d [expr {$mode eq "dd"}]
+    y_s [list [c [expr {1.0 / 100 + $d * 2.0 / 200}] [expr {$w * 0.5e-12}]] [c 0.5e-3] \
+              [c [expr {5e-3 + $d * 2 * 20e-3}]] [c [expr {1.0 / 50}] [expr {$w * 0.3e-12}]]]
+}
+
+# Ports connected otherwise: rev exchanges input and output, pn exchanges P and N on one side.
+proc variant {s how mode} {
+    switch $how {
+        fwd { return $s }
+        rev { dict create s11 [dict get $s s22] s12 [dict get $s s21] s21 [dict get $s s12] s22 [dict get $s s11] }
+        pn {
+            if {$mode eq "cc"} { return $s }
+            dict create s11 [dict get $s s11] s12 [neg [dict get $s s12]] s21 [neg [dict get $s s21]] s22 [dict get $s s22]
+        }
+    }
+}
+
+proc network {net how mode f} { variant [net_$net $mode $f] $how $mode }
+
+# ---- sweeps as ngspice makes them ----
+proc lin {n f1 f2} {
+    set points {}
+    for {set k 0} {$k < $n} {incr k} { lappend points [expr {$f1 + $k * ($f2 - $f1) / ($n - 1)}] }
+    return $points
+}
+
+proc dec {n f1 f2} {
+    set points {}
+    set last [expr {int(floor($n * log10(double($f2) / $f1) + 1e-3))}]
+    for {set k 0} {$k <= $last} {incr k} { lappend points [expr {$f1 * 10 ** (double($k) / $n)}] }
+    return $points
+}
+
+proc within {points lo hi} {
+    lmap f $points { if {$f >= $lo * (1 - 1e-9) && $f <= $hi * (1 + 1e-9)} { set f } else continue }
+}
+
+# ---- expected figures ----
+# sp: s11_max_db over the band's points, s12_db and s21_db at 2.44 GHz, mu_min and mu_cm_min
+# over the wide sweep's points in 10 MHz-20 GHz.
+proc expected_sp {net how band wide} {
+    set s11 [lmap f [within $band 2.40e9 2.48e9] { db [dict get [network $net $how dd $f] s11] }]
+    set at [network $net $how dd 2.44e9]
+    set in [within $wide 10e6 20e9]
+    dict create \
+        s11_max_db [tcl::mathfunc::max {*}$s11] \
+        s11_ends [list [lindex $s11 0] [lindex $s11 end]] \
+        s12_db [db [dict get $at s12]] \
+        s21_db [db [dict get $at s21]] \
+        mu_min [tcl::mathfunc::min {*}[lmap f $in { mu [network $net $how dd $f] }]] \
+        mu_cm_min [tcl::mathfunc::min {*}[lmap f $in { mu [network $net $how cc $f] }]] \
+        mu_ends [list [mu [network $net $how dd [lindex $in 0]]] [mu [network $net $how dd [lindex $in end]]]] \
+        mu_cm_ends [list [mu [network $net $how cc [lindex $in 0]]] [mu [network $net $how cc [lindex $in end]]]]
+}
+
+# A passive network at T kelvin, noiseless load, source at the reference impedance:
+# F = 1 + T/290 K (1/G_A - 1), G_A = |S21|^2/(1 - |S22|^2).
+proc passive_nf_db {net f kelvin} {
+    set s [net_$net dd $f]
+    set ga [expr {[cabs [dict get $s s21]]**2 / (1 - [cabs [dict get $s s22]]**2)}]
+    expr {10 * log10(1 + $kelvin / 290.0 * (1 / $ga - 1))}
+}
+
+# Noise contributor lines of benches/rfmeas.tcl: {name dF} in printed order.
+proc contributors {result} {
+    set found {}
+    foreach line [dict get $result lines] {
+        if {[regexp {^noise \d+: (\S+) adds (\S+) to F} $line -> name amount]} { lappend found [list $name $amount] }
+    }
+    return $found
+}
+
+proc near_contributors {result expected tol} {
+    set found [contributors $result]
+    if {[llength $found] != [llength $expected]} {
+        problem "[dict get $result deck]: [llength $found] noise contributors printed, expected [llength $expected]"
+        return
+    }
+    foreach got $found want $expected {
+        lassign $got name amount
+        lassign $want names value
+        if {$name ni $names || abs($amount - $value) > $tol} {
+            problem "[dict get $result deck]: contributor $name adds $amount, expected one of {$names} adding [format %.4f $value]"
+        }
+    }
+}
+
+set sp_figures {s11_max_db s12_db s21_db mu_min mu_cm_min}
+set band17 [lin 17 2.40e9 2.48e9]
+set wide20 [dec 20 10e6 25e9]
+
+# ---- RF measurement code: benches/rfmeas.ctl, benches/rfmeas.tcl ----
+group rfmeas {
+    test closed_forms {
+        # hand values of the pad: matched, S21 = 1/2, mu = 1/|S12 S21| = 4;
+        # common half: 100/3 ohm in series, S11 = 0.25, S21 = 0.75, mu = 1
+        set dd [net_pad dd 2.44e9]
+        set cc [net_pad cc 2.44e9]
+        check {[cabs [dict get $dd s11]] < 1e-12} "pad Sdd11 [dict get $dd s11], expected 0"
+        check {abs([cabs [dict get $dd s21]] - 0.5) < 1e-12} "pad Sdd21 [dict get $dd s21], expected 0.5"
+        check {abs([mu $dd] - 4) < 1e-9} "pad mu [mu $dd], expected 4"
+        check {abs([cabs [dict get $cc s11]] - 0.25) < 1e-12} "pad Scc11 [dict get $cc s11], expected 0.25"
+        check {abs([cabs [dict get $cc s21]] - 0.75) < 1e-12} "pad Scc21 [dict get $cc s21], expected 0.75"
+        check {abs([mu $cc] - 1) < 1e-9} "pad mu_cm [mu $cc], expected 1"
+        check {abs([passive_nf_db pad 2.44e9 290] - 10 * log10(4)) < 1e-9} "pad NF at 290 K [passive_nf_db pad 2.44e9 290]"
+        # 100 ohm in series, as Y and as ABCD: every |S| is 1/2
+        set y [y_s [list [c 0.01] [c -0.01] [c -0.01] [c 0.01]]]
+        set m [abcd_s [series [c 100]]]
+        foreach name {s11 s12 s21 s22} {
+            check {abs([cabs [dict get $y $name]] - 0.5) < 1e-12} "series 100 ohm as Y: $name [dict get $y $name], expected 0.5"
+            check {abs([cabs [dict get $m $name]] - 0.5) < 1e-12} "series 100 ohm as ABCD: $name [dict get $m $name], expected 0.5"
+        }
+    }
+
+    test pad_sp {
+        # matched pad: Sdd11 = 0, |Sdd12| = |Sdd21| = 1/2, mu 4; common mode mismatched, mu_cm 1
+        set r [spice pad_sp]
+        clean $r
+        below $r s11_max_db -100
+        near $r s12_db [expr {20 * log10(0.5)}] 0.002
+        near $r s21_db [expr {20 * log10(0.5)}] 0.002
+        near $r mu_min 4 1e-4
+        near $r mu_cm_min 1 1e-4
+    }
+
+    test pad_noise_290k {
+        # F = L = 4 at 290 K; F - 1 = 3 shared 4/3 (RX), 2/3 (each output arm), 1/6 (each input arm)
+        set r [spice pad_noise_290k]
+        clean $r
+        near $r nf_max_db [expr {10 * log10(4)}] 0.005
+        near_contributors $r [list {r.xdut.rx 1.3333} {{r.xdut.r2n r.xdut.r2p} 0.6667} \
+            {{r.xdut.r2n r.xdut.r2p} 0.6667} {{r.xdut.r1n r.xdut.r1p} 0.1667} {{r.xdut.r1n r.xdut.r1p} 0.1667}] 0.0002
+    }
+
+    test pad_noise_85c {
+        # F = 1 + (L - 1) T/290 K at 358.15 K
+        set r [spice pad_noise_85c]
+        clean $r
+        set t [expr {358.15 / 290}]
+        near $r nf_max_db [expr {10 * log10(1 + 3 * $t)}] 0.005
+        near_contributors $r [list [list r.xdut.rx [expr {4.0 / 3 * $t}]] [list {r.xdut.r2n r.xdut.r2p} [expr {2.0 / 3 * $t}]] \
+            [list {r.xdut.r2n r.xdut.r2p} [expr {2.0 / 3 * $t}]] [list {r.xdut.r1n r.xdut.r1p} [expr {1.0 / 6 * $t}]] \
+            [list {r.xdut.r1n r.xdut.r1p} [expr {1.0 / 6 * $t}]]] 0.0002
+    }
+
+    # non-reciprocal amplifier whose common mode differs: each port arrangement against its closed form
+    foreach {name how} {amp_sp fwd amp_rev_sp rev amp_pn_sp pn} {
+        test $name [string map [list @NAME@ $name @HOW@ $how] {
+            set r [spice @NAME@]
+            clean $r
+            set e [expected_sp amp @HOW@ $::band17 $::wide20]
+            foreach name {s11_max_db s12_db s21_db} { near $r $name [dict get $e $name] 0.002 }
+            foreach name {mu_min mu_cm_min} { near $r $name [dict get $e $name] [expr {1e-4 * [dict get $e $name]}] }
+        }]
+    }
+
+    test amp_ports_differ {
+        # the closed forms tell the arrangements and the modes apart by over ten tolerances;
+        # exchanging P and N on one side only turns the sign of Sdd21 and Sdd12
+        set fwd [expected_sp amp fwd $::band17 $::wide20]
+        set rev [expected_sp amp rev $::band17 $::wide20]
+        set pn [expected_sp amp pn $::band17 $::wide20]
+        foreach {name tol} {s11_max_db 0.002 s12_db 0.002 s21_db 0.002 mu_min 2e-4 mu_cm_min 2e-4} {
+            check {abs([dict get $fwd $name] - [dict get $rev $name]) > 10 * $tol} "amp: $name alike forward and reversed"
+            check {abs([dict get $fwd $name] - [dict get $pn $name]) < 1e-9} "amp: $name changed by P and N exchanged"
+        }
+        check {abs([dict get $fwd mu_min] - [dict get $fwd mu_cm_min]) > 10 * 2e-4} "amp: mu and mu_cm alike"
+    }
+
+    test tilt_l_sp {
+        # series L: Sdd11 worst at 2.48 GHz; band grid misses 2.44 GHz, so s12_db is interpolated
+        set band [lin 6 2.40e9 2.48e9]
+        set r [spice tilt_l_sp]
+        clean $r
+        set e [expected_sp tilt_l fwd $band $::wide20]
+        lassign [dict get $e s11_ends] low high
+        check {$high > $low} "tilt_l: closed form has Sdd11 worst at 2.40 GHz"
+        picks $r s11_max_db $high $low 0.002
+        lassign [dict get $e mu_ends] low high
+        picks $r mu_min [dict get $e mu_min] $low 1e-4
+        check {abs([dict get $e mu_min] - $high) < 1e-9} "tilt_l: closed form has mu least short of 20 GHz"
+        lassign [dict get $e mu_cm_ends] low high
+        picks $r mu_cm_min [dict get $e mu_cm_min] $low 1e-4
+        set near [db [dict get [net_tilt_l dd 2.432e9] s12]]
+        picks $r s12_db [dict get $e s12_db] $near 0.001
+        near $r s21_db [dict get $e s21_db] 0.002
+    }
+
+    test tilt_c_sp {
+        # series C: Sdd11 worst at 2.40 GHz, mu least at 10 MHz
+        set r [spice tilt_c_sp]
+        clean $r
+        set e [expected_sp tilt_c fwd $::band17 $::wide20]
+        lassign [dict get $e s11_ends] low high
+        check {$low > $high} "tilt_c: closed form has Sdd11 worst at 2.48 GHz"
+        picks $r s11_max_db $low $high 0.002
+        lassign [dict get $e mu_ends] low high
+        check {abs([dict get $e mu_min] - $low) < 1e-9} "tilt_c: closed form has mu least above 10 MHz"
+        picks $r mu_min $low $high 1e-4
+        lassign [dict get $e mu_cm_ends] low high
+        picks $r mu_cm_min [dict get $e mu_cm_min] $high 1e-4
+        near $r s12_db [dict get $e s12_db] 0.002
+    }
+
+    test tilt_l_noise {
+        # passive at 300.15 K: NF worst at 2.48 GHz
+        set r [spice tilt_l_noise]
+        clean $r
+        set low [passive_nf_db tilt_l 2.40e9 300.15]
+        set high [passive_nf_db tilt_l 2.48e9 300.15]
+        picks $r nf_max_db $high $low 0.001
+    }
+
+    test tilt_c_noise {
+        # passive at 300.15 K: NF worst at 2.40 GHz
+        set r [spice tilt_c_noise]
+        clean $r
+        set low [passive_nf_db tilt_c 2.40e9 300.15]
+        set high [passive_nf_db tilt_c 2.48e9 300.15]
+        picks $r nf_max_db $low $high 0.001
+    }
+
+    # missing or garbled results: each must fail loudly and print no figure
+    foreach {name why} {
+        fail_no_s "ac plots in place of sp: no S vectors"
+        fail_two_port "a two-port sp: no S_3_1"
+        fail_nan_s "one NaN in S_2_1 of the wide sweep"
+        fail_band_gap "band sweep 2.3, 2.5, 2.7 GHz: no point in the band"
+        fail_band_short "band sweep 2.00-2.39 GHz: band not reached"
+        fail_wide_short "wide sweep from 100 MHz: 10 MHz not reached"
+        fail_no_plot "a plot name that does not exist"
+        fail_no_role "sourced with no plot named"
+        fail_noise_total "noise2 (integrated) given: no inoise_spectrum"
+        fail_noise_nan "one NaN in inoise_spectrum"
+        fail_noise_short "noise sweep 2.0-2.3 GHz: band not reached"
+    } {
+        test $name [string map [list @NAME@ $name] {
+            fails_loudly [spice @NAME@] [concat $::sp_figures nf_max_db]
+        }]
+    }
+
+    test contributors_names {
+        # BSIM4 parts as .id, resistor parts as _thermal, a kit resistor as rbody and rhead;
+        # F - 1 = 1, split 16 : 9 : 6.25 in output power
+        set folder [file join $::scratch contributors_names]
+        file mkdir $folder
+        set table [file join $folder table.txt]
+        set in [expr {sqrt(4 * 1.380649e-23 * 290 * 100)}]
+        set out [open $table w]
+        puts $out " frequency inoise_spectrum onoise.m.x1.m1 onoise.m.x1.m1.id onoise.m.x1.m1.rd onoise_r1 onoise_r1_thermal\
+            onoise_r.x2.rbody onoise_r.x2.rbody_thermal onoise_r.x2.rhead onoise_r.x2.rhead_thermal onoise_spectrum"
+        foreach f {2.40e9 2.44e9} {
+            puts $out " $f $in 3e-9 2.4e-9 1.8e-9 4e-9 4e-9 2e-9 2e-9 1.5e-9 1.5e-9 [expr {sqrt(31.25) * 1e-9}]"
+        }
+        close $out
+        set failed [catch {exec tclsh [file join $::root benches rfmeas.tcl] $table 2>@1} output]
+        set r [dict create deck rfmeas.tcl lines [split $output "\n"]]
+        check {!$failed} "rfmeas.tcl failed: $output"
+        near_contributors $r {{r1 0.512} {m.x1.m1 0.288} {x2 0.2}} 0.0001
+        check {[regexp {m.x1.m1 adds 0.2880 to F \(28.8 % of the output noise\), mostly id \(64 %\)} $output]} \
+            "rfmeas.tcl did not name id as m.x1.m1's largest part: $output"
+        check {[regexp {x2 adds 0.2000 to F \(20.0 % of the output noise\), mostly rbody \(64 %\)} $output]} \
+            "rfmeas.tcl did not join rbody and rhead of x2: $output"
+    }
+
+    test contributors_garbled {
+        # the contributor list fails on a table without names, or with a NaN
+        set folder [file join $::scratch contributors_garbled]
+        file mkdir $folder
+        set table [file join $folder table.txt]
+        foreach {content why} {
+            "2.44e9 1e-9 1e-9\n" "no vector names"
+            " frequency inoise_spectrum onoise_r1 onoise_spectrum\n 2.44e9 nan 1e-10 1e-10\n" "a NaN"
+            " frequency inoise_spectrum onoise_spectrum\n 2.44e9 1e-9 1e-10\n" "no device"
+            " frequency inoise_spectrum onoise_r1 onoise_spectrum\n 2.0e9 1e-9 1e-10 1e-10\n" "no point at 2.44 GHz"
+        } {
+            set out [open $table w]
+            puts -nonewline $out $content
+            close $out
+            set failed [catch {exec tclsh [file join $::root benches rfmeas.tcl] $table 2>@1} output]
+            check {$failed && [regexp -line {^Error} $output]} "rfmeas.tcl passed a table with $why: $output"
+        }
+    }
+}
+
+# ---- further groups: files tests/*.group.tcl ----
+foreach file [lsort [glob -nocomplain -directory [file join $root tests] *.group.tcl]] {
+    source $file
+}
+
+# ---- run ----
+proc chosen {name} {
+    if {[llength $::argv] == 0} { return 1 }
+    foreach pattern $::argv { if {[string match $pattern $name]} { return 1 } }
+    return 0
+}
+
+set passed 0
+set failed 0
+file mkdir $scratch
+if {[auto_execok ngspice] eq ""} { puts "note: no ngspice on the PATH; every test that runs it fails" }
+foreach name $groups {
+    foreach entry $tests($name) {
+        lassign $entry test body
+        if {![chosen $name/$test]} { continue }
+        set problems {}
+        set started [clock milliseconds]
+        if {[catch {apply [list {} $body]} message]} { lappend problems "error: $message" }
+        set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+        if {[llength $problems] == 0} {
+            incr passed
+            puts [format "ok   %s/%s (%.1f s)" $name $test $seconds]
+        } else {
+            incr failed
+            puts [format "FAIL %s/%s (%.1f s)" $name $test $seconds]
+            foreach text $problems { puts "     $text" }
+        }
+        flush stdout
+    }
+}
+if {$failed == 0} {
+    file delete -force $scratch
+} else {
+    puts "logs kept in $scratch"
+}
+if {$passed + $failed == 0} {
+    puts "no test matched"
+    incr failed
+}
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
