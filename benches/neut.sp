@@ -10,27 +10,7 @@ initio-lna neut: neutralization residual of the pair at 2.44 GHz
 * Common-mode drive:   -Im(Y12_cc)/w = Cgd_eff + C_N.
 
 .include $ROOT/spice/lna.spice
-
-VSUP VDD 0 {vdd}
-
-* input pins terminated as in use, outputs on the mixer load
-RSP RFIN_P 0 50
-RSN RFIN_N 0 50
-XLNA VDD 0 RFIN_P RFIN_N RFOUT_P RFOUT_N lna
-CLP RFOUT_P 0 150f
-CLN RFOUT_N 0 150f
-
-* gates at AC ground through ammeters
-CGP xlna.gp AGP 1n
-VAGP AGP 0 DC 0
-CGN xlna.gn AGN 1n
-VAGN AGN 0 DC 0
-
-* drains driven, differentially first
-CDP xlna.dp ADP 1n
-VDP ADP 0 DC 0 AC 1 0
-CDN xlna.dn ADN 1n
-VDN ADN 0 DC 0 AC 1 180
+.include $ROOT/benches/neut_fixture.spice
 
 .control
 set num_threads=1
@@ -45,33 +25,7 @@ if idd_op_ma < 1
 end
 echo "idd_op_ma = $&idd_op_ma"
 
-* differential drive
-echo "neut: differential drive"
-ac lin 1 2.44e9 2.44e9
-let ip = -i(vagp)
-let in = -i(vagn)
-let y12dd = ((ip - in)/2) / ((v(xlna.dp) - v(xlna.dn))/2)
-let cdd = -imag(y12dd)/(2*pi*frequency)
-let cdd_ff = 1e15*cdd
-
-* common-mode drive
-echo "neut: common-mode drive"
-alter @vdn[acphase] = 0
-ac lin 1 2.44e9 2.44e9
-let ip = -i(vagp)
-let in = -i(vagn)
-let y12cc = ((ip + in)/2) / ((v(xlna.dp) + v(xlna.dn))/2)
-let ccc = -imag(y12cc)/(2*pi*frequency)
-let ccc_ff = 1e15*ccc
-
-let cgd_eff_ff = (ccc_ff + ac1.cdd_ff)/2
-let cn_eff_ff = (ccc_ff - ac1.cdd_ff)/2
-let residual_ff = ac1.cdd_ff
-let residual_pct = 100*residual_ff/cgd_eff_ff
-echo "cgd_eff_ff = $&cgd_eff_ff"
-echo "cn_eff_ff = $&cn_eff_ff"
-echo "residual_ff = $&residual_ff"
-echo "residual_pct = $&residual_pct"
+source $ROOT/benches/neut.ctl
 .endc
 
 .end

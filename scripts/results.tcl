@@ -1,42 +1,53 @@
 #!/usr/bin/env tclsh
-# Typical-corner results table
+# Results table of benches at one corner
 
-if {[llength $argv] == 0} {
-    puts stderr "usage: tclsh scripts/results.tcl BENCH ..."
+set config signoff/lna.toml
+set corner tt
+set at {}
+while {[lindex $argv 0] in {--config --corner --at}} {
+    set [string range [lindex $argv 0] 2 end] [lindex $argv 1]
+    set argv [lrange $argv 2 end]
+}
+if {[llength $argv] == 0 || ![file exists $config]} {
+    puts stderr "usage: tclsh scripts/results.tcl ?--config CONFIG? ?--corner CORNER? ?--at NAME=VALUES? BENCH ..."
     exit 2
 }
 
 set figures {}
 set failed 0
 foreach bench $argv {
-    puts "running $bench at tt"
-    if {[catch {exec signoff sim signoff/lna.toml $bench --corner tt 2>@1} output]} {
+    puts stderr "running $bench at $corner"
+    if {[catch {exec signoff sim $config $bench --corner $corner {*}[expr {$at eq "" ? {} : [list --at $at]}] 2>@1} output]} {
         # signoff sim exits non-zero when a run gives no value
-        puts $output
+        puts stderr $output
     }
     set found 0
     foreach line [split $output "\n"] {
-        if {[regexp "^$bench tt: (.*)$" $line -> list]} {
+        if {[regexp "^${bench} ${corner}(\\s+\\S+)?: (.*)$" $line -> variant list]} {
             set found 1
+            set variant [string trim $variant]
             foreach item [split $list ","] {
                 if {[regexp {^\s*([A-Za-z0-9_]+)=(\S+)\s*$} $item -> name value]} {
+                    if {$variant ne ""} {
+                        set name "$name ($variant)"
+                    }
                     lappend figures $bench.$name $value
                 } else {
-                    puts "error: $bench: unparsed figure '$item'"
+                    puts stderr "error: $bench: unparsed figure '$item'"
                     set failed 1
                 }
             }
         }
     }
     if {!$found} {
-        puts "error: $bench printed no figures at tt"
+        puts stderr "error: $bench printed no figures at $corner"
         set failed 1
     }
 }
 
 # print the table
 puts ""
-puts "| figure (schematic, tt) | value |"
+puts "| figure (schematic, $corner) | value |"
 puts "|---|---|"
 foreach {name value} $figures {
     puts "| $name | $value |"

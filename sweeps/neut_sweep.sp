@@ -1,0 +1,20 @@
+Neutralization residual against C_N
+
+.include $ROOT/spice/lna.spice
+.include $ROOT/benches/neut_fixture.spice
+
+.control
+set num_threads=1
+op
+* keep the drawn value as a variable, since vectors stay in their plot
+let cn0 = @c.xlna.xcore.xc1.c1[capacitance]
+set cn0 = "$&cn0"
+foreach percent 0 75 100 125 200
+  let cn = $percent / 100 * $cn0
+  alter c.xlna.xcore.xc1.c1 capacitance = $&cn
+  alter c.xlna.xcore.xc2.c1 capacitance = $&cn
+  source $ROOT/benches/neut.ctl
+  echo "residual_pct_cn$percent = $&residual_pct"
+end
+.endc
+.end

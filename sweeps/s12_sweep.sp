@@ -1,0 +1,21 @@
+Differential S12 against C_N
+
+.include $ROOT/spice/lna.spice
+.include $ROOT/benches/sp_ports.spice
+
+.control
+set num_threads=1
+* keep the drawn value as a variable, since vectors stay in their plot
+let cn0 = @c.xlna.xcore.xc1.c1[capacitance]
+set cn0 = "$&cn0"
+foreach percent 0 75 100 125 200
+  let cn = $percent / 100 * $cn0
+  alter c.xlna.xcore.xc1.c1 capacitance = $&cn
+  alter c.xlna.xcore.xc2.c1 capacitance = $&cn
+  sp lin 17 2.40g 2.48g
+  set rfmeas_band = $curplot
+  source $ROOT/benches/rfmeas.ctl
+  echo "s12_db_cn$percent = $&s12_db"
+end
+.endc
+.end

@@ -1,0 +1,63 @@
+# Design notes
+
+Each entry is a design failure met on the way: what failed, its cause, and its fix. Figures are from the
+schematic unless an entry says otherwise, and each names the bench that showed it.
+
+## Input resonance at 3.3 GHz (`ac`, tt, stand-in bias)
+
+The first cut, with Lg = 6.2 nH and Ls = 0.7 nH, matched at 3.3 GHz and gave S11 of -2.6 dB at 2.40 GHz.
+The pair's own gate capacitance is only about 0.2 pF (nf = 100, W = 300 um), not the 0.5 pF the match was
+sized for. Resonating 0.2 pF at 2.44 GHz takes about 12 nH, whose Q = 10 loss (19 ohm a side) would spend
+the noise budget. The fix is C_ex, a 0.2 pF MIM from gate to source in `lna_core`, with Lg = 8.5 nH and
+Ls = 1.2 nH; S11 is then -27 dB at 2.44 GHz and the gain 18.8 dB.
+
+## Replica follower level shift (`startup`, ss_cold)
+
+An nfet_01v8 follower (4/0.5 um, 40 uA) from DREP to VREP shifted 0.80 V because of body effect, which put
+DREP at about 1.54 V and left the PMOS output MP5 no headroom at 1.62 V. The follower is now an
+nfet_01v8_lvt (30 x 4 um, L = 0.5 um), which shifts 0.56 V at tt and 0.63 V at ss_cold.
+
+## Low-threshold PMOS mirror lost current (`startup`, ss_cold)
+
+With pfet_01v8_lvt mirrors, MP5 gave 19 % too little current at ss_cold (I_rep/I_ref of 3.56 against
+4.4, with 0.23 V across MP5), because of the lvt device's high output conductance and soft knee. The mirror
+is now pfet_01v8 at L = 1 um, within 4 % of its ratio.
+
+## Reference current followed the supply (stand-in bench, tt)
+
+At L = 0.15 um the reference current rose 34 % from 1.62 to 1.98 V, because drain-induced barrier lowering
+in MN2, whose drain follows the supply, moved the loop. At L = 0.5 um it rises 6 %.
+
+## Start-up device leaked while running (stand-in bench, ff_cold)
+
+A 0.5/8 um pull-up against a 1 um sense device held the start-up node at 0.67 V at ff_cold, so the
+start-up device leaked 4 % of I_ref into the running loop. A 0.42/20 um pull-up with a 4 um sense device
+holds it at 6 mV or less, and the leak is under 1e-7 of I_ref.
+
+## Replica loop phase margin of 37 degrees (loop-break .ac, tt)
+
+With 1.8 pF on VREP and nothing on DREP, the follower's output pole fell below the loop's crossover. The
+dominant pole is now 3.6 pF on DREP (two 30 x 30 um MIMs) with 0.8 pF on VREP, and the margin is 76 degrees
+at every corner.
+
+## Follower transconductance below its budget (`lna_buf` alone, tt)
+
+The follower was budgeted at gm of at least 15 mS at 0.8 mA. An nfet_01v8 at L = 0.15 um only reaches it at
+W near 320 um, where its input capacitance (about 0.6 fF/um, gate-to-bulk and gate-to-drain overlap that a
+follower with its body at VSS cannot bootstrap) takes most of the drain tank. The follower is 96 um
+(11.8 mS, 57 fF), and together with its sink it adds about 0.14 to F against the 0.11 budgeted. The whole
+LNA still reads 2.96 dB at tt (`noise`).
+
+## Follower linearity (`tran`, tt)
+
+The follower's IIP3 is about 1.09 V per tone at its input, about -7 dBm referred to the LNA input, where
+the plan assumed -2 dBm; the whole LNA's gain drops from 19.13 dB at -30 dBm to 17.87 dB at -15 dBm.
+0.8 mA cannot slew 150 fF plus parasitics at 2.44 GHz beyond about 0.3 V. This is not fixed yet. The IIP3
+row is judged on the model, which is not built, and the fix (a larger sink current, about 1.4 mW more at
+tt, or a class-AB sink driven from the opposite drain) is chosen with it.
+
+## tran's settling guard voided the dead-bias fault (`tran` under `startup_dead.patch`)
+
+The first guard voided the run whenever the supply current had not settled to 1 % before the tone, so a
+circuit whose bias never starts gave no value, which is a crash and not a catch. The guard has a 10 uA
+floor, and under the fault the run now reads -49 dB and misses `function_tt`.
