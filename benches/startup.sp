@@ -1,7 +1,8 @@
 initio-lna startup: bias start-up after a supply ramp
 * settle_us: time from the end of the ramp until the supply current stays within 2 % of its
 * final value; idd_ma: that final value, the mean of the last 10 us of a run 60 us past the
-* ramp, so the 2 % band is judged over 50 us beyond the 10 us limit. No tone.
+* ramp, so the 2 % band is judged over 50 us beyond the 10 us limit; measured by
+* startmeas.ctl. No tone.
 
 .include $ROOT/spice/lna.spice
 
@@ -33,37 +34,12 @@ set num_threads=1
 save i(vsup) v(tr)
 echo "startup: transient"
 run
-let idd = -i(vsup)
-let t = time
+echo "startup: measure"
 
-* sentinels: a failed measure keeps its old value
-let ifin = -1
-let tlast = -1
-
-* final value
-let tend = t[length(t)-1]
-let tfin0 = tend - 10u
-meas tran ifin avg idd from=$&tfin0 to=$&tend
-
-* last exit from the 2 % band
-let err = abs(idd/ifin - 1)
-meas tran tlast when err=0.02 cross=last
-let tr0 = v(tr)[0]
-if ifin <= 0 or tlast < 0
-  echo "error: a measure failed, the run is void"
-  quit 1
-end
-
-* settle time from the ramp's end
-let settle = tlast - tr0
-if settle < 0
-  let settle = 0
-end
-let settle_us = settle*1e6
-let idd_ma = ifin*1e3
-echo "startup: done"
-echo "settle_us = $&settle_us"
-echo "idd_ma = $&idd_ma"
+* inputs of startmeas.ctl
+let sm_idd = -i(vsup)
+let sm_tramp = v(tr)[0]
+source $ROOT/benches/startmeas.ctl
 .endc
 
 .end

@@ -62,8 +62,9 @@ First round
      - A diode-connected replica at V_DS = V_GS lets the pair draw 25 to 60 % more than N I_rep.
      - High
      - A follower in the replica's loop holds its V_DS at 1.28 V, near the pair's.
-     - ``tran`` at tt: 10.91 mW. I_pair/(N I_rep) is 0.910, 0.976 and 1.040 at 1.62, 1.8 and 1.98 V
-       (tt, schematic, from a transient after a 1 us ramp).
+     - ``tran`` at tt: 10.91 mW. ``make review``: I_pair/(N I_rep) is 0.910, 0.975 and 1.040 at 1.62,
+       1.8 and 1.98 V (tt, from a transient after a 1 us ramp), because the replica's V_DS stays at
+       1.28 V while the pair's follows the supply.
    * - F7
      - At 1.98 V and ff_cold the drains pass the nfet_01v8's 1.95 V at large inputs.
      - Medium

@@ -9,6 +9,7 @@ C {devices/iopin.sym} 0 -200 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} 0 -170 0 0 {name=p2 lab=VCM}
 C {devices/iopin.sym} 0 -140 0 0 {name=p3 lab=DP}
 C {devices/iopin.sym} 0 -110 0 0 {name=p4 lab=DN}
+T {resistor bodies on VDD: the resistors sit over an n-well tied to VDD, since the cell has no VSS} 160 -120 0 0 0.2 0.2 {}
 T {R_CM: four 360 ohm legs, 90 ohm; damps the common mode and drops 0.4 V} 160 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=R1 W=5.73 L=5.07 model=res_high_po spiceprefix=X mult=4}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l1 lab=VDD}

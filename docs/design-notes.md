@@ -61,3 +61,12 @@ tt, or a class-AB sink driven from the opposite drain) is chosen with it.
 The first guard voided the run whenever the supply current had not settled to 1 % before the tone, so a
 circuit whose bias never starts gave no value, which is a crash and not a catch. The guard has a 10 uA
 floor, and under the fault the run now reads -49 dB and misses `function_tt`.
+
+## Common-mode stability margin below its budget (`sp`, every corner)
+
+The plan budgets mu_cm at 1.5 or more, to cover the cross corner of fast devices with high MIM that CI
+does not run. The schematic gives 1.33 at ss_cold (sample 10) and 1.39 at ff, 1.98 V, -40 C with high MIM
+(`make review`). Both minima sit at the top of the 10 MHz to 20 GHz range and still fall above it, where
+the followers and the drain tanks leave little loss. The row's limit of 1 is met everywhere, and a
+common-mode kick into both drains rings down to 0.02 % within 15 ns, so the budget is left open for the
+extracted core, where it will be measured again.

@@ -40,6 +40,27 @@ Written by make review from sweeps/design.toml; do not edit.
 results.tcl exit status: 0
 
 
+| figure (schematic, tt) | value |
+|---|---|
+| replica_ratio.ipair (vdd=1.62) | 0.0019288 |
+| replica_ratio.irep (vdd=1.62) | 8.4747e-05 |
+| replica_ratio.ipair_ma (vdd=1.62) | 1.9288 |
+| replica_ratio.irep_ua (vdd=1.62) | 84.747 |
+| replica_ratio.pair_ratio (vdd=1.62) | 0.91036 |
+| replica_ratio.ipair (vdd=1.8) | 0.0021474 |
+| replica_ratio.irep (vdd=1.8) | 8.8053e-05 |
+| replica_ratio.ipair_ma (vdd=1.8) | 2.1474 |
+| replica_ratio.irep_ua (vdd=1.8) | 88.053 |
+| replica_ratio.pair_ratio (vdd=1.8) | 0.97548 |
+| replica_ratio.ipair (vdd=1.98) | 0.0023633 |
+| replica_ratio.irep (vdd=1.98) | 9.0928e-05 |
+| replica_ratio.ipair_ma (vdd=1.98) | 2.3633 |
+| replica_ratio.irep_ua (vdd=1.98) | 90.928 |
+| replica_ratio.pair_ratio (vdd=1.98) | 1.0396 |
+
+results.tcl exit status: 0
+
+
 | figure (schematic, ff_cold_mim_high) | value |
 |---|---|
 | sp.idd_op_ma | 4.8251 |
