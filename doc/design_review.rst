@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, by readers who had no part in it and worked only from
-the requirements and the plan. They worked concrete cases through it by hand and reported only faults that
-they could show. A second round read the plan and the specification again. Each finding below has its
+The design review of the plan was held before any circuit existed. Its readers had no part in the plan
+and worked only from the requirements and the plan, by hand, and reported only faults that they could show
+with a concrete failing case. A second round read the plan and the specification again, also without
+simulation. Each finding below has its
 fix, or the reason for none, and the test or run that covers it with its result. No limit was eased.
 
 Figures are from the schematic (no layout is drawn yet). "make review" means the design sweeps in
