@@ -3,12 +3,18 @@
 
 set config signoff/lna.toml
 set corner tt
-set at {}
+set options {}
 while {[lindex $argv 0] in {--config --corner --at}} {
-    set [string range [lindex $argv 0] 2 end] [lindex $argv 1]
+    lassign $argv option value
+    switch -- $option {
+        --config { set config $value }
+        --corner { set corner $value }
+        --at { lappend options --at $value }
+    }
     set argv [lrange $argv 2 end]
 }
-if {[llength $argv] == 0 || ![file exists $config]} {
+if {[llength $argv] == 0 || ![file exists $config] || [lsearch -glob $argv -*] >= 0
+        || $corner eq "" || "--at" in $options && [lindex $options end] eq ""} {
     puts stderr "usage: tclsh scripts/results.tcl ?--config CONFIG? ?--corner CORNER? ?--at NAME=VALUES? BENCH ..."
     exit 2
 }
@@ -17,7 +23,7 @@ set figures {}
 set failed 0
 foreach bench $argv {
     puts stderr "running $bench at $corner"
-    if {[catch {exec signoff sim $config $bench --corner $corner {*}[expr {$at eq "" ? {} : [list --at $at]}] 2>@1} output]} {
+    if {[catch {exec signoff sim $config $bench --corner $corner {*}$options 2>@1} output]} {
         # signoff sim exits non-zero when a run gives no value
         puts stderr $output
     }
