@@ -1,9 +1,12 @@
 # Design notes
 
-Each entry is a design failure met on the way: what failed, its cause, and its fix. Figures are from the
-schematic unless an entry says otherwise, and each names the bench that showed it.
+Each entry is a design failure met on the way: what failed, its cause, and its fix. Every figure is from
+the schematic. Each entry names the run that showed it. A run called a scratch bench was made while
+designing, on a stand-in or a copy of one block, and is not kept in the project, so its figures cannot
+be made again from here. The project's own benches and `make review` repeat the figures that the fixes
+rest on.
 
-## Input resonance at 3.3 GHz (`ac`, tt, stand-in bias)
+## Input resonance at 3.3 GHz (scratch bench: .ac of the whole LNA with ideal bias, tt)
 
 The first cut, with Lg = 6.2 nH and Ls = 0.7 nH, matched at 3.3 GHz and gave S11 of -2.6 dB at 2.40 GHz.
 The pair's own gate capacitance is only about 0.2 pF (nf = 100, W = 300 um), not the 0.5 pF the match was
@@ -11,47 +14,48 @@ sized for. Resonating 0.2 pF at 2.44 GHz takes about 12 nH, whose Q = 10 loss (1
 the noise budget. The fix is C_ex, a 0.2 pF MIM from gate to source in `lna_core`, with Lg = 8.5 nH and
 Ls = 1.2 nH; S11 is then -27 dB at 2.44 GHz and the gain 18.8 dB.
 
-## Replica follower level shift (`startup`, ss_cold)
+## Replica follower level shift (scratch bench: start-up on a stand-in top, ss_cold)
 
 An nfet_01v8 follower (4/0.5 um, 40 uA) from DREP to VREP shifted 0.80 V because of body effect, which put
 DREP at about 1.54 V and left the PMOS output MP5 no headroom at 1.62 V. The follower is now an
 nfet_01v8_lvt (30 x 4 um, L = 0.5 um), which shifts 0.56 V at tt and 0.63 V at ss_cold.
 
-## Low-threshold PMOS mirror lost current (`startup`, ss_cold)
+## Low-threshold PMOS mirror lost current (scratch bench: start-up on a stand-in top, ss_cold)
 
 With pfet_01v8_lvt mirrors, MP5 gave 19 % too little current at ss_cold (I_rep/I_ref of 3.56 against
 4.4, with 0.23 V across MP5), because of the lvt device's high output conductance and soft knee. The mirror
 is now pfet_01v8 at L = 1 um, within 4 % of its ratio.
 
-## Reference current followed the supply (stand-in bench, tt)
+## Reference current followed the supply (scratch bench: bias on a stand-in top, tt)
 
 At L = 0.15 um the reference current rose 34 % from 1.62 to 1.98 V, because drain-induced barrier lowering
 in MN2, whose drain follows the supply, moved the loop. At L = 0.5 um it rises 6 %.
 
-## Start-up device leaked while running (stand-in bench, ff_cold)
+## Start-up device leaked while running (scratch bench: bias on a stand-in top, ff_cold)
 
 A 0.5/8 um pull-up against a 1 um sense device held the start-up node at 0.67 V at ff_cold, so the
 start-up device leaked 4 % of I_ref into the running loop. A 0.42/20 um pull-up with a 4 um sense device
 holds it at 6 mV or less, and the leak is under 1e-7 of I_ref.
 
-## Replica loop phase margin of 37 degrees (loop-break .ac, tt)
+## Replica loop phase margin of 37 degrees (scratch bench: .ac with the loop broken at the replica's gate)
 
 With 1.8 pF on VREP and nothing on DREP, the follower's output pole fell below the loop's crossover. The
 dominant pole is now 3.6 pF on DREP (two 30 x 30 um MIMs) with 0.8 pF on VREP, and the margin is 76 degrees
 at every corner.
 
-## Follower transconductance below its budget (`lna_buf` alone, tt)
+## Follower transconductance below its budget (scratch bench: `lna_buf` alone into 150 fF, tt)
 
 The follower was budgeted at gm of at least 15 mS at 0.8 mA. An nfet_01v8 at L = 0.15 um only reaches it at
 W near 320 um, where its input capacitance (about 0.6 fF/um, gate-to-bulk and gate-to-drain overlap that a
 follower with its body at VSS cannot bootstrap) takes most of the drain tank. The follower is 96 um
 (11.8 mS, 57 fF), and together with its sink it adds about 0.14 to F against the 0.11 budgeted. The whole
-LNA still reads 2.96 dB at tt (`noise`).
+LNA still reads 2.96 dB at tt (`noise`, `make`).
 
-## Follower linearity (`tran`, tt)
+## Follower linearity (scratch bench: `lna_buf` alone, and `tran` with a larger tone, tt)
 
 The follower's IIP3 is about 1.09 V per tone at its input, about -7 dBm referred to the LNA input, where
-the plan assumed -2 dBm; the whole LNA's gain drops from 19.13 dB at -30 dBm to 17.87 dB at -15 dBm.
+the plan assumed -2 dBm. The whole LNA's gain drops from 19.13 dB at -30 dBm (`tran`, as kept) to
+18.86 dB at -20 dBm and 17.87 dB at -15 dBm (the same deck with the tone raised, not kept).
 0.8 mA cannot slew 150 fF plus parasitics at 2.44 GHz beyond about 0.3 V. This is not fixed yet. The IIP3
 row is judged on the model, which is not built, and the fix (a larger sink current, about 1.4 mW more at
 tt, or a class-AB sink driven from the opposite drain) is chosen with it.
@@ -65,8 +69,17 @@ floor, and under the fault the run now reads -49 dB and misses `function_tt`.
 ## Common-mode stability margin below its budget (`sp`, every corner)
 
 The plan budgets mu_cm at 1.5 or more, to cover the cross corner of fast devices with high MIM that CI
-does not run. The schematic gives 1.33 at ss_cold (sample 10) and 1.39 at ff, 1.98 V, -40 C with high MIM
+does not run. The schematic gives 1.33 at ss_cold (sample 10, `signoff run`) and 1.39 at ff, 1.98 V, -40 C with high MIM
 (`make review`). Both minima sit at the top of the 10 MHz to 20 GHz range and still fall above it, where
 the followers and the drain tanks leave little loss. The row's limit of 1 is met everywhere, and a
 common-mode kick into both drains rings down to 0.02 % within 15 ns, so the budget is left open for the
 extracted core, where it will be measured again.
+
+## The start-up bench voided a dead reference (`startup` under `startup_dead.patch`, tt)
+
+Once the start-up measurement moved into `benches/startmeas.ctl`, its check that the current has settled
+within 2 % of its final value failed on a reference that never starts. Its 15 nA drifts by several percent
+in the last 10 us, so the run stopped with an error instead of reading a current far under the 1 mA row.
+The band now has a floor of 20 uA (2 % of 1 mA), and a current that never leaves it reads a settle time of
+0. Under the fault the bench reads 1.4e-5 mA at tt and the current row fails. A known-answer case
+(`start_dead` in `tests/transient.group.tcl`) holds it.
