@@ -10,53 +10,55 @@ C {devices/iopin.sym} 120 -100 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} 240 -100 0 0 {name=p3 lab=DREP}
 C {devices/iopin.sym} 360 -100 0 0 {name=p4 lab=VREP}
 C {devices/iopin.sym} 480 -100 0 0 {name=p5 lab=NBIAS}
-C {sky130_fd_pr/nfet_01v8.sym} 60 40 0 0 {name=MN1 W=9 L=0.5 nf=3 mult=1 ad=1.74 as=1.74 pd=13.16 ps=13.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 60 40 0 0 {name=MN1 W=18 L=1 nf=3 mult=1 ad=3.48 as=3.48 pd=25.16 ps=25.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 10 0 0 {name=l1 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 40 40 0 0 {name=l2 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 80 70 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 80 40 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {MN1 core unit: 3 x 3 um, L 0.5 at I_ref 20 uA. L 0.5, not
+T {MN1 core unit: 3 x 6 um, L 1 at I_ref 20 uA. Long, not
 the pair's 0.15: at 0.15 I_ref rose 34 % from 1.62 to 1.98
-V, at 0.5 it rises 6 %} 0 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 40 0 0 {name=MN2 W=36 L=0.5 nf=12 mult=1 ad=5.22 as=6.09 pd=39.48 ps=46.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+V. Area four times that of L 0.5 halves its share of the
+supply current's mismatch spread} 0 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 40 0 0 {name=MN2 W=72 L=1 nf=12 mult=1 ad=10.44 as=12.18 pd=75.48 ps=88.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 10 0 0 {name=l5 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 600 40 0 0 {name=l6 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 640 70 0 0 {name=l7 sig_type=std_logic lab=NS}
 C {devices/lab_pin.sym} 640 40 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {MN2: K = 4, four times MN1's fingers (12 x 3 um), same L} 560 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1180 40 0 0 {name=RREF W=1 L=8.1 model=res_high_po spiceprefix=X mult=1}
+T {MN2: K = 4, four times MN1's fingers (12 x 6 um), same L} 560 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1180 40 0 0 {name=RREF W=2 L=16.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1180 10 0 0 {name=l9 sig_type=std_logic lab=NS}
 C {devices/lab_pin.sym} 1180 70 0 0 {name=l10 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1160 40 0 0 {name=l11 sig_type=std_logic lab=VSS}
-T {RREF: gm(MN1) = 1/R, about 3.0 kohm of res_high_po (1 x 8.1
-um), trimmed for 88 uA into DREP at tt} 1120 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1740 40 0 0 {name=MP3 W=80 L=1 nf=5 mult=1 ad=13.92 as=13.92 pd=97.74 ps=97.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {RREF: gm(MN1) = 1/R, about 3.0 kohm of res_high_po (2 x
+16.2 um, four times the area of 1 x 8.1 for matching)} 1120 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1740 40 0 0 {name=MP3 W=160 L=2 nf=10 mult=1 ad=23.2 as=27.84 pd=162.9 ps=195.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1760 70 0 0 {name=l12 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 1720 40 0 0 {name=l13 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 1760 10 0 0 {name=l14 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1760 40 0 0 {name=l15 sig_type=std_logic lab=VDD}
-T {MP3 mirror diode: 5 x 16 um, L 1, 4 uA a finger, near weak
+T {MP3 mirror diode: 10 x 16 um, L 2, 2 uA a finger, near weak
 inversion. pfet_01v8, not lvt: with lvt, MP5 gave 19 % too
 little at ss_cold} 1680 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 60 340 0 0 {name=MP4 W=80 L=1 nf=5 mult=1 ad=13.92 as=13.92 pd=97.74 ps=97.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 60 340 0 0 {name=MP4 W=160 L=2 nf=10 mult=1 ad=23.2 as=27.84 pd=162.9 ps=195.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 370 0 0 {name=l16 sig_type=std_logic lab=NG}
 C {devices/lab_pin.sym} 40 340 0 0 {name=l17 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 80 310 0 0 {name=l18 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 80 340 0 0 {name=l19 sig_type=std_logic lab=VDD}
 T {MP4: feeds MN1, 1:1 with MP3} 0 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 340 0 0 {name=MP5 W=352 L=1 nf=22 mult=1 ad=51.04 as=55.68 pd=358.38 ps=390.96 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 620 340 0 0 {name=MP5 W=2656 L=2 nf=166 mult=1 ad=385.12 as=389.76 pd=2703.14 ps=2735.72 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 370 0 0 {name=l20 sig_type=std_logic lab=DREP}
 C {devices/lab_pin.sym} 600 340 0 0 {name=l21 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 640 310 0 0 {name=l22 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 640 340 0 0 {name=l23 sig_type=std_logic lab=VDD}
-T {MP5 replica feed: 22 fingers, 88 uA = I_pair/25 at tt;
-within 4 % down to 0.23 V across it (ss_cold, 1.62 V)} 560 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1180 340 0 0 {name=MP6 W=160 L=1 nf=10 mult=1 ad=23.2 as=27.84 pd=162.9 ps=195.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MP5 replica feed: 166 fingers, about 0.33 mA = I_pair/6.5
+at tt. L 2 with MP3 and MP4 four times their L 1 area: MP3 set
+the largest share of the current's spread after the replica} 560 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1180 340 0 0 {name=MP6 W=320 L=2 nf=20 mult=1 ad=46.4 as=51.04 pd=325.8 ps=358.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 370 0 0 {name=l24 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 1160 340 0 0 {name=l25 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 1200 310 0 0 {name=l26 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1200 340 0 0 {name=l27 sig_type=std_logic lab=VDD}
-T {MP6: 10 fingers, 40 uA into the NBIAS diode} 1120 390 0 0 0.2 0.2 {}
+T {MP6: 20 fingers, 40 uA into the NBIAS diode} 1120 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1740 340 0 0 {name=MN7 W=4 L=0.5 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1760 310 0 0 {name=l28 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 1720 340 0 0 {name=l29 sig_type=std_logic lab=NBIAS}

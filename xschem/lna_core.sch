@@ -14,13 +14,13 @@ C {devices/iopin.sym} 0 -250 0 0 {name=p6 lab=SN}
 C {devices/iopin.sym} 0 -220 0 0 {name=p7 lab=VREP}
 C {devices/iopin.sym} 0 -190 0 0 {name=p8 lab=DREP}
 C {devices/iopin.sym} 0 -160 0 0 {name=p9 lab=VSS}
-T {pair: 100 fingers of 3 um give Cgs near 0.3 pF and gm near 32 mS at 2.2 mA} 160 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1 W=300 L=0.15 nf=100 mult=1 ad=43.5 as=44.37 pd=329 ps=335.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {pair: 104 fingers of 3 um (four groups of 26, each ending on sources) give Cgs near 0.3 pF and gm near 32 mS at 2.2 mA} 160 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1 W=312 L=0.15 nf=104 mult=1 ad=45.24 as=46.11 pd=342.16 ps=348.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l1 lab=DP}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l2 lab=GP}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l3 lab=SP}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l4 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M2 W=300 L=0.15 nf=100 mult=1 ad=43.5 as=44.37 pd=329 ps=335.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 0 0 0 {name=M2 W=312 L=0.15 nf=104 mult=1 ad=45.24 as=46.11 pd=342.16 ps=348.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l5 lab=DN}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l6 lab=GN}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l7 lab=SN}
@@ -32,8 +32,8 @@ C {devices/lab_pin.sym} 200 280 0 0 {name=l10 lab=DP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 250 0 0 {name=C2 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 220 0 0 {name=l11 lab=GP}
 C {devices/lab_pin.sym} 500 280 0 0 {name=l12 lab=DN}
-T {replica: same L and finger, 4 fingers, carries I_pair / 25} 660 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MR W=12 L=0.15 nf=4 mult=1 ad=1.74 as=2.61 pd=13.16 ps=19.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {replica: same L and finger, 16 fingers, carries I_pair / 6.5; the area keeps its share of the current's mismatch spread near 2 %} 660 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MR W=48 L=0.15 nf=16 mult=1 ad=6.96 as=7.83 pd=52.64 ps=59.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l13 lab=DREP}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l14 lab=VREP}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l15 lab=VSS}
