@@ -1,14 +1,22 @@
 *ng_script
 * Neutralization residual from the neut fixture
-* Sourced after the fixture's operating point; the first line makes ngspice run it as commands.
 .control
+* stop unless the deck named its drain nets
+if $?neut_dp = 0
+  echo "Error: neut.ctl needs neut_dp and neut_dn, the driven drain nets"
+  quit 1
+end
+if $?neut_dn = 0
+  echo "Error: neut.ctl needs neut_dp and neut_dn, the driven drain nets"
+  quit 1
+end
 alter @vdn[acphase] = 180
 * differential drive
 echo "neut: differential drive"
 ac lin 1 2.44e9 2.44e9
 let ip = -i(vagp)
 let in = -i(vagn)
-let y12dd = ((ip - in)/2) / ((v(xlna.dp) - v(xlna.dn))/2)
+let y12dd = ((ip - in)/2) / ((v($neut_dp) - v($neut_dn))/2)
 let cdd = -imag(y12dd)/(2*pi*frequency)
 let cdd_ff = 1e15*cdd
 set neut_dd = $curplot
@@ -19,7 +27,7 @@ alter @vdn[acphase] = 0
 ac lin 1 2.44e9 2.44e9
 let ip = -i(vagp)
 let in = -i(vagn)
-let y12cc = ((ip + in)/2) / ((v(xlna.dp) + v(xlna.dn))/2)
+let y12cc = ((ip + in)/2) / ((v($neut_dp) + v($neut_dn))/2)
 let ccc = -imag(y12cc)/(2*pi*frequency)
 let ccc_ff = 1e15*ccc
 

@@ -1,14 +1,5 @@
 *ng_script
 * RF measurement
-* The first line makes ngspice's source run this file as commands and keep the loaded circuit.
-* A deck names its plots, then sources this file:
-*   set rfmeas_band = <sp plot over 2.40-2.48 GHz>      s11_max_db, s12_db, s21_db
-*   set rfmeas_wide = <sp plot over 10 MHz-20 GHz>      mu_min, mu_cm_min
-*   set rfmeas_noise = <noise1 plot over 2.40-2.48 GHz> nf_max_db
-* sp ports: 1 RFIN_P, 2 RFIN_N, 3 RFOUT_P, 4 RFOUT_N, 50 ohm each, so Sdd has a 100 ohm and Scc a
-* 25 ohm reference. noise: the input source is the differential EMF, behind 100 ohm of noiseless
-* source resistance. A missing plot or vector, a NaN or a sweep that misses its range prints Error
-* and quits with exit code 1 before any figure is printed.
 .control
 
 * results in a plot of their own

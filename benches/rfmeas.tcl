@@ -1,10 +1,4 @@
 # Largest noise contributors
-#
-# tclsh rfmeas.tcl FILE ?FREQ? ?COUNT?
-# FILE: a noise1 plot from .noise with pts_per_summary, written by wrdata with wr_vecnames and
-# wr_singlescale. Prints the COUNT (5) devices of most output noise at FREQ (2.44e9 Hz), each with
-# what it adds to F: (onoise_device / onoise_spectrum)^2 (F - 1), F - 1 as rfmeas.ctl has it.
-# No line is "name = number", so none is taken for a figure.
 
 proc fail {message} {
     puts "Error: rfmeas.tcl: $message"

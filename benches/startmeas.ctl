@@ -1,19 +1,5 @@
 *ng_script
 * Start-up measurement
-* The first line makes ngspice's source run this file as commands and keep the loaded circuit.
-* A deck runs a transient past the end of its supply ramp, then sets these vectors in that plot
-* and sources this file:
-*   sm_idd     supply current drawn by the IP, A, on the transient's time points
-*   sm_tramp   the end of the supply ramp, s
-* Figures: ifin (meas), the mean of sm_idd over the last 10 us of the run; tlast (meas), the last
-* time sm_idd crosses the edge of the band of 2 % around ifin; settle_us, tlast less sm_tramp, or
-* 0 when the current last left the band before the ramp's end; idd_ma, ifin in mA.
-* The band is 2 % of ifin, but never narrower than 20 uA, so that a reference that never starts
-* (nA that drift) is measured and fails the current row rather than voiding the run. A current that
-* never leaves the band settled before the ramp's end, and reads 0.
-* The last 10 us must follow the ramp's end and stay inside the band. A missing vector, a NaN, a
-* run too short, a final current of zero or less, a current that never settles, or a failed
-* measure prints Error and quits with exit code 1 before any figure is printed.
 .control
 
 * constants: final-value window, band

@@ -1,8 +1,4 @@
 initio-lna startup: bias start-up after a supply ramp
-* settle_us: time from the end of the ramp until the supply current stays within 2 % of its
-* final value; idd_ma: that final value, the mean of the last 10 us of a run 60 us past the
-* ramp, so the 2 % band is judged over 50 us beyond the 10 us limit; measured by
-* startmeas.ctl. No tone.
 
 .include $ROOT/spice/lna.spice
 

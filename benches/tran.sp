@@ -1,8 +1,4 @@
 initio-lna tran: tone gain, supply power and pair V_DS after start-up
-* Supply ramp 0 -> vdd in 100 ns; a 2.44 GHz differential tone of -30 dBm available
-* from two real 50 ohm source resistors, switched on at ton once the bias has settled.
-* One fixed 10 ps step (41 points a cycle) for the whole run; DFT over 100 whole cycles,
-* measured by tranmeas.ctl.
 
 .include $ROOT/spice/lna.spice
 

@@ -1,21 +1,5 @@
 *ng_script
 * Tone transient measurement
-* The first line makes ngspice's source run this file as commands and keep the loaded circuit.
-* A deck runs a transient, linearizes it (a uniform time grid, from 1 us or more before the tone
-* to the end of the fit window), then sets these vectors in that plot and sources this file:
-*   tm_fin                 tone frequency, Hz
-*   tm_ton                 tone start, s
-*   tm_tw0, tm_tw1         fit window, s: after tm_ton, holding whole cycles of tm_fin
-*   tm_vin, tm_vout        differential input and output voltage, V
-*   tm_vdd, tm_idd         supply voltage, V, and the current it delivers to the IP, A
-*   tm_vdsp, tm_vdsn       drain-source voltage of each side of the pair, V
-* Figures: vin_pk_v and gain_db, the tone's peak input and its gain out over in, from a DFT at
-* tm_fin over the window; power_mw, the mean of tm_vdd*tm_idd over the window; vds_max_v, the
-* peak of either V_DS from tm_ton on; idd_tone_pct, the tone's share of the supply current.
-* The bias must have settled: the mean supply current over the first and the last 100 ns of the
-* microsecond before the tone differ by less than 1 % of it, or of 1 mA if it is smaller, so that
-* a dead bias is measured, not voided. A missing vector, a grid or window out of order, no tone,
-* a NaN or a moving bias prints Error and quits with exit code 1 before any figure is printed.
 .control
 
 * constants: guard span, drift limit, current floor, grid and window tolerances

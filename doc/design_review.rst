@@ -8,7 +8,7 @@ simulation. Each finding below has its
 fix, or the reason for none, and the test or run that covers it with its result. No limit was eased.
 
 Figures are from the schematic (no layout is drawn yet). "make review" means the design sweeps in
-``sweeps/``, recorded in ``docs/runs/review-tt.md``; "signoff run" means ``signoff run signoff/lna.toml``
+``sweeps/``, recorded in ``doc/runs/review-tt.md``; "signoff run" means ``signoff run signoff/lna.toml``
 (four corners, ten mismatch samples where a row asks for them).
 
 First round

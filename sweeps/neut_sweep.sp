@@ -13,6 +13,8 @@ foreach percent 0 75 100 125 200
   let cn = $percent / 100 * $cn0
   alter c.xlna.xcore.xc1.c1 capacitance = $&cn
   alter c.xlna.xcore.xc2.c1 capacitance = $&cn
+  set neut_dp = xlna.dp
+  set neut_dn = xlna.dn
   source $ROOT/benches/neut.ctl
   echo "residual_pct_cn$percent = $&residual_pct"
 end

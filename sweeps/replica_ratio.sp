@@ -19,7 +19,8 @@ save @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[id] @m.xlna.xcore.xmr.msky130_fd
 run
 meas tran ipair avg @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[id] from=5u to=6u
 meas tran irep avg @m.xlna.xcore.xmr.msky130_fd_pr__nfet_01v8[id] from=5u to=6u
-let ratio = ipair / (25 * irep)
+* the replica has 16 of the pair's 104 fingers
+let ratio = ipair / (6.5 * irep)
 let ipair_ma = 1000 * ipair
 let irep_ua = 1e6 * irep
 echo "ipair_ma = $&ipair_ma"

@@ -1,14 +1,4 @@
 # Known-answer tests
-#
-# tclsh tests/run.tcl ?PATTERN ...?
-# Runs every test (or those whose group/name matches a glob PATTERN), prints one line per test as it
-# goes, and ends with "N passed, N failed"; the exit code is 1 on any failure. A test that cannot run
-# (no ngspice, a missing deck, a time-out, a crash) fails.
-#
-# Adding tests: a `group NAME { test NAME { ... } ... }` block below, or in a file tests/NAME.group.tcl,
-# which this one sources. A test body is Tcl; `spice DECK` runs tests/cases/DECK.sp with ngspice ($ROOT
-# in the deck becomes the project's root) and returns its result, which `clean`, `near`, `below`,
-# `fails_loudly` and `check` judge. Every check that fails is reported; a Tcl error fails the test.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
@@ -507,6 +497,85 @@ group rfmeas {
             set failed [catch {exec tclsh [file join $::root benches rfmeas.tcl] $table 2>@1} output]
             check {$failed && [regexp -line {^Error} $output]} "rfmeas.tcl passed a table with $why: $output"
         }
+    }
+}
+
+# ---- results table: scripts/results.tcl on saved outputs of signoff sim ----
+# Runs results.tcl with ARGS; returns a dict: deck, code (exit code), output (stdout and stderr).
+proc results {args} {
+    set script [file join $::root scripts results.tcl]
+    if {![file readable $script]} { error "no script $script" }
+    set failed [catch {exec tclsh $script {*}$args 2>@1} output options]
+    set code 0
+    if {$failed} {
+        set reason [dict get $options -errorcode]
+        if {[lindex $reason 0] ne "CHILDSTATUS"} { error "results.tcl did not run: $output" }
+        set code [lindex $reason 2]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    dict create deck "results.tcl $args" code $code output $output
+}
+
+# The run failed with CODE and printed an error line matching PATTERN.
+proc refused {result code pattern} {
+    set deck [dict get $result deck]
+    if {[dict get $result code] != $code} { problem "$deck: exit code [dict get $result code], expected $code" }
+    if {![regexp -line "^error: .*$pattern" [dict get $result output]]} {
+        problem "$deck: no error line matching '$pattern': [dict get $result output]"
+    }
+}
+
+# Saved outputs: sim_sp_tt.txt from `signoff sim signoff/lna.toml sp --corner tt`, sim_neut_tt.txt from
+# the same with neut, sim_startup_tt.txt with startup and --samples 0; sim_sp_cut.txt and sim_sp_nan.txt
+# are sim_sp_tt.txt with one line damaged.
+proc saved {name} { file join $::cases $name.txt }
+
+group results {
+    test both_lines {
+        # sp at tt with ten samples: the nominal line in the value column, the mismatch line beside it
+        set r [results --from [saved sim_sp_tt] sp]
+        set out [dict get $r output]
+        check {[dict get $r code] == 0} "exit code [dict get $r code]: $out"
+        check {![regexp -line {^error} $out]} "an error line: $out"
+        foreach {name value spread} {
+            idd_op_ma 6.4312 {6.3277..6.8141 (sigma 0.147)}
+            s11_max_db -18.683 {-19.267..-18.575 (sigma 0.216)}
+            mu_cm_min 1.4104 {1.4022..1.4262 (sigma 0.00821)}
+        } {
+            check {[string first "| sp.$name | $value | $spread |" $out] >= 0} "no row sp.$name | $value | $spread: $out"
+        }
+        check {[llength [regexp -all -inline -line {^\| sp\.} $out]] == 7} "not seven sp rows: $out"
+    }
+
+    test variants {
+        # startup at two ramps, --samples 0: one row per figure and ramp, values as printed
+        set r [results --from [saved sim_startup_tt] startup]
+        set out [dict get $r output]
+        check {[dict get $r code] == 0} "exit code [dict get $r code]: $out"
+        check {[string first "| startup.settle_us (tramp=1u) | 0.62068 |" $out] >= 0} "no settle_us at 1 us: $out"
+        check {[string first "| startup.tlast (tramp=100u) | 9.7316e-05 |" $out] >= 0} "tlast at 100 us not as printed: $out"
+    }
+
+    test garbled {
+        # a mismatch line cut short, and a NaN in the nominal line: each fails and names the figure
+        refused [results --from [saved sim_sp_cut] sp] 1 {unparsed figure 'vout_op_v=0\.52277\.\.0\.56133\(sigma'}
+        refused [results --from [saved sim_sp_nan] sp] 1 {unparsed figure 's11_max_db=nan'}
+    }
+
+    test mismatch_alone {
+        # neut's rows all ask for samples, so signoff sim prints its mismatch line alone:
+        # a saved output without the nominal line fails
+        refused [results --from [saved sim_neut_tt] neut] 1 {no nominal line}
+    }
+
+    test absent {
+        # a bench missing from the saved output, a missing file, bad options
+        refused [results --from [saved sim_sp_tt] ac] 1 {ac printed no figures}
+        refused [results --from [saved no_such_output] sp] 2 {cannot read the saved output}
+        refused [results --from] 2 {--from needs a value}
+        refused [results --from [saved sim_sp_tt] sp --corner tt] 2 {options go before the bench names}
+        refused [results --form [saved sim_sp_tt] sp] 2 {unknown option}
+        refused [results --from [saved sim_sp_tt]] 2 {no bench named}
     }
 }
 

@@ -1,7 +1,4 @@
 # Transient measurement tests
-#
-# benches/tranmeas.ctl (tran bench) and benches/startmeas.ctl (startup bench) on ideal sources
-# whose figures are known in closed form. Sourced by tests/run.tcl.
 
 set tran_figures {vin_pk_v gain_db power_mw vds_max_v idd_tone_pct}
 set start_figures {settle_us idd_ma tlast}
@@ -118,25 +115,31 @@ group transient {
 
     # ---- the benches run this code ----
     test benches_source {
-        # each bench sets every input named in its control file's header and sources it
+        # each bench sets every input that its control file reads, and sources it;
+        # doc/measurements.md names every input
+        set guide [file join $::root doc measurements.md]
         foreach {bench ctl prefix} {tran tranmeas tm start startmeas sm} {
             set deck [file join $::root benches [expr {$bench eq "start" ? "startup" : $bench}].sp]
             set code [file join $::root benches $ctl.ctl]
-            foreach file [list $deck $code] {
+            foreach file [list $deck $code $guide] {
                 if {![file readable $file]} { error "no file $file" }
             }
             set in [open $code]
-            set header [read $in]
+            set program [read $in]
             close $in
             set in [open $deck]
             set text [read $in]
             close $in
-            check {[string match {\*ng_script*} $header]} "$ctl.ctl does not begin with *ng_script"
+            set in [open $guide]
+            set page [read $in]
+            close $in
+            check {[string match {\*ng_script*} $program]} "$ctl.ctl does not begin with *ng_script"
             set names [lsort -unique [regexp -all -inline -line "\\m${prefix}_\\w+" \
-                [join [lsearch -all -inline -regexp [split $header "\n"] {^\*}] "\n"]]]
-            check {[llength $names] > 0} "$ctl.ctl names no inputs"
+                [join [lsearch -all -inline -regexp -not [split $program "\n"] {^\*}] "\n"]]]
+            check {[llength $names] > 0} "$ctl.ctl reads no inputs"
             foreach name $names {
                 check {[regexp -line "^let $name = " $text]} "[file tail $deck] does not set $name"
+                check {[string first "`$name`" $page] >= 0} "doc/measurements.md does not name $name"
             }
             check {[regexp -line "^source \\\$ROOT/benches/$ctl.ctl\$" $text]} "[file tail $deck] does not source $ctl.ctl"
         }

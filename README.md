@@ -71,7 +71,7 @@ make test     # the project's tests, then signoff run on each configuration in s
 ```
 
 Other targets run one bench at tt (`make gain`, `make sp`, `make noise`, `make tran`, `make startup`,
-`make neut`) or the design sweeps (`make review`, recorded in `docs/runs/review-tt.md`).
+`make neut`) or the design sweeps (`make review`, recorded in `doc/runs/review-tt.md`).
 
 | port | direction | description |
 |---|---|---|
@@ -91,4 +91,4 @@ Other targets run one bench at tt (`make gain`, `make sp`, `make noise`, `make t
 | `tests/` | `run.tcl` with known-answer cases in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | the configuration `lna.toml`, the locked limits `lna.limits.toml`, and `pending` |
 | `doc/design_review.rst` | the design review: each finding, its fix and the run that covers it |
-| `docs/design-notes.md` | design failures met on the way, with cause and fix |
+| `doc/design-notes.md` | design failures met on the way, with cause and fix |

@@ -1,0 +1,213 @@
+# Measurements
+
+This page tells you how the benches' measurement code is called, which variables and vectors it takes,
+and what it prints; then how the results table and the known-answer tests are run. The benches are plain
+ngspice decks in `benches/`. You run one with `signoff sim signoff/lna.toml BENCH --corner tt` (or
+`make BENCH`); signoff supplies the models, the temperature, the seed, `{vdd}` and the cells, and sets
+`$ROOT` to the project's root.
+
+Every figure is printed as a line `name = value`, which is what signoff reads and judges. The measurement
+code checks its inputs before it prints anything: a missing plot or vector, a NaN, or a sweep or run that
+misses its range prints a line starting with `Error` and quits ngspice with exit code 1 before any figure
+is printed, so a broken run never gives a figure.
+
+## Control files
+
+`benches/rfmeas.ctl`, `benches/tranmeas.ctl`, `benches/startmeas.ctl` and `benches/neut.ctl` are ngspice
+control files. Each begins with the line `*ng_script`: that first line makes ngspice's `source` command
+run the file as commands and keep the loaded circuit. Keep it as the first line of any control file that
+you add. You run your analyses in the deck's `.control` block, set the inputs that the file names, and
+then source it, for example `source $ROOT/benches/tranmeas.ctl`.
+
+### RF figures: `benches/rfmeas.ctl`
+
+You name the plots that your deck has made, then source the file. Set any of these variables (at least
+one; with none set it stops with an error):
+
+| variable | plot | figures |
+|---|---|---|
+| `rfmeas_band` | `sp` plot over 2.40-2.48 GHz | `s11_max_db`, `s12_db`, `s21_db` |
+| `rfmeas_wide` | `sp` plot over 10 MHz-20 GHz | `mu_min`, `mu_cm_min` |
+| `rfmeas_noise` | `noise1` plot over 2.40-2.48 GHz | `nf_max_db` |
+
+Number the `sp` ports 1 RFIN_P, 2 RFIN_N, 3 RFOUT_P, 4 RFOUT_N, 50 ohm each, so that Sdd has a 100 ohm
+and Scc a 25 ohm reference. For noise, make the input source the differential EMF, behind 100 ohm of
+noiseless source resistance. `s11_max_db` is the worst Sdd11 over the band's points; `s12_db` and `s21_db`
+are Sdd12 and Sdd21 at 2.44 GHz, interpolated between the band's points that bracket it; `mu_min` and
+`mu_cm_min` are the least differential and common-mode stability factors mu over the wide sweep's points
+in 10 MHz-20 GHz; `nf_max_db` is the worst noise figure over the band, with the source's 290 K noise
+added by calculation. The figures are printed with `print`, once all are known. The file works in a plot
+of its own and unsets the three variables when it ends.
+
+`benches/sp.sp` calls it so:
+
+```
+sp lin 17 2.40g 2.48g
+set rfmeas_band = $curplot
+sp dec 40 10meg 25g
+set rfmeas_wide = $curplot
+source $ROOT/benches/rfmeas.ctl
+```
+
+A log sweep stops short of its end, so run the wide sweep past 20 GHz; `rfmeas.ctl` keeps 10 MHz-20 GHz.
+
+### Tone transient: `benches/tranmeas.ctl`
+
+Your deck runs a transient, linearizes it (a uniform time grid, from 1 us or more before the tone to the
+end of the fit window), then sets these vectors in that plot and sources the file:
+
+| vector | meaning |
+|---|---|
+| `tm_fin` | tone frequency, Hz |
+| `tm_ton` | tone start, s |
+| `tm_tw0`, `tm_tw1` | fit window, s: after `tm_ton`, holding whole cycles of `tm_fin` |
+| `tm_vin`, `tm_vout` | differential input and output voltage, V |
+| `tm_vdd`, `tm_idd` | supply voltage, V, and the current it delivers to the IP, A |
+| `tm_vdsp`, `tm_vdsn` | drain-source voltage of each side of the pair, V |
+
+It prints these figures with `echo`:
+
+- `vin_pk_v` and `gain_db`: the tone's peak input, and its gain out over in, from a DFT at `tm_fin` over
+  the window;
+- `power_mw`: the mean of `tm_vdd*tm_idd` over the window;
+- `vds_max_v`: the peak of either V_DS from `tm_ton` on;
+- `idd_tone_pct`: the tone's share of the supply current.
+
+The bias must have settled: the mean supply current over the first and the last 100 ns of the microsecond
+before the tone must differ by less than 1 % of it, or of 1 mA if it is smaller, so that a dead bias is
+measured, not voided. A missing vector, a grid or window out of order, no tone, a NaN or a moving bias
+prints Error and quits with exit code 1 before any figure is printed.
+
+### Start-up: `benches/startmeas.ctl`
+
+Your deck runs a transient past the end of its supply ramp, then sets these vectors in that plot and
+sources the file:
+
+| vector | meaning |
+|---|---|
+| `sm_idd` | supply current drawn by the IP, A, on the transient's time points |
+| `sm_tramp` | the end of the supply ramp, s |
+
+It prints four figures:
+
+- `ifin` (from `meas`): the mean of `sm_idd` over the last 10 us of the run;
+- `tlast` (from `meas`): the last time `sm_idd` crosses the edge of the band of 2 % around `ifin`;
+- `settle_us` (`echo`): `tlast` less `sm_tramp`, or 0 when the current last left the band before the
+  ramp's end;
+- `idd_ma` (`echo`): `ifin` in mA.
+
+The band is 2 % of `ifin`, but never narrower than 20 uA, so that a reference that never starts (nA that
+drift) is measured and fails the current row rather than voiding the run. A current that never leaves
+the band settled before the ramp's end, and reads 0. The last 10 us must follow the ramp's end and stay
+inside the band. A missing vector, a NaN, a run too short, a final current of zero or less, a current
+that never settles, or a failed measure prints Error and quits with exit code 1 before any figure is
+printed.
+
+### Neutralization residual: `benches/neut.ctl`
+
+`benches/neut.sp` sources it after the fixture's operating point. It takes no variables: it works on
+the fixture of `benches/neut_fixture.spice`, setting the phase of the drain source `VDN` to 180 degrees
+(differential drive) and then 0 (common-mode drive), and reading the gate ammeters `VAGP` and `VAGN`. It prints `cgd_eff_ff`, `cn_eff_ff`, `residual_ff` and `residual_pct` with
+`echo`; the bench's section below gives their meaning.
+
+## Noise contributors: `benches/rfmeas.tcl`
+
+```
+tclsh rfmeas.tcl FILE ?FREQ? ?COUNT?
+```
+
+`FILE` is a `noise1` plot from `.noise` with `pts_per_summary`, written by `wrdata` with `wr_vecnames`
+and `wr_singlescale`. The script prints the `COUNT` (5) devices of most output noise at `FREQ`
+(2.44e9 Hz), each with what it adds to F: (onoise_device / onoise_spectrum)^2 (F - 1), with F - 1 as
+`rfmeas.ctl` has it, and the device's largest noise source. A kit resistor's `rbody` and `rhead` count as
+one device. No line it prints is `name = number`, so none is taken for a figure. Bad input (a file it
+cannot read, a NaN, no point within 0.1 % of `FREQ`, among others) prints a line starting with
+`Error: rfmeas.tcl:` and exits with code 1. `benches/noise.sp` calls it so:
+
+```
+setplot noise1
+set wr_vecnames
+set wr_singlescale
+wrdata noise_contrib.txt all
+shell tclsh $ROOT/benches/rfmeas.tcl noise_contrib.txt 2.44e9 5
+```
+
+## The transient and neutralization benches
+
+### `benches/tran.sp`
+
+The supply ramps from 0 to vdd in 100 ns; a 2.44 GHz differential tone of -30 dBm, available from two real
+50 ohm source resistors, is switched on at `ton` once the bias has settled. The run has one fixed 10 ps
+step (41 points a cycle) throughout; the DFT spans 100 whole cycles and is measured by `tranmeas.ctl`.
+
+### `benches/startup.sp`
+
+`settle_us` is the time from the end of the ramp until the supply current stays within 2 % of its final
+value; `idd_ma` is that final value, the mean of the last 10 us of a run 60 us past the ramp, so the 2 %
+band is judged over 50 us beyond the 10 us limit. Both are measured by `startmeas.ctl`. There is no tone.
+
+### `benches/neut.sp`
+
+A design bench, with no row of the specification. The pair's gates GP/GN and drains DP/DN are nets of the
+top, reached by their flattened names (`xlna.gp` ...), so the pair is measured in the whole LNA as built:
+its wiring, R_g, followers and bias. Each gate goes to AC ground through a 1 nF capacitor and a 0 V
+ammeter; each drain is driven through 1 nF from an AC source. The capacitors keep the DC bias; at 2.44 GHz
+they are 0.065 ohm. The bias must have started: an operating point without bias current voids the run.
+
+The reverse admittance is taken per side, in the half-circuit convention: Y12 = i_gate,in / v_drain, with
+i_d = (i_p - i_n)/2, v_d = (v_p - v_n)/2 and i_c = (i_p + i_n)/2, v_c = (v_p + v_n)/2.
+
+- Differential drive: -Im(Y12_dd)/w = Cgd_eff - C_N (positive when under-neutralized).
+- Common-mode drive: -Im(Y12_cc)/w = Cgd_eff + C_N.
+
+## The results table: `scripts/results.tcl`
+
+```
+tclsh scripts/results.tcl ?--config CONFIG? ?--corner CORNER? ?--at NAME=VALUES? ?--from FILE? BENCH ...
+```
+
+It runs `signoff sim CONFIG BENCH --corner CORNER` for each bench (CONFIG is `signoff/lna.toml` and
+CORNER `tt` unless you name others; `--at` is passed on) and prints a Markdown table of every figure.
+`make` calls it on every bench at tt, and `make review` on the design sweeps of `sweeps/design.toml`.
+
+It reads these lines of `signoff sim`'s output:
+
+- `BENCH CORNER ?VARIANT?: NAME=VALUE, ...`, the nominal figures, in the value column; a figure that the
+  bench printed more than once reads `LEAST..GREATEST`. A variant (`tramp=1u`, or one set by `--at`) is
+  added to each figure's name.
+- `BENCH CORNER ?VARIANT? mismatch: NAME=LEAST..GREATEST(sigma S), ...`, which `signoff sim` prints for a
+  bench whose rows ask for mismatch samples, in a column of its own. A figure alike in every sample reads
+  `NAME=VALUE`.
+
+It skips signoff's verdict lines (`row ...`, `note: ...`, `Not a sign-off. ...`). Any other line, a
+figure that is not a number, a line printed twice, or a bench that printed no figures is an error. When
+every row of a bench asks for samples, `signoff sim` prints its mismatch line alone (`neut` here); the
+script then runs that bench again with `--samples 0` for its nominal figures.
+
+With `--from FILE` it reads a saved output of `signoff sim` (one or more benches) in place of running it;
+each bench that you name must have a nominal line in it. The exit code is 0 when every figure was read,
+1 when a run failed or a line could not be read (the table shows what was read), and 2 for a bad option,
+a missing configuration or a saved output that cannot be read.
+
+## Known-answer tests: `tests/run.tcl`
+
+```
+tclsh tests/run.tcl ?PATTERN ...?
+```
+
+It runs every test (or those whose `group/name` matches a glob `PATTERN`), prints one line per test as it
+goes, and ends with `N passed, N failed`; the exit code is 1 on any failure. A test that cannot run (no
+ngspice, a missing deck, a time-out, a crash) fails. When a test fails, the logs stay in a folder under
+`$TMPDIR` (or `/tmp`), which the line `logs kept in ...` names.
+
+Among the groups are `rfmeas` (`rfmeas.ctl` and `rfmeas.tcl` on networks whose figures are known in closed
+form), `results` (`scripts/results.tcl` on saved outputs of `signoff sim` in `tests/cases/sim_*.txt`), and
+`transient` in `tests/transient.group.tcl` (`tranmeas.ctl` and `startmeas.ctl` on ideal sources whose
+figures are known in closed form, and a check that the `tran` and `startup` benches set every input that
+their control file reads and source it).
+
+To add tests, write a `group NAME { test NAME { ... } ... }` block in `tests/run.tcl`, or in a file
+`tests/NAME.group.tcl`, which `run.tcl` sources. A test body is Tcl; `spice DECK` runs
+`tests/cases/DECK.sp` with ngspice (`$ROOT` in the deck becomes the project's root) and returns its
+result, which `clean`, `near`, `below`, `fails_loudly` and `check` judge. Every check that fails is
+reported; a Tcl error fails the test.

@@ -1,3 +1,0 @@
-# Review table
-
-The design review table, both rounds, is kept in `doc/design_review.rst`.
