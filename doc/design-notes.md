@@ -83,3 +83,15 @@ in the last 10 us, so the run stopped with an error instead of reading a current
 The band now has a floor of 20 uA (2 % of 1 mA), and a current that never leaves it reads a settle time of
 0. Under the fault the bench reads 1.4e-5 mA at tt and the current row fails. A known-answer case
 (`start_dead` in `tests/transient.group.tcl`) holds it.
+
+## Supply current spread under mismatch (`sp` at tt, ten samples)
+
+The first cut's supply current spread with sigma 0.287 mA over ten samples (4.8 % of 6.04 mA). A scratch
+bench that switched off mismatch in every device but one (the kit's `mult` scales only the mismatch draw)
+showed where the pair's current spread came from: the replica MR (sigma 0.19 mA of the pair's 4.3 mA),
+the reference's PMOS diode MP3 (0.09 mA), its core device MN1 (0.06 mA), then MP4, MN2 and RREF (0.03 to
+0.04 mA each). The replica alone at four times its area left sigma at 0.25 mA. The fix gives area to each:
+MR has 16 fingers of the pair's 3 um at L = 0.15 um (I_pair/6.5), the pair has 104 fingers so that it
+splits into four groups of 26 that end on sources, the reference's NMOS have L = 1 um and its PMOS
+L = 2 um at the same W/L, and RREF is 2 x 16.2 um. The `sp` bench then reads sigma 0.147 mA of 6.43 mA
+(2.3 %). The larger replica current costs 0.6 mW (`tran` power 11.6 mW at tt).
