@@ -63,23 +63,56 @@ build/lvs/lna_core_klayout.spice: build/lna_core.spice scripts/klayout_netlist.t
 	@mkdir -p build/lvs
 	tclsh scripts/klayout_netlist.tcl $< $@
 
-# run_lvs.py takes its deck from $PDK_ROOT/$PDK and names its outputs after the netlist: run it in
-# build/lvs with PDK at the deck. The deck ties no tap to the substrate, so the substrate is named VSS;
-# --set_schematic_simplify joins the netlist's parallel devices as the deck joins the layout's.
+# run_lvs.py takes its deck from $PDK_ROOT/$PDK, and the deck reads a relative netlist path from the
+# layout's folder: give PDK the deck's folder and every path whole. The deck ties no tap to the
+# substrate, so the substrate is named VSS; --set_schematic_simplify joins the netlist's parallel
+# devices as the deck joins the layout's.
+LVS_OUT := $(CURDIR)/build/lvs/lna_core_klayout
 lvs-klayout: build/lvs/lna_core_klayout.spice build/layout/lna_core.gds
 	@test -f $(KLAYOUT_LVS)/run_lvs.py || { echo "lvs-klayout: FAIL, no deck in $(KLAYOUT_LVS)"; exit 1; }
 	@test -n "$(PYTHON_EXE)" || { echo "lvs-klayout: FAIL, PYTHON_EXE is not set"; exit 1; }
-	@cd build/lvs && rm -f lna_core_klayout.log lna_core_klayout.lvsdb extracted_netlist_lna_core_klayout.cir && \
-	  { PDK=sky130A/libs.tech/klayout/lvs $(PYTHON_EXE) $(KLAYOUT_LVS)/run_lvs.py --design=../layout/lna_core.gds \
-	      --net=lna_core_klayout.spice --thr=1 --lvs_sub=VSS --set_schematic_simplify > lna_core_klayout.log 2>&1; \
-	    status=$$?; \
-	    if [ $$status -eq 0 ] && grep -q 'INFO : Congratulations! Netlists match' lna_core_klayout.log && \
-	       grep -qx ' X(lna_core LNA_CORE 1' lna_core_klayout.lvsdb; then \
-	      echo "lvs-klayout: PASS, the kit's KLayout deck matches build/layout/lna_core.gds to build/lna_core.spice"; \
-	    else \
-	      sed -n "s/^ *M([EW] B('\(.*\)'))$$/  \1/p" lna_core_klayout.lvsdb 2>/dev/null | head -20; \
-	      echo "  devices left unmatched: $$(grep -c '^   D([0-9]* () 0)$$' lna_core_klayout.lvsdb 2>/dev/null) drawn," \
-	        "$$(grep -c '^   D(() [0-9]* 0)$$' lna_core_klayout.lvsdb 2>/dev/null) in the netlist"; \
-	      echo "lvs-klayout: FAIL, deck exit status $$status, no match (build/lvs/lna_core_klayout.log, .lvsdb)"; \
-	      exit 1; \
-	    fi; }
+	@rm -f $(LVS_OUT).log $(LVS_OUT).lvsdb $(LVS_OUT).cir
+	@PDK=sky130A/libs.tech/klayout/lvs $(PYTHON_EXE) $(KLAYOUT_LVS)/run_lvs.py \
+	    --design=$(CURDIR)/build/layout/lna_core.gds --net=$(LVS_OUT).spice --report=$(LVS_OUT) \
+	    --output_netlist=$(LVS_OUT).cir --thr=1 --lvs_sub=VSS --set_schematic_simplify > $(LVS_OUT).log 2>&1; \
+	  status=$$?; \
+	  if [ $$status -eq 0 ] && grep -q 'INFO : Congratulations! Netlists match' $(LVS_OUT).log && \
+	     grep -qx ' X(lna_core LNA_CORE 1' $(LVS_OUT).lvsdb; then \
+	    echo "lvs-klayout: PASS, the kit's KLayout deck matches build/layout/lna_core.gds to build/lna_core.spice"; \
+	  else \
+	    sed -n "s/^ *M([EW] B('\(.*\)'))$$/  \1/p" $(LVS_OUT).lvsdb 2>/dev/null | head -20; \
+	    for id in $$(sed -n 's/^   D(\([0-9]*\) [^ ]* [^1])$$/\1/p' $(LVS_OUT).lvsdb 2>/dev/null | head -10); do \
+	      sed -n 's/^\([A-Z]\$$'"$$id"' .*\)/  drawn device not matched: \1/p' $(LVS_OUT).cir; \
+	    done; \
+	    test -f $(LVS_OUT).lvsdb && echo "  netlist devices not matched:" \
+	      "$$(grep -c '^   D([^ ]* [0-9]* [^1])$$' $(LVS_OUT).lvsdb)"; \
+	    grep -m3 '^ERROR' $(LVS_OUT).log | sed 's/^/  /'; \
+	    echo "lvs-klayout: FAIL, deck exit status $$status, no match (build/lvs/lna_core_klayout.log, .lvsdb)"; \
+	    exit 1; \
+	  fi
+
+# Drawn core: Magic runs the layout script into a scratch folder, and the GDS and .mag replace
+# the old ones only once both are written
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout layout-png
+layout: build/layout/lna_core.gds
+
+build/layout/lna_core.gds: layout/lna_core.tcl
+	@mkdir -p build/layout/new
+	@rm -f build/layout/new/*
+	@LAYOUT_OUT=build/layout/new magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl \
+	    </dev/null > build/layout/lna_core.log 2>&1; status=$$?; \
+	  grep '^lna_core' build/layout/lna_core.log; \
+	  if [ $$status -ne 0 ] || [ ! -s build/layout/new/lna_core.gds ] || [ ! -s build/layout/new/lna_core.mag ]; then \
+	    tail -5 build/layout/lna_core.log; \
+	    echo "layout: FAIL, Magic exit status $$status (build/layout/lna_core.log)"; exit 1; \
+	  fi
+	@mv build/layout/new/lna_core.mag build/layout/lna_core.mag
+	@mv build/layout/new/lna_core.gds $@
+
+# Picture of the drawn core for the docs, drawn by KLayout from the GDS
+layout-png: doc/lna_core_layout.png
+
+doc/lna_core_layout.png: build/layout/lna_core.gds scripts/layout_png.py
+	@test -n "$(PYTHON_EXE)" || { echo "layout-png: FAIL, PYTHON_EXE is not set"; exit 1; }
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/lna_core.gds $@

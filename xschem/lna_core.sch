@@ -45,3 +45,9 @@ C {devices/lab_pin.sym} 200 480 0 0 {name=l18 lab=SP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 450 0 0 {name=C4 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 420 0 0 {name=l19 lab=GN}
 C {devices/lab_pin.sym} 500 480 0 0 {name=l20 lab=SN}
+T {dummies: two fingers at each row end of the drawing, all on VSS; listed so that KLayout's LVS, which keeps shorted dummies, matches} 660 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 450 0 0 {name=MD W=24 L=0.15 nf=8 mult=1 ad=3.48 as=4.35 pd=26.32 ps=32.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 420 0 0 {name=l21 lab=VSS}
+C {devices/lab_pin.sym} 780 450 0 0 {name=l22 lab=VSS}
+C {devices/lab_pin.sym} 820 480 0 0 {name=l23 lab=VSS}
+C {devices/lab_pin.sym} 820 450 0 0 {name=l24 lab=VSS}

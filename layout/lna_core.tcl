@@ -1,0 +1,427 @@
+# lna_core layout
+
+# Keep the sizes equal to xschem/lna_core.sch (LVS compares them)
+set L        0.15  ;# channel length of pair, replica and dummies
+set WF       3.0   ;# finger width
+set NF_PAIR  104   ;# fingers of M1 and of M2, four groups of 26 each
+set NF_REP   16    ;# fingers of MR, two halves of 8 at the centroid
+set NF_DUM   2     ;# dummy fingers at each row end, all on VSS
+set CN_W     6.0   ;# C_N+ and C_N- (cap_mim_m3_1), um
+set CN_L     6.0
+set CEX_W    10.0  ;# C_ex+ and C_ex- (cap_mim_m3_1), um
+set CEX_L    10.0
+
+# Set the drawing constants (um)
+set P     0.48  ;# finger pitch: a 0.27 um poly pad at both ends of every finger, 0.21 apart
+set CE    0.145 ;# diffusion edge to the centre of the first source contact
+set GAP   0.6   ;# diffusion break between groups
+set BAR   0.86  ;# outer edge of a gate strap's landing beyond the diffusion
+set GSW   1.4   ;# gate strap width
+set SSW   1.7   ;# source strap width
+set DSW   1.65  ;# drain strap width
+set GBW   1.2   ;# gate bus width
+set BUSW  3.0   ;# source plane and drain bus width
+set Y1    1.3   ;# half the gap between the two rows
+
+# Take the sheet (ohm/sq) and contact (ohm/cut) resistances from the kit's Magic technology
+# file, extract section (typical corner)
+array set RS {poly 48.2 m1 0.125 m2 0.125 m3 0.047 m4 0.047}
+array set RC {pc 152.0 ndc 185.0 mcon 9.3 via1 4.5 via2 3.41 via3 3.41}
+# Take the cut rules of the kit's GDS output: border, size, spacing
+array set CUT {pc {0 0.17 0.17} ndc {0 0.17 0.17} mcon {0 0.17 0.19}
+               via1 {0.055 0.15 0.17} via2 {0.04 0.2 0.2} via3 {0.06 0.2 0.2}}
+
+set out build/layout
+if {[info exists env(LAYOUT_OUT)]} {set out $env(LAYOUT_OUT)}
+
+# Check the sizes the drawing plan needs
+if {$NF_PAIR % 8 != 0} {
+    puts stderr "lna_core.tcl: NF_PAIR must split into four groups of an even number of fingers"
+    exit 1
+}
+if {$NF_REP % 4 != 0} {
+    puts stderr "lna_core.tcl: NF_REP must split into two halves of an even number of fingers"
+    exit 1
+}
+if {$CN_W < 2.0 || $CN_L < 2.0 || $CN_L > 12.0 || $CEX_W < 2.0 || $CEX_L < 3.0} {
+    puts stderr "lna_core.tcl: MIM sides must be at least 2 um (C_ex's height 3 um), and C_N's height\
+        at most 12 um, so that C_ex+ still meets the source plane"
+    exit 1
+}
+set NG [expr {$NF_PAIR / 4}]
+set NR [expr {$NF_REP / 2}]
+
+# Paint and label through the current half's transform: T = 1 draws the P half,
+# T = -1 the N half, the P half turned by 180 degrees about the common centroid
+set T 1
+proc g {v} {format %.3f [expr {round($v * 200.0) / 200.0}]}
+proc rect {layer x1 y1 x2 y2} {
+    global T
+    set a [expr {$T * $x1}]; set b [expr {$T * $x2}]
+    set c [expr {$T * $y1}]; set d [expr {$T * $y2}]
+    box values [g [expr {min($a,$b)}]]um [g [expr {min($c,$d)}]]um \
+               [g [expr {max($a,$b)}]]um [g [expr {max($c,$d)}]]um
+    paint $layer
+}
+proc pin {name layer x y index} {
+    global T
+    set x [expr {$T * $x}]; set y [expr {$T * $y}]
+    box values [g [expr {$x - 0.1}]]um [g [expr {$y - 0.1}]]um \
+               [g [expr {$x + 0.1}]]um [g [expr {$y + 0.1}]]um
+    label $name c $layer
+    port make $index
+}
+# Count the cuts that the kit's GDS output puts along one side of a contact area (at least)
+proc cuts {kind len} {
+    global CUT
+    lassign $CUT($kind) b s p
+    expr {max(1, int(floor(($len - 2 * $b + $p) / ($s + $p) + 1e-6)))}
+}
+
+# Land a met3 strap on a gate bar: met1 and met2 pads out to BAR, via1 and via2.
+# e is the diffusion edge, s the outward direction
+proc landing {x1 x2 e s} {
+    global BAR
+    set a [expr {$e + $s * 0.13}]; set b [expr {$e + $s * $BAR}]
+    rect m1 $x1 $a $x2 $b
+    rect via1 [expr {$x1 + 0.03}] $a [expr {$x2 - 0.03}] [expr {$b - $s * 0.03}]
+    rect m2 $x1 $a $x2 $b
+    rect via2 [expr {$x1 + 0.045}] [expr {$a + $s * 0.025}] [expr {$x2 - 0.045}] [expr {$b - $s * 0.025}]
+}
+proc via3 {x1 y1 x2 y2} {
+    rect via3 [expr {$x1 + 0.04}] [expr {$y1 + 0.01}] [expr {$x2 - 0.04}] [expr {$y2 - 0.01}]
+}
+
+# Draw a group of nf fingers from (x0, y0), sources at both ends: each finger has a poly
+# pad with one contact at both ends, and the pads of each end share a met1 bar
+proc fingers {x0 y0 nf} {
+    global L WF P CE
+    set w [expr {2 * $CE + $nf * $P}]
+    set top [expr {$y0 + $WF}]
+    rect ndiff $x0 $y0 [expr {$x0 + $w}] $top
+    for {set i 0} {$i < $nf} {incr i} {
+        set x [expr {$x0 + $CE + ($i + 0.5) * $P}]
+        rect poly [expr {$x - $L / 2}] [expr {$y0 - 0.11}] [expr {$x + $L / 2}] [expr {$top + 0.11}]
+        rect nfet [expr {$x - $L / 2}] $y0 [expr {$x + $L / 2}] $top
+        foreach {e s} [list $top 1 $y0 -1] {
+            rect poly [expr {$x - 0.135}] [expr {$e + $s * 0.11}] [expr {$x + 0.135}] [expr {$e + $s * 0.44}]
+            rect pc [expr {$x - 0.085}] [expr {$e + $s * 0.19}] [expr {$x + 0.085}] [expr {$e + $s * 0.36}]
+            rect li [expr {$x - 0.085}] [expr {$e + $s * 0.105}] [expr {$x + 0.085}] [expr {$e + $s * 0.445}]
+            rect mcon [expr {$x - 0.085}] [expr {$e + $s * 0.19}] [expr {$x + 0.085}] [expr {$e + $s * 0.36}]
+        }
+    }
+    set b [expr {$CE + 0.5 * $P - 0.115}]
+    foreach {e s} [list $top 1 $y0 -1] {
+        rect m1 [expr {$x0 + $b}] [expr {$e + $s * 0.13}] [expr {$x0 + $w - $b}] [expr {$e + $s * 0.42}]
+    }
+    for {set j 0} {$j <= $nf} {incr j} {
+        set x [expr {$x0 + $CE + $j * $P}]
+        rect ndc [expr {$x - 0.085}] [expr {$y0 + 0.145}] [expr {$x + 0.085}] [expr {$top - 0.145}]
+        rect li [expr {$x - 0.085}] [expr {$y0 + 0.065}] [expr {$x + 0.085}] [expr {$top - 0.065}]
+        rect mcon [expr {$x - 0.085}] [expr {$y0 + 0.145}] [expr {$x + 0.085}] [expr {$top - 0.145}]
+        rect m1 [expr {$x - 0.13}] [expr {$y0 + 0.085}] [expr {$x + 0.13}] [expr {$top - 0.085}]
+    }
+    return $w
+}
+
+# Join the sources (even strips) on a lower met2 bar and the drains on an upper one
+proc sdbars {x0 y0 nf} {
+    global WF P CE
+    set w [expr {2 * $CE + $nf * $P}]
+    rect m2 $x0 [expr {$y0 + 0.085}] [expr {$x0 + $w}] [expr {$y0 + 1.38}]
+    rect m2 $x0 [expr {$y0 + 1.62}] [expr {$x0 + $w}] [expr {$y0 + $WF - 0.085}]
+    for {set j 0} {$j <= $nf} {incr j} {
+        set x [expr {$x0 + $CE + $j * $P}]
+        if {$j % 2 == 0} {
+            rect via1 [expr {$x - 0.13}] [expr {$y0 + 0.115}] [expr {$x + 0.13}] [expr {$y0 + 1.35}]
+        } else {
+            rect via1 [expr {$x - 0.13}] [expr {$y0 + 1.65}] [expr {$x + 0.13}] [expr {$y0 + $WF - 0.115}]
+        }
+    }
+}
+
+# Lay out the floor plan: row 1 (y > 0) holds A B MR B A, and row 2, the N half's image,
+# B A MR A B
+set WGRP [expr {2 * $CE + $NG * $P}]
+set WREP [expr {2 * $CE + $NR * $P}]
+set WDUM [expr {2 * $CE + $NF_DUM * $P}]
+set cR1 [expr {$WREP / 2 + $GAP}]
+set cR2 [expr {$cR1 + $WGRP + $GAP}]
+set cL1 [expr {-$cR1 - $WGRP}]
+set cL2 [expr {-$cR2 - $WGRP}]
+set xDum [expr {$cR2 + $WGRP + $GAP}]
+set XR [expr {$xDum + $WDUM + $GAP}]
+set YR [expr {$Y1 + $WF + $BAR + 0.5}]
+set yRow1 $Y1
+set yRow2 [expr {-$Y1 - $WF}]
+
+# Run the P half's gate bus (met4) over the lower half of row 1, above the met2 bars rather
+# than the field (Magic gives a lone 65 um met4 line 5.5 fF to the substrate). North of the
+# guard ring lie the source plane (met3) and beyond it the drain bus (met3), which the drain
+# straps reach in met2 under the plane
+set yGP1 [expr {$Y1 + 0.1}]
+set yGP2 [expr {$yGP1 + $GBW}]
+set ySP1 [expr {$YR + 0.6 + 1.2}]
+set ySP2 [expr {$ySP1 + $BUSW}]
+set yDP1 [expr {$ySP2 + 0.4}]
+set yDP2 [expr {$yDP1 + $BUSW}]
+set yStop [expr {$ySP1 - 0.4}]
+
+# Place the A group's straps in the left half of its column, from its edge: drain, source,
+# gate; the B group's are their image in the right half, gate facing gate across the centre
+proc strapx {c0} {
+    global DSW SSW GSW
+    set d1 [expr {$c0 + 0.235}]
+    set s1 [expr {$d1 + $DSW + 0.3}]
+    set g1 [expr {$s1 + $SSW + 0.3}]
+    list $d1 [expr {$d1 + $DSW}] $s1 [expr {$s1 + $SSW}] $g1 [expr {$g1 + $GSW}]
+}
+
+# Place C_N+ west of the guard ring, level with the other side's gate bus, and C_ex+ east of
+# the ring, above C_N-. Contact each MIM's top plate along one strip under the gate wire
+# only: Magic's extraction of a lone 10 x 10 um MIM puts 1.35 fF from a whole met4 top plate
+# on the substrate, 0.39 fF from a 1 um strip over a bottom plate 2 um larger. The bottom
+# plate reaches MG beyond the cap.
+set MG 1.0
+set XCN [expr {-($XR + 0.6 + 1.0 + $CN_W / 2 + $MG)}]
+set yCN [expr {-($yGP1 + $yGP2) / 2}]
+set yCex [expr {-$yCN + $CN_L / 2 + 2 * $MG + 0.45}]
+
+# Draw a MIM from (x1, y1), w by l: cap layer and bottom plate
+proc mim {x1 y1 w l} {
+    global MG
+    set x2 [expr {$x1 + $w}]; set y2 [expr {$y1 + $l}]
+    rect m3 [expr {$x1 - $MG}] [expr {$y1 - $MG}] [expr {$x2 + $MG}] [expr {$y2 + $MG}]
+    rect mimcap $x1 $y1 $x2 $y2
+}
+# Contact a strip of a MIM's top plate in met4, 0.2 um inside the cap
+proc mimtop {x1 y1 x2 y2} {
+    rect mimcc $x1 $y1 $x2 $y2
+    rect m4 [expr {$x1 - 0.005}] [expr {$y1 - 0.005}] [expr {$x2 + 0.005}] [expr {$y2 + 0.005}]
+}
+
+# Draw one half: the four groups of one device, half the replica, two dummies, the straps
+# and buses of its side, its C_ex, and the C_N whose bottom plate is on its drain
+proc half {} {
+    global WF NG NR NF_DUM BAR BUSW WREP WDUM WGRP
+    global cL1 cL2 cR1 cR2 xDum XR YR yRow1 yRow2 ySP1 ySP2 yGP1 yGP2 yDP1 yDP2 yStop
+    global XCN yCN yCex CN_W CN_L CEX_W CEX_L GBW
+
+    # Draw the A groups: row 1 at the outer columns, row 2 at the inner ones
+    foreach {c0 y0} [list $cL2 $yRow1 $cR2 $yRow1 $cL1 $yRow2 $cR1 $yRow2] {
+        fingers $c0 $y0 $NG
+        sdbars $c0 $y0 $NG
+        lassign [strapx $c0] d1 d2 s1 s2 g1 g2
+        # feed the gate strap from both bars to the gate bus
+        landing $g1 $g2 $y0 -1
+        landing $g1 $g2 [expr {$y0 + $WF}] 1
+        rect m3 $g1 [expr {$y0 - $BAR}] $g2 [expr {max($y0 + $WF + $BAR, $yGP2)}]
+        via3 $g1 $yGP1 $g2 $yGP2
+        # take the source strap from the lower met2 bar into the source plane
+        rect m3 $s1 [expr {$y0 + 0.085}] $s2 [expr {$ySP1 + 0.1}]
+        rect via2 [expr {$s1 + 0.045}] [expr {$y0 + 0.11}] [expr {$s2 - 0.045}] [expr {$y0 + 1.355}]
+        # take the drain strap from the upper met2 bar to the drain bus, in met2 under the
+        # source plane
+        rect m3 $d1 [expr {$y0 + 1.62}] $d2 $yStop
+        rect via2 [expr {$d1 + 0.045}] [expr {$y0 + 1.645}] [expr {$d2 - 0.045}] [expr {$y0 + $WF - 0.11}]
+        rect m2 $d1 [expr {$yStop - 0.7}] $d2 [expr {$yDP1 + 0.7}]
+        rect via2 [expr {$d1 + 0.045}] [expr {$yStop - 0.675}] [expr {$d2 - 0.045}] [expr {$yStop - 0.025}]
+        rect via2 [expr {$d1 + 0.045}] [expr {$yDP1 + 0.025}] [expr {$d2 - 0.045}] [expr {$yDP1 + 0.675}]
+    }
+
+    # Draw the replica half at the centre of row 1; straps VSS, VREP, DREP, VREP, VSS
+    set x0 [expr {-$WREP / 2}]
+    fingers $x0 $yRow1 $NR
+    sdbars $x0 $yRow1 $NR
+    set x -2.015
+    foreach {net w} {VSS 0.5 VREP 0.55 DREP 0.73 VREP 0.55 VSS 0.5} {
+        set x2 [expr {$x + $w}]
+        switch $net {
+            VSS {
+                rect m3 $x [expr {-$YR - 0.6}] $x2 [expr {$YR + 0.6}]
+                rect via2 [expr {$x + 0.045}] [expr {$yRow1 + 0.11}] [expr {$x2 - 0.045}] [expr {$yRow1 + 1.355}]
+                rect via1 [expr {$x + 0.03}] [expr {$YR + 0.1}] [expr {$x2 - 0.03}] [expr {$YR + 0.5}]
+                rect m2 $x [expr {$YR + 0.1}] $x2 [expr {$YR + 0.5}]
+                rect via2 [expr {$x + 0.045}] [expr {$YR + 0.125}] [expr {$x2 - 0.045}] [expr {$YR + 0.475}]
+            }
+            VREP {
+                rect m3 $x [expr {$yRow2 - $BAR}] $x2 [expr {$yRow1 + $WF + $BAR}]
+                landing $x $x2 $yRow1 -1
+                landing $x $x2 [expr {$yRow1 + $WF}] 1
+            }
+            DREP {
+                rect m3 $x [expr {$yRow2 + 0.085}] $x2 [expr {$yRow1 + $WF - 0.085}]
+                rect via2 [expr {$x + 0.045}] [expr {$yRow1 + 1.645}] [expr {$x2 - 0.045}] [expr {$yRow1 + $WF - 0.11}]
+            }
+        }
+        set x [expr {$x2 + 0.3}]
+    }
+
+    # Close both ends of row 1 with dummies, wholly on VSS through the guard ring's met1
+    foreach x0 [list [expr {-$xDum - $WDUM}] $xDum] side {-1 1} {
+        fingers $x0 $yRow1 $NF_DUM
+        if {$side < 0} {
+            rect m1 [expr {-$XR - 0.3}] [expr {$yRow1 - 0.42}] [expr {$x0 + $WDUM - 0.015}] [expr {$yRow1 + $WF + 0.42}]
+        } else {
+            rect m1 [expr {$x0 + 0.015}] [expr {$yRow1 - 0.42}] [expr {$XR + 0.3}] [expr {$yRow1 + $WF + 0.42}]
+        }
+    }
+
+    # Run the gate bus over the groups, then a 0.6 um wire (it carries only the MIMs' current)
+    # east into C_N-'s top-plate strip and up into C_ex+'s; run the source plane into C_ex+'s
+    # bottom plate, and the drain bus west to the wire down to C_N+
+    lassign [strapx $cL2] d1 d2 s1 s2 g1 g2
+    lassign [strapx $cR2] - d2R
+    set xc [expr {-$XCN}]
+    set ym [expr {($yGP1 + $yGP2) / 2}]
+    rect m4 $g1 $yGP1 [expr {$cR2 + $WGRP}] $yGP2
+    rect m4 [expr {$cR2 + $WGRP - 0.5}] [expr {$ym - 0.3}] [expr {$xc + 0.3}] [expr {$ym + 0.3}]
+    rect m4 [expr {$xc - 0.3}] [expr {$ym - 0.3}] [expr {$xc + 0.3}] [expr {$yCex + 0.5}]
+    rect m3 $s1 $ySP1 [expr {$xc - $CEX_W / 2}] $ySP2
+    mim [expr {$xc - $CEX_W / 2}] $yCex $CEX_W $CEX_L
+    mimtop [expr {$xc - 0.3}] [expr {$yCex + 0.2}] [expr {$xc + 0.3}] [expr {$yCex + $CEX_L - 0.2}]
+    rect m3 [expr {$XCN - 1.0}] $yDP1 $d2R $yDP2
+
+    # Draw C_N+ with its bottom plate down from the drain bus; its top-plate strip takes the
+    # other side's gate bus, drawn by that side as its own
+    mim [expr {$XCN - $CN_W / 2}] [expr {$yCN - $CN_L / 2}] $CN_W $CN_L
+    mimtop [expr {$XCN - $CN_W / 2 + 0.2}] [expr {$yCN - 0.3}] [expr {$XCN + $CN_W / 2 - 0.2}] [expr {$yCN + 0.3}]
+    rect m3 [expr {$XCN - 1.0}] [expr {$yCN + $CN_L / 2}] [expr {$XCN + 1.0}] $yDP2
+}
+
+# Draw the substrate guard ring with taps around the array, in psd, li and met1; x and y
+# are its inner half sides
+proc ring {x y} {
+    set xo [expr {$x + 0.6}]; set yo [expr {$y + 0.6}]
+    foreach {x1 y1 x2 y2} [list -$xo $y $xo $yo  -$xo -$yo $xo -$y  -$xo -$y -$x $y  $x -$y $xo $y] {
+        rect psd $x1 $y1 $x2 $y2
+        rect li $x1 $y1 $x2 $y2
+        rect m1 $x1 $y1 $x2 $y2
+    }
+    set cy [expr {$y + 0.3}]; set cx [expr {$x + 0.3}]
+    foreach s {1 -1} {
+        foreach layer {psc mcon} {
+            rect $layer [expr {-$x}] [expr {$s * $cy - 0.085}] $x [expr {$s * $cy + 0.085}]
+            rect $layer [expr {$s * $cx - 0.085}] [expr {-$y}] [expr {$s * $cx + 0.085}] $y
+        }
+    }
+}
+
+# Give the resistance of a bar fed over [a, b] of its length w and loaded evenly along it
+proc barr {sheet width w a b} {
+    set l $a; set r [expr {$w - $b}]
+    expr {$sheet / ($width * 3.0) * (pow($l, 3) + pow($r, 3)) / pow($l + $r, 2)}
+}
+proc par {args} {
+    set g 0.0
+    foreach r $args {set g [expr {$g + 1.0 / $r}]}
+    expr {1.0 / $g}
+}
+# Reduce a bus fed at x0 with loads z at positions x: each side is a ladder from its far end in
+proc ladder {x0 width sheet xs zs} {
+    set sides {}
+    foreach sign {-1 1} {
+        set pts {}
+        foreach x $xs z $zs {
+            if {$sign * ($x - $x0) > 0} {lappend pts [list [expr {abs($x - $x0)}] $z]}
+        }
+        set acc {}; set far 0.0
+        foreach pt [lsort -real -decreasing -index 0 $pts] {
+            lassign $pt d z
+            if {$acc eq {}} {
+                set acc $z
+            } else {
+                set acc [par $z [expr {$acc + $sheet * ($far - $d) / $width}]]
+            }
+            set far $d
+        }
+        if {$acc ne {}} {lappend sides [expr {$acc + $sheet * $far / $width}]}
+    }
+    par {*}$sides
+}
+# Find the x of the centroid of the four straps of one kind (index into strapx)
+proc centroid {k} {
+    global cL2 cL1 cR1 cR2
+    set sum 0.0
+    foreach c [list $cL2 $cL1 $cR1 $cR2] {
+        set sx [strapx $c]
+        set sum [expr {$sum + ([lindex $sx $k] + [lindex $sx [expr {$k + 1}]]) / 2}]
+    }
+    expr {$sum / 4}
+}
+
+if {[catch {
+    if {[tech name] ne "sky130A"} {error "Magic runs technology '[tech name]', not sky130A (check PDK_ROOT)"}
+    drc off
+    file mkdir $out
+    load lna_core
+    set T 1
+    half
+    set T -1
+    half
+    set T 1
+    ring $XR $YR
+
+    # Label the ports in the schematic's order, each bus port at the centroid of its straps
+    set xDP [centroid 0]; set xSP [centroid 2]; set xGP [centroid 4]
+    foreach {t gn sn dn gi si di} {1 GP SP DP 1 5 3 -1 GN SN DN 2 6 4} {
+        set T $t
+        pin $gn m4 $xGP [expr {($yGP1 + $yGP2) / 2}] $gi
+        pin $sn m3 $xSP [expr {$ySP1 + 0.3}] $si
+        pin $dn m3 $xDP [expr {($yDP1 + $yDP2) / 2}] $di
+    }
+    set T 1
+    pin VREP m3 -0.94 0 7
+    pin DREP m3 0 0 8
+    pin VSS m1 0 [expr {$YR + 0.3}] 9
+
+    cd $out
+    save lna_core
+    gds write lna_core.gds
+    foreach f {lna_core.mag lna_core.gds} {
+        if {![file exists $f] || [file size $f] == 0} {error "Magic wrote no $out/$f"}
+    }
+
+    # Sum the drawn resistance of one side, from its port to every finger: squares times sheet
+    # resistance plus contacts (the N side is the P side turned, so both sides are alike)
+    set groups [list $cL2 $yRow1 $cR2 $yRow1 $cL1 $yRow2 $cR1 $yRow2]
+    # gate: feed each finger at both ends through its neck, pad and contact, with its
+    # distributed poly between
+    set Rend [expr {$RS(poly) * (0.11 / $L + 0.08 / 0.27) + $RC(pc) / [cuts pc 0.17] + $RC(mcon)}]
+    set Rfinger [expr {$Rend / 2 + $RS(poly) * $WF / $L / 12}]
+    set Rland [expr {$RC(via1) / ([cuts via1 [expr {$GSW - 0.06}]] * [cuts via1 [expr {$BAR - 0.16}]]) \
+                     + $RC(via2) / ([cuts via2 [expr {$GSW - 0.09}]] * [cuts via2 [expr {$BAR - 0.18}]])}]
+    set Rv3 [expr {$RC(via3) / ([cuts via3 [expr {$GSW - 0.08}]] * [cuts via3 [expr {$GBW - 0.02}]])}]
+    # source: weigh interior strips by two fingers' current and end strips by one
+    set Rstrip [expr {$RC(ndc) / [cuts ndc [expr {$WF - 0.29}]] + $RC(mcon) / [cuts mcon [expr {$WF - 0.29}]] \
+                      + $RC(via1) / ([cuts via1 0.26] * [cuts via1 1.235]) + $RS(m1) * 1.5 / 0.26 / 3}]
+    set Rstrips [expr {$Rstrip * (4 * ($NG / 2 - 1) + 2) / double($NG * $NG)}]
+    set Rv2s [expr {$RC(via2) / ([cuts via2 [expr {$SSW - 0.09}]] * [cuts via2 1.245])}]
+    set xg {}; set zg {}; set xs {}; set zs {}
+    foreach {c0 y0} $groups {
+        lassign [strapx $c0] - - s1 s2 g1 g2
+        lappend xg [expr {($g1 + $g2) / 2}]
+        set bar [expr {$Rland + [barr $RS(m1) 0.29 $WGRP [expr {$g1 - $c0}] [expr {$g2 - $c0}]]}]
+        set ybus [expr {($yGP1 + $yGP2) / 2}]
+        set dl [expr {(0.13 + $BAR) / 2}]
+        lappend zg [expr {$Rv3 + [par [expr {$bar + $RS(m3) * abs($y0 + $WF + $dl - $ybus) / $GSW}] \
+                                      [expr {$bar + $RS(m3) * abs($y0 - $dl - $ybus) / $GSW}]] + $Rfinger / $NG}]
+        lappend xs [expr {($s1 + $s2) / 2}]
+        lappend zs [expr {$RS(m3) * abs($ySP1 - ($y0 + 0.73)) / $SSW + $Rv2s \
+                          + [barr $RS(m2) 1.295 $WGRP [expr {$s1 - $c0}] [expr {$s2 - $c0}]] + $Rstrips}]
+    }
+    set Rgate [ladder $xGP $GBW $RS(m4) $xg $zg]
+    set Rsource [ladder $xSP $BUSW $RS(m3) $xs $zs]
+    set Rpoly [expr {$Rfinger / $NF_PAIR}]
+    set Rcont [expr {$Rstrips / 4}]
+    puts [format "lna_core: gate path %.2f ohm a side, GP to M1 and GN to M2 (fingers, contacted at both ends: %.2f; bars, vias, straps and bus: %.2f); budget 2.5 ohm" \
+        $Rgate $Rpoly [expr {$Rgate - $Rpoly}]]
+    puts [format "lna_core: source path %.2f ohm a side, SP to M1 and SN to M2 (source contacts: %.2f; bars, vias, straps and plane: %.2f)" \
+        $Rsource $Rcont [expr {$Rsource - $Rcont}]]
+    if {$Rgate > 2.5} {error [format "gate path %.2f ohm is over its 2.5 ohm budget" $Rgate]}
+    puts "lna_core: wrote $out/lna_core.mag and $out/lna_core.gds"
+} err]} {
+    puts stderr "lna_core.tcl: $err"
+    exit 1
+}
+quit -noprompt
