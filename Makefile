@@ -6,10 +6,10 @@ NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac sp noise tran startup neut
 
-.PHONY: all netlist review gain $(filter-out ac,$(BENCHES)) test check clean
+.PHONY: all netlist review neut-centre gain $(filter-out ac,$(BENCHES)) test check clean
 
-# main job: netlists, then every bench at the typical corner
-all: netlist
+# main job: netlists and the drawn core, then every bench at the typical corner
+all: netlist layout
 	tclsh scripts/results.tcl $(BENCHES)
 
 # netlist each leaf schematic as a subcircuit
@@ -36,16 +36,29 @@ review: netlist
 	   status=$$?; echo; echo "results.tcl exit status: $$status"; } > doc/runs/review-tt.md
 	@cat doc/runs/review-tt.md
 
+# neutralization residual of the extracted core at the corners and the kit's MIM corners
+CENTRE_CORNERS := tt ss_hot ss_cold ff_cold tt_mim_low tt_mim_high
+neut-centre: netlist layout
+	@mkdir -p doc/runs
+	@{ echo "# Neutralization of the extracted core"; echo; \
+	   echo "Written by make neut-centre from sweeps/core.toml (the core_neut bench on the extracted lna_core); do not edit."; \
+	   for corner in $(CENTRE_CORNERS); do \
+	     echo; tclsh scripts/results.tcl --config sweeps/core.toml --corner $$corner core_neut; \
+	     status=$$?; echo; echo "results.tcl exit status at $$corner: $$status"; \
+	   done; } > doc/runs/neut-centre.md
+	@cat doc/runs/neut-centre.md
+
 # one bench at the typical corner
-gain: netlist
+gain: netlist layout
 	signoff sim signoff/lna.toml ac --corner tt
 
-sp noise tran startup neut: netlist
+sp noise tran startup neut: netlist layout
 	signoff sim signoff/lna.toml $@ --corner tt
 
-# project tests, then the whole sign-off on each configuration
-test: netlist
+# project tests, LVS in KLayout, then the whole sign-off on each configuration
+test: netlist layout
 	tclsh tests/run.tcl
+	$(MAKE) --no-print-directory lvs-klayout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -6,8 +6,8 @@ set WF       3.0   ;# finger width
 set NF_PAIR  104   ;# fingers of M1 and of M2, four groups of 26 each
 set NF_REP   16    ;# fingers of MR, two halves of 8 at the centroid
 set NF_DUM   2     ;# dummy fingers at each row end, all on VSS
-set CN_W     6.0   ;# C_N+ and C_N- (cap_mim_m3_1), um
-set CN_L     6.0
+set CN_W     6.35  ;# C_N+ and C_N- (cap_mim_m3_1), um
+set CN_L     6.35
 set CEX_W    10.0  ;# C_ex+ and C_ex- (cap_mim_m3_1), um
 set CEX_L    10.0
 

@@ -64,7 +64,13 @@ proc parse {bench output} {
     global number corner
     set lines 0
     foreach line [split $output "\n"] {
-        if {[string trim $line] eq "" || [regexp {^(row \S+, |note: |Not a sign-off\.)} $line]} { continue }
+        # signoff's closing line names the views that ran: extracted netlists, or the schematics left
+        if {[regexp {^Not a sign-off\. (.+); runs in } $line -> views]} {
+            set views [string tolower [string index $views 0]][string range $views 1 end]
+            if {$views ni $::views} { lappend ::views $views }
+            continue
+        }
+        if {[string trim $line] eq "" || [regexp {^(row \S+, |note: )} $line]} { continue }
         if {[lindex [split $line] 0] ne $bench} {
             # another bench's lines in a saved output
             if {$::from ne "" && [regexp {^[A-Za-z0-9_]+ \S+[^:]*: } $line]} { continue }
@@ -107,6 +113,7 @@ proc parse {bench output} {
 }
 
 set order {}
+set views {}
 foreach bench $argv {
     if {[parse $bench [simulate $bench]] == 0} {
         complain "$bench printed no figures at $corner"
@@ -122,13 +129,18 @@ foreach bench $argv {
 }
 
 # print the table
+if {[llength $views] == 0} {
+    complain "signoff sim named no views (its 'Not a sign-off.' line is missing)"
+    set views [list "views unknown"]
+}
+set heading "figure ($corner; [join $views {; }])"
 set spreads [expr {[array size spread] > 0}]
 puts ""
 if {$spreads} {
-    puts "| figure (schematic, $corner) | value | mismatch samples: least..greatest |"
+    puts "| $heading | value | mismatch samples: least..greatest |"
     puts "|---|---|---|"
 } else {
-    puts "| figure (schematic, $corner) | value |"
+    puts "| $heading | value |"
     puts "|---|---|"
 }
 foreach figure $order {

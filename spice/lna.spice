@@ -2,17 +2,17 @@
 
 .include ind_q10.spice
 
-.subckt lna VDD VSS RFIN_P RFIN_N RFOUT_P RFOUT_N lg=8.5n ls=1.2n ld=14n
+.subckt lna VDD VSS RFIN_P RFIN_N RFOUT_P RFOUT_N lg=7.2n ls=1.4n ld=12.2n
 
 * input match
 Xmatch RFIN_P RFIN_N LGP LGN lna_match
 XLgp LGP GGP ind_q10 L={lg}
 XLgn LGN GGN ind_q10 L={lg}
 
-* lumped gate resistance: 100 fingers of 3 um, contacted at both ends,
-* 48 ohm/sq poly gives 0.8 ohm, licon contacts about 0.5 ohm more
-Rgp GGP GP 1.3
-Rgn GGN GN 1.3
+* lumped gate resistance, as printed by layout/lna_core.tcl for the drawn gate path: 104 fingers
+* contacted at both ends (poly and contacts 1.79 ohm), bars, vias, straps and bus 0.55 ohm
+Rgp GGP GP 2.34
+Rgn GGN GN 2.34
 
 * gate bias
 Xgbias VREP GP GN VSS lna_gbias
@@ -34,17 +34,14 @@ Xbias VDD VSS DREP VREP NBIAS lna_bias
 Xbufp VDD VSS DP RFOUT_P NBIAS lna_buf
 Xbufn VDD VSS DN RFOUT_N NBIAS lna_buf
 
-* wire-load estimates, removed once lna_core is drawn
-* gate: 120 um of met3 from the gate inductor pad to the pair, 0.08 fF/um
+* wire-load estimates for the wiring outside the drawn core
+* gate: 120 um of met3 from the gate inductor pad to the core, 0.08 fF/um
 Cw_gp GP VSS 10f
 Cw_gn GN VSS 10f
-* drain: 150 um of met3 to the drain inductor and the follower, 0.08 fF/um
+* drain: 150 um of met3 from the core to the drain inductor and the follower, 0.08 fF/um
 Cw_dp DP VSS 12f
 Cw_dn DN VSS 12f
-* source: 60 um of met3 to the source inductor, 0.08 fF/um
+* source: 60 um of met3 from the core to the source inductor, 0.08 fF/um
 Cw_sp SP VSS 5f
 Cw_sn SN VSS 5f
-* cross wires of C_N: 40 um of met3 each, partly over the other net
-Cw_xp DP GN 1f
-Cw_xn DN GP 1f
 .ends lna

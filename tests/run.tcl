@@ -527,7 +527,8 @@ proc refused {result code pattern} {
 
 # Saved outputs: sim_sp_tt.txt from `signoff sim signoff/lna.toml sp --corner tt`, sim_neut_tt.txt from
 # the same with neut, sim_startup_tt.txt with startup and --samples 0; sim_sp_cut.txt and sim_sp_nan.txt
-# are sim_sp_tt.txt with one line damaged.
+# are sim_sp_tt.txt with one line damaged, sim_startup_no_views.txt is sim_startup_tt.txt without
+# signoff's closing line.
 proc saved {name} { file join $::cases $name.txt }
 
 group results {
@@ -560,6 +561,13 @@ group results {
         # a mismatch line cut short, and a NaN in the nominal line: each fails and names the figure
         refused [results --from [saved sim_sp_cut] sp] 1 {unparsed figure 'vout_op_v=0\.52277\.\.0\.56133\(sigma'}
         refused [results --from [saved sim_sp_nan] sp] 1 {unparsed figure 's11_max_db=nan'}
+    }
+
+    test views {
+        # the heading names the views that signoff ran, and an output that names none fails
+        set r [results --from [saved sim_startup_tt] startup]
+        check {[string first "| figure (tt; schematic of " [dict get $r output]] >= 0} "heading: [dict get $r output]"
+        refused [results --from [saved sim_startup_no_views] startup] 1 {named no views}
     }
 
     test mismatch_alone {

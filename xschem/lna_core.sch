@@ -25,11 +25,11 @@ C {devices/lab_pin.sym} 520 -30 0 0 {name=l5 lab=DN}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l6 lab=GN}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l7 lab=SN}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l8 lab=VSS}
-T {C_N: 6 x 6 um MIM, 76 fF, equal to the pair's Cgd at tt} 160 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 250 0 0 {name=C1 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+T {C_N: 6.35 x 6.35 um MIM, 85 fF, centred on the extracted Cgd and gate-drain wiring over the corners and the MIM corners} 160 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 250 0 0 {name=C1 model=cap_mim_m3_1 W=6.35 L=6.35 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 220 0 0 {name=l9 lab=GN}
 C {devices/lab_pin.sym} 200 280 0 0 {name=l10 lab=DP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 250 0 0 {name=C2 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 250 0 0 {name=C2 model=cap_mim_m3_1 W=6.35 L=6.35 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 220 0 0 {name=l11 lab=GP}
 C {devices/lab_pin.sym} 500 280 0 0 {name=l12 lab=DN}
 T {replica: same L and finger, 16 fingers, carries I_pair / 6.5; the area keeps its share of the current's mismatch spread near 2 %} 660 -120 0 0 0.2 0.2 {}

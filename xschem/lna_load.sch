@@ -16,11 +16,11 @@ C {devices/lab_pin.sym} 200 -30 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l2 lab=VCM}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l3 lab=VDD}
 T {R_D: 200 ohm sets the gain with gm and keeps the tank Q low} 360 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=R2 W=5.73 L=2.25 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=R2 W=5.73 L=2.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l4 lab=VCM}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l5 lab=DP}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=VDD}
-C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=R3 W=5.73 L=2.25 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=R3 W=5.73 L=2.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l7 lab=VCM}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l8 lab=DN}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l9 lab=VDD}
