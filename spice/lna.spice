@@ -3,6 +3,10 @@
 .include ind_q10.spice
 
 .subckt lna VDD VSS RFIN_P RFIN_N RFOUT_P RFOUT_N lg=7.2n ls=1.4n ld=12.2n
+* Lg and Ls are tuned on the extracted core: Lg + Ls resonate the gate's 0.5 pF at 2.42 GHz, and Ls
+* sets the real part so that S11 stays below -12 dB at the slow corners, where gm is lowest. A larger
+* Lg matches better there but its Q = 10 loss costs NF. Ld resonates the drains (device, C_N, follower
+* and wiring) near 2.43 GHz.
 
 * input match
 Xmatch RFIN_P RFIN_N LGP LGN lna_match

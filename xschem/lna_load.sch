@@ -15,7 +15,7 @@ C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=R1 W=5.73 L=5.07 model=res_high
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l2 lab=VCM}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l3 lab=VDD}
-T {R_D: 200 ohm sets the gain with gm and keeps the tank Q low} 360 -80 0 0 0.2 0.2 {}
+T {R_D: 237 ohm sets the gain with gm and keeps the tank Q low; above the first 200 ohm it takes the follower's and its own noise down enough for 4.0 dB NF at ss_hot, extracted} 360 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=R2 W=5.73 L=2.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l4 lab=VCM}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l5 lab=DP}
