@@ -95,3 +95,46 @@ MR has 16 fingers of the pair's 3 um at L = 0.15 um (I_pair/6.5), the pair has 1
 splits into four groups of 26 that end on sources, the reference's NMOS have L = 1 um and its PMOS
 L = 2 um at the same W/L, and RREF is 2 x 16.2 um. The `sp` bench then reads sigma 0.147 mA of 6.43 mA
 (2.3 %). The larger replica current costs 0.6 mW (`tran` power 11.6 mW at tt).
+
+## Gate wiring over its budget in the first drawing (`signoff extract signoff/lna_core.toml lna_core`)
+
+The first drawing of `lna_core` held 29.6 fF from each gate to substrate against the 20 fF budget. Two
+contacts at each of the 208 finger ends added about 0.06 fF of poly each, a 65 um met4 gate bus ran over
+the field (5.5 fF), and the MIM top plates were contacted over their whole area. One contact per finger
+end, the gate bus over the first row, MIM top plates contacted along one strip and narrower straps bring
+it to 19.8 fF a side, with the gate path at 2.34 ohm a side (budget 2.5).
+
+## C_ex+ reached its gate through C_N-'s top plate (the layout fault's LVS run)
+
+The layout fault (`tests/faults/cn_cross_wire.patch`) lifts each C_N off the other side's gate bus.
+Under it, LVS found C_ex+ open too, because the only wire from GP to C_ex+ ran over C_N-'s top plate.
+A wire from the gate bus now reaches C_ex+ directly, and the fault opens only the two C_N top plates.
+
+## KLayout's LVS kept the dummies (`make lvs-klayout`)
+
+netgen drops a transistor whose terminals are all on one net, so signoff's LVS matched the first
+drawing, while the kit's KLayout deck kept the eight dummy fingers as a W = 24 um device with no partner.
+The schematic of `lna_core` now lists the dummies (MD, all terminals on VSS), which changes no simulation,
+and both decks match.
+
+## Under-neutralized after extraction (`make neut-centre`, extracted core)
+
+With the 6 x 6 um C_N of the schematic, the extracted pair read +10.7 % at tt and +24.8 % at ff_cold with
+-5.2 % at ss_hot, so ff_cold sat at the row's edge. The drawn gate-drain wiring adds 12.5 fF to Cgd and
+the cross wires only 3.9 fF to C_N. Centring the spread of the four corners and the MIM corners gave C_N
+of 6.35 x 6.35 um, which reads +0.7 % at tt, +16.3 % at ff_cold and -16.9 % at ss_hot.
+
+## NF and S11 missed at the slow corners once extracted (`noise` and `sp` at four corners, extracted)
+
+With the schematic's Lg = 8.5 nH, Ls = 1.2 nH, Ld = 14 nH and R_D = 200 ohm, the LNA around the extracted
+core read NF 4.69 dB at ss_hot (limit 4.5) and S11 of -9.4 dB at ss_hot and -9.6 dB at ss_cold, with the
+gain peak at 2.23 GHz at tt. The extraction adds about 55 fF to each gate (wiring to substrate, to the
+source and to the other gate), which detuned the input, and the larger Lg's loss, the followers and sinks
+(0.36 of F at ss_hot together) and R_D dominated the noise. Three attempts, each at tt, ss_hot, ss_cold
+and ff_cold:
+1. Lg = 6.8 nH, Ld = 12.2 nH: NF 2.94 dB at tt and 3.99 dB at ss_hot, S11 -11.0 dB at ss_hot.
+2. Lg = 7.2 nH: NF 3.01 and 4.10 dB, S11 -12.2 dB at ss_hot.
+3. Lg = 7.2 nH, Ls = 1.4 nH, R_D = 237 ohm (res_high_po 5.73 x 2.9 um): NF 2.95 dB at tt and 4.01 dB at
+   ss_hot, S11 -12.6 dB at ss_hot and -12.8 dB at ss_cold, gain 19.7 dB at tt with its peak at 2.43 GHz,
+   mu at least 1.30 over ten samples. This is the design as kept.
+The higher R_D raises the gain by 1.3 dB, which the IIP3 row will have to carry with the followers.
