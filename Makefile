@@ -26,13 +26,13 @@ build/%.spice: xschem/%.sch
 SWEEPS := drain_shunt neut_sweep s12_sweep gate_resistance cm_kick
 review: netlist
 	@mkdir -p doc/runs
-	@{ echo "# Design sweeps (schematic)"; echo; \
-	   echo "Written by make review from sweeps/design.toml; do not edit."; echo; \
+	@{ echo "# Design sweeps"; echo; \
+	   echo "Written by make review from sweeps/design.toml (schematic) and sweeps/cross.toml (extracted lna_core); do not edit."; echo; \
 	   tclsh scripts/results.tcl --config sweeps/design.toml $(SWEEPS); \
 	   status=$$?; echo; echo "results.tcl exit status: $$status"; echo; \
 	   tclsh scripts/results.tcl --config sweeps/design.toml --at vdd=1.62,1.8,1.98 replica_ratio; \
 	   status=$$?; echo; echo "results.tcl exit status: $$status"; echo; \
-	   tclsh scripts/results.tcl --config sweeps/design.toml --corner ff_cold_mim_high sp; \
+	   tclsh scripts/results.tcl --config sweeps/cross.toml --corner ff_cold_mim_high sp; \
 	   status=$$?; echo; echo "results.tcl exit status: $$status"; } > doc/runs/review-tt.md
 	@cat doc/runs/review-tt.md
 
