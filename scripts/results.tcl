@@ -1,6 +1,6 @@
 # Results table of benches at one corner
 
-set usage "usage: tclsh scripts/results.tcl ?--config CONFIG? ?--corner CORNER? ?--at NAME=VALUES? ?--from FILE? BENCH ..."
+set usage "usage: tclsh scripts/results.tcl ?--config CONFIG? ?--corner CORNER? ?--at NAME=VALUES? ?--schematic? ?--from FILE? BENCH ..."
 
 proc usage_error {message} {
     puts stderr "error: $message"
@@ -15,6 +15,12 @@ set options {}
 set from ""
 while {[string match -* [lindex $argv 0]]} {
     lassign $argv option value
+    # the one flag: schematics even where a block has a layout
+    if {$option eq "--schematic"} {
+        lappend options --schematic
+        set argv [lrange $argv 1 end]
+        continue
+    }
     if {$option ni {--config --corner --at --from}} { usage_error "unknown option '$option'" }
     if {[llength $argv] < 2 || $value eq "" || [string match -* $value]} { usage_error "$option needs a value" }
     switch -- $option {

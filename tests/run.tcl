@@ -568,6 +568,8 @@ group results {
         set r [results --from [saved sim_startup_tt] startup]
         check {[string first "| figure (tt; schematic of " [dict get $r output]] >= 0} "heading: [dict get $r output]"
         refused [results --from [saved sim_startup_no_views] startup] 1 {named no views}
+        set r [results --schematic --from [saved sim_startup_tt] startup]
+        check {[dict get $r code] == 0} "--schematic refused: [dict get $r output]"
     }
 
     test mismatch_alone {

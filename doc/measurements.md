@@ -105,9 +105,11 @@ printed.
 
 ### Neutralization residual: `benches/neut.ctl`
 
-`benches/neut.sp` sources it after the fixture's operating point. It takes no variables: it works on
-the fixture of `benches/neut_fixture.spice`, setting the phase of the drain source `VDN` to 180 degrees
-(differential drive) and then 0 (common-mode drive), and reading the gate ammeters `VAGP` and `VAGN`. It prints `cgd_eff_ff`, `cn_eff_ff`, `residual_ff` and `residual_pct` with
+`benches/neut.sp` and `benches/core_neut.sp` source it after their fixture's operating point. You name
+the two driven drain nets in the variables `neut_dp` and `neut_dn` (`xlna.dp` and `xlna.dn` in the whole
+LNA, `dp` and `dn` in the core-only fixture); without them it prints Error and quits with exit code 1.
+The fixture must have the drain source `VDN`, whose phase it sets to 180 degrees (differential drive)
+and then 0 (common-mode drive), and the gate ammeters `VAGP` and `VAGN`, whose currents it reads. It prints `cgd_eff_ff`, `cn_eff_ff`, `residual_ff` and `residual_pct` with
 `echo`; the bench's section below gives their meaning.
 
 ## Noise contributors: `benches/rfmeas.tcl`
@@ -160,15 +162,29 @@ i_d = (i_p - i_n)/2, v_d = (v_p - v_n)/2 and i_c = (i_p + i_n)/2, v_c = (v_p + v
 - Differential drive: -Im(Y12_dd)/w = Cgd_eff - C_N (positive when under-neutralized).
 - Common-mode drive: -Im(Y12_cc)/w = Cgd_eff + C_N.
 
+### `benches/core_neut.sp`
+
+The core's own row in `signoff/lna_core.toml`: the extracted `lna_core` alone, with its bias and
+terminations on the bench side (`benches/core_neut_fixture.spice`). A bench current of 0.33 mA feeds the
+replica, whose drain is held at the pair's drain voltage (the supply less 0.4 V, the R_CM drop) by an
+ideal loop, and both gates then take the replica's gate voltage from ideal sources, which are also the
+gate ammeters. The drains sit at the same voltage and are driven directly, and the sources are at
+ground. It prints `vgate_v` and the pair's current `ipair_ma` (a pair under 1 mA voids the run), then
+the figures of `neut.ctl`.
+
 ## The results table: `scripts/results.tcl`
 
 ```
-tclsh scripts/results.tcl ?--config CONFIG? ?--corner CORNER? ?--at NAME=VALUES? ?--from FILE? BENCH ...
+tclsh scripts/results.tcl ?--config CONFIG? ?--corner CORNER? ?--at NAME=VALUES? ?--schematic? ?--from FILE? BENCH ...
 ```
 
 It runs `signoff sim CONFIG BENCH --corner CORNER` for each bench (CONFIG is `signoff/lna.toml` and
-CORNER `tt` unless you name others; `--at` is passed on) and prints a Markdown table of every figure.
-`make` calls it on every bench at tt, and `make review` on the design sweeps of `sweeps/design.toml`.
+CORNER `tt` unless you name others; `--at` and `--schematic` are passed on) and prints a Markdown table
+of every figure. Its heading names the views that ran, as signoff's closing line gives them: extracted
+netlists, or the blocks still simulated from their schematics; an output without that line fails.
+`make` calls it on every bench at tt, `make review` on the design sweeps of `sweeps/design.toml` and
+the cross corner of `sweeps/cross.toml`, and `make neut-centre` on `core_neut` at the corners of
+`sweeps/core.toml`.
 
 It reads these lines of `signoff sim`'s output:
 
