@@ -20,7 +20,7 @@ current through a replica device, and the inductors are lumped Q = 10 models out
       C_N+ DP -> GN  |                         |  C_N- DN -> GP               lna_core
  RFIN_P - Cblk+ - Lg+ - R_g - GP -| M1     M2 |- GN - R_g - Lg- - Cblk- - RFIN_N
           lna_match   ind_q10     | SP     SN |        ind_q10   lna_match
-                                 Ls+         Ls-      ind_q10
+                                 Ls+         Ls-      ind_q10   (lna_core is drawn)
                                   |           |
                                  VSS         VSS
 
@@ -31,47 +31,81 @@ current through a replica device, and the inductors are lumped Q = 10 models out
 
 ## Results
 
-Every figure is from the transistor schematic, with the kit's models and no layout yet. The typical
-column is from `make` (the benches at tt); the worst column is from `signoff run signoff/lna.toml`
-(four corners, ten mismatch samples where the row asks for them). Both runs were made from this
-revision of the sources.
+`lna_core` (the pair, C_N, C_ex and the replica) is drawn, and every row below is judged on the whole
+LNA around its extracted layout; the bias, gate-bias, load, match and follower cells are simulated from
+their schematics. The extracted tt column is from `make` (every bench at tt), the worst column from
+`signoff run signoff/lna.toml` (four corners, ten mismatch samples where a row asks for them), and the
+schematic column from `tclsh scripts/results.tcl --schematic ac sp noise tran startup neut` (the same benches
+with the core's schematic). All three runs were made from this revision of the sources.
 
-| row | limit | tt | worst, where | status |
-|---|---|---|---|---|
-| gain (`ac.gain_db`) | at least 11 dB | 19.17 dB | 18.46 dB, ff_cold | met on the schematic |
-| nf (`noise.nf_max_db`) | at most 4.5 dB | 2.96 dB | 4.01 dB, ss_hot | met on the schematic |
-| s11 (`sp.s11_max_db`) | at most -8 dB | -22.8 dB | -16.2 dB, ss_hot | met on the schematic |
-| mu (`sp.mu_min`) | above 1 | 1.37 | 1.30, ss_cold sample 10 | met on the schematic |
-| mu_cm (`sp.mu_cm_min`) | above 1 | 1.40 | 1.33, ss_cold sample 10 | met on the schematic |
-| s12 (`sp.s12_db`) | at most -25 dB | -58.4 dB | -49.3 dB, ss_cold sample 1 | met on the schematic |
-| iip3 (`model.iip3_dbm`) | at least -12 dBm | - | - | open: the model is not built |
-| power (`tran.power_mw`) | at most 13 mW at tt | 10.91 mW | - | met on the schematic |
-| function_tt, function (`tran.gain_db`) | at least 11 dB | 19.13 dB | 18.43 dB, ff_cold | met on the schematic |
-| startup_time (`startup.settle_us`) | at most 10 us | 0.36 us | 0.60 us, ss_cold, 1 us ramp | met on the schematic |
-| startup_current (`startup.idd_ma`) | at least 1 mA | 6.04 mA | 4.07 mA, ss_cold | met on the schematic |
-| model_gain (`model.gain_err_db`) | at most 0.5 dB | - | - | open: the model is not built |
-| nf_stretch (stretch) | at most 3.0 dB at tt | 2.96 dB | - | met on the schematic |
-| iip3_stretch (stretch) | at least -8 dBm | - | - | not measured |
-| neut_residual (the project's row) | within 25 % | 2.3 % | 19.7 %, ff_cold sample 5 | met on the schematic |
+| row | limit | schematic, tt | extracted, tt | extracted, worst and where | status |
+|---|---|---|---|---|---|
+| gain (`ac.gain_db`) | at least 11 dB | 19.07 dB | 19.68 dB | 18.69 dB, ff_cold | met |
+| nf (`noise.nf_max_db`) | at most 4.5 dB | 2.76 dB | 2.95 dB | 4.01 dB, ss_hot | met |
+| s11 (`sp.s11_max_db`) | at most -8 dB | -11.9 dB | -16.5 dB | -12.6 dB, ss_hot | met |
+| mu (`sp.mu_min`) | above 1 | 1.38 | 1.38 | 1.30, ss_cold sample 10 | met |
+| mu_cm (`sp.mu_cm_min`) | above 1 | 1.41 | 1.40 | 1.32, ss_cold sample 10 | met |
+| s12 (`sp.s12_db`) | at most -25 dB | -56.8 dB | -53.2 dB | -46.6 dB, ss_cold sample 7 | met |
+| iip3 (`model.iip3_dbm`) | at least -12 dBm | - | - | - | open: the model is not built |
+| power (`tran.power_mw`) | at most 13 mW at tt | 11.55 mW | 11.54 mW | - | met |
+| function_tt, function (`tran.gain_db`) | at least 11 dB | 19.08 dB | 19.66 dB | 18.67 dB, ff_cold | met |
+| startup_time (`startup.settle_us`) | at most 10 us | 0.52 us | 0.60 us | 0.84 us, ss_hot, 1 us ramp | met |
+| startup_current (`startup.idd_ma`) | at least 1 mA | 6.40 mA | 6.40 mA | 4.28 mA, ss_cold | met |
+| model_gain (`model.gain_err_db`) | at most 0.5 dB | - | - | - | open: the model is not built |
+| nf_stretch (stretch) | at most 3.0 dB at tt | 2.76 dB | 2.95 dB | - | met |
+| iip3_stretch (stretch) | at least -8 dBm | - | - | - | not measured |
+| neut_residual (the project's row) | within 25 % | -2.4 % | 2.5 % | 19.6 %, ff_cold sample 2 | met |
 
-The last line of `signoff run` is SIGNOFF OPEN: every binding row that has a bench is met on the
-schematic, and what is not built yet (the model, the drawn and extracted core, the layout and model
-faults, the datasheet) is listed in `signoff/pending`, which CI prints. Only SIGNOFF PASS is signed off,
-and no release is cut while a pending row stands.
+Lg, Ls, Ld, R_D and C_N are tuned on the extraction, so the schematic column is a reference and not a
+design point (its S11 is -11.9 dB at tt). The supply current spreads with sigma 0.124 mA over the ten
+samples of `make` (1.9 % of 6.40 mA); forty samples on the schematic give 0.152 mA (2.4 %).
+
+The drawn core, judged alone by `signoff run signoff/lna_core.toml` (SIGNOFF PASS):
+
+| figure | value |
+|---|---|
+| area of `lna_core` (bounding box) | 3206 um^2 |
+| DRC in Magic (full rules) and in the kit's KLayout deck | no errors |
+| LVS in netgen, and in the kit's KLayout deck (`make lvs-klayout`) | match |
+| gate path and source path resistance, drawn (`make layout`) | 2.34 ohm and 0.75 ohm a side |
+| gate wiring to substrate, extracted | 19.8 fF a side |
+| neutralization residual of the pair alone (`core_neut`), four corners, ten samples | -17.0 to 16.3 % |
+| the layout fault (a C_N cross wire on its own side's gate) | caught by LVS |
+
+![lna_core, drawn layout](doc/lna_core_layout.png)
+
+The last line of `signoff run signoff/lna.toml` is SIGNOFF OPEN: every binding row that has a bench is
+met on the extracted core at every corner and sample, and what is not built yet (the model, its rows and
+its fault, and the datasheet) is listed in `signoff/pending`, which CI prints. Its table words every row
+"met on the schematic", as signoff does whenever one block of a run is simulated from its schematic;
+its notes name the five undrawn cells and not `lna_core`. Only SIGNOFF PASS is signed off, and no
+release is cut while a pending row stands.
 
 ## Using it
 
-You need the SKY130 kit under `$PDK_ROOT`, ngspice, xschem, Tcl with tcllib, GNU make, and `signoff`,
-the sign-off command of this machine, which judges every row of the specification. `.ci/run` installs
-the packages that are missing and checks the rest.
+You need the SKY130 kit under `$PDK_ROOT`, ngspice, xschem, Magic, netgen, KLayout's Python module (in
+`$PYTHON_EXE`), Tcl with tcllib, GNU make, and `signoff`, the sign-off command of this machine, which
+judges every row of the specification. `.ci/run` installs the packages that are missing and checks the
+rest.
 
 ```
-make          # netlists, then every bench at the typical corner and a results table
-make test     # the project's tests, then signoff run on each configuration in signoff/
+make          # netlists and the drawn core, then every bench at the typical corner and a results table
+make test     # the project's tests, KLayout's LVS of the core, then signoff run on each configuration in signoff/
 ```
 
-Other targets run one bench at tt (`make gain`, `make sp`, `make noise`, `make tran`, `make startup`,
-`make neut`) or the design sweeps (`make review`, recorded in `doc/runs/review-tt.md`).
+Other targets:
+
+| target | what it does |
+|---|---|
+| `make gain`, `make sp`, `make noise`, `make tran`, `make startup`, `make neut` | one bench at tt |
+| `make layout` | draws `lna_core` with Magic into `build/layout/` and prints its gate and source path resistance |
+| `make lvs-klayout` | LVS of the drawn core in the kit's KLayout deck |
+| `make layout-png` | remakes `doc/lna_core_layout.png` from the GDS |
+| `make review` | the design sweeps, recorded in `doc/runs/review-tt.md` |
+| `make neut-centre` | the core's neutralization at the corners and MIM corners, recorded in `doc/runs/neut-centre.md` |
+
+`signoff run signoff/lna_core.toml` runs DRC, LVS, extraction, the core's own row and the layout fault.
+`signoff extract signoff/lna_core.toml lna_core` writes the extracted netlist of the core in seconds.
 
 | port | direction | description |
 |---|---|---|
@@ -85,10 +119,14 @@ Other targets run one bench at tt (`make gain`, `make sp`, `make noise`, `make t
 | path | contents |
 |---|---|
 | `xschem/` | leaf cells: `lna_core`, `lna_bias`, `lna_gbias`, `lna_match`, `lna_load`, `lna_buf` |
-| `spice/` | top level `lna.spice` with the lumped inductors (`ind_q10.spice`), R_g and wire-load estimates |
-| `benches/` | ngspice decks `ac`, `sp`, `noise`, `tran`, `startup`, `neut`, and the measurement code `rfmeas.ctl` |
-| `sweeps/` | design sweeps of the review, run by `make review` |
+| `layout/lna_core.tcl` | the Magic script that draws `lna_core` |
+| `spice/` | top level `lna.spice` with the lumped inductors (`ind_q10.spice`), R_g and the wire loads outside the core |
+| `benches/` | ngspice decks `ac`, `sp`, `noise`, `tran`, `startup`, `neut`, `core_neut`, and their measurement code |
+| `sweeps/` | design sweeps of the review (`make review`) and the core's centring (`make neut-centre`) |
+| `scripts/` | the results table, KLayout's LVS netlist writer and the layout picture's generator |
 | `tests/` | `run.tcl` with known-answer cases in `tests/cases/`, and planted faults in `tests/faults/` |
-| `signoff/` | the configuration `lna.toml`, the locked limits `lna.limits.toml`, and `pending` |
+| `signoff/` | the configurations `lna.toml` and `lna_core.toml`, their locked limits, and `pending` |
+| `doc/measurements.md` | how the measurement code is called and what it prints |
 | `doc/design_review.rst` | the design review: each finding, its fix and the run that covers it |
 | `doc/design-notes.md` | design failures met on the way, with cause and fix |
+| `doc/runs/` | recorded design runs |

@@ -3,7 +3,7 @@
 Written by make neut-centre from sweeps/core.toml (the core_neut bench on the extracted lna_core); do not edit.
 
 
-| figure (schematic, tt) | value |
+| figure (tt; extracted netlists) | value |
 |---|---|
 | core_neut.vgate_v | 0.71207 |
 | core_neut.ipair_ma | 4.21 |
@@ -15,7 +15,7 @@ Written by make neut-centre from sweeps/core.toml (the core_neut bench on the ex
 results.tcl exit status at tt: 0
 
 
-| figure (schematic, ss_hot) | value |
+| figure (ss_hot; extracted netlists) | value |
 |---|---|
 | core_neut.vgate_v | 0.72403 |
 | core_neut.ipair_ma | 4.2135 |
@@ -27,7 +27,7 @@ results.tcl exit status at tt: 0
 results.tcl exit status at ss_hot: 0
 
 
-| figure (schematic, ss_cold) | value |
+| figure (ss_cold; extracted netlists) | value |
 |---|---|
 | core_neut.vgate_v | 0.79104 |
 | core_neut.ipair_ma | 4.1888 |
@@ -39,7 +39,7 @@ results.tcl exit status at ss_hot: 0
 results.tcl exit status at ss_cold: 0
 
 
-| figure (schematic, ff_cold) | value |
+| figure (ff_cold; extracted netlists) | value |
 |---|---|
 | core_neut.vgate_v | 0.70732 |
 | core_neut.ipair_ma | 4.208 |
@@ -51,7 +51,7 @@ results.tcl exit status at ss_cold: 0
 results.tcl exit status at ff_cold: 0
 
 
-| figure (schematic, tt_mim_low) | value |
+| figure (tt_mim_low; extracted netlists) | value |
 |---|---|
 | core_neut.vgate_v | 0.71207 |
 | core_neut.ipair_ma | 4.21 |
@@ -63,7 +63,7 @@ results.tcl exit status at ff_cold: 0
 results.tcl exit status at tt_mim_low: 0
 
 
-| figure (schematic, tt_mim_high) | value |
+| figure (tt_mim_high; extracted netlists) | value |
 |---|---|
 | core_neut.vgate_v | 0.71207 |
 | core_neut.ipair_ma | 4.21 |
