@@ -1,19 +1,10 @@
 # KLayout LVS netlist tests
 
-# Runs the writer on tests/cases/CASE.spice into OUTPUT. Returns a dict: code (exit code), output.
+# Runs the writer on tests/cases/CASE.spice into OUTPUT. Returns a dict: deck, code (exit code), output.
 proc klvs_convert {case output} {
     set source [file join $::cases $case.spice]
     if {![file readable $source]} { error "no case $source" }
-    set script [file join $::root scripts klayout_netlist.tcl]
-    set failed [catch {exec tclsh $script $source $output 2>@1} text options]
-    set code 0
-    if {$failed} {
-        set reason [dict get $options -errorcode]
-        if {[lindex $reason 0] ne "CHILDSTATUS"} { error "klayout_netlist.tcl did not run: $text" }
-        set code [lindex $reason 2]
-        regsub {\n?child process exited abnormally$} $text {} text
-    }
-    dict create code $code output $text
+    script klayout_netlist.tcl $source $output
 }
 
 proc klvs_lines {path} {

@@ -500,21 +500,24 @@ group rfmeas {
     }
 }
 
-# ---- results table: scripts/results.tcl on saved outputs of signoff sim ----
-# Runs results.tcl with ARGS; returns a dict: deck, code (exit code), output (stdout and stderr).
-proc results {args} {
-    set script [file join $::root scripts results.tcl]
-    if {![file readable $script]} { error "no script $script" }
-    set failed [catch {exec tclsh $script {*}$args 2>@1} output options]
+# ---- the project's Tcl scripts ----
+# Runs scripts/NAME with ARGS; returns a dict: deck, code (exit code), output (stdout and stderr).
+proc script {name args} {
+    set path [file join $::root scripts $name]
+    if {![file readable $path]} { error "no script $path" }
+    set failed [catch {exec tclsh $path {*}$args 2>@1} output options]
     set code 0
     if {$failed} {
         set reason [dict get $options -errorcode]
-        if {[lindex $reason 0] ne "CHILDSTATUS"} { error "results.tcl did not run: $output" }
+        if {[lindex $reason 0] ne "CHILDSTATUS"} { error "$name did not run: $output" }
         set code [lindex $reason 2]
         regsub {\n?child process exited abnormally$} $output {} output
     }
-    dict create deck "results.tcl $args" code $code output $output
+    dict create deck "$name $args" code $code output $output
 }
+
+# ---- results table: scripts/results.tcl on saved outputs of signoff sim ----
+proc results {args} { script results.tcl {*}$args }
 
 # The run failed with CODE and printed an error line matching PATTERN.
 proc refused {result code pattern} {
