@@ -1,7 +1,8 @@
 # Design notes
 
-Each entry is a design failure met on the way: what failed, its cause, and its fix. Every figure is from
-the schematic. Each entry names the run that showed it. A run called a scratch bench was made while
+Each entry is a design failure met on the way: what failed, its cause, and its fix. The entries up to
+"Supply current spread under mismatch" are from the schematic, and those after it from the drawn and
+extracted core unless they say otherwise. Each entry names the run that showed it. A run called a scratch bench was made while
 designing, on a stand-in or a copy of one block, and is not kept in the project, so its figures cannot
 be made again from here. The project's own benches and `make review` repeat the figures that the fixes
 rest on.
