@@ -95,7 +95,9 @@ the reference's PMOS diode MP3 (0.09 mA), its core device MN1 (0.06 mA), then MP
 MR has 16 fingers of the pair's 3 um at L = 0.15 um (I_pair/6.5), the pair has 104 fingers so that it
 splits into four groups of 26 that end on sources, the reference's NMOS have L = 1 um and its PMOS
 L = 2 um at the same W/L, and RREF is 2 x 16.2 um. The `sp` bench then reads sigma 0.147 mA of 6.43 mA
-(2.3 %). The larger replica current costs 0.6 mW (`tran` power 11.6 mW at tt).
+(2.3 %). The larger replica current costs 0.6 mW (`tran` power 11.6 mW at tt). Ten samples are a coarse
+estimate: with the core extracted, `make` reads 0.124 mA (1.9 %), and forty samples of the schematic
+(`signoff sim signoff/lna.toml sp --corner tt --schematic --samples 40`) read 0.152 mA (2.4 %).
 
 ## Gate wiring over its budget in the first drawing (`signoff extract signoff/lna_core.toml lna_core`)
 
