@@ -279,6 +279,13 @@ proc passive_nf_db {net f kelvin} {
 }
 
 # Noise contributor lines of benches/rfmeas.tcl: {name dF} in printed order.
+# A tilted passive network's .noise run picks its worst NF at the band end WORST, not at OTHER.
+proc tilt_noise {net worst other} {
+    set r [spice ${net}_noise]
+    clean $r
+    picks $r nf_max_db [passive_nf_db $net $worst 300.15] [passive_nf_db $net $other 300.15] 0.001
+}
+
 proc contributors {result} {
     set found {}
     foreach line [dict get $result lines] {
@@ -419,23 +426,9 @@ group rfmeas {
         near $r s12_db [dict get $e s12_db] 0.002
     }
 
-    test tilt_l_noise {
-        # passive at 300.15 K: NF worst at 2.48 GHz
-        set r [spice tilt_l_noise]
-        clean $r
-        set low [passive_nf_db tilt_l 2.40e9 300.15]
-        set high [passive_nf_db tilt_l 2.48e9 300.15]
-        picks $r nf_max_db $high $low 0.001
-    }
-
-    test tilt_c_noise {
-        # passive at 300.15 K: NF worst at 2.40 GHz
-        set r [spice tilt_c_noise]
-        clean $r
-        set low [passive_nf_db tilt_c 2.40e9 300.15]
-        set high [passive_nf_db tilt_c 2.48e9 300.15]
-        picks $r nf_max_db $low $high 0.001
-    }
+    # passive at 300.15 K: NF worst at 2.48 GHz with the inductive tilt, at 2.40 GHz with the capacitive
+    test tilt_l_noise { tilt_noise tilt_l 2.48e9 2.40e9 }
+    test tilt_c_noise { tilt_noise tilt_c 2.40e9 2.48e9 }
 
     # missing or garbled results: each must fail loudly and print no figure
     foreach {name why} {
