@@ -112,7 +112,7 @@ Other targets:
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | supply | ground and substrate |
 | RFIN_P, RFIN_N | input | differential RF input, 100 ohm, blocked on chip |
-| RFOUT_P, RFOUT_N | output | follower outputs to the mixer, about 0.56 V DC at tt |
+| RFOUT_P, RFOUT_N | output | follower outputs to the mixer, 0.56 V DC at tt (`make`, extracted) |
 
 ## Sources
 
