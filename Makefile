@@ -4,12 +4,12 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := lna_core lna_bias lna_gbias lna_match lna_load lna_buf
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := ac sp noise tran startup neut
+BENCHES := ac sp noise tran startup neut model
 
 .PHONY: all netlist review neut-centre gain $(filter-out ac,$(BENCHES)) test check clean
 
-# main job: netlists and the drawn core, then every bench at the typical corner
-all: netlist layout
+# main job: netlists, the drawn core and the model's bench, then every bench at the typical corner
+all: netlist layout model-bench
 	tclsh scripts/results.tcl $(BENCHES)
 
 # netlist each leaf schematic as a subcircuit
@@ -55,8 +55,11 @@ gain: netlist layout
 sp noise tran startup neut: netlist layout
 	signoff sim signoff/lna.toml $@ --corner tt
 
+model: netlist layout model-bench
+	signoff sim signoff/lna.toml $@ --corner tt
+
 # project tests, LVS in KLayout, then the whole sign-off on each configuration
-test: netlist layout
+test: netlist layout model-bench
 	tclsh tests/run.tcl
 	$(MAKE) --no-print-directory lvs-klayout
 	@for config in $(CONFIGS); do \
@@ -129,3 +132,66 @@ layout-png: doc/lna_core_layout.png
 doc/lna_core_layout.png: build/layout/lna_core.gds scripts/layout_png.py
 	@test -n "$(PYTHON_EXE)" || { echo "layout-png: FAIL, PYTHON_EXE is not set"; exit 1; }
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/lna_core.gds $@
+
+# Complex-envelope model's bench, a Verilator binary (model/lna_model.sv read through +lna_params=FILE)
+MODEL_SV := model/lna_model.sv model/lna_model_tb.sv
+.PHONY: model-bench
+model-bench: build/model/lna_model_tb
+
+build/model/lna_model_tb: $(MODEL_SV)
+	@mkdir -p build/model
+	verilator --binary -j 2 -Wall --quiet --top-module lna_model_tb -Mdir build/model/obj \
+	    -o $(CURDIR)/$@ $(MODEL_SV)
+
+# Two-tone IIP3 of the whole LNA on the extracted core at tt and ss_cold, the transistors' check of
+# the model's IIP3; not in CI. signoff sim's summary line shows 30 figures at most, and results.tcl
+# refuses the rest, so scripts/iip3_record.tcl reads each corner's table from the run's own log. The
+# record is written whether the runs pass or fail, and the target then fails if one did.
+IIP3_CORNERS := tt ss_cold
+IIP3_TABLE := pin_dbm fund_dbv im3_dbv iip3_dbm vds_max_v
+.PHONY: iip3-cross-check
+iip3-cross-check: netlist layout
+	@mkdir -p doc/runs build/iip3
+	@failed=0; \
+	{ echo "# Two-tone IIP3 on transistors"; echo; \
+	  echo "Written by make iip3-cross-check from sweeps/iip3.toml (the two_tone bench, the whole LNA on the extracted lna_core); do not edit."; \
+	  for corner in $(IIP3_CORNERS); do \
+	    echo "running two_tone at $$corner" >&2; \
+	    rm -rf build/iip3/$$corner build/iip3/$$corner.txt; \
+	    signoff sim sweeps/iip3.toml two_tone --corner $$corner --out build/iip3/$$corner > build/iip3/$$corner.txt 2>&1; \
+	    status=$$?; \
+	    echo; \
+	    tclsh scripts/iip3_record.tcl $$corner build/iip3/$$corner.txt build/iip3/$$corner/spec/two_tone/$$corner/run.log $(IIP3_TABLE); \
+	    checked=$$?; \
+	    echo; echo "signoff sim exit status at $$corner: $$status; record check: $$checked"; \
+	    if [ $$status -ne 0 ] || [ $$checked -ne 0 ]; then failed=1; fi; \
+	  done; } > doc/runs/iip3-cross-check.md; \
+	cat doc/runs/iip3-cross-check.md; \
+	if [ $$failed -ne 0 ]; then echo "iip3-cross-check: FAIL, see doc/runs/iip3-cross-check.md"; exit 1; fi
+
+# Crossed corners: the shortest bench of each block at the crossings of the specification's ranges that
+# the locked corners leave out, the whole LNA on the extracted core (sweeps/crossed.toml) and the core
+# alone (sweeps/crossed_core.toml); run once, not in CI. The record is written whether rows are met or
+# missed, and the target fails after writing it when one missed or a run failed.
+CROSSED_CONFIGS := sweeps/crossed.toml sweeps/crossed_core.toml
+CROSSED_JOBS := 2
+.PHONY: crossed-corners
+crossed-corners: netlist layout model-bench
+	@mkdir -p doc/runs build/crossed-corners
+	@for config in $(CROSSED_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  rm -f build/crossed-corners/$$name.log build/crossed-corners/$$name.status; \
+	  echo "signoff run $$config -j $(CROSSED_JOBS) (log in build/crossed-corners/$$name.log)"; \
+	  start=$$(date +%s); \
+	  signoff run $$config -j $(CROSSED_JOBS) > build/crossed-corners/$$name.log 2>&1; \
+	  status=$$?; \
+	  echo "$$status $$(( $$(date +%s) - start ))" > build/crossed-corners/$$name.status; \
+	  tail -n 1 build/crossed-corners/$$name.log; \
+	done
+	@tclsh scripts/crossed_record.tcl --out doc/runs/crossed-corners.md --logs build/crossed-corners $(CROSSED_CONFIGS)
+
+# Datasheet: the whole sign-off run for its table, then the curve runs on the extracted core and their
+# plots; doc/datasheet.md and doc/datasheet/*.png change only when every step succeeded
+.PHONY: datasheet
+datasheet: netlist layout
+	tclsh scripts/datasheet.tcl

@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 1720 340 0 0 {name=l29 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 1760 370 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1760 340 0 0 {name=l31 sig_type=std_logic lab=VSS}
 T {MN7 NBIAS diode: 2 x 2 um, L 0.5 at 40 uA; the lna_buf sinks
-use the same finger with nf 40 for 0.8 mA} 1680 390 0 0 0.2 0.2 {}
+use the same finger with nf 52 for 1.05 mA} 1680 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 60 640 0 0 {name=MN8 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 80 610 0 0 {name=l32 sig_type=std_logic lab=VREP}
 C {devices/lab_pin.sym} 40 640 0 0 {name=l33 sig_type=std_logic lab=NBIAS}

@@ -57,9 +57,8 @@ LNA still reads 2.96 dB at tt (`noise`, `make`).
 The follower's IIP3 is about 1.09 V per tone at its input, about -7 dBm referred to the LNA input, where
 the plan assumed -2 dBm. The whole LNA's gain drops from 19.13 dB at -30 dBm (`tran`, as kept) to
 18.86 dB at -20 dBm and 17.87 dB at -15 dBm (the same deck with the tone raised, not kept).
-0.8 mA cannot slew 150 fF plus parasitics at 2.44 GHz beyond about 0.3 V. This is not fixed yet. The IIP3
-row is judged on the model, which is not built, and the fix (a larger sink current, about 1.4 mW more at
-tt, or a class-AB sink driven from the opposite drain) is chosen with it.
+0.8 mA cannot slew 150 fF plus parasitics at 2.44 GHz beyond about 0.3 V. The fix was left until the
+model could judge it, and is in "IIP3 stretch missed at the slow corners" below.
 
 ## tran's settling guard voided the dead-bias fault (`tran` under `startup_dead.patch`)
 
@@ -141,3 +140,24 @@ and ff_cold:
    ss_hot, S11 -12.6 dB at ss_hot and -12.8 dB at ss_cold, gain 19.7 dB at tt with its peak at 2.43 GHz,
    mu at least 1.30 over ten samples. This is the design as kept.
 The higher R_D raises the gain by 1.3 dB, which the IIP3 row will have to carry with the followers.
+
+## IIP3 stretch missed at the slow corners (`model` at four corners, extracted)
+
+The first runs of the model's characteriser gave IIP3 of -5.08 dBm at tt, -7.94 at ss_hot, -9.83 at
+ss_cold and -3.40 at ff_cold, so the stretch row (-8 dBm) was missed at ss_cold and held by 0.06 dB at
+ss_hot. A scratch copy of the characteriser that also took the drain phasor split the gain compression at
+-25 dBm: the pair 0.008 dB and the followers 0.051 dB at tt, 0.018 dB and 0.151 dB at ss_cold. The sink
+current follows the constant-gm reference down, from 0.81 mA at tt to 0.58 mA at ss_cold, where the
+output sits at 0.46 V. Five attempts on a scratch bench (`lna_buf` alone into 170 fF, a single tone, the
+follower's IIP3 per side at its input, tt / ss_cold, against 1.43 / 0.99 V as drawn):
+1. Body tied to the source (deep n-well): 1.31 / 0.91 V. The gain rises 0.8 dB, the linearity does not.
+2. Class-AB sink, its gate coupled from the opposite drain through 50 to 200 fF with 0.3 to 10 kohm to
+   NBIAS: the gain magnitude compresses half as much, but the phase moves more, and the complex IIP3 is
+   1.28 to 1.58 V at tt against 1.64 V for the same pair of followers uncoupled.
+3. Sink 1.5 times wider (1.2 mA at tt): 1.98 / 1.41 V, but 1.3 mW more, 12.9 mW at tt against 13.
+4. lvt follower alone: 1.53 / 1.03 V. It lifts the output 0.08 V, which the sink needs at ss_cold.
+5. lvt follower with the sink at 26 times the NBIAS diode (1.07 mA at tt): 1.96 / 1.35 V. This is kept.
+
+With 5, the characteriser gives -2.63 dBm at tt, -5.91 at ss_hot, -7.34 at ss_cold and -1.00 at ff_cold,
+the supply draws 6.91 mA at tt (12.4 mW at the operating point), and NF at tt falls from 2.95 to 2.90 dB
+(`noise`), since the lvt follower has more gain.

@@ -13,9 +13,9 @@ is printed, so a broken run never gives a figure.
 
 ## Control files
 
-`benches/rfmeas.ctl`, `benches/tranmeas.ctl`, `benches/startmeas.ctl` and `benches/neut.ctl` are ngspice
-control files. Each begins with the line `*ng_script`: that first line makes ngspice's `source` command
-run the file as commands and keep the loaded circuit. Keep it as the first line of any control file that
+`benches/rfmeas.ctl`, `benches/tranmeas.ctl`, `benches/startmeas.ctl`, `benches/neut.ctl` and
+`benches/twotone.ctl` are ngspice control files. Each begins with the line `*ng_script`: that first
+line makes ngspice's `source` command run the file as commands and keep the loaded circuit. Keep it as the first line of any control file that
 you add. You run your analyses in the deck's `.control` block, set the inputs that the file names, and
 then source it, for example `source $ROOT/benches/tranmeas.ctl`.
 
@@ -112,6 +112,24 @@ The fixture must have the drain source `VDN`, whose phase it sets to 180 degrees
 and then 0 (common-mode drive), and the gate ammeters `VAGP` and `VAGN`, whose currents it reads. It prints `cgd_eff_ff`, `cn_eff_ff`, `residual_ff` and `residual_pct` with
 `echo`; the bench's section below gives their meaning.
 
+### Two tones: `benches/twotone.ctl`
+
+It measures one level of a two-tone run: the tones at `im_f1` and `im_f2`, and the third-order products
+at 2 f1 - f2 and 2 f2 - f1, by a DFT over the window `im_tw0` to `im_tw1`, which must hold whole
+periods of the tone spacing and whole time steps. Set `im_tag` (a word added to each figure's name),
+`im_f1`, `im_f2`, `im_tw0`, `im_tw1`, `im_pin_dbm` (the available power of each tone), `im_simplot` (the
+transient's own plot, before `linearize`) and the vectors `im_vin`, `im_vout`, `im_vdsp` and `im_vdsn`,
+then source it. It prints, with `_TAG` added to each name, `pin_dbm`, `vin_dbv`, `fund_dbv` (the mean
+of the two output tones, dBV peak, differential), `im3_lo_dbv`, `im3_hi_dbv`, `im3_dbv` (the worse of
+the two products), `iip3_dbm` = `pin_dbm` + (`fund_dbv` - `im3_dbv`) / 2 and `vds_max_v`. Across the
+levels of a run it prints the slope of the IM3 from the level before (3 dB per dB where the cubic term
+rules), the headline `iip3_dbm` of the level marked `im_headline`, and the peak `vds_max_v`.
+
+The simulator's own steps inside the window must all be the grid step. With a tighter `reltol`, the step
+control cut steps in time with the signal, and the interpolation onto the uniform grid then put false
+products in the IM3 bins (an IIP3 of -11.3 dBm with a slope of -0.5 dB per dB at tt); a run like that now
+fails. The deck `sweeps/two_tone.sp` keeps ngspice's default tolerances and a fixed 10 ps step.
+
 ## Noise contributors: `benches/rfmeas.tcl`
 
 ```
@@ -172,6 +190,37 @@ gate ammeters. The drains sit at the same voltage and are driven directly, and t
 ground. It prints `vgate_v` and the pair's current `ipair_ma` (a pair under 1 mA voids the run), then
 the figures of `neut.ctl`.
 
+## The model's characteriser: `scripts/characterise.tcl`
+
+```
+tclsh scripts/characterise.tcl                             as the command bench model of signoff/lna.toml
+tclsh scripts/characterise.tcl --fit FILE ?--params OUT?   the fit alone, on a saved ngspice output
+```
+
+As a bench, it runs under signoff (`signoff sim signoff/lna.toml model --corner tt`, or `make model`),
+which sets `$SIGNOFF_HEADER` (the corner's models), `$SIGNOFF_NETLIST` (the cells, with `lna_core`
+extracted) and `$SIGNOFF_DIR`. It writes `model.sp` there: the whole LNA from `spice/lna.spice`, a
+floating 100 ohm differential source whose resistors are noiseless, and the 150 fF loads. One ngspice
+run takes the operating point, the `.ac` gain from the input pins to the load at 2.44 GHz, the `.noise`
+input noise at 2.44 GHz (the LNA's own, as an EMF of the source, since the source resistors are
+silent), and six single-tone transients from the operating point at -40, -34, -28, -24, -21 and -18 dBm of
+available power. Each transient runs 15 ns to settle and then 24 whole cycles on a 5 ps grid, over which
+a DFT gives the phasors of the source EMF, the pin voltage and the output, and the pair's peak V_DS.
+
+A tone is kept when the pair's V_DS stays at or below 1.95 V and its gain has moved less than 15 % from
+the lowest tone's. The complex gain G = Vout/Vpin of the kept tones is fitted against u = |Vpin|^2 by
+least squares, G = a1 + (3/4) a3 u (+ c u^2 with four tones or more, so that the fifth order does not
+leak into a3). The fit fails when fewer than three tones are kept, when the highest kept tone compresses
+by less than 0.5 % (a3 would be noise), or when the fit misses a tone by more than a tenth of that compression (at least 0.05 % of the gain). The source
+to pin transfer hin is the lowest tone's. It writes `build/model/CORNER.params` (and a copy in the run
+folder) in the format that `model/lna_model.sv` reads, then runs the model's bench
+(`build/model/lna_model_tb`, `make model-bench`) on it.
+
+It prints `fit_gain_db`, `ac_gain_db`, `a3_mag`, `top_compression_pct`, `en_nv_rthz`, `vds_max_v` (over
+the kept tones), `vds_all_v` (over all six), `idd_ma`, and the bench's `iip3_dbm`, `gain_db`,
+`gain_err_db` and `nf_db`. Every error (a missing variable or file, an ngspice failure or `Error` line,
+an unparsed or non-finite line, a failed fit or bench) prints a line starting with `error:` and exits 1.
+
 ## The results table: `scripts/results.tcl`
 
 ```
@@ -217,10 +266,15 @@ ngspice, a missing deck, a time-out, a crash) fails. When a test fails, the logs
 `$TMPDIR` (or `/tmp`), which the line `logs kept in ...` names.
 
 Among the groups are `rfmeas` (`rfmeas.ctl` and `rfmeas.tcl` on networks whose figures are known in closed
-form), `results` (`scripts/results.tcl` on saved outputs of `signoff sim` in `tests/cases/sim_*.txt`), and
+form), `results` (`scripts/results.tcl` on saved outputs of `signoff sim` in `tests/cases/sim_*.txt`),
 `transient` in `tests/transient.group.tcl` (`tranmeas.ctl` and `startmeas.ctl` on ideal sources whose
 figures are known in closed form, and a check that the `tran` and `startup` benches set every input that
-their control file reads and source it).
+their control file reads and source it), `characterise` in `tests/characterise.group.tcl` (the fit of
+`scripts/characterise.tcl` on ngspice outputs written from a known cubic, with and without a fifth-order
+term, both signs of a3, the V_DS and compression filters, and garbled or missing inputs), `model` in
+`tests/model.group.tcl` (the model's bench on parameter files in `tests/cases/model_*.params`), and
+`two_tone` in `tests/two_tone.group.tcl` (`twotone.ctl` on a behavioural cubic whose IIP3 is known in
+closed form, both signs of a3, and failing cases).
 
 To add tests, write a `group NAME { test NAME { ... } ... }` block in `tests/run.tcl`, or in a file
 `tests/NAME.group.tcl`, which `run.tcl` sources. A test body is Tcl; `spice DECK` runs
