@@ -47,28 +47,28 @@ First round
      - R_D = 200 ohm, follower and sink sized for noise, NF budget restated term by term. After
        extraction R_D became 237 ohm (design notes, "NF and S11 missed at the slow corners once
        extracted").
-     - ``make review`` at tt (2.44 GHz, schematic): R_D = 100, 150, 200 ohm give 12.2, 15.5, 17.8 dB of
-       gain and 3.96, 3.21, 2.87 dB of NF. ``noise`` prints the five largest contributors. Worst NF over
-       corners is 4.01 dB at ss_hot (signoff run, extracted), under the 4.5 dB limit.
+     - ``make review`` at tt (2.44 GHz, schematic): R_D = 100, 150, 200 ohm give 12.5, 15.7, 18.0 dB of
+       gain and 3.81, 3.12, 2.82 dB of NF. ``noise`` prints the five largest contributors. Worst NF over
+       corners is 3.94 dB at ss_hot (signoff run, extracted), under the 4.5 dB limit.
    * - F4
      - A drain tank of about 4 pF of MIM with a small Ld detunes with the MIM corner and costs 3 to 4 dB.
      - Medium
      - Ld = 14 nH resonates the drain's own capacitance; R_D sets a loaded Q near 0.7.
-     - ``ac`` at the four corners (signoff run, extracted): gain 18.7 dB (ff_cold) to 20.9 dB (ss_hot),
-       and the gain peak lies at 2.40 to 2.45 GHz at every corner (``peak_freq_ghz``).
+     - ``ac`` at the four corners (signoff run, extracted): gain 18.5 dB (ff_cold) to 21.5 dB (ss_hot),
+       and the gain peak lies at 2.41 to 2.46 GHz at every corner (``peak_freq_ghz``).
    * - F5
      - Weak common-mode damping gives mu_cm near 1, worse at ff with high MIM.
      - High
      - R_CM = 90 ohm with R_D from each drain to VCM and no decoupling at VCM.
-     - ``sp`` at the four corners with ten samples (signoff run, extracted): mu_cm 1.32 to 1.51.
-       ``make review``: at ff, 1.98 V, -40 C with high MIM and resistors mu_cm is 1.39 (extracted); a
+     - ``sp`` at the four corners with ten samples (signoff run, extracted): mu_cm 1.40 to 1.65.
+       ``make review``: at ff, 1.98 V, -40 C with high MIM and resistors mu_cm is 1.53 (extracted); a
        common-mode kick into both drains at tt rings down to 0.02 % of its first peak within 15 ns
        (schematic).
    * - F6
      - A diode-connected replica at V_DS = V_GS lets the pair draw 25 to 60 % more than N I_rep.
      - High
      - A follower in the replica's loop holds its V_DS at 1.28 V, near the pair's.
-     - ``tran`` at tt: 11.54 mW (signoff run, extracted). ``make review`` (schematic): I_pair/(N I_rep)
+     - ``tran`` at tt: 12.45 mW (signoff run, extracted). ``make review`` (schematic): I_pair/(N I_rep)
        is 0.896, 0.963 and 1.028 at 1.62, 1.8 and 1.98 V (tt, from a transient after a 1 us ramp), with
        N = 6.5, because the replica's V_DS stays near 1.28 V while the pair's follows the supply.
    * - F7
@@ -76,16 +76,18 @@ First round
      - Medium
      - R_CM's drop holds the drains near 1.6 V at ff_cold.
      - ``tran`` (signoff run, extracted): peak V_DS 1.25 V (ss_hot) to 1.63 V (ff_cold) at -30 dBm. The
-       characteriser's peak V_DS is not run, since the characteriser is not built.
+       model's characteriser keeps its tones where the peak stays at most 1.95 V: 1.46 V (ss_hot) to
+       1.83 V (ff_cold) at -18 dBm (signoff run). The two-tone cross-check peaks at 1.75 V at tt and
+       1.66 V at ss_cold with -20 dBm a tone (``make iip3-cross-check``).
    * - F8
      - The s12 row barely moves with C_N, so no locked row guards the neutralization.
      - Medium
      - Design bench ``neut`` and the project's row ``neut_residual`` (within 25 % at every corner and
        sample).
      - ``make review`` at tt (schematic), C_N at 0, 0.75, 1, 1.25 and 2 times its value: residual 100.0,
-       23.2, -2.4, -27.9, -104.7 %; s12 -39.5, -48.9, -56.8, -44.9, -28.4 dB. The null is at 1.0 (C_N is
+       23.2, -2.4, -27.9, -104.7 %; s12 -39.9, -49.3, -57.2, -45.4, -29.2 dB. The null is at 1.0 (C_N is
        now centred on the extracted core, which the schematic's pair slightly over-neutralizes). The
-       review's claim that s12 stays below -35 dB does not hold at 2 C_N, where S11 reaches +5.7 dB (a
+       review's claim that s12 stays below -35 dB does not hold at 2 C_N, where S11 reaches +5.4 dB (a
        negative input resistance). ``neut_residual`` (signoff run, extracted): -19.2 to 19.6 %. ``make
        neut-centre`` (extracted core alone): +0.7 % at tt, +16.3 % at ff_cold, -16.9 % at ss_hot, and
        +13.5 % and -13.4 % at tt with the kit's low and high MIM.
@@ -94,7 +96,7 @@ First round
      - Low
      - Gates contacted at both ends; a lumped R_g per side in ``spice/lna.spice``, now the drawn gate
        path's 2.34 ohm (finding L2).
-     - ``make review`` at tt (schematic): NF 2.76 dB with R_g and 2.57 dB without.
+     - ``make review`` at tt (schematic): NF 2.72 dB with R_g and 2.52 dB without.
 
 Second round
 ------------
@@ -120,7 +122,8 @@ Second round
      - signoff run: its notes name lna_match, lna_gbias, lna_load, lna_bias and lna_buf as simulated from
        their SPICE netlists and not ``lna_core``, whose extraction each run's netlist holds. The first
        run around the extracted core read NF 4.69 dB at ss_hot, above the limit, where the schematic had
-       4.10 dB; the retune in the design notes brings it to 4.01 dB. signoff's table still words every
+       4.10 dB; the retune in the design notes brings it to 4.01 dB, and the followers of the IIP3 fix
+       to 3.94 dB. signoff's table still words every
        row "met on the schematic", as it does for any run in which one block is simulated from its
        schematic; the five undrawn blocks are.
 
@@ -147,7 +150,7 @@ The extracted results are from signoff run unless a row says otherwise.
        the extraction.
      - ``signoff extract signoff/lna_core.toml lna_core``: 19.8 fF from each gate to substrate (the first
        drawing had 29.6 fF), 17.5 fF to its source and 5.6 fF between the gates. Lg = 7.2 nH and
-       Ls = 1.4 nH after retuning: NF at most 4.01 dB (ss_hot) and S11 at most -12.6 dB (ss_hot) over
+       Ls = 1.4 nH after retuning: NF at most 3.94 dB (ss_hot) and S11 at most -12.6 dB (ss_hot) over
        every corner.
    * - L2
      - Capacitance-only extraction sees no strap resistance; li1 gate bars fed at one end would add about
@@ -157,7 +160,7 @@ The extracted results are from signoff run unless a row says otherwise.
        and source path resistance, and R_g takes it.
      - ``make layout`` prints a gate path of 2.34 ohm a side (fingers and contacts 1.79, straps, vias and
        bus 0.55) and a source path of 0.75 ohm; R_g = 2.34 ohm in ``spice/lna.spice``. ``noise`` with it:
-       2.95 dB at tt and 4.01 dB at ss_hot.
+       2.90 dB at tt and 3.94 dB at ss_hot.
    * - L3
      - Dummies and group boundaries fail LVS: a dummy beside a source strip, a shared diffusion between A
        and B fingers, or a 25-finger group that ends on a drain makes a device that the schematic lacks.
