@@ -66,7 +66,7 @@ test: netlist layout model-bench
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
-	@echo "pending items:"; cat signoff/pending
+	@echo "pending items:"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "  none"; fi
 
 clean:
 	rm -rf build

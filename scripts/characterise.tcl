@@ -365,9 +365,10 @@ write_params $path $params "the extracted LNA at $corner (signoff's netlist in $
 file copy -force $path [file join $dir $corner.params]
 report $params
 
-# ---- the model's own two-tone and gain figures ----
+# ---- the model's own two-tone and gain figures, and its two-tone sweep for the datasheet ----
 if {![file executable $bench]} { fail "no model bench at $bench; run make model-bench" }
-set status [catch {exec $bench +lna_params=$path 2>@1} output]
+set sweep [file join $root build model $corner.sweep]
+set status [catch {exec $bench +lna_params=$path +lna_sweep=$sweep 2>@1} output]
 puts $output
 if {$status} { fail "the model bench failed on $path" }
 foreach name {iip3_dbm gain_db gain_err_db} {

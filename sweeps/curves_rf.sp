@@ -1,0 +1,139 @@
+LNA datasheet curves: gain, noise figure, S11 and stability
+
+.include $ROOT/spice/lna.spice
+
+* supply and LNA
+Vdd VDD 0 {vdd}
+XLNA VDD 0 RFIN_P RFIN_N RFOUT_P RFOUT_N lna
+
+* noiseless differential source EMF for .ac and .noise, 50 ohm a side
+* rfmeas.ctl adds the source's 290 K noise by calculation, as in benches/noise_source.spice.
+Vin SRCP SRCN dc 0 ac 1
+Rsp SRCP RFIN_P 50 noisy=0
+Rsn SRCN RFIN_N 50 noisy=0
+Rdc1 RFIN_P 0 1g noisy=0
+Rdc2 RFIN_N 0 1g noisy=0
+
+* four 50 ohm ports for .sp, as in benches/sp_ports.spice
+* Each block is altered to 1e-24 F (open) for .ac and .noise, and the source above to 1e12 ohm
+* for .sp, so that one circuit serves both: each analysis sees the terminations of its bench.
+VP1 P1 0 dc 0 ac 1 portnum 1 z0 50
+VP2 P2 0 dc 0 ac 1 portnum 2 z0 50
+VP3 P3 0 dc 0 ac 1 portnum 3 z0 50
+VP4 P4 0 dc 0 ac 1 portnum 4 z0 50
+Cb1 P1 RFIN_P 10n
+Cb2 P2 RFIN_N 10n
+Cb3 P3 RFOUT_P 10n
+Cb4 P4 RFOUT_N 10n
+
+* mixer load
+Clp RFOUT_P 0 150f
+Cln RFOUT_N 0 150f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* operating point
+op
+let idd_op_ma = -1000 * i(vdd)
+let vout_op_v = v(rfout_p)
+echo "idd_op_ma = $&idd_op_ma"
+echo "vout_op_v = $&vout_op_v"
+
+* ---- source in place, ports open: gain and noise ----
+alter cb1 = 1e-24
+alter cb2 = 1e-24
+alter cb3 = 1e-24
+alter cb4 = 1e-24
+
+* gain, pins to load, 1-4 GHz
+ac lin 301 1e9 4e9
+set curves_ac = $curplot
+let gain_db = db(v(rfout_p, rfout_n) / v(rfin_p, rfin_n))
+let g_ok = 0
+let g_ok = vecmax((gain_db ne gain_db) or (abs(gain_db) gt 1e200)) = 0
+if g_ok = 0
+  echo "Error: curves_rf: the gain holds a NaN or infinity"
+  quit 1
+end
+wrdata curves_gain.txt gain_db
+
+* noise, 2.2-2.7 GHz
+noise v(RFOUT_P,RFOUT_N) Vin lin 51 2.2g 2.7g
+set rfmeas_noise = noise1
+
+* ---- ports in place, source open: S-parameters ----
+alter cb1 = 10n
+alter cb2 = 10n
+alter cb3 = 10n
+alter cb4 = 10n
+alter rsp = 1e12
+alter rsn = 1e12
+* A log sweep stops short of its end, so it runs past 20 GHz; rfmeas.ctl keeps 10 MHz-20 GHz.
+* 200 points a decade, five times the sp bench's, resolve the match's dip for the plot.
+sp dec 200 10meg 25g
+set rfmeas_wide = $curplot
+
+* NF, mu and mu_cm from the measurement code of the benches
+source $ROOT/benches/rfmeas.ctl
+set curves_meas = $curplot
+
+* ---- figures of the gain curve ----
+setplot $curves_ac
+let g_n = length(gain_db)
+let g_f = real(frequency)
+let g_peak = vecmax(gain_db)
+let g_k = vecmax(vector(g_n) * (gain_db ge g_peak))
+let gain_peak_db = g_peak
+let gain_peak_ghz = g_f[g_k] / 1e9
+let g_k = vecmax(vector(g_n) * (g_f le 2.44e9 * (1 + 1e-9)))
+let g_w = (2.44e9 - g_f[g_k]) / (g_f[g_k + 1] - g_f[g_k])
+let gain_2g44_db = gain_db[g_k] + g_w * (gain_db[g_k + 1] - gain_db[g_k])
+echo "gain_points = $&g_n"
+echo "gain_peak_db = $&gain_peak_db"
+echo "gain_peak_ghz = $&gain_peak_ghz"
+echo "gain_2g44_db = $&gain_2g44_db"
+
+* ---- noise figure curve ----
+setplot new
+let freq_hz = {$curves_meas}.n_f
+let nf_db = {$curves_meas}.n_db
+setscale freq_hz
+let n_n = length(nf_db)
+let n_k = vecmax(vector(n_n) * (freq_hz le 2.44e9 * (1 + 1e-9)))
+let n_w = (2.44e9 - freq_hz[n_k]) / (freq_hz[n_k + 1] - freq_hz[n_k])
+let nf_2g44_db = nf_db[n_k] + n_w * (nf_db[n_k + 1] - nf_db[n_k])
+echo "nf_points = $&n_n"
+echo "nf_2g44_db = $&nf_2g44_db"
+wrdata curves_nf.txt nf_db
+
+* ---- S11, mu and mu_cm, 10 MHz-20 GHz ----
+setplot new
+let w_f = {$curves_meas}.w_f
+let w_in = {$curves_meas}.w_in
+let w_n = length(w_f)
+let w_k = vecmax(vector(w_n) * w_in)
+let w_ok = 0
+let w_ok = (w_in[0] = 1) and (abs(mean(w_in) * w_n - w_k - 1) lt 0.5)
+if w_ok = 0
+  echo "Error: curves_rf: the wide sweep's points in 10 MHz-20 GHz do not start at its first point"
+  quit 1
+end
+let freq_hz = w_f[0, w_k]
+let s11_db = 20 * log10(abs({$curves_meas}.w_dd11[0, w_k]) + 1e-15)
+let mu = {$curves_meas}.w_mu[0, w_k]
+let mu_cm = {$curves_meas}.w_mucm[0, w_k]
+setscale freq_hz
+let wide_points = w_k + 1
+let s_min = vecmin(s11_db)
+let s_k = vecmax(vector(wide_points) * (s11_db le s_min))
+let s11_min_db = s_min
+let s11_min_ghz = freq_hz[s_k] / 1e9
+echo "wide_points = $&wide_points"
+echo "s11_min_db = $&s11_min_db"
+echo "s11_min_ghz = $&s11_min_ghz"
+wrdata curves_wide.txt s11_db mu mu_cm
+.endc
+.end

@@ -33,32 +33,39 @@ current through a replica device, and the inductors are lumped Q = 10 models out
 
 `lna_core` (the pair, C_N, C_ex and the replica) is drawn, and every row below is judged on the whole
 LNA around its extracted layout; the bias, gate-bias, load, match and follower cells are simulated from
-their schematics. The extracted tt column is from `make` (every bench at tt), the worst column from
-`signoff run signoff/lna.toml` (four corners, ten mismatch samples where a row asks for them), and the
-schematic column from `tclsh scripts/results.tcl --schematic ac sp noise tran startup neut` (the same benches
-with the core's schematic). All three runs were made from this revision of the sources.
+their schematics. The IIP3 rows are judged on the complex-envelope model, which the `model` bench fits
+at each corner to the whole LNA with the extracted core. The extracted tt column is from `make` (every
+bench at tt), the worst column from `signoff run signoff/lna.toml` (four corners, ten mismatch samples
+where a row asks for them, the run of `make datasheet`), and the schematic column from
+`tclsh scripts/results.tcl --schematic ac sp noise tran startup neut model` (the same benches with the
+core's schematic). All three runs were made from this revision of the circuits.
 
 | row | limit | schematic, tt | extracted, tt | extracted, worst and where | status |
 |---|---|---|---|---|---|
-| gain (`ac.gain_db`) | at least 11 dB | 19.07 dB | 19.68 dB | 18.69 dB, ff_cold | met |
-| nf (`noise.nf_max_db`) | at most 4.5 dB | 2.76 dB | 2.95 dB | 4.01 dB, ss_hot | met |
-| s11 (`sp.s11_max_db`) | at most -8 dB | -11.9 dB | -16.5 dB | -12.6 dB, ss_hot | met |
-| mu (`sp.mu_min`) | above 1 | 1.38 | 1.38 | 1.30, ss_cold sample 10 | met |
-| mu_cm (`sp.mu_cm_min`) | above 1 | 1.41 | 1.40 | 1.32, ss_cold sample 10 | met |
-| s12 (`sp.s12_db`) | at most -25 dB | -56.8 dB | -53.2 dB | -46.6 dB, ss_cold sample 7 | met |
-| iip3 (`model.iip3_dbm`) | at least -12 dBm | - | - | - | open: the model is not built |
-| power (`tran.power_mw`) | at most 13 mW at tt | 11.55 mW | 11.54 mW | - | met |
-| function_tt, function (`tran.gain_db`) | at least 11 dB | 19.08 dB | 19.66 dB | 18.67 dB, ff_cold | met |
-| startup_time (`startup.settle_us`) | at most 10 us | 0.52 us | 0.60 us | 0.84 us, ss_hot, 1 us ramp | met |
-| startup_current (`startup.idd_ma`) | at least 1 mA | 6.40 mA | 6.40 mA | 4.28 mA, ss_cold | met |
-| model_gain (`model.gain_err_db`) | at most 0.5 dB | - | - | - | open: the model is not built |
-| nf_stretch (stretch) | at most 3.0 dB at tt | 2.76 dB | 2.95 dB | - | met |
-| iip3_stretch (stretch) | at least -8 dBm | - | - | - | not measured |
+| gain (`ac.gain_db`) | at least 11 dB | 19.23 dB | 19.93 dB | 18.53 dB, ff_cold | met |
+| nf (`noise.nf_max_db`) | at most 4.5 dB | 2.72 dB | 2.90 dB | 3.94 dB, ss_hot | met |
+| s11 (`sp.s11_max_db`) | at most -8 dB | -11.8 dB | -16.4 dB | -12.6 dB, ss_hot | met |
+| mu (`sp.mu_min`) | above 1 | 1.48 | 1.48 | 1.38, ss_hot sample 6 | met |
+| mu_cm (`sp.mu_cm_min`) | above 1 | 1.53 | 1.51 | 1.40, ss_hot sample 6 | met |
+| s12 (`sp.s12_db`) | at most -25 dB | -57.2 dB | -53.5 dB | -47.1 dB, ss_hot sample 7 | met |
+| iip3 (`model.iip3_dbm`, model) | at least -12 dBm | -2.54 dBm | -2.66 dBm | -7.35 dBm, ss_cold | met |
+| power (`tran.power_mw`) | at most 13 mW at tt | 12.46 mW | 12.45 mW | - | met |
+| function_tt, function (`tran.gain_db`) | at least 11 dB | 19.25 dB | 19.92 dB | 18.52 dB, ff_cold | met |
+| startup_time (`startup.settle_us`) | at most 10 us | 0.49 us | 0.64 us | 0.83 us, ss_hot, 1 us ramp | met |
+| startup_current (`startup.idd_ma`) | at least 1 mA | 6.91 mA | 6.91 mA | 4.64 mA, ss_cold | met |
+| model_gain (`model.gain_err_db`) | at most 0.5 dB | 0.013 dB | 0.006 dB | 0.013 dB, ss_cold | met |
+| nf_stretch (stretch) | at most 3.0 dB at tt | 2.72 dB | 2.90 dB | - | met |
+| iip3_stretch (stretch, model) | at least -8 dBm | -2.54 dBm | -2.66 dBm | -7.35 dBm, ss_cold | met |
 | neut_residual (the project's row) | within 25 % | -2.4 % | 2.5 % | 19.6 %, ff_cold sample 2 | met |
 
 Lg, Ls, Ld, R_D and C_N are tuned on the extraction, so the schematic column is a reference and not a
-design point (its S11 is -11.9 dB at tt). The supply current spreads with sigma 0.124 mA over the ten
-samples of `make` (1.9 % of 6.40 mA); forty samples on the schematic give 0.152 mA (2.4 %).
+design point (its gain peaks at 2.61 GHz). The supply current spreads with sigma 0.139 mA over the ten
+samples of `make` (2.0 % of 6.91 mA). The transistors' own two-tone IIP3 (`make iip3-cross-check`,
+tones at 2.44 and 2.46 GHz) is -3.15 dBm at tt and -7.22 dBm at ss_cold, beside the model's -2.66 and
+-7.35 dBm. Every row also holds at eight crossed corners run outside CI (`make crossed-corners`), where
+the lowest IIP3 is -7.15 dBm (ss, 1.98 V, -40 C) and the highest NF 3.46 dB (ss, 85 C, low resistors and
+MIM). The datasheet, `doc/datasheet.md`, gives every row with its minimum, typical and maximum and its
+main curves.
 
 The drawn core, judged alone by `signoff run signoff/lna_core.toml` (SIGNOFF PASS):
 
@@ -74,17 +81,17 @@ The drawn core, judged alone by `signoff run signoff/lna_core.toml` (SIGNOFF PAS
 
 ![lna_core, drawn layout](doc/lna_core_layout.png)
 
-The last line of `signoff run signoff/lna.toml` is SIGNOFF OPEN: every binding row that has a bench is
-met on the extracted core at every corner and sample, and what is not built yet (the model, its rows and
-its fault, and the datasheet) is listed in `signoff/pending`, which CI prints. Its table words every row
-"met on the schematic", as signoff does whenever one block of a run is simulated from its schematic;
-its notes name the five undrawn cells and not `lna_core`. Only SIGNOFF PASS is signed off, and no
-release is cut while a pending row stands.
+The last line of `signoff run signoff/lna.toml` is SIGNOFF PASS: every binding row is met on the
+extracted core at every corner and sample, and both planted circuit faults are caught (a start-up
+device wired to the wrong gate line fails `startup_current`, and follower sinks at a quarter of their
+width fail `iip3`). `signoff/pending`, which CI prints, is empty. signoff's table words every row "met
+on the schematic", as it does whenever one block of a run is simulated from its schematic; its notes
+name the five undrawn cells and not `lna_core`. Only SIGNOFF PASS is signed off.
 
 ## Using it
 
 You need the SKY130 kit under `$PDK_ROOT`, ngspice, xschem, Magic, netgen, KLayout's Python module (in
-`$PYTHON_EXE`), Tcl with tcllib, GNU make, and `signoff`, the sign-off command of this machine, which
+`$PYTHON_EXE`), Verilator 5, gnuplot (for `make datasheet`), Tcl with tcllib, GNU make, and `signoff`, the sign-off command of this machine, which
 judges every row of the specification. `.ci/run` installs the packages that are missing and checks the
 rest.
 
@@ -97,7 +104,11 @@ Other targets:
 
 | target | what it does |
 |---|---|
-| `make gain`, `make sp`, `make noise`, `make tran`, `make startup`, `make neut` | one bench at tt |
+| `make gain`, `make sp`, `make noise`, `make tran`, `make startup`, `make neut`, `make model` | one bench at tt |
+| `make model-bench` | builds the model's Verilator bench `build/model/lna_model_tb` |
+| `make iip3-cross-check` | the two-tone IIP3 of the transistors at tt and ss_cold, recorded in `doc/runs/iip3-cross-check.md` |
+| `make crossed-corners` | the shortest benches at eight crossed corners, recorded in `doc/runs/crossed-corners.md` |
+| `make datasheet` | the sign-off run and the curve runs behind `doc/datasheet.md`, and its plots |
 | `make layout` | draws `lna_core` with Magic into `build/layout/` and prints its gate and source path resistance |
 | `make lvs-klayout` | LVS of the drawn core in the kit's KLayout deck |
 | `make layout-png` | remakes `doc/lna_core_layout.png` from the GDS |
@@ -112,7 +123,7 @@ Other targets:
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | supply | ground and substrate |
 | RFIN_P, RFIN_N | input | differential RF input, 100 ohm, blocked on chip |
-| RFOUT_P, RFOUT_N | output | follower outputs to the mixer, 0.56 V DC at tt (`make`, extracted) |
+| RFOUT_P, RFOUT_N | output | follower outputs to the mixer, 0.66 V DC at tt (`make`, extracted) |
 
 ## Sources
 
@@ -120,13 +131,15 @@ Other targets:
 |---|---|
 | `xschem/` | leaf cells: `lna_core`, `lna_bias`, `lna_gbias`, `lna_match`, `lna_load`, `lna_buf` |
 | `layout/lna_core.tcl` | the Magic script that draws `lna_core` |
+| `model/` | the complex-envelope model `lna_model.sv` and its Verilator bench |
 | `spice/` | top level `lna.spice` with the lumped inductors (`ind_q10.spice`), R_g and the wire loads outside the core |
 | `benches/` | ngspice decks `ac`, `sp`, `noise`, `tran`, `startup`, `neut`, `core_neut`, and their measurement code |
-| `sweeps/` | design sweeps of the review (`make review`) and the core's centring (`make neut-centre`) |
-| `scripts/` | the results table, KLayout's LVS netlist writer and the layout picture's generator |
+| `sweeps/` | design sweeps (`make review`, `make neut-centre`), the two-tone check, the crossed corners and the datasheet's curves |
+| `scripts/` | the model's characteriser, the results table, the datasheet's plots, the records of the longer runs, KLayout's LVS netlist writer and the layout picture's generator |
 | `tests/` | `run.tcl` with known-answer cases in `tests/cases/`, and planted faults in `tests/faults/` |
 | `signoff/` | the configurations `lna.toml` and `lna_core.toml`, their locked limits, and `pending` |
-| `doc/measurements.md` | how the measurement code is called and what it prints |
+| `doc/datasheet.md` | the datasheet: pins, operating conditions, characteristics over the corners, curves, and how to use the SPICE view and the model |
+| `doc/measurements.md` | how the measurement code and the characteriser are called and what they print |
 | `doc/design_review.rst` | the design review: each finding, its fix and the run that covers it |
 | `doc/design-notes.md` | design failures met on the way, with cause and fix |
 | `doc/runs/` | recorded design runs |

@@ -214,7 +214,8 @@ leak into a3). The fit fails when fewer than three tones are kept, when the high
 by less than 0.5 % (a3 would be noise), or when the fit misses a tone by more than a tenth of that compression (at least 0.05 % of the gain). The source
 to pin transfer hin is the lowest tone's. It writes `build/model/CORNER.params` (and a copy in the run
 folder) in the format that `model/lna_model.sv` reads, then runs the model's bench
-(`build/model/lna_model_tb`, `make model-bench`) on it.
+(`build/model/lna_model_tb`, `make model-bench`) on it, which also writes the model's two-tone sweep to
+`build/model/CORNER.sweep` for the datasheet's plot.
 
 It prints `fit_gain_db`, `ac_gain_db`, `a3_mag`, `top_compression_pct`, `en_nv_rthz`, `vds_max_v` (over
 the kept tones), `vds_all_v` (over all six), `idd_ma`, and the bench's `iip3_dbm`, `gain_db`,

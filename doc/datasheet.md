@@ -1,0 +1,270 @@
+# initio-lna datasheet
+
+initio-lna is a differential low-noise amplifier for 2.40 to 2.48 GHz, delivered as hard IP for the
+receive path of a SKY130 radio chip. You feed it from a 100 ohm differential source and it drives the
+mixer's input (150 fF per side) through a source follower per side. It needs no bias current, enable
+or reference from you, because a self-biased constant-gm reference starts on its own when the supply
+comes up.
+It runs from 1.62 to 1.98 V over -40 to 85 C.
+
+One gain stage does the work. A common-source nfet_01v8 pair with inductive source degeneration and no
+cascode is neutralized by cross-coupled MIM capacitors C_N from each drain to the opposite gate, which
+cancel the pair's gate-drain capacitance for the differential signal. The common mode is not
+neutralized, so the drain shunts meet at a node VCM that is fed through R_CM and left undecoupled, which
+damps the common mode only. The inductors are lumped models with Q = 10 at 2.44 GHz, outside the drawn
+core.
+
+## Block diagram
+
+```
+                                 VDD
+                                  |
+                                R_CM                        lna_load
+                                  | VCM (common mode only, not decoupled)
+                 +--------+-------+-------+--------+
+                Ld+      R_D+            R_D-     Ld-       ind_q10
+                 +---+----+                +---+---+
+                     | DP                      | DN
+      C_N+ DP -> GN  |                         |  C_N- DN -> GP               lna_core
+ RFIN_P - Cblk+ - Lg+ - R_g - GP -| M1     M2 |- GN - R_g - Lg- - Cblk- - RFIN_N
+          lna_match   ind_q10     | SP     SN |        ind_q10   lna_match
+                                 Ls+         Ls-      ind_q10   (lna_core is drawn)
+                                  |           |
+                                 VSS         VSS
+
+ DP - lna_buf - RFOUT_P -| 150 fF          DN - lna_buf - RFOUT_N -| 150 fF
+ lna_bias -> DREP (replica MR in lna_core) -> follower -> VREP -> lna_gbias (R_B+-) -> GP, GN
+ lna_bias -> NBIAS -> follower sinks
+```
+
+The cells are the subcircuits of the SPICE view. `lna_core` (the pair, C_N, the gate-source MIMs C_ex
+and the replica MR) is drawn in Magic, and every transistor figure on this page simulates the whole LNA around
+its extracted layout. The other five cells are simulated from their schematics.
+
+## Pins
+
+The ports of subcircuit `lna`, in order:
+
+| pin | direction | DC level | connect to |
+|---|---|---|---|
+| VDD | supply | 1.62 to 1.98 V | the supply (its current is given per corner below) |
+| VSS | ground | 0 V | ground and substrate |
+| RFIN_P | input | no DC path on chip | the positive side of a 100 ohm differential source (50 ohm a side) |
+| RFIN_N | input | no DC path on chip | the negative side of that source |
+| RFOUT_P | output | set by the follower, given per corner below | the mixer's positive input, 150 fF |
+| RFOUT_N | output | the same as RFOUT_P | the mixer's negative input, 150 fF |
+
+Each input is AC-coupled inside the IP by a 3.6 pF MIM capacitor (two 30 x 30 um cap_mim_m3_1, Cblk in
+`lna_match`), whose 18 ohm at 2.44 GHz is part of the input match. The gates are biased inside the IP, so
+your source's DC level does not reach them. The outputs are the sources of nfet followers with nfet
+sinks, DC-coupled. The characterised load is capacitive, so a load with a DC path to ground or to a
+supply moves the followers' bias and is not covered by this page.
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| supply VDD | 1.62 to 1.98 V |
+| temperature | -40 to 85 C |
+| source | 100 ohm differential, 50 ohm a side |
+| load | 150 fF per side, RFOUT_P and RFOUT_N to ground |
+| supply ramp | the start-up rows are judged with 1 us and 100 us ramps from 0 V |
+
+Every binding row is judged at four corners of the kit, which move the resistors and MIM capacitors with
+the devices:
+
+| corner | devices | VDD | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.8 V | 27 C | typical |
+| ss_hot | slow | 1.62 V | 85 C | high |
+| ss_cold | slow | 1.62 V | -40 C | high |
+| ff_cold | fast | 1.98 V | -40 C | low |
+
+Rows that ask for mismatch add ten samples with fixed seeds at each of their corners.
+
+## Electrical characteristics
+
+The tables in this section are written by `scripts/datasheet.tcl`, which `make datasheet` runs. The
+first holds every row of the specification with its limit, and says for each whether its value came
+from the extracted core, the schematic or the model. A row whose bench is not built yet reads
+"pending". The second gives the operating point and the main figures of the curves below at each
+corner, including the supply current and the DC level of RFOUT_P and RFOUT_N.
+
+<!-- begin: written by scripts/datasheet.tcl -->
+Written by `make datasheet` (scripts/datasheet.tcl) from `signoff run signoff/lna.toml`, whose
+verdict was SIGNOFF PASS, and from `signoff sim sweeps/datasheet.toml` (benches curves_rf and
+curves_startup). Do not edit it by hand. The min and max columns are over every corner and mismatch
+sample that the row is judged at, and name the place of each. "extracted core" means the whole LNA
+simulated around the extracted layout of lna_core, with the other five cells from their schematics.
+
+### Specification rows
+
+| row | conditions | min | typ (tt) | max | unit | limit | judged at | from |
+|---|---|---|---|---|---|---|---|---|
+| gain | voltage gain, input pins to mixer load (150 fF per side), differential, at 2.44 GHz | 18.53 (ff_cold) | 19.93 | 21.47 (ss_hot) | dB | at least 11 | 4 corners | extracted core |
+| nf | noise figure from .noise on the linearized circuit, worst point of 2.40 to 2.48 GHz | 2.001 (ff_cold) | 2.895 | 3.935 (ss_hot) | dB | at most 4.5 | 4 corners | extracted core |
+| s11 | differential S11, 100 ohm reference, mixer load in place, worst point of 2.40 to 2.48 GHz | -17.68 (ff_cold) | -16.35 | -12.6 (ss_hot) | dB | at most -8 | 4 corners | extracted core |
+| mu | differential stability factor mu, least value from 10 MHz to 20 GHz, every corner and mismatch sample | 1.377 (ss_hot, sample 6) | 1.473 (mean of 10 samples) | 1.612 (ff_cold, sample 1) |  | at least 1 | 4 corners, 10 samples | extracted core |
+| mu_cm | common-mode stability factor mu, least value from 10 MHz to 20 GHz, every corner and mismatch sample | 1.403 (ss_hot, sample 6) | 1.505 (mean of 10 samples) | 1.655 (ff_cold, sample 1) |  | at least 1 | 4 corners, 10 samples | extracted core |
+| s12 | differential S12 at 2.44 GHz, 100 ohm references, every corner with mismatch | -53.69 (tt, sample 4) | -53.51 (mean of 10 samples) | -47.08 (ss_hot, sample 7) | dB | at most -25 | 4 corners, 10 samples | extracted core |
+| iip3 | input third-order intercept, two-tone run of the complex-envelope model fitted at this corner | -7.347 (ss_cold) | -2.661 | -1.109 (ff_cold) | dBm | at least -12 | 4 corners | model |
+| power | supply power after start-up, from a transient, transistors | 12.45 (tt) | 12.45 | 12.45 (tt) | mW | at most 13 | tt | extracted core |
+| function_tt | 2.44 GHz tone gain, input pins to mixer load, transient after a supply ramp, typical corner | 19.92 (tt) | 19.92 | 19.92 (tt) | dB | at least 11 | tt | extracted core |
+| function | 2.44 GHz tone gain, input pins to mixer load, transient after a supply ramp, every corner | 18.52 (ff_cold) | 19.92 | 21.45 (ss_hot) | dB | at least 11 | 4 corners | extracted core |
+| startup_time (tramp=1u) | time from the end of the supply ramp until the supply current stays within 2% of its final value | 0.1324 (ff_cold) | 0.6351 | 0.8282 (ss_hot) | us | at most 10 | 4 corners | extracted core |
+| startup_time (tramp=100u) | time from the end of the supply ramp until the supply current stays within 2% of its final value | 0 (tt) | 0 | 0 (tt) | us | at most 10 | 4 corners | extracted core |
+| startup_current (tramp=1u) | supply current after the ramp: the self-biased reference has left its zero-current state | 4.638 (ss_cold) | 6.906 | 7.591 (ff_cold) | mA | at least 1 | 4 corners | extracted core |
+| startup_current (tramp=100u) | supply current after the ramp: the self-biased reference has left its zero-current state | 4.638 (ss_cold) | 6.906 | 7.591 (ff_cold) | mA | at least 1 | 4 corners | extracted core |
+| model_gain | magnitude of the model's gain error against the transistor AC gain at 2.44 GHz, same corner | 0.0033 (ff_cold) | 0.0062 | 0.0128 (ss_cold) | dB | at most 0.5 | 4 corners | model |
+| nf_stretch | noise figure, typical corner, 2.40 to 2.48 GHz | 2.895 (tt) | 2.895 | 2.895 (tt) | dB | at most 3.0 (stretch goal) | tt | extracted core |
+| iip3_stretch | input third-order intercept, model, every corner | -7.347 (ss_cold) | -2.661 | -1.109 (ff_cold) | dBm | at least -8 (stretch goal) | 4 corners | model |
+| neut_residual | neutralization residual (Cgd_eff - C_N) / Cgd_eff of the pair at 2.44 GHz, every corner and mismatch sample; negative is over-neutralized | -19.15 (ss_cold, sample 7) | 2.528 (mean of 10 samples) | 19.57 (ff_cold, sample 2) | % | at least -25, at most 25 | 4 corners, 10 samples | extracted core |
+
+### Figures of the curve runs (extracted core)
+
+| corner | supply current (mA) | RFOUT DC level (V) | peak gain (dB) at (GHz) | gain at 2.44 GHz (dB) | NF at 2.44 GHz (dB) | NF max 2.40-2.48 GHz (dB) | S11 min (dB) at (GHz) | mu min | mu_cm min |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 6.906 | 0.6579 | 19.93 at 2.44 | 19.93 | 2.839 | 2.895 | -20.54 at 2.512 | 1.475 | 1.506 |
+| ss_hot | 6.257 | 0.4548 | 21.47 at 2.45 | 21.47 | 3.837 | 3.935 | -13.34 at 2.483 | 1.387 | 1.414 |
+| ss_cold | 4.638 | 0.5276 | 21.37 at 2.46 | 21.36 | 2.621 | 2.692 | -13.63 at 2.483 | 1.42 | 1.447 |
+| ff_cold | 7.591 | 0.8762 | 18.54 at 2.41 | 18.53 | 1.973 | 2.001 | -36.33 at 2.541 | 1.597 | 1.639 |
+
+The supply current and the DC level are those of the operating point.
+
+### Start-up (extracted core, 1 us supply ramp)
+
+| corner | settling time after the ramp (us) | final supply current (mA) |
+|---|---|---|
+| tt | 0.6351 | 6.906 |
+| ss_cold | 0.5637 | 4.638 |
+
+### Two-tone plots
+
+The plot at tt shows the model's sweep build/model/tt.sweep and the transistor points of doc/runs/iip3-cross-check.md.
+The plot at ss_cold shows the model's sweep build/model/ss_cold.sweep and the transistor points of doc/runs/iip3-cross-check.md.
+<!-- end: written by scripts/datasheet.tcl -->
+
+## Curves
+
+The plots below are written by `scripts/datasheet.tcl` (`make datasheet`) from the benches
+`curves_rf` and `curves_startup` of `sweeps/datasheet.toml`, which simulate the whole LNA around the
+extracted core at the kit's corners. Each plot names its run at its foot. The grey band marks
+2.40 to 2.48 GHz, and the dashed black line the specification's limit.
+
+![Differential gain against frequency, extracted core](datasheet/gain.png)
+
+The voltage gain from the input pins to the 150 fF load, differential, from 1 to 4 GHz. The drain
+tanks are resonated near 2.44 GHz, so the gain peaks in the band at every corner.
+
+![Noise figure against frequency, extracted core](datasheet/nf.png)
+
+The noise figure from ngspice's `.noise` on the linearized circuit, from 2.2 to 2.7 GHz, with the
+source's noise taken at 290 K.
+
+![Differential S11, extracted core](datasheet/s11.png)
+
+The differential input reflection at 100 ohm, from 10 MHz to 20 GHz, with the outputs terminated as in
+the S-parameter bench.
+
+![Stability factors, extracted core](datasheet/stability.png)
+
+The stability factor mu of the differential two-port (solid) and of the common-mode two-port (dashed),
+from 10 MHz to 20 GHz. Above 1 means unconditional stability for any passive source and load. The
+least values over the mismatch samples are in the table above.
+
+![Supply current during start-up, extracted core](datasheet/startup.png)
+
+The supply current through a 1 us supply ramp from 0 V, at tt and ss_cold, with the supply voltage on
+the right axis. The reference starts without help, and the settling time of each run is given below
+the curve-run table.
+
+![Two-tone output at tt](datasheet/two_tone_tt.png)
+![Two-tone output at ss_cold](datasheet/two_tone_ss_cold.png)
+
+The output fundamental and third-order product per tone against the available input power per tone,
+at tt and ss_cold. Lines come from the model's two-tone sweep (`build/model/CORNER.sweep`) and points
+from the transistor two-tone runs on the extracted core recorded in `doc/runs/iip3-cross-check.md`.
+Where either has not been run, the plot says so.
+
+## Using the SPICE view
+
+The SPICE view is `spice/lna.spice` (subcircuit `lna`, which includes `spice/ind_q10.spice`) with the
+six leaf cells netlisted from `xschem/` by `make netlist` into `build/`. Instantiate it as the benches do:
+
+```
+.include $ROOT/spice/lna.spice
+
+Vdd VDD 0 {vdd}
+XLNA VDD 0 RFIN_P RFIN_N RFOUT_P RFOUT_N lna
+
+Clp RFOUT_P 0 150f
+Cln RFOUT_N 0 150f
+```
+
+The easiest way to simulate it is through `signoff`. Copy `sweeps/datasheet.toml`, replace its benches
+with your deck, and run `signoff sim YOUR.toml BENCH --corner tt`. signoff supplies the kit's models for
+the corner, the temperature, `{vdd}`, `$ROOT` and the cells, and because of the `[[cell]]` entry it
+extracts `lna_core` from `build/layout/lna_core.gds` and simulates that in place of its schematic.
+`make netlist layout` builds what it reads.
+
+In plain ngspice, write the project's path in place of `$ROOT`, load the kit with `.lib` (for example
+section `tt` of `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, written out as a full path),
+define `vdd` with `.param`, and include the six netlists `build/lna_core.spice`, `build/lna_bias.spice`,
+`build/lna_gbias.spice`, `build/lna_match.spice`, `build/lna_load.spice` and `build/lna_buf.spice`
+beside `spice/lna.spice`. Copy the kit's `$PDK_ROOT/sky130A/libs.tech/combined/spinit` to `.spiceinit`
+in the folder where ngspice runs. Its `set ngbehavior=hsa` makes ngspice read `nf` as the kit's models
+expect, and without it the bias cell's wide PMOS finds no model. For the extracted core, run
+`signoff extract signoff/lna_core.toml lna_core` and include `build/extracted/lna_core.spice` in place
+of `build/lna_core.spice`. The `.lib` call alone takes about 12 s.
+
+The parameters `lg`, `ls` and `ld` of `lna` set the six lumped inductors. They are tuned on the
+extracted core, so leave them at their defaults unless you replace the inductor models.
+
+## Using the model
+
+`model/lna_model.sv` is a real-number SystemVerilog model of the LNA for system simulation of the
+receive path. It works on the complex envelope at 2.44 GHz: I and Q are `real` signals that hold the
+peak phasor of the differential voltage, one sample per rising edge of `clk`. Its input is the EMF of a
+100 ohm differential source (the antenna side), so the model includes the input match. Each sample it
+computes
+
+    E' = E + N          the source EMF plus the LNA's own input noise (when noise_en is high)
+    Vp = hin E'         the voltage at the input pins
+    Y  = a1 Vp + (3/4) a3 |Vp|^2 Vp    the voltage across the mixer load
+
+with hin, a1 and a3 complex and N a seeded Gaussian of density en (V/sqrt(Hz)) per I and Q. A tone of
+available power P dBm has an EMF of sqrt(8 * 100 ohm * 1 mW * 10^(P/10)) volts peak.
+
+| port or parameter | type | meaning |
+|---|---|---|
+| `PARAMS` | string parameter | the corner's parameter file; empty reads the plusarg `+lna_params=FILE` |
+| `FS_HZ` | real parameter | the rate of `clk`, which sets the noise per sample (default 640 MHz) |
+| `SEED` | int parameter | the noise seed (default 1); the plusarg `+lna_seed=N` overrides it |
+| `clk` | input | envelope sample clock |
+| `noise_en` | input | adds the input noise when high |
+| `emf_i`, `emf_q` | input real | source EMF envelope, V peak, differential |
+| `pin_i`, `pin_q` | output real | input pin voltage envelope |
+| `out_i`, `out_q` | output real | output envelope at the mixer load |
+
+The parameter files are written by `scripts/characterise.tcl` (the `model` bench of
+`signoff/lna.toml`) into `build/model/CORNER.params`, one per corner, from the whole LNA with the
+extracted core. Run `make model` for tt, or `signoff run signoff/lna.toml` for all four corners. A
+missing, repeated, unknown or non-numeric key stops the simulation with a line starting `error:`.
+
+```systemverilog
+lna_model #(.PARAMS("build/model/ss_cold.params"), .FS_HZ(640e6), .SEED(7)) u_lna (
+  .clk(clk_env), .noise_en(1'b1),
+  .emf_i(ant_i), .emf_q(ant_q),
+  .pin_i(), .pin_q(),
+  .out_i(mix_i), .out_q(mix_q));
+```
+
+Build with Verilator 5 (`verilator --binary` and the `.sv` files, as `make model-bench` does for the
+model's own bench). The model holds no memory, so it has no bandwidth: keep the envelope within the
+2.40 to 2.48 GHz band. Its compression is a cubic, which follows the transistors up to about 20 dB
+under the IIP3. Above that their higher orders add to the products (the two-tone plots above).
+
+The model's gain agrees with the transistors' `.ac` gain within 0.013 dB at every corner (row
+`model_gain` above). Its IIP3 comes from a single-tone fit. The transistors' own two-tone run
+(`make iip3-cross-check`, tones at 2.44 and 2.46 GHz, -55 dBm each) gives -3.15 dBm at tt and -7.22 dBm
+at ss_cold, where the model gives -2.66 and -7.35 dBm.
