@@ -1,16 +1,4 @@
 # Crossed-corner record
-#
-#   tclsh scripts/crossed_record.tcl --out FILE --logs DIR ?--runs DIR? CONFIG ...
-#
-# For each configuration, reads what `signoff run CONFIG` left in the runs folder (build/signoff unless
-# --runs names another), NAME being the configuration's name: NAME/spec/table.md (each
-# row's limit), spec/values.csv (each row's value at each corner), report.json (why a row has no value)
-# and, in DIR, BASE.log (signoff's output) and BASE.status ("EXIT SECONDS", written by the Makefile),
-# BASE being the configuration's file name without .toml.
-# Writes one table a configuration, rows down and corners across, each value met or MISSED, and the
-# verdict. Exit status: 0 when every value at every corner is met and every run exited 0; 1 when the
-# record is written and something missed, gave no value or could not be read; 2 for bad arguments or
-# an unreadable configuration, with nothing written.
 
 package require json
 

@@ -1,12 +1,4 @@
 # Two-tone record section
-#
-#   tclsh scripts/iip3_record.tcl CORNER SUMMARY LOG COLUMN ...
-#
-# SUMMARY is what `signoff sim sweeps/iip3.toml two_tone --corner CORNER` printed, LOG the bench's
-# run.log. Prints the corner's section of doc/runs/iip3-cross-check.md: a table with a row a level
-# and the COLUMNs as figures, the views and the headline figures, then a "- problem:" line for each
-# thing found wrong. Exit status: 0 with no problem, 1 after printing the section and its problems,
-# 2 for bad arguments, with nothing printed.
 
 set usage "usage: tclsh scripts/iip3_record.tcl CORNER SUMMARY LOG COLUMN ..."
 set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}

@@ -161,3 +161,19 @@ follower's IIP3 per side at its input, tt / ss_cold, against 1.43 / 0.99 V as dr
 With 5, the characteriser gives -2.63 dBm at tt, -5.91 at ss_hot, -7.34 at ss_cold and -1.00 at ff_cold,
 the supply draws 6.91 mA at tt (12.4 mW at the operating point), and NF at tt falls from 2.95 to 2.90 dB
 (`noise`), since the lvt follower has more gain.
+
+## The characteriser voided the sink fault at ss_cold (`model` under `follower_sink_quarter.patch`)
+
+With five tones at -40, -30, -25, -21 and -18 dBm, the faulted followers compressed so hard at ss_cold
+that only the two lowest tones stayed within 15 % of the small-signal gain, and the fit stopped with an
+error where the row should have read a low IIP3. A sixth tone fills the gap (-40, -34, -28, -24, -21 and
+-18 dBm), and the window went from 40 to 24 cycles to pay for it. Under the fault the model now reads
+-14.35 dBm at tt and -17.76 dBm at ss_cold, and `iip3` fails at all four corners (signoff run).
+
+## The characteriser's settling time (`model` at ss_cold, a scratch copy with 40 ns)
+
+The tones start at the operating point, and the gates' DC level, fed through R_B, is still moving when
+the window opens. Settling for 40 ns instead of 15 ns moves a3 by 6 % and the IIP3 at ss_cold from
+-7.34 to -7.06 dBm, so the short settling reads up to about 0.3 dB low. The 15 ns is kept, since the
+transistors' own two-tone run with 50 ns of settling reads -7.22 dBm (`make iip3-cross-check`), between
+the two, and a longer run would double the bench's time in CI.

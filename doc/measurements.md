@@ -222,6 +222,31 @@ the kept tones), `vds_all_v` (over all six), `idd_ma`, and the bench's `iip3_dbm
 `gain_err_db` and `nf_db`. Every error (a missing variable or file, an ngspice failure or `Error` line,
 an unparsed or non-finite line, a failed fit or bench) prints a line starting with `error:` and exits 1.
 
+## Records of the longer runs: `scripts/iip3_record.tcl` and `scripts/crossed_record.tcl`
+
+```
+tclsh scripts/iip3_record.tcl CORNER SUMMARY LOG COLUMN ...
+tclsh scripts/crossed_record.tcl --out FILE --logs DIR ?--runs DIR? CONFIG ...
+```
+
+`make iip3-cross-check` calls `iip3_record.tcl` once a corner. SUMMARY is what
+`signoff sim sweeps/iip3.toml two_tone --corner CORNER` printed and LOG the bench's `run.log`. It prints
+the corner's section of `doc/runs/iip3-cross-check.md`: a table with a row a level and the COLUMNs as
+figures, the views and the headline figures, then a `- problem:` line for each thing found wrong (a
+missing or unparsed figure, no views named, `lna_core` from its schematic, a pair V_DS over 1.95 V, an
+error line, an unreadable file). It exits 0 with no problem, 1 after printing the section and its
+problems, and 2 for bad arguments, with nothing printed.
+
+`make crossed-corners` calls `crossed_record.tcl` after `signoff run` on `sweeps/crossed.toml` and
+`sweeps/crossed_core.toml`. For each configuration it reads what the run left in the runs folder
+(`build/signoff` unless `--runs` names another): `spec/table.md` (each row's limit), `spec/values.csv`
+(each row's value at each corner) and `report.json` (why a row has no value), and from DIR the run's
+output `BASE.log` and `BASE.status` ("EXIT SECONDS", written by the Makefile), BASE being the
+configuration's file name without `.toml`. It writes one table a configuration, rows down and corners
+across, each value met or MISSED, and the verdict. It exits 0 when every value at every corner is met
+and every run exited 0, 1 when the record is written and something missed, gave no value or could not
+be read, and 2 for bad arguments or an unreadable configuration, with nothing written.
+
 ## The results table: `scripts/results.tcl`
 
 ```
