@@ -8,7 +8,7 @@ proc record_case {name} { file join $::cases iip3_record_$name }
 # Runs scripts/iip3_record.tcl at tt on the cases' summary SUMMARY and run log LOG.
 proc iip3_record {summary log args} {
     if {[llength $args] == 0} { set args $::iip3_columns }
-    script iip3_record.tcl tt [record_case $summary.txt] [record_case $log.log] {*}$args
+    script iip3_record.tcl tt [record_case $summary.txt] [record_case ${log}_run.txt] {*}$args
 }
 
 proc output_lines {result} { split [dict get $result output] "\n" }
@@ -87,10 +87,10 @@ group iip3_record {
         set r [iip3_record tt vds]
         section_problems $r 1 [list "the pair V_DS peaks over 1.95 V"]
         prints_line $r "- pair V_DS peak over all levels: 1.98 V (at most 1.95 V)"
-        set in [open [record_case vds.log]]
+        set in [open [record_case vds_run.txt]]
         set text [string map {1.98 1.95} [read $in]]
         close $in
-        set path [file join $::scratch iip3_record_edge.log]
+        set path [file join $::scratch iip3_record_edge_run.txt]
         set out [open $path w]
         puts -nonewline $out $text
         close $out
@@ -119,7 +119,7 @@ group iip3_record {
     test missing_files {
         # an absent log, then an absent summary: the section is still printed
         set r [iip3_record tt absent]
-        section_problems $r 1 [list "cannot read the run log [record_case absent.log]" \
+        section_problems $r 1 [list "cannot read the run log [record_case absent_run.txt]" \
             "no level printed its figures" "iip3_dbm not printed" "vds_max_v not printed"]
         set r [iip3_record absent tt]
         section_problems $r 1 [list "cannot read the summary [record_case absent.txt]" "signoff sim named no views"]
@@ -136,7 +136,7 @@ group iip3_record {
     test usage {
         # bad arguments print an error line, no section, and exit 2
         set summary [record_case tt.txt]
-        set log [record_case tt.log]
+        set log [record_case tt_run.txt]
         foreach {arguments pattern} [list \
             {} {expected a corner} \
             [list tt $summary $log] {expected a corner} \

@@ -9,15 +9,9 @@ proc model_bench {case args} {
     set binary [file join $::root build model lna_model_tb]
     if {![file executable $binary]} { error "no bench binary $binary (make model-bench)" }
     if {$case ne ""} { set args [linsert $args 0 +lna_params=[file join $::cases $case.params]] }
-    set failed [catch {exec -ignorestderr timeout 60 $binary {*}$args 2>@1} output options]
-    set code 0
-    if {$failed} {
-        set reason [dict get $options -errorcode]
-        if {[lindex $reason 0] ne "CHILDSTATUS"} { error "lna_model_tb did not run: $output" }
-        set code [lindex $reason 2]
-        if {$code == 124} { error "lna_model_tb timed out after 60 s on '$case'" }
-        regsub {\n?child process exited abnormally$} $output {} output
-    }
+    set run [run_program "lna_model_tb on '$case'" 60 $binary {*}$args]
+    set code [dict get $run code]
+    set output [dict get $run output]
     set figures [dict create]
     set errors {}
     set lines [split $output "\n"]

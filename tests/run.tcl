@@ -79,6 +79,36 @@ proc picks {result name expected other tol} {
     near $result $name $expected $tol
 }
 
+# Runs a program with a time limit in seconds; returns a dict: code (exit code) and output (stdout and
+# stderr). A program that cannot start or runs out of time is an error, never a result.
+proc run_program {name seconds args} {
+    set failed [catch {exec -ignorestderr timeout $seconds {*}$args 2>@1} output options]
+    set code 0
+    if {$failed} {
+        set reason [dict get $options -errorcode]
+        if {[lindex $reason 0] ne "CHILDSTATUS"} { error "$name did not run: $output" }
+        set code [lindex $reason 2]
+        if {$code == 124} { error "$name timed out after $seconds s" }
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    dict create code $code output $output
+}
+
+# Reads a whole file; a missing file is an error.
+proc read_file {path} {
+    if {![file readable $path]} { error "no file $path" }
+    set in [open $path]
+    set text [read $in]
+    close $in
+    return $text
+}
+
+# The inputs that an ngspice control file reads: names starting with PREFIX_ outside comment lines.
+proc ctl_inputs {program prefix} {
+    set lines [lsearch -all -inline -regexp -not [split $program "\n"] {^\*}]
+    lsort -unique [regexp -all -inline -line "\\m${prefix}_\\w+" [join $lines "\n"]]
+}
+
 # ---- ngspice ----
 # Runs tests/cases/DECK.sp in a folder of its own. Returns a dict: deck, code, output, figures
 # (name -> printed value, as "name = value" lines), errors (lines starting with Error or Fatal),
@@ -96,16 +126,11 @@ proc spice {deck} {
     close $out
     set here [pwd]
     cd $folder
-    set failed [catch {exec -ignorestderr timeout [expr {60 * $::spice_minutes}] ngspice -b -n $deck.sp 2>@1} output options]
+    set failed [catch {run_program ngspice [expr {60 * $::spice_minutes}] ngspice -b -n $deck.sp} run]
     cd $here
-    set code 0
-    if {$failed} {
-        set reason [dict get $options -errorcode]
-        if {[lindex $reason 0] ne "CHILDSTATUS"} { error "ngspice did not run: $output" }
-        set code [lindex $reason 2]
-        if {$code == 124} { error "ngspice timed out after $::spice_minutes minutes" }
-        regsub {\n?child process exited abnormally$} $output {} output
-    }
+    if {$failed} { error $run }
+    set code [dict get $run code]
+    set output [dict get $run output]
     set out [open [file join $folder run.log] w]
     puts $out $output
     close $out
@@ -498,15 +523,8 @@ group rfmeas {
 proc script {name args} {
     set path [file join $::root scripts $name]
     if {![file readable $path]} { error "no script $path" }
-    set failed [catch {exec tclsh $path {*}$args 2>@1} output options]
-    set code 0
-    if {$failed} {
-        set reason [dict get $options -errorcode]
-        if {[lindex $reason 0] ne "CHILDSTATUS"} { error "$name did not run: $output" }
-        set code [lindex $reason 2]
-        regsub {\n?child process exited abnormally$} $output {} output
-    }
-    dict create deck "$name $args" code $code output $output
+    set run [run_program $name 600 tclsh $path {*}$args]
+    dict create deck "$name $args" code [dict get $run code] output [dict get $run output]
 }
 
 # ---- results table: scripts/results.tcl on saved outputs of signoff sim ----

@@ -120,22 +120,11 @@ group transient {
         set guide [file join $::root doc measurements.md]
         foreach {bench ctl prefix} {tran tranmeas tm start startmeas sm} {
             set deck [file join $::root benches [expr {$bench eq "start" ? "startup" : $bench}].sp]
-            set code [file join $::root benches $ctl.ctl]
-            foreach file [list $deck $code $guide] {
-                if {![file readable $file]} { error "no file $file" }
-            }
-            set in [open $code]
-            set program [read $in]
-            close $in
-            set in [open $deck]
-            set text [read $in]
-            close $in
-            set in [open $guide]
-            set page [read $in]
-            close $in
+            set program [read_file [file join $::root benches $ctl.ctl]]
+            set text [read_file $deck]
+            set page [read_file $guide]
             check {[string match {\*ng_script*} $program]} "$ctl.ctl does not begin with *ng_script"
-            set names [lsort -unique [regexp -all -inline -line "\\m${prefix}_\\w+" \
-                [join [lsearch -all -inline -regexp -not [split $program "\n"] {^\*}] "\n"]]]
+            set names [ctl_inputs $program $prefix]
             check {[llength $names] > 0} "$ctl.ctl reads no inputs"
             foreach name $names {
                 check {[regexp -line "^let $name = " $text]} "[file tail $deck] does not set $name"

@@ -126,20 +126,10 @@ group two_tone {
     # ---- the bench runs this code ----
     test bench_source {
         # sweeps/two_tone.sp sets every input that twotone.ctl reads, and sources it
-        set deck [file join $::root sweeps two_tone.sp]
-        set code [file join $::root benches twotone.ctl]
-        foreach file [list $deck $code] {
-            if {![file readable $file]} { error "no file $file" }
-        }
-        set in [open $code]
-        set program [read $in]
-        close $in
-        set in [open $deck]
-        set text [read $in]
-        close $in
+        set program [read_file [file join $::root benches twotone.ctl]]
+        set text [read_file [file join $::root sweeps two_tone.sp]]
         check {[string match {\*ng_script*} $program]} "twotone.ctl does not begin with *ng_script"
-        set lines [lsearch -all -inline -regexp -not [split $program "\n"] {^\*}]
-        set names [lsort -unique [regexp -all -inline -line {\mim_\w+} [join $lines "\n"]]]
+        set names [ctl_inputs $program im]
         check {[llength $names] > 0} "twotone.ctl reads no inputs"
         foreach name $names {
             # the variables the file keeps between levels are its own
