@@ -10,19 +10,7 @@ proc model_bench {case args} {
     if {![file executable $binary]} { error "no bench binary $binary (make model-bench)" }
     if {$case ne ""} { set args [linsert $args 0 +lna_params=[file join $::cases $case.params]] }
     set run [run_program "lna_model_tb on '$case'" 60 $binary {*}$args]
-    set code [dict get $run code]
-    set output [dict get $run output]
-    set figures [dict create]
-    set errors {}
-    set lines [split $output "\n"]
-    foreach line $lines {
-        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            if {[dict exists $figures $name]} { set value "printed twice" }
-            dict set figures $name $value
-        }
-        if {[regexp {^error:} $line]} { lappend errors $line }
-    }
-    dict create deck "lna_model_tb $case $args" code $code output $output figures $figures errors $errors lines $lines
+    dict merge [dict create deck "lna_model_tb $case $args"] $run [figures_of [dict get $run output] {^error:}]
 }
 
 # The run ended normally, printed no error and every figure once.

@@ -94,6 +94,22 @@ proc run_program {name seconds args} {
     dict create code $code output $output
 }
 
+# The figures ("name = value" lines; one printed twice reads "printed twice"), the lines matching
+# ERROR_PATTERN, and all lines of a program's output, as a dict: figures, errors, lines.
+proc figures_of {output error_pattern} {
+    set figures [dict create]
+    set errors {}
+    set lines [split $output "\n"]
+    foreach line $lines {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {[dict exists $figures $name]} { set value "printed twice" }
+            dict set figures $name $value
+        }
+        if {[regexp $error_pattern $line]} { lappend errors [string trim $line] }
+    }
+    dict create figures $figures errors $errors lines $lines
+}
+
 # Reads a whole file; a missing file is an error.
 proc read_file {path} {
     if {![file readable $path]} { error "no file $path" }
@@ -134,17 +150,8 @@ proc spice {deck} {
     set out [open [file join $folder run.log] w]
     puts $out $output
     close $out
-    set figures [dict create]
-    set errors {}
-    set lines [split $output "\n"]
-    foreach line $lines {
-        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            if {[dict exists $figures $name]} { set value "printed twice" }
-            dict set figures $name $value
-        }
-        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\M} $line]} { lappend errors [string trim $line] }
-    }
-    dict create deck $deck code $code output $output figures $figures errors $errors lines $lines
+    dict merge [dict create deck $deck code $code output $output] \
+        [figures_of $output {^\s*(Error|ERROR|Fatal|FATAL)\M}]
 }
 
 # ---- complex numbers as {re im} ----
