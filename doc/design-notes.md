@@ -177,3 +177,11 @@ the window opens. Settling for 40 ns instead of 15 ns moves a3 by 6 % and the II
 -7.34 to -7.06 dBm, so the short settling reads up to about 0.3 dB low. The 15 ns is kept, since the
 transistors' own two-tone run with 50 ns of settling reads -7.22 dBm (`make iip3-cross-check`), between
 the two, and a longer run would double the bench's time in CI.
+
+## False third-order products in the two-tone bench (`make iip3-cross-check`, tt, while writing it)
+
+With `reltol=1e-5`, ngspice's step control cut its steps in time with the signal, and the
+interpolation onto the uniform grid put false products in the IM3 bins: an IIP3 of -11.3 dBm with an IM3
+slope of -0.5 dB per dB. `sweeps/two_tone.sp` keeps the default tolerances with a fixed 10 ps step, and
+`benches/twotone.ctl` now refuses a run whose own steps in the window are not all the grid step. The
+IM3 then falls 3.00 dB per dB from -65 dBm up.
