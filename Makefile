@@ -190,9 +190,9 @@ crossed-corners: netlist layout model-bench
 	done
 	@tclsh scripts/crossed_record.tcl --out doc/runs/crossed-corners.md --logs build/crossed-corners $(CROSSED_CONFIGS)
 
-# Datasheet: the whole sign-off run for its table (its model bench needs the Verilator binary), then the
-# curve runs on the extracted core and their
-# plots; doc/datasheet.md and doc/datasheet/*.png change only when every step succeeded
+# Datasheet: the whole sign-off run for its table (its model bench needs the Verilator binary), then
+# the curve runs on the extracted core and their plots; doc/datasheet.md and doc/datasheet/*.png change
+# only when every step succeeded
 .PHONY: datasheet
 datasheet: netlist layout model-bench
 	tclsh scripts/datasheet.tcl
