@@ -1,25 +1,15 @@
 LNA small-signal gain, pins to mixer load
 
-.include $ROOT/spice/lna.spice
+.include $ROOT/benches/lna_fixture.spice
 
-* supply and LNA
-Vdd VDD 0 {vdd}
-XLNA VDD 0 RFIN_P RFIN_N RFOUT_P RFOUT_N lna
-
-* differential source, 50 ohm a side
-Vsp SRCP 0 dc 0 ac 0.5
-Vsn SRCN 0 dc 0 ac 0.5 180
-Rsp SRCP RFIN_P 50
-Rsn SRCN RFIN_N 50
-
-* mixer load
-Clp RFOUT_P 0 150f
-Cln RFOUT_N 0 150f
+* differential source, 0.5 V a side
+VSRCP SRCP 0 dc 0 ac 0.5
+VSRCN SRCN 0 dc 0 ac 0.5 180
 
 .control
 set num_threads=1
 op
-let idd_op_ma = -1000 * i(vdd)
+let idd_op_ma = -1000 * i(vsup)
 let vout_op_v = v(rfout_p)
 echo "idd_op_ma = $&idd_op_ma"
 echo "vout_op_v = $&vout_op_v"

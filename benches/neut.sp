@@ -1,6 +1,6 @@
 initio-lna neut: neutralization residual of the pair at 2.44 GHz
 
-.include $ROOT/spice/lna.spice
+.include $ROOT/benches/lna_fixture.spice
 .include $ROOT/benches/neut_fixture.spice
 
 .control

@@ -1,13 +1,9 @@
 * Pair reverse admittance fixture: gates at AC ground, drains driven
+* It goes after benches/lna_fixture.spice.
 
-VSUP VDD 0 {vdd}
-
-* input pins terminated as in use, outputs on the mixer load
-RSP RFIN_P 0 50
-RSN RFIN_N 0 50
-XLNA VDD 0 RFIN_P RFIN_N RFOUT_P RFOUT_N lna
-CLP RFOUT_P 0 150f
-CLN RFOUT_N 0 150f
+* input pins terminated as in use
+VSRCP SRCP 0 0
+VSRCN SRCN 0 0
 
 * gates at AC ground through ammeters
 CGP xlna.gp AGP 1n

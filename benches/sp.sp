@@ -1,14 +1,13 @@
 LNA S-parameters, match and stability
 
-.include $ROOT/spice/lna.spice
-
+.include $ROOT/benches/lna_fixture.spice
 .include $ROOT/benches/sp_ports.spice
 
 .control
 set num_threads=1
 * operating point, to compare with the ac bench
 op
-let idd_op_ma = -1000 * i(vdd)
+let idd_op_ma = -1000 * i(vsup)
 let vout_op_v = v(rfout_p)
 print idd_op_ma vout_op_v
 

@@ -1,37 +1,51 @@
 initio-lna tran: tone gain, supply power and pair V_DS after start-up
 
-.include $ROOT/spice/lna.spice
+.include $ROOT/benches/lna_fixture.spice
 
 * tone: peak EMF across both sides for pav_dbm available into 2 rs
-.param fin=2.44e9 pav_dbm=-30 rs=50
+.param fin=2.44e9 pav_dbm=-30
 .param vemf={sqrt(16*rs*1e-3*10**(pav_dbm/10))}
 * timing: the 100 ns ramp, the 2 us start-up budget and 0.4 us margin before the tone;
 * the fit window starts 20 ns after it and holds 100 cycles
+.param tramp=100n
 .param ton=2.5u tw0={ton+20n} tw1={tw0+100/fin}
+* the fine step starts tfine before the tone
+.param tfine=50n
 
-* supply ramp
-VSUP VDD 0 PWL(0 0 100n {vdd})
+* differential source: EMF vemf peak across 2 x rs, zero DC
+VSRCP SRCP 0 DC 0 SIN(0 {vemf/2} {fin} {ton} 0 0)
+VSRCN SRCN 0 DC 0 SIN(0 {vemf/2} {fin} {ton} 0 180)
 
-* differential source: EMF vemf peak across 2 x 50 ohm, zero DC
-VSP SRCP 0 DC 0 SIN(0 {vemf/2} {fin} {ton} 0 0)
-VSN SRCN 0 DC 0 SIN(0 {vemf/2} {fin} {ton} 0 180)
-RSP SRCP RFIN_P {rs}
-RSN SRCN RFIN_N {rs}
-
-XLNA VDD 0 RFIN_P RFIN_N RFOUT_P RFOUT_N lna
-
-* mixer load
-CLP RFOUT_P 0 150f
-CLN RFOUT_N 0 150f
-
-.csparam fin={fin} ton={ton} tw0={tw0} tw1={tw1}
+.csparam fin={fin} ton={ton} tw0={tw0} tw1={tw1} tfine={tfine}
 
 .control
 set num_threads=1
 save v(vdd) i(vsup) v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) v(xlna.dp) v(xlna.dn) v(xlna.sp) v(xlna.sn)
 let tpre = ton - 1u
-echo "tran: transient"
-tran 10p $&tw1 $&tpre 10p
+let tswitch = ton - tfine
+
+* Ramp and start-up at a coarse step: with no tmax given and nostepsizelimit set, the step may reach
+* (tstop - tstart)/50, 21 ns. The run stops at the first step past tswitch, at most one such step late
+* and still before the tone.
+echo "tran: ramp and start-up"
+set nostepsizelimit
+stop when time > $&tswitch
+tran 10p $&tw1 $&tpre
+* log the run time and step count, here and after the tone
+rusage time tranpoints
+let t_stop = time[length(time) - 1]
+if t_stop ge ton
+  echo "Error: tran: the coarse part ran past the tone's start"
+  quit 1
+end
+unlet t_stop
+
+* Tone and window at 10 ps (41 points a cycle): resume takes the step limit anew, now tstep.
+echo "tran: tone"
+unset nostepsizelimit
+delete all
+resume
+rusage time tranpoints
 linearize
 echo "tran: fit"
 

@@ -2,17 +2,12 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-# tone and fit settings
-set fin 2.44e9
-set rs 100.0
+# tone levels of model/characterise.sp, dBm, and fit settings
 set levels_dbm {-40 -34 -28 -24 -21 -18}
 set vds_limit 1.95
 set gain_change_max 0.15
 set min_levels 3
 set fit_floor_pct 0.05
-set settle_ns 15
-set window_cycles 24
-set step_ps 5
 set bench [file join $root build model lna_model_tb]
 
 proc fail {text} {
@@ -36,112 +31,50 @@ proc cabs {a} { lassign $a p q; expr {hypot($p, $q)} }
 proc cdb {a} { expr {20*log10([cabs $a])} }
 
 # ---- the deck ----
+# model/characterise.sp with the corner's models and signoff's cells included after its title line
 proc deck {header netlist} {
-    global root fin rs levels_dbm settle_ns window_cycles step_ps
-    set tw1 [expr {$settle_ns*1e-9 + $window_cycles/$fin}]
-    set tw0 [expr {$settle_ns*1e-9}]
-    set emfs {}
-    foreach level $levels_dbm {
-        lappend emfs [format %.6e [expr {sqrt(8*$rs*1e-3*10**($level/10.0))}]]
-    }
-    return [string map [list @HEADER@ $header @NETLIST@ $netlist @TOP@ [file join $root spice lna.spice] \
-        @FIN@ $fin @RS2@ [expr {$rs/2}] @TW0@ $tw0 @TW1@ $tw1 @STEP@ ${step_ps}p \
-        @EMFS@ [join $emfs " "]] {LNA model characterisation: operating point, AC, noise and single tones at 2.44 GHz
-
-.include @HEADER@
-.include @NETLIST@
-.include @TOP@
-
-* supply and LNA
-VDD VDD 0 {vdd}
-XLNA VDD 0 RFIN_P RFIN_N RFOUT_P RFOUT_N lna
-
-* floating differential source: EMF across both 50 ohm halves, noiseless (the 290 K source noise is
-* left out of the input noise), tone amplitude set by alter
-VT SRCP SRCN DC 0 AC 1 SIN(0 1e-3 @FIN@ 0 0 0)
-RSP SRCP RFIN_P @RS2@ noisy=0
-RSN SRCN RFIN_N @RS2@ noisy=0
-RDP RFIN_P 0 1g noisy=0
-RDN RFIN_N 0 1g noisy=0
-
-* mixer load
-CLP RFOUT_P 0 150f
-CLN RFOUT_N 0 150f
-
-.control
-set num_threads=1
-op
-let idd_ma = -1000*i(vdd)
-echo "op: idd_ma = $&idd_ma"
-
-ac lin 1 @FIN@ @FIN@
-let ac_g = v(rfout_p, rfout_n)/v(rfin_p, rfin_n)
-let ac_re = real(ac_g)
-let ac_im = imag(ac_g)
-echo "ac: re = $&ac_re im = $&ac_im"
-
-noise v(rfout_p, rfout_n) VT lin 1 @FIN@ @FIN@ 1
-setplot noise1
-let en = inoise_spectrum
-echo "noise: en = $&en"
-
-* single tones from the operating point; the window holds whole cycles after the settling time
-foreach amp @EMFS@
-  alter @vt[sin] = [ 0 $amp @FIN@ 0 0 0 ]
-  tran @STEP@ @TW1@ 0 @STEP@
-  linearize v(srcp) v(srcn) v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) v(xlna.dp) v(xlna.dn) v(xlna.sp) v(xlna.sn)
-  let t = time
-  let win = t ge @TW0@
-  let w = 2*pi*@FIN@
-  let cs = win*cos(w*t)
-  let sn = -win*sin(w*t)
-  let nw = mean(win)*length(win)
-  let mw = mean(win)
-  let ve = v(srcp) - v(srcn)
-  let vp = v(rfin_p) - v(rfin_n)
-  let vo = v(rfout_p) - v(rfout_n)
-  let e_re = 2*mean(ve*cs)/mw
-  let e_im = 2*mean(ve*sn)/mw
-  let p_re = 2*mean(vp*cs)/mw
-  let p_im = 2*mean(vp*sn)/mw
-  let o_re = 2*mean(vo*cs)/mw
-  let o_im = 2*mean(vo*sn)/mw
-  let vds = max(vecmax(v(xlna.dp) - v(xlna.sp)), vecmax(v(xlna.dn) - v(xlna.sn)))
-  echo "tone: emf = $&e_re $&e_im pin = $&p_re $&p_im out = $&o_re $&o_im vds = $&vds points = $&nw"
-  destroy
-end
-.endc
-.end
-}]
+    global root
+    set path [file join $root model characterise.sp]
+    if {![file readable $path]} { fail "cannot read $path" }
+    set in [open $path]
+    set lines [split [read $in] \n]
+    close $in
+    set text [string map [list {$ROOT} $root] [join [lrange $lines 1 end] \n]]
+    return "[lindex $lines 0]\n.include $header\n.include $netlist\n$text"
 }
 
 # ---- parse the ngspice output ----
 proc parse {text} {
     set result [dict create tones {}]
     foreach line [split $text \n] {
-        if {[regexp {^op: idd_ma = (\S+)$} $line -> value]} {
+        if {[regexp {^setup: fin = (\S+) rs = (\S+)$} $line -> fin rs]} {
+            dict set result fin $fin
+            dict set result rs $rs
+        } elseif {[regexp {^op: idd_ma = (\S+)$} $line -> value]} {
             dict set result idd_ma $value
         } elseif {[regexp {^ac: re = (\S+) im = (\S+)$} $line -> re im]} {
             dict set result ac [list $re $im]
         } elseif {[regexp {^noise: en = (\S+)$} $line -> value]} {
             dict set result en $value
-        } elseif {[regexp {^tone: emf = (\S+) (\S+) pin = (\S+) (\S+) out = (\S+) (\S+) vds = (\S+) points = (\S+)$} \
-                      $line -> er ei pr pi or oi vds points]} {
+        } elseif {[regexp {^tone: level = (\S+) emf = (\S+) (\S+) pin = (\S+) (\S+) out = (\S+) (\S+) vds = (\S+) points = (\S+)$} \
+                      $line -> printed er ei pr pi or oi vds points]} {
             set level [lindex $::levels_dbm [llength [dict get $result tones]]]
             if {$level eq ""} { fail "more tone lines than levels" }
+            if {![finite $printed] || $printed != $level} { fail "the tone at $printed dBm stands where $level dBm belongs" }
             dict lappend result tones [dict create level $level emf [list $er $ei] pin [list $pr $pi] \
                 out [list $or $oi] vds $vds points $points]
-        } elseif {[regexp {^(op|ac|noise|tone):} $line]} {
+        } elseif {[regexp {^(setup|op|ac|noise|tone):} $line]} {
             fail "unparsed line: $line"
         }
     }
-    foreach key {idd_ma ac en} {
+    foreach key {fin rs idd_ma ac en} {
         if {![dict exists $result $key]} { fail "the ngspice output has no $key line" }
     }
     if {[llength [dict get $result tones]] != [llength $::levels_dbm]} {
         fail "the ngspice output has [llength [dict get $result tones]] tone lines for [llength $::levels_dbm] levels"
     }
-    foreach value [concat [dict get $result idd_ma] [dict get $result ac] [dict get $result en]] {
+    foreach value [concat [dict get $result fin] [dict get $result rs] [dict get $result idd_ma] [dict get $result ac] \
+                       [dict get $result en]] {
         if {![finite $value]} { fail "the ngspice output holds '$value' where a number belongs" }
     }
     if {[dict get $result en] <= 0} { fail "the input noise is not positive" }
@@ -236,7 +169,7 @@ proc fit {tones} {
 # the lowest tone's (beyond that the fifth and higher orders take over), fit them, and return the
 # parameters.
 proc characterise {result corner} {
-    global vds_limit gain_change_max min_levels fit_floor_pct rs fin
+    global vds_limit gain_change_max min_levels fit_floor_pct
     set kept {}
     set vds_all 0.0
     set vds_kept 0.0
@@ -278,7 +211,7 @@ proc characterise {result corner} {
     set low [lindex $kept 0]
     set hin [c/ [dict get $low pin] [dict get $low emf]]
     set ac [dict get $result ac]
-    dict create corner $corner freq_hz $fin rs_ohm $rs hin $hin a1 $a1 a3 $a3 en [dict get $result en] \
+    dict create corner $corner freq_hz [dict get $result fin] rs_ohm [expr {2*[dict get $result rs]}] hin $hin a1 $a1 a3 $a3 en [dict get $result en] \
         ac_gain_db [cdb $ac] vds_kept $vds_kept vds_all $vds_all levels [llength $kept] \
         residual_pct [dict get $model residual_pct] compression_pct $compression idd_ma [dict get $result idd_ma]
 }
@@ -351,6 +284,7 @@ set out [open [file join $dir model.sp] w]
 puts $out [deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)]
 close $out
 puts "characterise: ngspice at $corner, [llength $levels_dbm] tones"
+set env(ROOT) $root
 set status [catch {exec sh -c "cd '$dir' && ngspice -b model.sp > model.log 2>&1"} message]
 set in [open [file join $dir model.log]]
 set text [read $in]

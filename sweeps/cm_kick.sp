@@ -1,14 +1,11 @@
 Common-mode kick: the output sum must ring down
 
-.include $ROOT/spice/lna.spice
+.include $ROOT/benches/lna_fixture.spice
 
-* supply, LNA, terminated inputs and mixer load
-Vdd VDD 0 {vdd}
-XLNA VDD 0 RFIN_P RFIN_N RFOUT_P RFOUT_N lna
-Rsp RFIN_P 0 50
-Rsn RFIN_N 0 50
-Clp RFOUT_P 0 150f
-Cln RFOUT_N 0 150f
+* supply at vdd from the operating point, terminated inputs
+.param ramp=0
+VSRCP SRCP 0 0
+VSRCN SRCN 0 0
 
 * equal 100 uA, 100 ps kicks into both drains at 10 ns
 Ikp 0 xlna.dp PULSE(0 100u 10n 20p 20p 60p 1)
@@ -20,6 +17,8 @@ Ikn 0 xlna.dn PULSE(0 100u 10n 20p 20p 60p 1)
 set num_threads=1
 save v(rfout_p) v(rfout_n)
 run
+* log the run time and step count
+rusage time tranpoints
 let sum = (v(rfout_p) + v(rfout_n))/2
 meas tran base avg sum from=5n to=9.9n
 let dev = abs(sum - base)

@@ -1,34 +1,12 @@
 LNA datasheet curves: gain, noise figure, S11 and stability
 
-.include $ROOT/spice/lna.spice
+.include $ROOT/benches/lna_fixture.spice
+.include $ROOT/benches/sp_ports.spice
 
-* supply and LNA
-Vdd VDD 0 {vdd}
-XLNA VDD 0 RFIN_P RFIN_N RFOUT_P RFOUT_N lna
-
-* noiseless differential source EMF for .ac and .noise, 50 ohm a side
-* rfmeas.ctl adds the source's 290 K noise by calculation, as in benches/noise_source.spice.
+* noiseless differential source EMF for .ac and .noise, across the fixture's source resistors
+* Each port's block is altered to 1e-24 F (open) for .ac and .noise, and the source resistors to
+* 1e12 ohm for .sp, so that one circuit serves both: each analysis sees the terminations of its bench.
 Vin SRCP SRCN dc 0 ac 1
-Rsp SRCP RFIN_P 50 noisy=0
-Rsn SRCN RFIN_N 50 noisy=0
-Rdc1 RFIN_P 0 1g noisy=0
-Rdc2 RFIN_N 0 1g noisy=0
-
-* four 50 ohm ports for .sp, as in benches/sp_ports.spice
-* Each block is altered to 1e-24 F (open) for .ac and .noise, and the source above to 1e12 ohm
-* for .sp, so that one circuit serves both: each analysis sees the terminations of its bench.
-VP1 P1 0 dc 0 ac 1 portnum 1 z0 50
-VP2 P2 0 dc 0 ac 1 portnum 2 z0 50
-VP3 P3 0 dc 0 ac 1 portnum 3 z0 50
-VP4 P4 0 dc 0 ac 1 portnum 4 z0 50
-Cb1 P1 RFIN_P 10n
-Cb2 P2 RFIN_N 10n
-Cb3 P3 RFOUT_P 10n
-Cb4 P4 RFOUT_N 10n
-
-* mixer load
-Clp RFOUT_P 0 150f
-Cln RFOUT_N 0 150f
 
 .control
 set num_threads=1
@@ -37,7 +15,7 @@ set wr_vecnames
 
 * operating point
 op
-let idd_op_ma = -1000 * i(vdd)
+let idd_op_ma = -1000 * i(vsup)
 let vout_op_v = v(rfout_p)
 echo "idd_op_ma = $&idd_op_ma"
 echo "vout_op_v = $&vout_op_v"

@@ -1,24 +1,15 @@
 LNA datasheet curve: supply current through the supply ramp
 
-.include $ROOT/spice/lna.spice
+.include $ROOT/benches/lna_fixture.spice
 
 * ramp and run length: startmeas.ctl needs 10 us after the ramp
 .param tramp=1u
 .param tobs=20u
 .param tstop={tramp+tobs}
 
-* supply ramp
-VSUP VDD 0 PWL(0 0 {tramp} {vdd})
-
-* real 50 ohm sources, no tone
-RSP RFIN_P 0 50
-RSN RFIN_N 0 50
-
-XLNA VDD 0 RFIN_P RFIN_N RFOUT_P RFOUT_N lna
-
-* mixer load
-CLP RFOUT_P 0 150f
-CLN RFOUT_N 0 150f
+* the source resistors to ground, no tone
+VSRCP SRCP 0 0
+VSRCN SRCN 0 0
 
 * the ramp's end as a node voltage, read by the measures
 VTR TR 0 {tramp}
@@ -31,6 +22,8 @@ set wr_singlescale
 set wr_vecnames
 save i(vsup) v(vdd) v(tr)
 run
+* log the run time and step count
+rusage time tranpoints
 
 * settling time and final current, as benches/startup.sp measures them
 let sm_idd = -i(vsup)

@@ -1,8 +1,9 @@
 LNA gain and noise figure against the drain shunt R_D
 
-.include $ROOT/spice/lna.spice
+.include $ROOT/benches/lna_fixture.spice
 
-.include $ROOT/benches/noise_source.spice
+* differential source EMF across both source resistors, floating
+Vin SRCP SRCN dc 0 ac 1
 
 .control
 set num_threads=1

@@ -1,7 +1,9 @@
 Noise figure with and without the lumped gate resistance
 
-.include $ROOT/spice/lna.spice
-.include $ROOT/benches/noise_source.spice
+.include $ROOT/benches/lna_fixture.spice
+
+* differential source EMF across both source resistors, floating
+Vin SRCP SRCN dc 0 ac 1
 
 .control
 set num_threads=1

@@ -1,6 +1,6 @@
 Neutralization residual against C_N
 
-.include $ROOT/spice/lna.spice
+.include $ROOT/benches/lna_fixture.spice
 .include $ROOT/benches/neut_fixture.spice
 
 .control

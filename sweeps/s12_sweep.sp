@@ -1,6 +1,6 @@
 Differential S12 against C_N
 
-.include $ROOT/spice/lna.spice
+.include $ROOT/benches/lna_fixture.spice
 .include $ROOT/benches/sp_ports.spice
 
 .control

@@ -1,9 +1,9 @@
 initio-lna two_tone: two-tone IIP3 of the whole LNA on transistors
 
-.include $ROOT/spice/lna.spice
+.include $ROOT/benches/lna_fixture.spice
 
 * tones: f1 and f2, each of pav_dbm available from the 100 ohm differential source
-.param f1=2.44e9 f2=2.46e9 pav_dbm=-35 rs=50
+.param f1=2.44e9 f2=2.46e9 pav_dbm=-35
 .param vemf={sqrt(16*rs*1e-3*10**(pav_dbm/10))}
 * timing: 50 ns for the match and tanks to settle, then one 50 ns period of the 20 MHz spacing.
 * The products still drift slowly after that: windows from 100 or 200 ns move the IIP3 by up to
@@ -11,21 +11,13 @@ initio-lna two_tone: two-tone IIP3 of the whole LNA on transistors
 .param tw0=50n tw1=100n
 
 * supply: the run starts from the operating point with no ramp; the startup bench shows the start-up
-VSUP VDD 0 {vdd}
+.param ramp=0
 
 * differential source: each tone's EMF vemf peak across 2 x 50 ohm, zero DC, on from t = 0
 VSP1 SRCP SRCP2 SIN(0 {vemf/2} {f1} 0 0 0)
 VSP2 SRCP2 0 SIN(0 {vemf/2} {f2} 0 0 0)
 VSN1 SRCN SRCN2 SIN(0 {vemf/2} {f1} 0 0 180)
 VSN2 SRCN2 0 SIN(0 {vemf/2} {f2} 0 0 180)
-RSP SRCP RFIN_P {rs}
-RSN SRCN RFIN_N {rs}
-
-XLNA VDD 0 RFIN_P RFIN_N RFOUT_P RFOUT_N lna
-
-* mixer load
-CLP RFOUT_P 0 150f
-CLN RFOUT_N 0 150f
 
 .csparam f1={f1} f2={f2} tw0={tw0} tw1={tw1}
 
@@ -45,6 +37,7 @@ foreach lvl $levels
   * Keep the default tolerances: a tighter reltol lets the error control cut steps in time with
   * the signal, and twotone.ctl then refuses the run.
   tran 10p $&tw1 0 10p
+  rusage time tranpoints
   set im_simplot = $curplot
   * a dead bias at the operating point voids the run
   let idd_op_ma = 0

@@ -5,15 +5,16 @@
 # transfer hin, and the characteriser's six levels. vds lists the pair's peak V_DS per level.
 # Returns the file's path.
 proc tone_log {name a1 b c hin vds {edit {}}} {
-    set lines [list "op: idd_ma = 6.9" "ac: re = [lindex $a1 0] im = [lindex $a1 1]" "noise: en = 1.2e-09"]
+    set lines [list "setup: fin = 2.44e+09 rs = 50" "op: idd_ma = 6.9" "ac: re = [lindex $a1 0] im = [lindex $a1 1]" \
+        "noise: en = 1.2e-09"]
     foreach level {-40 -34 -28 -24 -21 -18} peak $vds {
         set emf [c [expr {sqrt(8 * 100 * 1e-3 * 10 ** ($level / 10.0))}] 0]
         set pin [c* $hin $emf]
         set u [expr {[cabs $pin] ** 2}]
         set gain [c+ $a1 [c+ [c* $b [c $u]] [c* $c [c [expr {$u * $u}]]]]]
         set out [c* $gain $pin]
-        lappend lines [format "tone: emf = %.12e %.12e pin = %.12e %.12e out = %.12e %.12e vds = %s points = 3280" \
-            {*}$emf {*}$pin {*}$out $peak]
+        lappend lines [format "tone: level = %d emf = %.12e %.12e pin = %.12e %.12e out = %.12e %.12e vds = %s points = 3280" \
+            $level {*}$emf {*}$pin {*}$out $peak]
     }
     set text [join $lines \n]
     foreach {from to} $edit { set text [string map [list $from $to] $text] }
@@ -107,6 +108,9 @@ group characterise {
         clean $r
         param_near $r ac_gain_db [expr {20 * log10([cabs $::a1_t])}] 1e-6
         param_near $r en_v_rthz 1.2e-9 1e-6
+        # the tone frequency and the differential source resistance, twice the deck's rs
+        param_near $r freq_hz 2.44e9 1e-9
+        param_near $r rs_ohm 100 1e-9
     }
 
     test vds_drop_rising {
@@ -152,6 +156,9 @@ group characterise {
             nan_tone {{vds = 1.6} {vds = NaN}} {holds 'NaN'}
             short_window {{points = 3280} {points = 12}} {too few window points}
             zero_noise {{noise: en = 1.2e-09} {noise: en = 0}} {noise is not positive}
+            no_setup {{setup: fin = 2.44e+09 rs = 50} {}} {no fin line}
+            nan_rs {{rs = 50} {rs = nan}} {where a number belongs}
+            level_out_of_place {{level = -28} {level = -29}} {tone at -29 dBm stands where -28 dBm belongs}
         }
         foreach {name edit pattern} $cases {
             fit_failed [fit_log [tone_log garbled_$name $::a1_t [c -150 45] [c 0] $::hin_t {1.4 1.4 1.5 1.5 1.5 1.6} $edit]] $pattern

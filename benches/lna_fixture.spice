@@ -1,0 +1,29 @@
+* LNA bench fixture
+* The LNA with its supply, source resistors and mixer load, shared by every bench and sweep deck and
+* by the characteriser's deck. A deck includes this file, then drives the source nodes SRCP and SRCN
+* (or leaves them open when its own ports reach the pins), and may set the parameters below with its
+* own .param line after the include: the last .param wins.
+
+.include $ROOT/spice/lna.spice
+
+* tramp: supply ramp time; ramp = 0 holds the supply at vdd from t = 0, so that a transient starts
+* from the operating point; rs: source resistance a side
+.param tramp=1u ramp=1 rs=50
+
+* supply: vdd in DC analyses and the operating point, a ramp from 0 V in a transient
+VSUP VDD 0 DC {vdd} PWL(0 {vdd*(1-ramp)} {tramp} {vdd})
+
+XLNA VDD 0 RFIN_P RFIN_N RFOUT_P RFOUT_N lna
+
+* source resistors from the driven nodes, noiseless: rfmeas.ctl adds their 290 K noise by calculation,
+* since ngspice's resistor noise at an instance temperature is not trusted
+RSP SRCP RFIN_P {rs} noisy=0
+RSN SRCN RFIN_N {rs} noisy=0
+
+* DC path for the pins, which are blocked on chip, when the source floats or is blocked
+RDCP RFIN_P 0 1g noisy=0
+RDCN RFIN_N 0 1g noisy=0
+
+* mixer load
+CLP RFOUT_P 0 150f
+CLN RFOUT_N 0 150f
