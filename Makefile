@@ -1,12 +1,16 @@
 # initio-lna build, benches and tests
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := lna_core lna_bias lna_gbias lna_match lna_load lna_buf
+# the leaf cells, from the cells line of signoff/lna.cells.toml
+CELLS := $(shell sed -n 's/^cells = \[\(.*\)\]$$/\1/p' signoff/lna.cells.toml | tr -d '",')
+ifeq ($(strip $(CELLS)),)
+$(error signoff/lna.cells.toml lists no cells)
+endif
 NETLISTS := $(CELLS:%=build/%.spice)
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml %.cells.toml,$(wildcard signoff/*.toml))
 BENCHES := ac sp noise tran startup neut model
 
-.PHONY: all netlist review neut-centre gain $(filter-out ac,$(BENCHES)) test check clean
+.PHONY: all netlist review neut-centre $(BENCHES) test check clean
 
 # main job: netlists, the drawn core and the model's bench, then every bench at the typical corner
 all: netlist layout model-bench
@@ -27,12 +31,12 @@ SWEEPS := drain_shunt neut_sweep s12_sweep gate_resistance cm_kick
 review: netlist
 	@mkdir -p doc/runs
 	@{ echo "# Design sweeps"; echo; \
-	   echo "Written by make review from sweeps/design.toml (schematic) and sweeps/cross.toml (extracted lna_core); do not edit."; echo; \
-	   tclsh scripts/results.tcl --config sweeps/design.toml $(SWEEPS); \
+	   echo "Written by make review from signoff/sweeps/design.toml (schematic) and signoff/sweeps/cross.toml (extracted lna_core); do not edit."; echo; \
+	   tclsh scripts/results.tcl --config signoff/sweeps/design.toml $(SWEEPS); \
 	   status=$$?; echo; echo "results.tcl exit status: $$status"; echo; \
-	   tclsh scripts/results.tcl --config sweeps/design.toml --at vdd=1.62,1.8,1.98 replica_ratio; \
+	   tclsh scripts/results.tcl --config signoff/sweeps/design.toml --at vdd=1.62,1.8,1.98 replica_ratio; \
 	   status=$$?; echo; echo "results.tcl exit status: $$status"; echo; \
-	   tclsh scripts/results.tcl --config sweeps/cross.toml --corner ff_cold_mim_high sp; \
+	   tclsh scripts/results.tcl --config signoff/sweeps/cross.toml --corner ff_cold_mim_high sp; \
 	   status=$$?; echo; echo "results.tcl exit status: $$status"; } > doc/runs/review-tt.md
 	@cat doc/runs/review-tt.md
 
@@ -41,18 +45,15 @@ CENTRE_CORNERS := tt ss_hot ss_cold ff_cold tt_mim_low tt_mim_high
 neut-centre: netlist layout
 	@mkdir -p doc/runs
 	@{ echo "# Neutralization of the extracted core"; echo; \
-	   echo "Written by make neut-centre from sweeps/core.toml (the core_neut bench on the extracted lna_core); do not edit."; \
+	   echo "Written by make neut-centre from signoff/sweeps/core.toml (the core_neut bench on the extracted lna_core); do not edit."; \
 	   for corner in $(CENTRE_CORNERS); do \
-	     echo; tclsh scripts/results.tcl --config sweeps/core.toml --corner $$corner core_neut; \
+	     echo; tclsh scripts/results.tcl --config signoff/sweeps/core.toml --corner $$corner core_neut; \
 	     status=$$?; echo; echo "results.tcl exit status at $$corner: $$status"; \
 	   done; } > doc/runs/neut-centre.md
 	@cat doc/runs/neut-centre.md
 
-# one bench at the typical corner
-gain: netlist layout
-	signoff sim signoff/lna.toml ac --corner tt
-
-sp noise tran startup neut: netlist layout
+# one bench at the typical corner, named after it
+ac sp noise tran startup neut: netlist layout
 	signoff sim signoff/lna.toml $@ --corner tt
 
 model: netlist layout model-bench
@@ -154,11 +155,11 @@ iip3-cross-check: netlist layout
 	@mkdir -p doc/runs build/iip3
 	@failed=0; \
 	{ echo "# Two-tone IIP3 on transistors"; echo; \
-	  echo "Written by make iip3-cross-check from sweeps/iip3.toml (the two_tone bench, the whole LNA on the extracted lna_core); do not edit."; \
+	  echo "Written by make iip3-cross-check from signoff/sweeps/iip3.toml (the two_tone bench, the whole LNA on the extracted lna_core); do not edit."; \
 	  for corner in $(IIP3_CORNERS); do \
 	    echo "running two_tone at $$corner" >&2; \
 	    rm -rf build/iip3/$$corner build/iip3/$$corner.txt; \
-	    signoff sim sweeps/iip3.toml two_tone --corner $$corner --out build/iip3/$$corner > build/iip3/$$corner.txt 2>&1; \
+	    signoff sim signoff/sweeps/iip3.toml two_tone --corner $$corner --out build/iip3/$$corner > build/iip3/$$corner.txt 2>&1; \
 	    status=$$?; \
 	    echo; \
 	    tclsh scripts/iip3_record.tcl $$corner build/iip3/$$corner.txt build/iip3/$$corner/spec/two_tone/$$corner/run.log $(IIP3_TABLE); \
@@ -170,10 +171,10 @@ iip3-cross-check: netlist layout
 	if [ $$failed -ne 0 ]; then echo "iip3-cross-check: FAIL, see doc/runs/iip3-cross-check.md"; exit 1; fi
 
 # Crossed corners: the shortest bench of each block at the crossings of the specification's ranges that
-# the locked corners leave out, the whole LNA on the extracted core (sweeps/crossed.toml) and the core
-# alone (sweeps/crossed_core.toml); run once, not in CI. The record is written whether rows are met or
+# the locked corners leave out, the whole LNA on the extracted core (signoff/sweeps/crossed.toml) and the
+# core alone (signoff/sweeps/crossed_core.toml); run once, not in CI. The record is written whether rows are met or
 # missed, and the target fails after writing it when one missed or a run failed.
-CROSSED_CONFIGS := sweeps/crossed.toml sweeps/crossed_core.toml
+CROSSED_CONFIGS := signoff/sweeps/crossed.toml signoff/sweeps/crossed_core.toml
 CROSSED_JOBS := 2
 .PHONY: crossed-corners
 crossed-corners: netlist layout model-bench

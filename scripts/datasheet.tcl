@@ -15,7 +15,7 @@ set tone_corners {tt ss_cold}
 
 set marker_begin {<!-- begin: written by scripts/datasheet.tcl -->}
 set marker_end {<!-- end: written by scripts/datasheet.tcl -->}
-set run_label {make datasheet, sweeps/datasheet.toml}
+set run_label {make datasheet, signoff/sweeps/datasheet.toml}
 
 proc usage_error {message} {
     puts stderr "error: $message"
@@ -136,7 +136,8 @@ proc read_config {path {depth 0}} {
         set rest [string trim $rest]
         if {$rest ne "" && [string index $rest 0] ne "#"} { fail "$where: unparsed line '$line'" }
         if {$table eq "" && $key eq "include"} {
-            lappend included $value
+            # one file, or an array of them
+            if {[string index $value 0] eq "\["} { lappend included {*}[toml_strings $value $where] } else { lappend included $value }
         } elseif {$table eq "spec"} {
             if {[dict exists $row $key]} { fail "$where: key '$key' given twice in one row" }
             dict set row $key $value
@@ -447,7 +448,7 @@ if {!$reuse} {
     set verdict [lindex [split [string trim $output] "\n"] end]
     if {![regexp {^SIGNOFF (PASS|OPEN)\M} $verdict]} { fail "signoff run signoff/lna.toml ended with '$verdict'" }
     foreach {bench corners} [list curves_rf $rf_corners curves_startup $startup_corners] {
-        run "signoff sim sweeps/datasheet.toml $bench" signoff sim sweeps/datasheet.toml $bench --corner [join $corners ,] -j 2
+        run "signoff sim signoff/sweeps/datasheet.toml $bench" signoff sim signoff/sweeps/datasheet.toml $bench --corner [join $corners ,] -j 2
     }
 }
 
@@ -704,7 +705,7 @@ foreach {name script} $plots {
 
 # ---- the datasheet's written part ----
 set part "Written by `make datasheet` (scripts/datasheet.tcl) from `signoff run signoff/lna.toml`, whose\n"
-append part "verdict was SIGNOFF $verdict, and from `signoff sim sweeps/datasheet.toml` (benches curves_rf and\n"
+append part "verdict was SIGNOFF $verdict, and from `signoff sim signoff/sweeps/datasheet.toml` (benches curves_rf and\n"
 append part "curves_startup). Do not edit it by hand. The min and max columns are over every corner and mismatch\n"
 append part "sample that the row is judged at, and name the place of each. \"extracted core\" means the whole LNA\n"
 append part "simulated around the extracted layout of lna_core, with the other five cells from their schematics.\n\n"
