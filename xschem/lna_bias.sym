@@ -1,0 +1,31 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -40 80 -40 {}
+L 4 -80 40 80 40 {}
+L 4 -80 -40 -80 40 {}
+L 4 80 -40 80 40 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=VDD dir=inout}
+L 4 -100 -20 -80 -20 {}
+T {VDD} -75 -24 0 0 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=VSS dir=inout}
+L 4 -100 0 -80 0 {}
+T {VSS} -75 -4 0 0 0.2 0.2 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=DREP dir=inout}
+L 4 80 -20 100 -20 {}
+T {DREP} 75 -24 0 1 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=VREP dir=inout}
+L 4 80 0 100 0 {}
+T {VREP} 75 -4 0 1 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=NBIAS dir=inout}
+L 4 80 20 100 20 {}
+T {NBIAS} 75 16 0 1 0.2 0.2 {}
+T {@symname} -60 -70 0 0 0.3 0.3 {}
+T {@name} -60 45 0 0 0.2 0.2 {}
+T {constant-gm reference} -60 -54 0 0 0.15 0.15 {}

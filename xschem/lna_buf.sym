@@ -1,0 +1,31 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -50 80 -50 {}
+L 4 -80 50 80 50 {}
+L 4 -80 -50 -80 50 {}
+L 4 80 -50 80 50 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=VDD dir=inout}
+L 4 -100 10 -80 10 {}
+T {VDD} -75 6 0 0 0.2 0.2 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=VSS dir=inout}
+L 4 -100 30 -80 30 {}
+T {VSS} -75 26 0 0 0.2 0.2 {}
+B 5 -102.5 -32.5 -97.5 -27.5 {name=IN dir=inout}
+L 4 -100 -30 -80 -30 {}
+T {IN} -75 -34 0 0 0.2 0.2 {}
+B 5 97.5 -32.5 102.5 -27.5 {name=OUT dir=inout}
+L 4 80 -30 100 -30 {}
+T {OUT} 75 -34 0 1 0.2 0.2 {}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=NBIAS dir=inout}
+L 4 -100 -10 -80 -10 {}
+T {NBIAS} -75 -14 0 0 0.2 0.2 {}
+T {@symname} -60 -80 0 0 0.3 0.3 {}
+T {@name} -60 55 0 0 0.2 0.2 {}
+T {source follower} -60 -64 0 0 0.15 0.15 {}

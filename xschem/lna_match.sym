@@ -1,0 +1,28 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -30 80 -30 {}
+L 4 -80 30 80 30 {}
+L 4 -80 -30 -80 30 {}
+L 4 80 -30 80 30 {}
+B 5 -102.5 -12.5 -97.5 -7.5 {name=INP dir=inout}
+L 4 -100 -10 -80 -10 {}
+T {INP} -75 -14 0 0 0.2 0.2 {}
+B 5 -102.5 7.5 -97.5 12.5 {name=INN dir=inout}
+L 4 -100 10 -80 10 {}
+T {INN} -75 6 0 0 0.2 0.2 {}
+B 5 97.5 -12.5 102.5 -7.5 {name=OUTP dir=inout}
+L 4 80 -10 100 -10 {}
+T {OUTP} 75 -14 0 1 0.2 0.2 {}
+B 5 97.5 7.5 102.5 12.5 {name=OUTN dir=inout}
+L 4 80 10 100 10 {}
+T {OUTN} 75 6 0 1 0.2 0.2 {}
+T {@symname} -60 -60 0 0 0.3 0.3 {}
+T {@name} -60 35 0 0 0.2 0.2 {}
+T {input blocking} -60 -44 0 0 0.15 0.15 {}
