@@ -47,9 +47,11 @@ proc toml_value {text} {
     error "the value $text"
 }
 
-proc read_config {path} {
+proc read_config {path {depth 0}} {
     if {![file readable $path]} { usage_error "cannot read the configuration $path" }
+    if {$depth > 4} { usage_error "$path: includes nest too deep" }
     set config [dict create name [file rootname [file tail $path]] corners {} rows {}]
+    set included {}
     set section top
     set number 0
     foreach line [split [read_text $path] \n] {
@@ -69,7 +71,7 @@ proc read_config {path} {
             usage_error "$path line $number: cannot read $value"
         }
         set value [lindex $value 1]
-        if {$section eq "top" && $key eq "include"} { usage_error "$path includes $value, which this script does not read" }
+        if {$section eq "top" && $key eq "include"} { lappend included {*}$value }
         if {$section eq "top" && $key eq "name"} { dict set config name $value }
         if {$section in {corner spec}} {
             set field [dict get {corner corners spec rows} $section]
@@ -80,6 +82,12 @@ proc read_config {path} {
             dict set config $field $list
         }
     }
+    # an included file adds its corners and rows
+    foreach file $included {
+        set other [read_config $file [expr {$depth + 1}]]
+        foreach field {corners rows} { dict set config $field [concat [dict get $config $field] [dict get $other $field]] }
+    }
+    if {$depth > 0} { return $config }
     foreach corner [dict get $config corners] {
         foreach key {name process vdd temp} {
             if {![dict exists $corner $key]} { usage_error "$path: a \[\[corner\]\] has no $key" }

@@ -104,7 +104,7 @@ Other targets:
 
 | target | what it does |
 |---|---|
-| `make gain`, `make sp`, `make noise`, `make tran`, `make startup`, `make neut`, `make model` | one bench at tt |
+| `make ac`, `make sp`, `make noise`, `make tran`, `make startup`, `make neut`, `make model` | one bench at tt, each named after its bench |
 | `make model-bench` | builds the model's Verilator bench `build/model/lna_model_tb` |
 | `make iip3-cross-check` | the two-tone IIP3 of the transistors at tt and ss_cold, recorded in `doc/runs/iip3-cross-check.md` |
 | `make crossed-corners` | the shortest benches at eight crossed corners, recorded in `doc/runs/crossed-corners.md` |
@@ -129,15 +129,15 @@ Other targets:
 
 | path | contents |
 |---|---|
-| `xschem/` | leaf cells: `lna_core`, `lna_bias`, `lna_gbias`, `lna_match`, `lna_load`, `lna_buf` |
+| `xschem/` | leaf cells `lna_core`, `lna_bias`, `lna_gbias`, `lna_match`, `lna_load`, `lna_buf`: a schematic and a symbol each |
 | `layout/lna_core.tcl` | the Magic script that draws `lna_core` |
-| `model/` | the complex-envelope model `lna_model.sv` and its Verilator bench |
+| `model/` | the complex-envelope model `lna_model.sv`, its Verilator bench, and the characteriser's deck `characterise.sp` |
 | `spice/` | top level `lna.spice` with the lumped inductors (`ind_q10.spice`), R_g and the wire loads outside the core |
-| `benches/` | ngspice decks `ac`, `sp`, `noise`, `tran`, `startup`, `neut`, `core_neut`, and their measurement code |
-| `sweeps/` | design sweeps (`make review`, `make neut-centre`), the two-tone check, the crossed corners and the datasheet's curves |
+| `benches/` | the bench fixture `lna_fixture.spice` (the LNA with its supply, source resistors and loads), the ngspice decks `ac`, `sp`, `noise`, `tran`, `startup`, `neut`, `core_neut`, and their measurement code |
+| `sweeps/` | decks of the design sweeps (`make review`), the two-tone check and the datasheet's curves |
 | `scripts/` | the model's characteriser, the results table, the datasheet's plots, the records of the longer runs, KLayout's LVS netlist writer and the layout picture's generator |
 | `tests/` | `run.tcl` with known-answer cases in `tests/cases/`, and planted faults in `tests/faults/` |
-| `signoff/` | the configurations `lna.toml` and `lna_core.toml`, their locked limits, and `pending` |
+| `signoff/` | the configurations `lna.toml` and `lna_core.toml`, their locked limits, the cell list and model bench they share (`lna.cells.toml`), `pending`, and in `signoff/sweeps/` the configurations of the design sweeps, the two-tone check, the crossed corners and the datasheet's curves |
 | `doc/datasheet.md` | the datasheet: pins, operating conditions, characteristics over the corners, curves, and how to use the SPICE view and the model |
 | `doc/measurements.md` | how the measurement code and the characteriser are called and what they print |
 | `doc/design_review.rst` | the design review: each finding, its fix and the run that covers it |

@@ -6,6 +6,33 @@ ngspice decks in `benches/`. You run one with `signoff sim signoff/lna.toml BENC
 `make BENCH`); signoff supplies the models, the temperature, the seed, `{vdd}` and the cells, and sets
 `$ROOT` to the project's root.
 
+## The bench fixture: `benches/lna_fixture.spice`
+
+Every deck that simulates the whole LNA (`benches/*.sp` but `core_neut.sp`, `sweeps/*.sp` and the
+characteriser's `model/characterise.sp`) includes this one file, which holds what they share: the
+`.include` of `spice/lna.spice`, the supply source `VSUP`, the instance `XLNA`, the 50 ohm source
+resistors `RSP` and `RSN` from the nodes `SRCP` and `SRCN` to the pins, 1 Gohm DC paths on the pins
+(`RDCP`, `RDCN`; the pins are blocked on chip) and the 150 fF mixer loads. The resistors are noiseless
+(`noisy=0`), since `rfmeas.ctl` adds the source's 290 K noise by calculation; outside `.noise` that
+changes nothing. A new pin of `lna` gets its source here, once.
+
+Its parameters, which a deck sets with its own `.param` line after the include (the last one wins):
+
+| parameter | default | meaning |
+|---|---|---|
+| `tramp` | 1u | the supply's ramp from 0 V in a transient; DC analyses and the operating point take `vdd` |
+| `ramp` | 1 | 0 holds the supply at `vdd` from t = 0, so that a transient starts from the operating point |
+| `rs` | 50 | source resistance a side |
+
+A deck then drives `SRCP` and `SRCN`: with a source to ground on each (`ac`, `tran`; 0 V where the
+pins are only terminated, as in `startup` and `neut`), with one floating EMF across both (`noise`, the
+characteriser), or not at all where ports reach the pins (`sp`, through `benches/sp_ports.spice`, whose
+10 nF blocks keep the ports out of the operating point; the source resistors then carry no current).
+To move a deck of the old style onto the fixture, replace its `.include` of `spice/lna.spice`, its
+supply, `XLNA` line, source resistors and loads by `.include $ROOT/benches/lna_fixture.spice`, drive
+`SRCP` and `SRCN` (or leave them open behind ports), set `tramp` or `ramp` if its supply differs, and
+read the supply current as `i(vsup)`. Run the deck at tt before and after and compare the figures.
+
 Every figure is printed as a line `name = value`, which is what signoff reads and judges. The measurement
 code checks its inputs before it prints anything: a missing plot or vector, a NaN, or a sweep or run that
 misses its range prints a line starting with `Error` and quits ngspice with exit code 1 before any figure
@@ -157,8 +184,17 @@ shell tclsh $ROOT/benches/rfmeas.tcl noise_contrib.txt 2.44e9 5
 ### `benches/tran.sp`
 
 The supply ramps from 0 to vdd in 100 ns; a 2.44 GHz differential tone of -30 dBm, available from two real
-50 ohm source resistors, is switched on at `ton` once the bias has settled. The run has one fixed 10 ps
-step (41 points a cycle) throughout; the DFT spans 100 whole cycles and is measured by `tranmeas.ctl`.
+50 ohm source resistors, is switched on at `ton` (2.5 us) once the bias has settled. The DFT spans 100
+whole cycles and is measured by `tranmeas.ctl`.
+
+The run is one transient in two parts. The ramp and start-up run at the step that ngspice's error
+control chooses, up to (tstop - tstart)/50 = 21 ns (`set nostepsizelimit`, no tmax); a `stop when` ends
+that part at the first step past `ton - tfine` (50 ns before the tone), and the deck stops with an
+Error if that step lies past the tone's start. `resume` then takes the step limit anew from the
+transient's tstep, since `nostepsizelimit` is unset: the last 50 ns before the tone, the tone's start
+and the window run at 10 ps (41 points a cycle), as the whole run did before. The error control alone
+is not enough: with no step limit it takes steps of up to 75 ps in the window, and the gain reads
+0.67 dB low.
 
 ### `benches/startup.sp`
 
@@ -190,6 +226,29 @@ gate ammeters. The drains sit at the same voltage and are driven directly, and t
 ground. It prints `vgate_v` and the pair's current `ipair_ma` (a pair under 1 mA voids the run), then
 the figures of `neut.ctl`.
 
+### Step counts and run times
+
+Each transient deck logs ngspice's `rusage time tranpoints` after its run: the analysis time and the
+transient's time points, both summed over the run so far. At tt, on the extracted core, one run at a
+time on this machine (8 cores, 3 other workers):
+
+| transient | configuration and netlist | time points | analysis time | `signoff sim` wall time |
+|---|---|---|---|---|
+| `tran` | `signoff/lna.toml`, extracted core | 11,071 (185 before the fine step) | 28.9 s | 34 s |
+| `tran` before this two-part run (one fixed 10 ps step) | the same | about 256,000 | - | 786 s |
+| `startup`, 1 us ramp | `signoff/lna.toml`, extracted core | 1,254 | 3.5 s | 16 s for both ramps |
+| `startup`, 100 us ramp | the same | 3,216 | 6.9 s | (above) |
+| `model` (six tones, 4,975 points each) | `signoff/lna.toml`, extracted core | 29,850 | 86.9 s | 91 s |
+| `two_tone` (seven levels, 10,008 points each) | `signoff/sweeps/iip3.toml`, extracted core | 70,056 | 153 s | 160 s |
+| `curves_startup` | `signoff/sweeps/datasheet.toml`, extracted core | 454 | 1.7 s | 7 s |
+| `cm_kick` | `signoff/sweeps/design.toml`, schematics | 15,020 | 2.1 s | 4 s with `replica_ratio` |
+| `replica_ratio` | the same | 621 | 0.12 s | (above) |
+
+Commands: `signoff sim -j 1 CONFIG BENCH --corner tt --samples 0 --out build/steps/NAME`, the time
+points and analysis time from the bench's `run.log` (the characteriser's `model.log`); the old `tran`
+from the same command on the previous revision. `two_tone` and the characteriser run their tones from
+the operating point with the tone on throughout, so their whole runs are signal and keep a fixed step.
+
 ## The model's characteriser: `scripts/characterise.tcl`
 
 ```
@@ -199,13 +258,16 @@ tclsh scripts/characterise.tcl --fit FILE ?--params OUT?   the fit alone, on a s
 
 As a bench, it runs under signoff (`signoff sim signoff/lna.toml model --corner tt`, or `make model`),
 which sets `$SIGNOFF_HEADER` (the corner's models), `$SIGNOFF_NETLIST` (the cells, with `lna_core`
-extracted) and `$SIGNOFF_DIR`. It writes `model.sp` there: the whole LNA from `spice/lna.spice`, a
-floating 100 ohm differential source whose resistors are noiseless, and the 150 fF loads. One ngspice
-run takes the operating point, the `.ac` gain from the input pins to the load at 2.44 GHz, the `.noise`
+extracted) and `$SIGNOFF_DIR`. It writes `model.sp` there: the deck `model/characterise.sp` with the
+corner's models and the cells included after its title line. The deck holds the bench fixture, whose
+source resistors are noiseless, a floating differential EMF across them, and a supply held at vdd from
+t = 0. One ngspice run takes the operating point, the `.ac` gain from the input pins to the load at 2.44 GHz, the `.noise`
 input noise at 2.44 GHz (the LNA's own, as an EMF of the source, since the source resistors are
 silent), and six single-tone transients from the operating point at -40, -34, -28, -24, -21 and -18 dBm of
 available power. Each transient runs 15 ns to settle and then 24 whole cycles on a 5 ps grid, over which
 a DFT gives the phasors of the source EMF, the pin voltage and the output, and the pair's peak V_DS.
+The deck prints a `setup:` line (the tone frequency and `rs`), an `op:`, `ac:` and `noise:` line, and a
+`tone:` line a level that names its level; the script checks the levels against its own list, in order.
 
 A tone is kept when the pair's V_DS stays at or below 1.95 V and its gain has moved less than 15 % from
 the lowest tone's. The complex gain G = Vout/Vpin of the kept tones is fitted against u = |Vpin|^2 by
@@ -230,15 +292,15 @@ tclsh scripts/crossed_record.tcl --out FILE --logs DIR ?--runs DIR? CONFIG ...
 ```
 
 `make iip3-cross-check` calls `iip3_record.tcl` once a corner. SUMMARY is what
-`signoff sim sweeps/iip3.toml two_tone --corner CORNER` printed and LOG the bench's `run.log`. It prints
+`signoff sim signoff/sweeps/iip3.toml two_tone --corner CORNER` printed and LOG the bench's `run.log`. It prints
 the corner's section of `doc/runs/iip3-cross-check.md`: a table with a row a level and the COLUMNs as
 figures, the views and the headline figures, then a `- problem:` line for each thing found wrong (a
 missing or unparsed figure, no views named, `lna_core` from its schematic, a pair V_DS over 1.95 V, an
 error line, an unreadable file). It exits 0 with no problem, 1 after printing the section and its
 problems, and 2 for bad arguments, with nothing printed.
 
-`make crossed-corners` calls `crossed_record.tcl` after `signoff run` on `sweeps/crossed.toml` and
-`sweeps/crossed_core.toml`. For each configuration it reads what the run left in the runs folder
+`make crossed-corners` calls `crossed_record.tcl` after `signoff run` on `signoff/sweeps/crossed.toml` and
+`signoff/sweeps/crossed_core.toml`. For each configuration it reads what the run left in the runs folder
 (`build/signoff` unless `--runs` names another): `spec/table.md` (each row's limit), `spec/values.csv`
 (each row's value at each corner) and `report.json` (why a row has no value), and from DIR the run's
 output `BASE.log` and `BASE.status` ("EXIT SECONDS", written by the Makefile), BASE being the
@@ -257,9 +319,9 @@ It runs `signoff sim CONFIG BENCH --corner CORNER` for each bench (CONFIG is `si
 CORNER `tt` unless you name others; `--at` and `--schematic` are passed on) and prints a Markdown table
 of every figure. Its heading names the views that ran, as signoff's closing line gives them: extracted
 netlists, or the blocks still simulated from their schematics; an output without that line fails.
-`make` calls it on every bench at tt, `make review` on the design sweeps of `sweeps/design.toml` and
-the cross corner of `sweeps/cross.toml`, and `make neut-centre` on `core_neut` at the corners of
-`sweeps/core.toml`.
+`make` calls it on every bench at tt, `make review` on the design sweeps of `signoff/sweeps/design.toml`
+and the cross corner of `signoff/sweeps/cross.toml`, and `make neut-centre` on `core_neut` at the
+corners of `signoff/sweeps/core.toml`.
 
 It reads these lines of `signoff sim`'s output:
 
