@@ -21,31 +21,16 @@ VSRCN SRCN 0 DC 0 SIN(0 {vemf/2} {fin} {ton} 0 180)
 .control
 set num_threads=1
 save v(vdd) i(vsup) v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) v(xlna.dp) v(xlna.dn) v(xlna.sp) v(xlna.sn)
-let tpre = ton - 1u
-let tswitch = ton - tfine
 
-* Ramp and start-up at a coarse step: with no tmax given and nostepsizelimit set, the step may reach
-* (tstop - tstart)/50, 21 ns. The run stops at the first step past tswitch, at most one such step late
-* and still before the tone.
-echo "tran: ramp and start-up"
-set nostepsizelimit
-stop when time > $&tswitch
-tran 10p $&tw1 $&tpre
-* log the run time and step count, here and after the tone
-rusage time tranpoints
-let t_stop = time[length(time) - 1]
-if t_stop ge ton
-  echo "Error: tran: the coarse part ran past the tone's start"
-  quit 1
-end
-unlet t_stop
-
-* Tone and window at 10 ps (41 points a cycle): resume takes the step limit anew, now tstep.
-echo "tran: tone"
-unset nostepsizelimit
-delete all
-resume
-rusage time tranpoints
+* ramp and start-up at a coarse step, the last tfine before the tone and the window at 10 ps
+* (41 points a cycle); the saved run starts 1 us before the tone, as tranmeas.ctl asks
+echo "tran: transient"
+let tp_step = 10p
+let tp_stop = tw1
+let tp_start = ton - 1u
+let tp_switch = ton - tfine
+let tp_ton = ton
+source $ROOT/benches/twopart.ctl
 linearize
 echo "tran: fit"
 

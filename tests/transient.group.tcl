@@ -57,6 +57,28 @@ group transient {
         near $r vds_max_v 1.5 1e-6
     }
 
+    # ---- two-part transient: benches/twopart.ctl ----
+    test twopart_rlc {
+        # a series RLC (Q = 10) tuned to the tone between 50 ohm ends: half the EMF at the load,
+        # 20 log10(1/2), read at the fine step; the ramp and start-up in a few hundred coarse steps
+        set r [spice twopart_rlc]
+        clean $r
+        near $r gain_db [expr {20 * log10(0.5)}] 0.02
+        set points [regexp -all -inline -line {^Transient timepoints = (\d+)$} [dict get $r output]]
+        if {[llength $points] != 4} {
+            problem "twopart_rlc: [expr {[llength $points] / 2}] step counts printed, expected 2"
+        } else {
+            check {[lindex $points 1] < 500} "twopart_rlc: [lindex $points 1] steps before the switch, expected under 500"
+            check {[lindex $points 3] > 10000} "twopart_rlc: [lindex $points 3] steps in all, expected over 10000 at 10 ps"
+        }
+    }
+
+    foreach name {fail_twopart_late fail_twopart_order fail_twopart_no_input} {
+        test $name [string map [list @NAME@ $name] {
+            fails_loudly [spice @NAME@] $::tran_figures
+        }]
+    }
+
     # ---- settling time and final current: benches/startmeas.ctl ----
     test start_settle {
         # last exit from the band at 3.4 us, ramp's end at 1 us; the first entry would read 0.05 us
@@ -118,7 +140,7 @@ group transient {
         # each bench sets every input that its control file reads, and sources it;
         # doc/measurements.md names every input
         set guide [file join $::root doc measurements.md]
-        foreach {bench ctl prefix} {tran tranmeas tm start startmeas sm} {
+        foreach {bench ctl prefix} {tran tranmeas tm tran twopart tp start startmeas sm} {
             set deck [file join $::root benches [expr {$bench eq "start" ? "startup" : $bench}].sp]
             set program [read_file [file join $::root benches $ctl.ctl]]
             set text [read_file $deck]

@@ -40,8 +40,8 @@ is printed, so a broken run never gives a figure.
 
 ## Control files
 
-`benches/rfmeas.ctl`, `benches/tranmeas.ctl`, `benches/startmeas.ctl`, `benches/neut.ctl` and
-`benches/twotone.ctl` are ngspice control files. Each begins with the line `*ng_script`: that first
+`benches/rfmeas.ctl`, `benches/tranmeas.ctl`, `benches/twopart.ctl`, `benches/startmeas.ctl`,
+`benches/neut.ctl` and `benches/twotone.ctl` are ngspice control files. Each begins with the line `*ng_script`: that first
 line makes ngspice's `source` command run the file as commands and keep the loaded circuit. Keep it as the first line of any control file that
 you add. You run your analyses in the deck's `.control` block, set the inputs that the file names, and
 then source it, for example `source $ROOT/benches/tranmeas.ctl`.
@@ -104,6 +104,24 @@ The bias must have settled: the mean supply current over the first and the last 
 before the tone must differ by less than 1 % of it, or of 1 mA if it is smaller, so that a dead bias is
 measured, not voided. A missing vector, a grid or window out of order, no tone, a NaN or a moving bias
 prints Error and quits with exit code 1 before any figure is printed.
+
+### Two-part transient: `benches/twopart.ctl`
+
+It runs one transient whose quiet start goes at a coarse step and whose end at a fixed fine one. Set
+these vectors, then source it in place of the `tran` command:
+
+| vector | meaning |
+|---|---|
+| `tp_step` | the fine step, and the transient's tstep, s |
+| `tp_stop`, `tp_start` | the transient's tstop and tstart, s |
+| `tp_switch` | the time from which the step is fine, s |
+| `tp_ton` | the time by which it must be fine (the tone's start), s |
+
+Up to `tp_switch` the step is what ngspice's error control chooses, up to (`tp_stop` - `tp_start`)/50
+(`set nostepsizelimit` with no tmax); a `stop when` ends that part at the first step past `tp_switch`.
+`resume` then takes the step limit anew, now `tp_step`, to the end. It logs `rusage time tranpoints`
+after each part. A missing or non-finite input, times out of order, or a coarse part that ends at or
+after `tp_ton` prints Error and quits with exit code 1.
 
 ### Start-up: `benches/startmeas.ctl`
 
@@ -187,14 +205,11 @@ The supply ramps from 0 to vdd in 100 ns; a 2.44 GHz differential tone of -30 dB
 50 ohm source resistors, is switched on at `ton` (2.5 us) once the bias has settled. The DFT spans 100
 whole cycles and is measured by `tranmeas.ctl`.
 
-The run is one transient in two parts. The ramp and start-up run at the step that ngspice's error
-control chooses, up to (tstop - tstart)/50 = 21 ns (`set nostepsizelimit`, no tmax); a `stop when` ends
-that part at the first step past `ton - tfine` (50 ns before the tone), and the deck stops with an
-Error if that step lies past the tone's start. `resume` then takes the step limit anew from the
-transient's tstep, since `nostepsizelimit` is unset: the last 50 ns before the tone, the tone's start
-and the window run at 10 ps (41 points a cycle), as the whole run did before. The error control alone
-is not enough: with no step limit it takes steps of up to 75 ps in the window, and the gain reads
-0.67 dB low.
+The run is one transient in two parts, by `twopart.ctl`: the ramp and start-up at the step that
+ngspice's error control chooses, up to (tstop - tstart)/50 = 21 ns, then from `ton - tfine` (50 ns
+before the tone) the tone's start and the window at 10 ps (41 points a cycle), as the whole run did
+before. The error control alone is not enough: a scratch run of this deck on the extracted core at
+tt with tmax = 2 ns throughout took steps of up to 75 ps in the window and read the gain 0.67 dB low.
 
 ### `benches/startup.sp`
 
@@ -356,7 +371,7 @@ ngspice, a missing deck, a time-out, a crash) fails. When a test fails, the logs
 Among the groups are `rfmeas` (`rfmeas.ctl` and `rfmeas.tcl` on networks whose figures are known in closed
 form), `results` (`scripts/results.tcl` on saved outputs of `signoff sim` in `tests/cases/sim_*.txt`),
 `transient` in `tests/transient.group.tcl` (`tranmeas.ctl` and `startmeas.ctl` on ideal sources whose
-figures are known in closed form, and a check that the `tran` and `startup` benches set every input that
+figures are known in closed form, `twopart.ctl` on a tuned RLC after a supply ramp, and a check that the `tran` and `startup` benches set every input that
 their control file reads and source it), `characterise` in `tests/characterise.group.tcl` (the fit of
 `scripts/characterise.tcl` on ngspice outputs written from a known cubic, with and without a fifth-order
 term, both signs of a3, the V_DS and compression filters, and garbled or missing inputs), `model` in
