@@ -1,8 +1,8 @@
 * LNA bench fixture
-* The LNA with its supply, source resistors and mixer load, shared by every bench and sweep deck and
-* by the characteriser's deck. A deck includes this file, then drives the source nodes SRCP and SRCN
-* (or leaves them open when its own ports reach the pins), and may set the parameters below with its
-* own .param line after the include: the last .param wins.
+* The LNA with its supply, source resistors and mixer load, shared by every deck that simulates the
+* whole LNA (benches, sweeps, the characteriser's). A deck includes this file, then drives the source
+* nodes SRCP and SRCN (or leaves them open when its own ports reach the pins), and may set the
+* parameters below with its own .param line after the include: the last .param wins.
 
 .include $ROOT/spice/lna.spice
 
