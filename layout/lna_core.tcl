@@ -5,9 +5,10 @@ set L        0.15  ;# channel length of pair, replica and dummies
 set WF       3.0   ;# finger width
 set NF_PAIR  104   ;# fingers of M1 and of M2, four groups of 26 each
 set NF_REP   16    ;# fingers of MR, two halves of 8 at the centroid
-set NF_DUM   2     ;# dummy fingers at each row end, all on VSS
-set CN_W     6.35  ;# C_N+ and C_N- (cap_mim_m3_1), um
-set CN_L     6.35
+set ND_PAIR  1     ;# dummy fingers at each end of a pair group, on the group's source net
+set ND_REP   5     ;# dummy fingers at each end of a replica half, on VSS
+set CN_W     4.45  ;# each half of C_N+ and of C_N- (cap_mim_m3_1), um
+set CN_L     4.45
 set CEX_W    10.0  ;# C_ex+ and C_ex- (cap_mim_m3_1), um
 set CEX_L    10.0
 
@@ -43,29 +44,36 @@ if {$NF_REP % 4 != 0} {
     puts stderr "lna_core.tcl: NF_REP must split into two halves of an even number of fingers"
     exit 1
 }
-if {$CN_W < 2.0 || $CN_L < 2.0 || $CN_L > 12.0 || $CEX_W < 2.0 || $CEX_L < 3.0} {
-    puts stderr "lna_core.tcl: MIM sides must be at least 2 um (C_ex's height 3 um), and C_N's height\
-        at most 12 um, so that C_ex+ still meets the source plane"
+if {$CN_W < 3.0 || $CN_W > 6.0 || $CN_L != $CN_W || $CEX_W < 2.0 || $CEX_L < 3.0} {
+    puts stderr "lna_core.tcl: each C_N half must be a square of 3 to 6 um, so that its gate wire\
+        crosses it and the quad fits beside the ring; C_ex's sides at least 2 and 3 um"
     exit 1
 }
 set NG [expr {$NF_PAIR / 4}]
 set NR [expr {$NF_REP / 2}]
 
-# Paint and label through the current half's transform: T = 1 draws the P half,
-# T = -1 the N half, the P half turned by 180 degrees about the common centroid
-set T 1
+# Paint and label through the current transform: SX = SY = 1 draws the P half, SX = SY = -1
+# the N half, the P half turned by 180 degrees about the common centroid; SX = 1, SY = -1
+# draws the N side of the capacitors as the P side's mirror image
+set SX 1
+set SY 1
+proc half_of {t} {
+    global SX SY
+    set SX $t
+    set SY $t
+}
 proc g {v} {format %.3f [expr {round($v * 200.0) / 200.0}]}
 proc rect {layer x1 y1 x2 y2} {
-    global T
-    set a [expr {$T * $x1}]; set b [expr {$T * $x2}]
-    set c [expr {$T * $y1}]; set d [expr {$T * $y2}]
+    global SX SY
+    set a [expr {$SX * $x1}]; set b [expr {$SX * $x2}]
+    set c [expr {$SY * $y1}]; set d [expr {$SY * $y2}]
     box values [g [expr {min($a,$b)}]]um [g [expr {min($c,$d)}]]um \
                [g [expr {max($a,$b)}]]um [g [expr {max($c,$d)}]]um
     paint $layer
 }
 proc pin {name layer x y index} {
-    global T
-    set x [expr {$T * $x}]; set y [expr {$T * $y}]
+    global SX SY
+    set x [expr {$SX * $x}]; set y [expr {$SY * $y}]
     box values [g [expr {$x - 0.1}]]um [g [expr {$y - 0.1}]]um \
                [g [expr {$x + 0.1}]]um [g [expr {$y + 0.1}]]um
     label $name c $layer
@@ -92,14 +100,18 @@ proc via3 {x1 y1 x2 y2} {
     rect via3 [expr {$x1 + 0.04}] [expr {$y1 + 0.01}] [expr {$x2 - 0.04}] [expr {$y2 - 0.01}]
 }
 
-# Draw a group of nf fingers from (x0, y0), sources at both ends: each finger has a poly
-# pad with one contact at both ends, and the pads of each end share a met1 bar
-proc fingers {x0 y0 nf} {
+# Draw a group of nf fingers from (x0, y0) with nd dummy fingers at each end in the same
+# diffusion, so that every active finger has the same neighbours. Each finger, dummies too,
+# has a poly pad with one contact at both ends; the active pads of each end share a met1
+# bar, and a met1 block ties each end's dummies, gates and diffusion, to the group's end
+# strip (a source). Returns the width of the diffusion.
+proc fingers {x0 y0 nf nd} {
     global L WF P CE
-    set w [expr {2 * $CE + $nf * $P}]
+    set n [expr {$nf + 2 * $nd}]
+    set w [expr {2 * $CE + $n * $P}]
     set top [expr {$y0 + $WF}]
     rect ndiff $x0 $y0 [expr {$x0 + $w}] $top
-    for {set i 0} {$i < $nf} {incr i} {
+    for {set i 0} {$i < $n} {incr i} {
         set x [expr {$x0 + $CE + ($i + 0.5) * $P}]
         rect poly [expr {$x - $L / 2}] [expr {$y0 - 0.11}] [expr {$x + $L / 2}] [expr {$top + 0.11}]
         rect nfet [expr {$x - $L / 2}] $y0 [expr {$x + $L / 2}] $top
@@ -110,28 +122,37 @@ proc fingers {x0 y0 nf} {
             rect mcon [expr {$x - 0.085}] [expr {$e + $s * 0.19}] [expr {$x + 0.085}] [expr {$e + $s * 0.36}]
         }
     }
+    set a0 [expr {$x0 + $nd * $P}]
+    set wa [expr {2 * $CE + $nf * $P}]
     set b [expr {$CE + 0.5 * $P - 0.115}]
     foreach {e s} [list $top 1 $y0 -1] {
-        rect m1 [expr {$x0 + $b}] [expr {$e + $s * 0.13}] [expr {$x0 + $w - $b}] [expr {$e + $s * 0.42}]
+        rect m1 [expr {$a0 + $b}] [expr {$e + $s * 0.13}] [expr {$a0 + $wa - $b}] [expr {$e + $s * 0.42}]
     }
-    for {set j 0} {$j <= $nf} {incr j} {
+    for {set j 0} {$j <= $n} {incr j} {
         set x [expr {$x0 + $CE + $j * $P}]
         rect ndc [expr {$x - 0.085}] [expr {$y0 + 0.145}] [expr {$x + 0.085}] [expr {$top - 0.145}]
         rect li [expr {$x - 0.085}] [expr {$y0 + 0.065}] [expr {$x + 0.085}] [expr {$top - 0.065}]
         rect mcon [expr {$x - 0.085}] [expr {$y0 + 0.145}] [expr {$x + 0.085}] [expr {$top - 0.145}]
         rect m1 [expr {$x - 0.13}] [expr {$y0 + 0.085}] [expr {$x + 0.13}] [expr {$top - 0.085}]
     }
+    if {$nd > 0} {
+        # keep each block 0.145 um from the active gate bars
+        set k [expr {$b - 0.145}]
+        rect m1 [expr {$x0 + $CE - 0.13}] [expr {$y0 - 0.42}] [expr {$a0 + $k}] [expr {$top + 0.42}]
+        rect m1 [expr {$a0 + $wa - $k}] [expr {$y0 - 0.42}] [expr {$x0 + $w - $CE + 0.13}] [expr {$top + 0.42}]
+    }
     return $w
 }
 
-# Join the sources (even strips) on a lower met2 bar and the drains on an upper one
-proc sdbars {x0 y0 nf} {
+# Join the sources (even strips) on a lower met2 bar and the drains on an upper one; a0 is
+# the active part's left edge
+proc sdbars {a0 y0 nf} {
     global WF P CE
     set w [expr {2 * $CE + $nf * $P}]
-    rect m2 $x0 [expr {$y0 + 0.085}] [expr {$x0 + $w}] [expr {$y0 + 1.38}]
-    rect m2 $x0 [expr {$y0 + 1.62}] [expr {$x0 + $w}] [expr {$y0 + $WF - 0.085}]
+    rect m2 $a0 [expr {$y0 + 0.085}] [expr {$a0 + $w}] [expr {$y0 + 1.38}]
+    rect m2 $a0 [expr {$y0 + 1.62}] [expr {$a0 + $w}] [expr {$y0 + $WF - 0.085}]
     for {set j 0} {$j <= $nf} {incr j} {
-        set x [expr {$x0 + $CE + $j * $P}]
+        set x [expr {$a0 + $CE + $j * $P}]
         if {$j % 2 == 0} {
             rect via1 [expr {$x - 0.13}] [expr {$y0 + 0.115}] [expr {$x + 0.13}] [expr {$y0 + 1.35}]
         } else {
@@ -141,16 +162,17 @@ proc sdbars {x0 y0 nf} {
 }
 
 # Lay out the floor plan: row 1 (y > 0) holds A B MR B A, and row 2, the N half's image,
-# B A MR A B
-set WGRP [expr {2 * $CE + $NG * $P}]
-set WREP [expr {2 * $CE + $NR * $P}]
-set WDUM [expr {2 * $CE + $NF_DUM * $P}]
+# B A MR A B. A group's column starts at its diffusion edge, its active part ND_PAIR
+# fingers further in.
+set WGRP [expr {2 * $CE + ($NG + 2 * $ND_PAIR) * $P}]
+set WACT [expr {2 * $CE + $NG * $P}]
+set WREP [expr {2 * $CE + ($NR + 2 * $ND_REP) * $P}]
+set DA [expr {$ND_PAIR * $P}]
 set cR1 [expr {$WREP / 2 + $GAP}]
 set cR2 [expr {$cR1 + $WGRP + $GAP}]
 set cL1 [expr {-$cR1 - $WGRP}]
 set cL2 [expr {-$cR2 - $WGRP}]
-set xDum [expr {$cR2 + $WGRP + $GAP}]
-set XR [expr {$xDum + $WDUM + $GAP}]
+set XR [expr {$cR2 + $WGRP + $GAP}]
 set YR [expr {$Y1 + $WF + $BAR + 0.5}]
 set yRow1 $Y1
 set yRow2 [expr {-$Y1 - $WF}]
@@ -161,57 +183,35 @@ set yRow2 [expr {-$Y1 - $WF}]
 # straps reach in met2 under the plane
 set yGP1 [expr {$Y1 + 0.1}]
 set yGP2 [expr {$yGP1 + $GBW}]
+set ym [expr {($yGP1 + $yGP2) / 2}]
 set ySP1 [expr {$YR + 0.6 + 1.2}]
 set ySP2 [expr {$ySP1 + $BUSW}]
 set yDP1 [expr {$ySP2 + 0.4}]
 set yDP2 [expr {$yDP1 + $BUSW}]
 set yStop [expr {$ySP1 - 0.4}]
 
-# Place the A group's straps in the left half of its column, from its edge: drain, source,
-# gate; the B group's are their image in the right half, gate facing gate across the centre
-proc strapx {c0} {
+# Place the A group's straps in the left half of its active part, from its edge: drain,
+# source, gate; the B group's are their image in the right half, gate facing gate across
+# the centre
+proc strapx {a0} {
     global DSW SSW GSW
-    set d1 [expr {$c0 + 0.235}]
+    set d1 [expr {$a0 + 0.235}]
     set s1 [expr {$d1 + $DSW + 0.3}]
     set g1 [expr {$s1 + $SSW + 0.3}]
     list $d1 [expr {$d1 + $DSW}] $s1 [expr {$s1 + $SSW}] $g1 [expr {$g1 + $GSW}]
 }
 
-# Place C_N+ west of the guard ring, level with the other side's gate bus, and C_ex+ east of
-# the ring, above C_N-. Contact each MIM's top plate along one strip under the gate wire
-# only: Magic's extraction of a lone 10 x 10 um MIM puts 1.35 fF from a whole met4 top plate
-# on the substrate, 0.39 fF from a 1 um strip over a bottom plate 2 um larger. The bottom
-# plate reaches MG beyond the cap.
-set MG 1.0
-set XCN [expr {-($XR + 0.6 + 1.0 + $CN_W / 2 + $MG)}]
-set yCN [expr {-($yGP1 + $yGP2) / 2}]
-set yCex [expr {-$yCN + $CN_L / 2 + 2 * $MG + 0.45}]
-
-# Draw a MIM from (x1, y1), w by l: cap layer and bottom plate
-proc mim {x1 y1 w l} {
-    global MG
-    set x2 [expr {$x1 + $w}]; set y2 [expr {$y1 + $l}]
-    rect m3 [expr {$x1 - $MG}] [expr {$y1 - $MG}] [expr {$x2 + $MG}] [expr {$y2 + $MG}]
-    rect mimcap $x1 $y1 $x2 $y2
-}
-# Contact a strip of a MIM's top plate in met4, 0.2 um inside the cap
-proc mimtop {x1 y1 x2 y2} {
-    rect mimcc $x1 $y1 $x2 $y2
-    rect m4 [expr {$x1 - 0.005}] [expr {$y1 - 0.005}] [expr {$x2 + 0.005}] [expr {$y2 + 0.005}]
-}
-
-# Draw one half: the four groups of one device, half the replica, two dummies, the straps
-# and buses of its side, its C_ex, and the C_N whose bottom plate is on its drain
+# Draw one half: the four groups of one device, half the replica, and the straps of its side
 proc half {} {
-    global WF NG NR NF_DUM BAR BUSW WREP WDUM WGRP
-    global cL1 cL2 cR1 cR2 xDum XR YR yRow1 yRow2 ySP1 ySP2 yGP1 yGP2 yDP1 yDP2 yStop
-    global XCN yCN yCex CN_W CN_L CEX_W CEX_L GBW
+    global WF NG NR ND_PAIR ND_REP DA BAR WREP P
+    global cL1 cL2 cR1 cR2 YR yRow1 yRow2 ySP1 yGP1 yGP2 yDP1 yStop
 
     # Draw the A groups: row 1 at the outer columns, row 2 at the inner ones
     foreach {c0 y0} [list $cL2 $yRow1 $cR2 $yRow1 $cL1 $yRow2 $cR1 $yRow2] {
-        fingers $c0 $y0 $NG
-        sdbars $c0 $y0 $NG
-        lassign [strapx $c0] d1 d2 s1 s2 g1 g2
+        fingers $c0 $y0 $NG $ND_PAIR
+        set a0 [expr {$c0 + $DA}]
+        sdbars $a0 $y0 $NG
+        lassign [strapx $a0] d1 d2 s1 s2 g1 g2
         # feed the gate strap from both bars to the gate bus
         landing $g1 $g2 $y0 -1
         landing $g1 $g2 [expr {$y0 + $WF}] 1
@@ -231,8 +231,8 @@ proc half {} {
 
     # Draw the replica half at the centre of row 1; straps VSS, VREP, DREP, VREP, VSS
     set x0 [expr {-$WREP / 2}]
-    fingers $x0 $yRow1 $NR
-    sdbars $x0 $yRow1 $NR
+    fingers $x0 $yRow1 $NR $ND_REP
+    sdbars [expr {$x0 + $ND_REP * $P}] $yRow1 $NR
     set x -2.015
     foreach {net w} {VSS 0.5 VREP 0.55 DREP 0.73 VREP 0.55 VSS 0.5} {
         set x2 [expr {$x + $w}]
@@ -256,37 +256,125 @@ proc half {} {
         }
         set x [expr {$x2 + 0.3}]
     }
+}
 
-    # Close both ends of row 1 with dummies, wholly on VSS through the guard ring's met1
-    foreach x0 [list [expr {-$xDum - $WDUM}] $xDum] side {-1 1} {
-        fingers $x0 $yRow1 $NF_DUM
-        if {$side < 0} {
-            rect m1 [expr {-$XR - 0.3}] [expr {$yRow1 - 0.42}] [expr {$x0 + $WDUM - 0.015}] [expr {$yRow1 + $WF + 0.42}]
-        } else {
-            rect m1 [expr {$x0 + 0.015}] [expr {$yRow1 - 0.42}] [expr {$XR + 0.3}] [expr {$yRow1 + $WF + 0.42}]
-        }
+# Find the span of one kind of strap (index into strapx) over both halves: the P half's
+# straps and the N half's, turned
+proc span {k} {
+    global cL2 cL1 cR1 cR2 DA
+    set lo 1e9; set hi -1e9
+    foreach c [list $cL2 $cL1 $cR1 $cR2] {
+        set sx [strapx [expr {$c + $DA}]]
+        set a [lindex $sx $k]; set b [lindex $sx [expr {$k + 1}]]
+        set lo [expr {min($lo, $a, -$b)}]
+        set hi [expr {max($hi, $b, -$a)}]
     }
+    list $lo $hi
+}
 
-    # Run the gate bus over the groups, then a 0.6 um wire (it carries only the MIMs' current)
-    # east into C_N-'s top-plate strip and up into C_ex+'s; run the source plane into C_ex+'s
-    # bottom plate, and the drain bus west to the wire down to C_N+
-    lassign [strapx $cL2] d1 d2 s1 s2 g1 g2
-    lassign [strapx $cR2] - d2R
-    set xc [expr {-$XCN}]
-    set ym [expr {($yGP1 + $yGP2) / 2}]
-    rect m4 $g1 $yGP1 [expr {$cR2 + $WGRP}] $yGP2
-    rect m4 [expr {$cR2 + $WGRP - 0.5}] [expr {$ym - 0.3}] [expr {$xc + 0.3}] [expr {$ym + 0.3}]
-    rect m4 [expr {$xc - 0.3}] [expr {$ym - 0.3}] [expr {$xc + 0.3}] [expr {$yCex + 0.5}]
-    rect m3 $s1 $ySP1 [expr {$xc - $CEX_W / 2}] $ySP2
-    mim [expr {$xc - $CEX_W / 2}] $yCex $CEX_W $CEX_L
-    mimtop [expr {$xc - 0.3}] [expr {$yCex + 0.2}] [expr {$xc + 0.3}] [expr {$yCex + $CEX_L - 0.2}]
-    rect m3 [expr {$XCN - 1.0}] $yDP1 $d2R $yDP2
+# Place the capacitors beside the ring, each side the other's mirror image about the row
+# axis. C_ex+ and C_ex- lie west. C_N+ and C_N- lie east, each in two halves cross-placed
+# in a 2 x 2 quad (common centroid): the inner column holds C_N- above and C_N+ below, the
+# outer column C_N+ above and C_N- below. Each MIM's bottom plate reaches MG beyond its cap,
+# and unrelated met3 keeps 1.34 um from a cap (capm.11).
+set MG 1.0
+set HP [expr {$CN_W / 2 + $MG}]
+set yq [expr {$HP + 0.225}]
+set X1 [expr {$XR + 0.6 + 0.5 + $HP}]
+set E1 [expr {$X1 + $HP}]
+# In the channel between the columns each gate crosses to the far row in met4 (x = xa for
+# GP, xb for GN), and each drain in met3 (xd for DP, xe for DN). GN passes under GP in a
+# met3 jumper and DN under DP in a met2 jumper; the paths are otherwise mirror images.
+set xd [expr {$E1 + 0.75}]
+set xe [expr {$xd + 0.9}]
+set xa [expr {$xe + 1.6}]
+set xb [expr {$xa + 1.0}]
+set W2 [expr {$xb + 0.7}]
+set X2 [expr {$W2 + $HP}]
+set yl 4.4   ;# DP's rows in the channel
+set yh 5.4   ;# DN's rows in the channel
+set xex [expr {$XR + 0.6 + 0.5 + $CEX_W / 2 + $MG}]
+set yCex [expr {$YR + 0.6 + 0.365 + $MG}]
+lassign [span 4] - xBus
+lassign [span 2] - xSPe
+lassign [span 0] xDs -
 
-    # Draw C_N+ with its bottom plate down from the drain bus; its top-plate strip takes the
-    # other side's gate bus, drawn by that side as its own
-    mim [expr {$XCN - $CN_W / 2}] [expr {$yCN - $CN_L / 2}] $CN_W $CN_L
-    mimtop [expr {$XCN - $CN_W / 2 + 0.2}] [expr {$yCN - 0.3}] [expr {$XCN + $CN_W / 2 - 0.2}] [expr {$yCN + 0.3}]
-    rect m3 [expr {$XCN - 1.0}] [expr {$yCN + $CN_L / 2}] [expr {$XCN + 1.0}] $yDP2
+# Draw a MIM from (x1, y1), w by l: cap layer and bottom plate
+proc mim {x1 y1 w l} {
+    global MG
+    set x2 [expr {$x1 + $w}]; set y2 [expr {$y1 + $l}]
+    rect m3 [expr {$x1 - $MG}] [expr {$y1 - $MG}] [expr {$x2 + $MG}] [expr {$y2 + $MG}]
+    rect mimcap $x1 $y1 $x2 $y2
+}
+# Contact a strip of a MIM's top plate in met4, 0.2 um inside the cap. Magic's extraction
+# of a lone 10 x 10 um MIM puts 1.35 fF from a whole met4 top plate on the substrate,
+# 0.39 fF from a 1 um strip over a bottom plate 2 um larger.
+proc mimtop {x1 y1 x2 y2} {
+    rect mimcc $x1 $y1 $x2 $y2
+    rect m4 [expr {$x1 - 0.005}] [expr {$y1 - 0.005}] [expr {$x2 + 0.005}] [expr {$y2 + 0.005}]
+}
+
+# Draw one side's buses and capacitors, the P side as it stands (SY = 1): its gate bus with
+# C_ex+, its source plane, its drain bus, and the C_N halves in its row of the quad, C_N-
+# inner and C_N+ outer
+proc side {} {
+    global SY GBW BUSW MG HP CN_W CN_L CEX_W CEX_L
+    global yGP1 yGP2 ym ySP1 ySP2 yDP1 yDP2 xBus xSPe xDs xex yCex
+    global yq X1 E1 X2 W2 xa xb xd xe yl yh
+
+    # gate bus over the array, out to C_ex's top-plate strip west and into the quad east
+    rect m4 [expr {-$xBus}] $yGP1 $xBus $yGP2
+    rect m4 [expr {-$xex - 0.3}] [expr {$ym - 0.3}] [expr {-$xBus + 0.5}] [expr {$ym + 0.3}]
+    rect m4 [expr {-$xex - 0.3}] [expr {$ym - 0.3}] [expr {-$xex + 0.3}] [expr {$yCex + 0.5}]
+    mim [expr {-$xex - $CEX_W / 2}] $yCex $CEX_W $CEX_L
+    mimtop [expr {-$xex - 0.3}] [expr {$yCex + 0.2}] [expr {-$xex + 0.3}] [expr {$yCex + $CEX_L - 0.2}]
+
+    # source plane into C_ex's bottom plate, drain bus out to the quad's outer column
+    rect m3 [expr {-$xex}] $ySP1 $xSPe $ySP2
+    rect m3 $xDs $yDP1 [expr {$X2 + 1.0}] $yDP2
+
+    # inner C_N half: its top-plate strip on the gate wire, its bottom plate the other
+    # side's drain
+    mim [expr {$X1 - $CN_W / 2}] [expr {$yq - $CN_L / 2}] $CN_W $CN_L
+    mimtop [expr {$X1 - $CN_W / 2 + 0.2}] [expr {$ym - 0.3}] [expr {$X1 + $CN_W / 2 - 0.2}] [expr {$ym + 0.3}]
+    # outer C_N half: its strip takes the other side's gate, its bottom plate reaches this
+    # side's drain bus
+    mim [expr {$X2 - $CN_W / 2}] [expr {$yq - $CN_L / 2}] $CN_W $CN_L
+    mimtop [expr {$X2 - $CN_W / 2 + 0.2}] [expr {$yq - 0.3}] [expr {$X2 + $CN_W / 2 - 0.2}] [expr {$yq + 0.3}]
+    rect m3 [expr {$X2 - 1.0}] [expr {$yq + $HP - 0.1}] [expr {$X2 + 1.0}] [expr {$yDP1 + 0.1}]
+
+    # gate: across the inner half into the channel, then to the outer half of the far row
+    if {$SY > 0} {
+        rect m4 [expr {$xBus - 0.5}] [expr {$ym - 0.3}] [expr {$xa + 0.3}] [expr {$ym + 0.3}]
+        set xg $xa
+    } else {
+        # pass under GP's crossing in met3
+        rect m4 [expr {$xBus - 0.5}] [expr {$ym - 0.3}] [expr {$xa - 0.6}] [expr {$ym + 0.3}]
+        rect via3 [expr {$xa - 0.95}] [expr {$ym - 0.175}] [expr {$xa - 0.6}] [expr {$ym + 0.175}]
+        rect m3 [expr {$xa - 0.95}] [expr {$ym - 0.3}] [expr {$xa + 0.95}] [expr {$ym + 0.3}]
+        rect via3 [expr {$xa + 0.6}] [expr {$ym - 0.175}] [expr {$xa + 0.95}] [expr {$ym + 0.175}]
+        rect m4 [expr {$xa + 0.6}] [expr {$ym - 0.3}] [expr {$xb + 0.3}] [expr {$ym + 0.3}]
+        set xg $xb
+    }
+    rect m4 [expr {$xg - 0.3}] [expr {-$yq - 0.3}] [expr {$xg + 0.3}] [expr {$ym + 0.3}]
+    rect m4 [expr {$xg - 0.3}] [expr {-$yq - 0.3}] $X2 [expr {-$yq + 0.3}]
+
+    # drain: from the inner half of the far row across the channel into the outer half of
+    # this row
+    if {$SY > 0} {
+        set xc $xd; set yc $yl
+        rect m3 [expr {$xc - 0.3}] [expr {-$yc - 0.3}] [expr {$xc + 0.3}] [expr {$yc + 0.3}]
+    } else {
+        # pass under DP's row in met2
+        set xc $xe; set yc $yh
+        rect m3 [expr {$xc - 0.3}] [expr {-$yl + 0.6}] [expr {$xc + 0.3}] [expr {$yc + 0.3}]
+        rect via2 [expr {$xc - 0.2}] [expr {-$yl + 0.6}] [expr {$xc + 0.2}] [expr {-$yl + 0.95}]
+        rect m2 [expr {$xc - 0.3}] [expr {-$yl - 0.95}] [expr {$xc + 0.3}] [expr {-$yl + 0.95}]
+        rect via2 [expr {$xc - 0.2}] [expr {-$yl - 0.95}] [expr {$xc + 0.2}] [expr {-$yl - 0.6}]
+        rect m3 [expr {$xc - 0.3}] [expr {-$yc - 0.3}] [expr {$xc + 0.3}] [expr {-$yl - 0.6}]
+    }
+    rect m3 [expr {$E1 - 0.5}] [expr {-$yc - 0.3}] [expr {$xc + 0.3}] [expr {-$yc + 0.3}]
+    rect m3 [expr {$xc - 0.3}] [expr {$yc - 0.3}] [expr {$W2 + 0.5}] [expr {$yc + 0.3}]
 }
 
 # Draw the substrate guard ring with taps around the array, in psd, li and met1; x and y
@@ -341,10 +429,10 @@ proc ladder {x0 width sheet xs zs} {
 }
 # Find the x of the centroid of the four straps of one kind (index into strapx)
 proc centroid {k} {
-    global cL2 cL1 cR1 cR2
+    global cL2 cL1 cR1 cR2 DA
     set sum 0.0
     foreach c [list $cL2 $cL1 $cR1 $cR2] {
-        set sx [strapx $c]
+        set sx [strapx [expr {$c + $DA}]]
         set sum [expr {$sum + ([lindex $sx $k] + [lindex $sx [expr {$k + 1}]]) / 2}]
     }
     expr {$sum / 4}
@@ -355,22 +443,26 @@ if {[catch {
     drc off
     file mkdir $out
     load lna_core
-    set T 1
+    half_of 1
     half
-    set T -1
+    half_of -1
     half
-    set T 1
+    half_of 1
     ring $XR $YR
+    side
+    set SY -1
+    side
+    set SY 1
 
     # Label the ports in the schematic's order, each bus port at the centroid of its straps
     set xDP [centroid 0]; set xSP [centroid 2]; set xGP [centroid 4]
     foreach {t gn sn dn gi si di} {1 GP SP DP 1 5 3 -1 GN SN DN 2 6 4} {
-        set T $t
+        half_of $t
         pin $gn m4 $xGP [expr {($yGP1 + $yGP2) / 2}] $gi
         pin $sn m3 $xSP [expr {$ySP1 + 0.3}] $si
         pin $dn m3 $xDP [expr {($yDP1 + $yDP2) / 2}] $di
     }
-    set T 1
+    half_of 1
     pin VREP m3 -0.94 0 7
     pin DREP m3 0 0 8
     pin VSS m1 0 [expr {$YR + 0.3}] 9
@@ -399,16 +491,17 @@ if {[catch {
     set Rv2s [expr {$RC(via2) / ([cuts via2 [expr {$SSW - 0.09}]] * [cuts via2 1.245])}]
     set xg {}; set zg {}; set xs {}; set zs {}
     foreach {c0 y0} $groups {
-        lassign [strapx $c0] - - s1 s2 g1 g2
+        set a0 [expr {$c0 + $DA}]
+        lassign [strapx $a0] - - s1 s2 g1 g2
         lappend xg [expr {($g1 + $g2) / 2}]
-        set bar [expr {$Rland + [barr $RS(m1) 0.29 $WGRP [expr {$g1 - $c0}] [expr {$g2 - $c0}]]}]
+        set bar [expr {$Rland + [barr $RS(m1) 0.29 $WACT [expr {$g1 - $a0}] [expr {$g2 - $a0}]]}]
         set ybus [expr {($yGP1 + $yGP2) / 2}]
         set dl [expr {(0.13 + $BAR) / 2}]
         lappend zg [expr {$Rv3 + [par [expr {$bar + $RS(m3) * abs($y0 + $WF + $dl - $ybus) / $GSW}] \
                                       [expr {$bar + $RS(m3) * abs($y0 - $dl - $ybus) / $GSW}]] + $Rfinger / $NG}]
         lappend xs [expr {($s1 + $s2) / 2}]
         lappend zs [expr {$RS(m3) * abs($ySP1 - ($y0 + 0.73)) / $SSW + $Rv2s \
-                          + [barr $RS(m2) 1.295 $WGRP [expr {$s1 - $c0}] [expr {$s2 - $c0}]] + $Rstrips}]
+                          + [barr $RS(m2) 1.295 $WACT [expr {$s1 - $a0}] [expr {$s2 - $a0}]] + $Rstrips}]
     }
     set Rgate [ladder $xGP $GBW $RS(m4) $xg $zg]
     set Rsource [ladder $xSP $BUSW $RS(m3) $xs $zs]
