@@ -282,20 +282,28 @@ set HP [expr {$CN_W / 2 + $MG}]
 set yq [expr {$HP + 0.225}]
 set X1 [expr {$XR + 0.6 + 0.5 + $HP}]
 set E1 [expr {$X1 + $HP}]
-# In the channel between the columns each gate crosses to the far row in met4 (x = xa for
-# GP, xb for GN), and each drain in met3 (xd for DP, xe for DN). GN passes under GP in a
-# met3 jumper and DN under DP in a met2 jumper; the paths are otherwise mirror images.
-set xd [expr {$E1 + 0.75}]
-set xe [expr {$xd + 0.9}]
-set xa [expr {$xe + 1.6}]
-set xb [expr {$xa + 1.0}]
-set W2 [expr {$xb + 0.7}]
+# Each C_N's halves are joined through the channel between the columns, the drain's met3
+# under the gate's met4 along one path, so that the gate wire sees its own C_N's drain and
+# not the substrate: GP over DN at x = xa, GN over DP at x = xb. Where the two paths cross,
+# GN passes over in met5 and DP under in met2; the paths are otherwise mirror images. Gate
+# wires outside the array are GW each side of their axis, and the met3 under them SW.
+set GW 0.2
+set SW 1.0
+set xa [expr {$E1 + 2.0}]
+set xb [expr {$xa + 2.4}]
+set W2 [expr {$xb + 1.4}]
 set X2 [expr {$W2 + $HP}]
-set yl 4.4   ;# DP's rows in the channel
-set yh 5.4   ;# DN's rows in the channel
+set yo [expr {$ym + 2.3}]   ;# the outer halves' top-plate strips, clear of the crossing
 set xex [expr {$XR + 0.6 + 0.5 + $CEX_W / 2 + $MG}]
-set yCex [expr {$YR + 0.6 + 0.365 + $MG}]
-lassign [span 4] - xBus
+set yCex [expr {$MG + 0.225}]   ;# C_ex+ and C_ex- bottom plates 0.45 um apart, level with the gate wires
+# P's own gate straps span [gLo, gHi]; N's are their image
+set gLo 1e9; set gHi -1e9
+foreach c [list $cL2 $cL1 $cR1 $cR2] {
+    lassign [strapx [expr {$c + $DA}]] - - - - g1 g2
+    set gLo [expr {min($gLo, $g1)}]; set gHi [expr {max($gHi, $g2)}]
+}
+# C_ex's top-plate strip runs 1.6 um into its cap from the edge nearest the ring
+set xexs [expr {$xex - $CEX_W / 2 + 0.2}]
 lassign [span 2] - xSPe
 lassign [span 0] xDs -
 
@@ -319,15 +327,22 @@ proc mimtop {x1 y1 x2 y2} {
 # inner and C_N+ outer
 proc side {} {
     global SY GBW BUSW MG HP CN_W CN_L CEX_W CEX_L
-    global yGP1 yGP2 ym ySP1 ySP2 yDP1 yDP2 xBus xSPe xDs xex yCex
-    global yq X1 E1 X2 W2 xa xb xd xe yl yh
+    global yGP1 yGP2 ym ySP1 ySP2 yDP1 yDP2 gLo gHi xSPe xDs xex xexs yCex
+    global yq yo X1 E1 X2 W2 xa xb XR GW SW
 
     # gate bus over the array, out to C_ex's top-plate strip west and into the quad east
-    rect m4 [expr {-$xBus}] $yGP1 $xBus $yGP2
-    rect m4 [expr {-$xex - 0.3}] [expr {$ym - 0.3}] [expr {-$xBus + 0.5}] [expr {$ym + 0.3}]
-    rect m4 [expr {-$xex - 0.3}] [expr {$ym - 0.3}] [expr {-$xex + 0.3}] [expr {$yCex + 0.5}]
+    if {$SY > 0} {
+        set lo $gLo; set hi $gHi
+    } else {
+        set lo [expr {-$gHi}]; set hi [expr {-$gLo}]
+    }
+    rect m4 $lo $yGP1 $hi $yGP2
+    rect m4 [expr {-$xexs - 1.6}] [expr {$ym - $GW}] [expr {$lo + 0.5}] [expr {$ym + $GW}]
     mim [expr {-$xex - $CEX_W / 2}] $yCex $CEX_W $CEX_L
-    mimtop [expr {-$xex - 0.3}] [expr {$yCex + 0.2}] [expr {-$xex + 0.3}] [expr {$yCex + $CEX_L - 0.2}]
+    mimtop [expr {-$xexs - 1.6}] [expr {$ym - 0.3}] [expr {-$xexs}] [expr {$ym + 0.3}]
+    # shield the wire outside the ring with a tongue of C_ex's bottom plate (the source), so
+    # that its field capacitance lands on the source instead of the substrate
+    rect m3 [expr {-$xexs}] [expr {$ym - $SW}] [expr {-$XR + 0.7}] [expr {$ym + $SW}]
 
     # source plane into C_ex's bottom plate, drain bus out to the quad's outer column
     rect m3 [expr {-$xex}] $ySP1 $xSPe $ySP2
@@ -340,41 +355,35 @@ proc side {} {
     # outer C_N half: its strip takes the other side's gate, its bottom plate reaches this
     # side's drain bus
     mim [expr {$X2 - $CN_W / 2}] [expr {$yq - $CN_L / 2}] $CN_W $CN_L
-    mimtop [expr {$X2 - $CN_W / 2 + 0.2}] [expr {$yq - 0.3}] [expr {$X2 + $CN_W / 2 - 0.2}] [expr {$yq + 0.3}]
+    mimtop [expr {$X2 - $CN_W / 2 + 0.2}] [expr {$yo - 0.3}] [expr {$X2 - $CN_W / 2 + 1.8}] [expr {$yo + 0.3}]
     rect m3 [expr {$X2 - 1.0}] [expr {$yq + $HP - 0.1}] [expr {$X2 + 1.0}] [expr {$yDP1 + 0.1}]
 
-    # gate: across the inner half into the channel, then to the outer half of the far row
+    # gate over the other side's drain: from the ring across the inner half into the
+    # channel, then to the outer half of the far row
+    rect m3 [expr {$XR - 0.3}] [expr {$ym - $SW}] [expr {$X1 - $HP + 0.5}] [expr {$ym + $SW}]
     if {$SY > 0} {
-        rect m4 [expr {$xBus - 0.5}] [expr {$ym - 0.3}] [expr {$xa + 0.3}] [expr {$ym + 0.3}]
+        rect m4 [expr {$hi - 0.5}] [expr {$ym - $GW}] [expr {$xa + $GW}] [expr {$ym + $GW}]
+        rect m3 [expr {$E1 - 0.5}] [expr {$ym - $SW}] [expr {$xa + $SW}] [expr {$ym + $SW}]
         set xg $xa
     } else {
-        # pass under GP's crossing in met3
-        rect m4 [expr {$xBus - 0.5}] [expr {$ym - 0.3}] [expr {$xa - 0.6}] [expr {$ym + 0.3}]
-        rect via3 [expr {$xa - 0.95}] [expr {$ym - 0.175}] [expr {$xa - 0.6}] [expr {$ym + 0.175}]
-        rect m3 [expr {$xa - 0.95}] [expr {$ym - 0.3}] [expr {$xa + 0.95}] [expr {$ym + 0.3}]
-        rect via3 [expr {$xa + 0.6}] [expr {$ym - 0.175}] [expr {$xa + 0.95}] [expr {$ym + 0.175}]
-        rect m4 [expr {$xa + 0.6}] [expr {$ym - 0.3}] [expr {$xb + 0.3}] [expr {$ym + 0.3}]
+        # cross GP in met5 and DN in met2
+        rect m4 [expr {$hi - 0.5}] [expr {$ym - $GW}] [expr {$xa - 0.6}] [expr {$ym + $GW}]
+        rect via4 [expr {$xa - 1.8}] [expr {$ym - 0.6}] [expr {$xa - 0.6}] [expr {$ym + 0.6}]
+        rect m5 [expr {$xa - 1.95}] [expr {$ym - 0.8}] [expr {$xa + 1.95}] [expr {$ym + 0.8}]
+        rect via4 [expr {$xa + 0.6}] [expr {$ym - 0.6}] [expr {$xa + 1.8}] [expr {$ym + 0.6}]
+        rect m4 [expr {$xa + 0.6}] [expr {$ym - $GW}] [expr {$xb + $GW}] [expr {$ym + $GW}]
+        set x1 [expr {$xa - $SW - 0.3}]; set x2 [expr {$xa + $SW + 0.3}]
+        rect m3 [expr {$E1 - 0.5}] [expr {$ym - $SW}] $x1 [expr {$ym + $SW}]
+        rect via2 [expr {$x1 - 0.4}] [expr {$ym - 0.3}] $x1 [expr {$ym + 0.3}]
+        rect m2 [expr {$x1 - 0.45}] [expr {$ym - 0.3}] [expr {$x2 + 0.45}] [expr {$ym + 0.3}]
+        rect via2 $x2 [expr {$ym - 0.3}] [expr {$x2 + 0.4}] [expr {$ym + 0.3}]
+        rect m3 $x2 [expr {$ym - $SW}] [expr {$xb + $SW}] [expr {$ym + $SW}]
         set xg $xb
     }
-    rect m4 [expr {$xg - 0.3}] [expr {-$yq - 0.3}] [expr {$xg + 0.3}] [expr {$ym + 0.3}]
-    rect m4 [expr {$xg - 0.3}] [expr {-$yq - 0.3}] $X2 [expr {-$yq + 0.3}]
-
-    # drain: from the inner half of the far row across the channel into the outer half of
-    # this row
-    if {$SY > 0} {
-        set xc $xd; set yc $yl
-        rect m3 [expr {$xc - 0.3}] [expr {-$yc - 0.3}] [expr {$xc + 0.3}] [expr {$yc + 0.3}]
-    } else {
-        # pass under DP's row in met2
-        set xc $xe; set yc $yh
-        rect m3 [expr {$xc - 0.3}] [expr {-$yl + 0.6}] [expr {$xc + 0.3}] [expr {$yc + 0.3}]
-        rect via2 [expr {$xc - 0.2}] [expr {-$yl + 0.6}] [expr {$xc + 0.2}] [expr {-$yl + 0.95}]
-        rect m2 [expr {$xc - 0.3}] [expr {-$yl - 0.95}] [expr {$xc + 0.3}] [expr {-$yl + 0.95}]
-        rect via2 [expr {$xc - 0.2}] [expr {-$yl - 0.95}] [expr {$xc + 0.2}] [expr {-$yl - 0.6}]
-        rect m3 [expr {$xc - 0.3}] [expr {-$yc - 0.3}] [expr {$xc + 0.3}] [expr {-$yl - 0.6}]
-    }
-    rect m3 [expr {$E1 - 0.5}] [expr {-$yc - 0.3}] [expr {$xc + 0.3}] [expr {-$yc + 0.3}]
-    rect m3 [expr {$xc - 0.3}] [expr {$yc - 0.3}] [expr {$W2 + 0.5}] [expr {$yc + 0.3}]
+    rect m4 [expr {$xg - $GW}] [expr {-$yo - $GW}] [expr {$xg + $GW}] [expr {$ym + $GW}]
+    rect m4 [expr {$xg - $GW}] [expr {-$yo - $GW}] $X2 [expr {-$yo + $GW}]
+    rect m3 [expr {$xg - $SW}] [expr {-$yo - $SW}] [expr {$xg + $SW}] [expr {$ym + $SW}]
+    rect m3 [expr {$xg - $SW}] [expr {-$yo - $SW}] [expr {$W2 + 0.5}] [expr {-$yo + $SW}]
 }
 
 # Draw the substrate guard ring with taps around the array, in psd, li and met1; x and y
