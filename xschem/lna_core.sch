@@ -55,17 +55,17 @@ C {devices/lab_pin.sym} 1270 -30 0 0 {name=l29 lab=DN}
 C {devices/lab_pin.sym} 1230 0 0 0 {name=l30 lab=GN}
 C {devices/lab_pin.sym} 1270 30 0 0 {name=l31 lab=SN}
 C {devices/lab_pin.sym} 1270 0 0 0 {name=l32 lab=VSS}
-T {C_N: two halves a side, 4.45 x 4.45 um MIM each, 85 fF a side, drawn in a common-centroid quad; centred on the extracted Cgd and gate-drain wiring over the corners and the MIM corners} 160 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 250 0 0 {name=C1A model=cap_mim_m3_1 W=4.45 L=4.45 MF=1 spiceprefix=X}
+T {C_N: two halves a side, 4.42 x 4.42 um MIM each, 84 fF a side, drawn in a common-centroid quad; centred on the extracted Cgd and gate-drain wiring over the corners and the MIM corners} 160 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 250 0 0 {name=C1A model=cap_mim_m3_1 W=4.42 L=4.42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 220 0 0 {name=l33 lab=GN}
 C {devices/lab_pin.sym} 200 280 0 0 {name=l34 lab=DP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 350 250 0 0 {name=C1B model=cap_mim_m3_1 W=4.45 L=4.45 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 350 250 0 0 {name=C1B model=cap_mim_m3_1 W=4.42 L=4.42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 350 220 0 0 {name=l35 lab=GN}
 C {devices/lab_pin.sym} 350 280 0 0 {name=l36 lab=DP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 250 0 0 {name=C2A model=cap_mim_m3_1 W=4.45 L=4.45 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 250 0 0 {name=C2A model=cap_mim_m3_1 W=4.42 L=4.42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 220 0 0 {name=l37 lab=GP}
 C {devices/lab_pin.sym} 500 280 0 0 {name=l38 lab=DN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 650 250 0 0 {name=C2B model=cap_mim_m3_1 W=4.45 L=4.45 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 650 250 0 0 {name=C2B model=cap_mim_m3_1 W=4.42 L=4.42 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 650 220 0 0 {name=l39 lab=GP}
 C {devices/lab_pin.sym} 650 280 0 0 {name=l40 lab=DN}
 T {replica: same L and finger, 16 fingers in two halves of 8 (I_pair / 6.5), each one instance: sa = sb = 2.71 um (five dummy fingers at each end), so that its average stress equals a pair group's} 1460 -150 0 0 0.2 0.2 {}
