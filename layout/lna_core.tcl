@@ -26,8 +26,14 @@ set Y1    1.3   ;# half the gap between the two rows
 
 # Take the sheet (ohm/sq) and contact (ohm/cut) resistances from the kit's Magic technology
 # file, extract section (typical corner)
-array set RS {poly 48.2 m1 0.125 m2 0.125 m3 0.047 m4 0.047}
-array set RC {pc 152.0 ndc 185.0 mcon 9.3 via1 4.5 via2 3.41 via3 3.41}
+array set RS0 {poly 48.2 m1 0.125 m2 0.125 m3 0.047 m4 0.047}
+array set RC0 {pc 152.0 ndc 185.0 mcon 9.3 via1 4.5 via2 3.41 via3 3.41}
+# Take the temperature coefficients (tc1 /K, tc2 /K^2 about 30 C) from the kit's resistor
+# models: generic poly, licon on poly and on diffusion, mcon, vias and metals
+array set TC {poly {8.916e-4 8.443e-7} pc {1.249e-3 -6.647e-6} ndc {2.254e-4 -1.038e-6}
+              mcon {1.067e-3 -5.324e-6} via1 {1.081e-3 -1.903e-7} via2 {2.366e-3 -1.025e-5}
+              via3 {2.366e-3 -1.025e-5} m1 {3.179e-3 3.094e-7} m2 {3.161e-3 -7.272e-7}
+              m3 {3.424e-3 -7.739e-7} m4 {3.424e-3 -7.739e-7}}
 # Take the cut rules of the kit's GDS output: border, size, spacing
 array set CUT {pc {0 0.17 0.17} ndc {0 0.17 0.17} mcon {0 0.17 0.19}
                via1 {0.055 0.15 0.17} via2 {0.04 0.2 0.2} via3 {0.06 0.2 0.2}}
@@ -447,6 +453,57 @@ proc centroid {k} {
     expr {$sum / 4}
 }
 
+# Sum the drawn resistance of one side at temperature t (C), from its port to every finger:
+# squares times sheet resistance plus contacts, each scaled by its layer's coefficients (the
+# N side is the P side turned, so both sides are alike). Returns the gate path, the source
+# path, and the parts of each in fingers and source contacts.
+proc paths {t} {
+    global RS0 RC0 TC L WF NG NF_PAIR GSW GBW BAR SSW BUSW DA WACT
+    global cL2 cL1 cR1 cR2 yRow1 yRow2 yGP1 yGP2 ySP1 xGP xSP
+    foreach {kind pair} [array get TC] {
+        lassign $pair a b
+        set f($kind) [expr {1 + $a * ($t - 30) + $b * ($t - 30) ** 2}]
+    }
+    foreach kind [array names RS0] {set RS($kind) [expr {$RS0($kind) * $f($kind)}]}
+    foreach kind [array names RC0] {set RC($kind) [expr {$RC0($kind) * $f($kind)}]}
+    set groups [list $cL2 $yRow1 $cR2 $yRow1 $cL1 $yRow2 $cR1 $yRow2]
+    # gate: feed each finger at both ends through its neck, pad and contact, with its
+    # distributed poly between
+    set Rend [expr {$RS(poly) * (0.11 / $L + 0.08 / 0.27) + $RC(pc) / [cuts pc 0.17] + $RC(mcon)}]
+    set Rfinger [expr {$Rend / 2 + $RS(poly) * $WF / $L / 12}]
+    set Rland [expr {$RC(via1) / ([cuts via1 [expr {$GSW - 0.06}]] * [cuts via1 [expr {$BAR - 0.16}]]) \
+                     + $RC(via2) / ([cuts via2 [expr {$GSW - 0.09}]] * [cuts via2 [expr {$BAR - 0.18}]])}]
+    set Rv3 [expr {$RC(via3) / ([cuts via3 [expr {$GSW - 0.08}]] * [cuts via3 [expr {$GBW - 0.02}]])}]
+    # source: weigh interior strips by two fingers' current and end strips by one
+    set Rstrip [expr {$RC(ndc) / [cuts ndc [expr {$WF - 0.29}]] + $RC(mcon) / [cuts mcon [expr {$WF - 0.29}]] \
+                      + $RC(via1) / ([cuts via1 0.26] * [cuts via1 1.235]) + $RS(m1) * 1.5 / 0.26 / 3}]
+    set Rstrips [expr {$Rstrip * (4 * ($NG / 2 - 1) + 2) / double($NG * $NG)}]
+    set Rv2s [expr {$RC(via2) / ([cuts via2 [expr {$SSW - 0.09}]] * [cuts via2 1.245])}]
+    set xg {}; set zg {}; set xs {}; set zs {}
+    foreach {c0 y0} $groups {
+        set a0 [expr {$c0 + $DA}]
+        lassign [strapx $a0] - - s1 s2 g1 g2
+        lappend xg [expr {($g1 + $g2) / 2}]
+        set bar [expr {$Rland + [barr $RS(m1) 0.29 $WACT [expr {$g1 - $a0}] [expr {$g2 - $a0}]]}]
+        set ybus [expr {($yGP1 + $yGP2) / 2}]
+        set dl [expr {(0.13 + $BAR) / 2}]
+        lappend zg [expr {$Rv3 + [par [expr {$bar + $RS(m3) * abs($y0 + $WF + $dl - $ybus) / $GSW}] \
+                                      [expr {$bar + $RS(m3) * abs($y0 - $dl - $ybus) / $GSW}]] + $Rfinger / $NG}]
+        lappend xs [expr {($s1 + $s2) / 2}]
+        lappend zs [expr {$RS(m3) * abs($ySP1 - ($y0 + 0.73)) / $SSW + $Rv2s \
+                          + [barr $RS(m2) 1.295 $WACT [expr {$s1 - $a0}] [expr {$s2 - $a0}]] + $Rstrips}]
+    }
+    set Rgate [ladder $xGP $GBW $RS(m4) $xg $zg]
+    set Rsource [ladder $xSP $BUSW $RS(m3) $xs $zs]
+    list $Rgate $Rsource [expr {$Rfinger / $NF_PAIR}] [expr {$Rstrips / 4}]
+}
+# Fit tc1 and tc2 about 27 C to the relative change of a resistance at -40 C and 85 C
+proc fit {dlo dhi} {
+    set a -67.0; set b 58.0
+    set tc2 [expr {($dhi / $b - $dlo / $a) / ($b - $a)}]
+    list [expr {$dhi / $b - $tc2 * $b}] $tc2
+}
+
 if {[catch {
     if {[tech name] ne "sky130A"} {error "Magic runs technology '[tech name]', not sky130A (check PDK_ROOT)"}
     drc off
@@ -483,43 +540,20 @@ if {[catch {
         if {![file exists $f] || [file size $f] == 0} {error "Magic wrote no $out/$f"}
     }
 
-    # Sum the drawn resistance of one side, from its port to every finger: squares times sheet
-    # resistance plus contacts (the N side is the P side turned, so both sides are alike)
-    set groups [list $cL2 $yRow1 $cR2 $yRow1 $cL1 $yRow2 $cR1 $yRow2]
-    # gate: feed each finger at both ends through its neck, pad and contact, with its
-    # distributed poly between
-    set Rend [expr {$RS(poly) * (0.11 / $L + 0.08 / 0.27) + $RC(pc) / [cuts pc 0.17] + $RC(mcon)}]
-    set Rfinger [expr {$Rend / 2 + $RS(poly) * $WF / $L / 12}]
-    set Rland [expr {$RC(via1) / ([cuts via1 [expr {$GSW - 0.06}]] * [cuts via1 [expr {$BAR - 0.16}]]) \
-                     + $RC(via2) / ([cuts via2 [expr {$GSW - 0.09}]] * [cuts via2 [expr {$BAR - 0.18}]])}]
-    set Rv3 [expr {$RC(via3) / ([cuts via3 [expr {$GSW - 0.08}]] * [cuts via3 [expr {$GBW - 0.02}]])}]
-    # source: weigh interior strips by two fingers' current and end strips by one
-    set Rstrip [expr {$RC(ndc) / [cuts ndc [expr {$WF - 0.29}]] + $RC(mcon) / [cuts mcon [expr {$WF - 0.29}]] \
-                      + $RC(via1) / ([cuts via1 0.26] * [cuts via1 1.235]) + $RS(m1) * 1.5 / 0.26 / 3}]
-    set Rstrips [expr {$Rstrip * (4 * ($NG / 2 - 1) + 2) / double($NG * $NG)}]
-    set Rv2s [expr {$RC(via2) / ([cuts via2 [expr {$SSW - 0.09}]] * [cuts via2 1.245])}]
-    set xg {}; set zg {}; set xs {}; set zs {}
-    foreach {c0 y0} $groups {
-        set a0 [expr {$c0 + $DA}]
-        lassign [strapx $a0] - - s1 s2 g1 g2
-        lappend xg [expr {($g1 + $g2) / 2}]
-        set bar [expr {$Rland + [barr $RS(m1) 0.29 $WACT [expr {$g1 - $a0}] [expr {$g2 - $a0}]]}]
-        set ybus [expr {($yGP1 + $yGP2) / 2}]
-        set dl [expr {(0.13 + $BAR) / 2}]
-        lappend zg [expr {$Rv3 + [par [expr {$bar + $RS(m3) * abs($y0 + $WF + $dl - $ybus) / $GSW}] \
-                                      [expr {$bar + $RS(m3) * abs($y0 - $dl - $ybus) / $GSW}]] + $Rfinger / $NG}]
-        lappend xs [expr {($s1 + $s2) / 2}]
-        lappend zs [expr {$RS(m3) * abs($ySP1 - ($y0 + 0.73)) / $SSW + $Rv2s \
-                          + [barr $RS(m2) 1.295 $WACT [expr {$s1 - $a0}] [expr {$s2 - $a0}]] + $Rstrips}]
+    # Sum the path resistances at 27 C (ngspice's TNOM) and fit their temperature
+    # coefficients about it from -40 C and 85 C
+    lassign [paths 27] Rgate Rsource Rpoly Rcont
+    foreach t {-40 85} {
+        lassign [paths $t] rg rs
+        set dg($t) [expr {$rg / $Rgate - 1}]; set ds($t) [expr {$rs / $Rsource - 1}]
     }
-    set Rgate [ladder $xGP $GBW $RS(m4) $xg $zg]
-    set Rsource [ladder $xSP $BUSW $RS(m3) $xs $zs]
-    set Rpoly [expr {$Rfinger / $NF_PAIR}]
-    set Rcont [expr {$Rstrips / 4}]
+    lassign [fit $dg(-40) $dg(85)] tg1 tg2
+    lassign [fit $ds(-40) $ds(85)] ts1 ts2
     puts [format "lna_core: gate path %.2f ohm a side, GP to M1 and GN to M2 (fingers, contacted at both ends: %.2f; bars, vias, straps and bus: %.2f); budget 2.5 ohm" \
         $Rgate $Rpoly [expr {$Rgate - $Rpoly}]]
     puts [format "lna_core: source path %.2f ohm a side, SP to M1 and SN to M2 (source contacts: %.2f; bars, vias, straps and plane: %.2f)" \
         $Rsource $Rcont [expr {$Rsource - $Rcont}]]
+    puts [format "lna_core: at 27 C; gate path tc1=%.3e tc2=%.3e, source path tc1=%.3e tc2=%.3e" $tg1 $tg2 $ts1 $ts2]
     if {$Rgate > 2.5} {error [format "gate path %.2f ohm is over its 2.5 ohm budget" $Rgate]}
     puts "lna_core: wrote $out/lna_core.mag and $out/lna_core.gds"
 } err]} {

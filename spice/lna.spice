@@ -13,18 +13,25 @@ Xmatch RFIN_P RFIN_N LGP LGN lna_match
 XLgp LGP GGP ind_q10 L={lg}
 XLgn LGN GGN ind_q10 L={lg}
 
-* lumped gate resistance, as printed by layout/lna_core.tcl for the drawn gate path: 104 fingers
-* contacted at both ends (poly and contacts 1.79 ohm), bars, vias, straps and bus 0.55 ohm
-Rgp GGP GP 2.34
-Rgn GGN GN 2.34
+* lumped gate resistance, as printed by layout/lna_core.tcl for the drawn gate path at 27 C: 104
+* fingers contacted at both ends (poly and contacts 1.78 ohm), bars, vias, straps and bus 0.61 ohm.
+* tc1 and tc2 about 27 C are fitted by the same script to the path with the kit's coefficients of
+* poly, licon, mcon, vias and metals (sky130 resistor models, about 30 C).
+Rgp GGP GP 2.39 tc1=1.524e-3 tc2=-2.592e-6
+Rgn GGN GN 2.39 tc1=1.524e-3 tc2=-2.592e-6
 
 * gate bias
 Xgbias VREP GP GN VSS lna_gbias
 
 * neutralized pair and replica
 Xcore GP GN DP DN SP SN VREP DREP VSS lna_core
-XLsp SP VSS ind_q10 L={ls}
-XLsn SN VSS ind_q10 L={ls}
+
+* lumped source resistance, as printed by layout/lna_core.tcl for the drawn source path at 27 C:
+* source contacts 0.47 ohm, bars, vias, straps and plane 0.29 ohm; tc1 and tc2 fitted as for R_g
+Rsp SP LSP 0.77 tc1=1.422e-3 tc2=-1.905e-6
+Rsn SN LSN 0.77 tc1=1.422e-3 tc2=-1.905e-6
+XLsp LSP VSS ind_q10 L={ls}
+XLsn LSN VSS ind_q10 L={ls}
 
 * drain tanks and shunts to the common-mode node
 XLdp DP VCM ind_q10 L={ld}
