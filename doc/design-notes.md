@@ -185,3 +185,57 @@ interpolation onto the uniform grid put false products in the IM3 bins: an IIP3 
 slope of -0.5 dB per dB. `sweeps/two_tone.sp` keeps the default tolerances with a fixed 10 ps step, and
 `benches/twotone.ctl` now refuses a run whose own steps in the window are not all the grid step. The
 IM3 then falls 3.00 dB per dB from -65 dBm up.
+
+## Redrawn core: equal edges, split C_N and the source path
+
+The entries below are from the redrawn `lna_core`: C_N+ and C_N- each in two halves in a
+common-centroid quad east of the ring, C_ex+ and C_ex- west of it, and dummy fingers at every group end.
+
+## Pair and replica saw different diffusion edges (`startup` at tt, schematic with sa, sb and sd)
+
+A scratch run of the whole LNA with the sa, sb and sd of the first drawing (0.31 um edges, groups of 26
+and 8 fingers, no dummies in the groups) read 7.35 mA instead of 6.91 mA at tt. BSIM4 in ngspice takes
+an instance's nf fingers as one diffusion: it averages 1/(sa + L/2 + i (sd + L)) and the same in sb over
+the fingers, and moves vth0, u0 and vsat from that average against the model's saref and sbref
+(1.1 um in the kit's bin for 3 um by 0.15 um). A 26-finger group with 0.31 um edges has most of its
+fingers far from the edges and gained 13.6 % of current, an 8-finger half only 1.3 % (scratch deck, one
+device of each at V_GS = 0.71 V). The fix gives every group dummy fingers in its own diffusion: one at
+each end of a pair group (sa = sb = 0.79 um) and five at each end of a replica half (sa = sb = 2.71 um),
+so that both averages are 0.48 per um. Each group is its own instance in the schematic with those sa,
+sb and sd = 0.33 um, since one instance of nf = 104 would be one 104-finger diffusion. The supply current
+at tt (`signoff sim signoff/lna.toml startup --corner tt --at tramp=1u --samples 0`) now reads
+6.829 mA with the stress (`--schematic`), 6.808 mA on the schematic with sa = sb = sd = 0 (a scratch
+copy of the configuration), and 6.809 mA extracted, where Magic writes no stress.
+
+## Dummy ties shorted the gate bars (`signoff run signoff/lna_core.toml --only drc,lvs`)
+
+The first met1 block that ties a group's end dummies to its end source strip reached 0.145 um past the
+start of the active gate bar instead of stopping short of it. Magic found 1600 met1 spacing errors and
+LVS found GP shorted to SP, GN to SN and VREP to VSS. The block now ends 0.145 um before the gate bar.
+
+## Gate wiring over its budget after C_N was split (`signoff extract signoff/lna_core.toml lna_core`)
+
+The first quad drawing held 20.63 fF from each gate to substrate against the 20 fF budget: the wires to
+the far row's C_N half and to C_ex ran over the field, and Magic counts a met4 strip over a MIM as wiring
+too. Scratch extractions of the layout with parts left out put about 0.7 fF (GP) and 1.0 fF (GN) in the
+quad's wiring, the met5 crossing being GN's extra 0.3 fF. Three attempts:
+1. Gate buses over their own straps only, C_ex's strip at its edge nearest the ring: 20.38 and 20.42 fF.
+2. Each C_N's drain in met3 under its gate wire through the quad, and a tongue of C_ex's bottom plate
+   under its gate wire: 20.23 and 20.57 fF.
+3. C_ex+ and C_ex- beside the ring level with the gate wires, so that no wire climbs to them, and the
+   top-plate strips of C_ex and the outer C_N halves 1.6 um long: 19.45 and 19.73 fF. This is kept,
+   and the core's bounding box fell from 3706 to 2780 um^2.
+
+## Over-neutralized after the split (`core_neut` and `neut` at four corners, extracted)
+
+Halves of 4.45 um (the old 6.35 um square's area) read -19.4 % at ss_hot and +16.0 % at ff_cold on the
+core alone, and -21.0 % at ss_cold and +19.0 % at ff_cold on the whole LNA. The quad's wiring adds
+5.2 fF of gate-drain coupling beside C_N. Halves of 4.42 um read -18.0 to +17.1 % on the core
+(`signoff run signoff/lna_core.toml`, four corners, ten samples) and -20.5 to +20.4 % on the whole LNA
+(`signoff sim signoff/lna.toml neut --corner C --samples 10` at the four corners).
+
+## Source path resistance costs noise and current (`noise` and `ac` at tt and ss_hot, extracted)
+
+With the drawn source path (0.77 ohm a side) in `lna.spice`, NF reads 3.00 dB at tt and 4.09 dB at
+ss_hot, against 2.94 and 4.02 dB with it shorted (a scratch copy of `lna.spice`). The supply current
+falls from 6.91 to 6.81 mA at tt, because the replica has no source resistance to match the pair's.
