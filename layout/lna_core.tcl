@@ -50,9 +50,10 @@ if {$NF_REP % 4 != 0} {
     puts stderr "lna_core.tcl: NF_REP must split into two halves of an even number of fingers"
     exit 1
 }
-if {$CN_W < 3.0 || $CN_W > 6.0 || $CN_L != $CN_W || $CEX_W < 2.0 || $CEX_L < 3.0} {
-    puts stderr "lna_core.tcl: each C_N half must be a square of 3 to 6 um, so that its gate wire\
-        crosses it and the quad fits beside the ring; C_ex's sides at least 2 and 3 um"
+if {$CN_W < 3.6 || $CN_L != $CN_W || $CEX_W < 2.0 || $CEX_L < 5.5} {
+    puts stderr "lna_core.tcl: each C_N half must be a square of at least 3.6 um, so that the outer\
+        halves' strips clear the crossing inside the cap, and C_ex at least 5.5 um high, so that\
+        its bottom plate meets the source plane"
     exit 1
 }
 set NG [expr {$NF_PAIR / 4}]
