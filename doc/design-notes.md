@@ -201,7 +201,8 @@ the fingers, and moves vth0, u0 and vsat from that average against the model's s
 fingers far from the edges and gained 13.6 % of current, an 8-finger half only 1.3 % (scratch deck, one
 device of each at V_GS = 0.71 V). The fix gives every group dummy fingers in its own diffusion: one at
 each end of a pair group (sa = sb = 0.79 um) and five at each end of a replica half (sa = sb = 2.71 um),
-so that both averages are 0.48 per um. Each group is its own instance in the schematic with those sa,
+so that both averages are 0.48 per um (the same scratch deck: +16.29 % for a pair group and +16.37 %
+for a replica half against sa = sb = sd = 0). Each group is its own instance in the schematic with those sa,
 sb and sd = 0.33 um, since one instance of nf = 104 would be one 104-finger diffusion. The supply current
 at tt (`signoff sim signoff/lna.toml startup --corner tt --at tramp=1u --samples 0`) now reads
 6.829 mA with the stress (`--schematic`), 6.808 mA on the schematic with sa = sb = sd = 0 (a scratch
