@@ -315,14 +315,17 @@ error line, an unreadable file). It exits 0 with no problem, 1 after printing th
 problems, and 2 for bad arguments, with nothing printed.
 
 `make crossed-corners` calls `crossed_record.tcl` after `signoff run` on `signoff/sweeps/crossed.toml` and
-`signoff/sweeps/crossed_core.toml`. For each configuration it reads what the run left in the runs folder
-(`build/signoff` unless `--runs` names another): `spec/table.md` (each row's limit), `spec/values.csv`
-(each row's value at each corner) and `report.json` (why a row has no value), and from DIR the run's
-output `BASE.log` and `BASE.status` ("EXIT SECONDS", written by the Makefile), BASE being the
-configuration's file name without `.toml`. It writes one table a configuration, rows down and corners
-across, each value met or MISSED, and the verdict. It exits 0 when every value at every corner is met
-and every run exited 0, 1 when the record is written and something missed, gave no value or could not
-be read, and 2 for bad arguments or an unreadable configuration, with nothing written.
+`signoff/sweeps/crossed_core.toml`. It does not read the configurations. For each CONFIG it reads from DIR
+the run's output `BASE.log` and `BASE.status` ("EXIT SECONDS", written by the Makefile), BASE being the
+configuration's file name without `.toml`; the log's first line names the run, NAME. From the run's folder
+NAME in the runs folder (`build/signoff` unless `--runs` names another) it reads `spec/values.csv` (every
+value of every row at every corner) and `report.json` (each row's status, limit and worst value and place).
+It writes, per configuration, each row's worst value (the least margin to its limit, the first in
+values.csv on a tie), its place, limit and met or MISSED; then every value, rows down and corners across;
+then the verdict. A worst value or status of report.json that values.csv does not bear out is a problem.
+It exits 0 when every value is met and every run exited 0 with a PASS, 1 when the record is written and
+something missed, gave no value, disagreed or could not be read (a missing, empty or garbled file), and 2
+for bad arguments, with nothing written.
 
 ## The results table: `scripts/results.tcl`
 
