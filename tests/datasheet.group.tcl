@@ -49,6 +49,51 @@ proc case_text {name} {
 
 proc known_values {} { case_text datasheet_run/spec/values.csv }
 
+# The table labels that CONFIG asks for, read with Python's own TOML reader (not the datasheet's): each
+# [[spec]] row's name, once for each combination of its `at` values as "name (key=value ...)", in the
+# order of the files, includes after the including file's rows.
+proc config_labels {config} {
+    set program {
+import sys, tomllib, itertools
+def rows(path, depth=0):
+    if depth > 4:
+        sys.exit(f"{path}: includes nest too deep")
+    with open(path, "rb") as f:
+        config = tomllib.load(f)
+    included = config.get("include", [])
+    for row in config.get("spec", []):
+        yield row
+    for other in [included] if isinstance(included, str) else included:
+        yield from rows(other, depth + 1)
+for row in rows(sys.argv[1]):
+    at = row.get("at", {})
+    points = itertools.product(*[[f"{key}={value}" for value in values] for key, values in at.items()])
+    for point in points:
+        print(row["name"] + (f" ({' '.join(point)})" if point else ""))
+    }
+    set here [pwd]
+    cd $::root
+    set failed [catch {exec python3 -c $program $config} output]
+    cd $here
+    if {$failed} { error "cannot read $config: $output" }
+    split [string trim $output] \n
+}
+
+# The differences between the table's LABELS and the EXPECTED ones: each label missing, repeated or
+# not expected, one text each.
+proc label_differences {labels expected} {
+    set texts {}
+    foreach label [lsort -unique $expected] {
+        set count [llength [lsearch -all -exact $labels $label]]
+        if {$count == 0} { lappend texts "the table has no line '$label'" }
+        if {$count > 1} { lappend texts "the table has $count lines '$label'" }
+    }
+    foreach label [lsort -unique $labels] {
+        if {$label ni $expected} { lappend texts "the table has a line '$label' that the configuration does not ask for" }
+    }
+    return $texts
+}
+
 group datasheet {
     test table_known {
         # least and greatest with their places, in both orders; the tt value or the mean of the tt samples
@@ -67,9 +112,15 @@ group datasheet {
             "| startup_time (tramp=1u) | $about(startup) | 0.6 (tt) | 0.6 | 0.84 (ss_hot) | us | at most 10 | tt, ss_hot | extracted core |" \
             "| startup_time (tramp=100u) | $about(startup) | 0 (tt) | 0 | 0.1 (ss_hot) | us | at most 10 | tt, ss_hot | extracted core |" \
             "| model_gain | $about(model_gain) | 0.12 (tt) | 0.12 | 0.31 (ss_cold) | dB | at most 0.5 | tt, ss_cold | model |"]
-        # every row of the configuration once, a swept row once per ramp
+        # every row of the configuration once, a swept row once per `at` value; a listed miss:
+        # datasheet.tcl prints a swept row with no values (startup_current here) once, as pending
         set lines [lrange [regexp -all -inline -line {^\|.*$} [dict get $r output]] 2 end]
-        check {[llength $lines] == 17} "[llength $lines] table lines, expected 17"
+        set labels [lmap line $lines { string trim [lindex [split $line |] 1] }]
+        set expected [config_labels signoff/lna.toml]
+        foreach text [label_differences $labels $expected] { problem "signoff/lna.toml: $text" }
+        # the comparison itself catches a table that drops or repeats a row
+        check {[llength [label_differences [lrange $expected 1 end] $expected]] == 1} "a dropped row was not caught"
+        check {[llength [label_differences [concat $expected [lrange $expected 0 0]] $expected]] == 1} "a repeated row was not caught"
     }
 
     test table_views {
