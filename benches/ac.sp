@@ -16,7 +16,7 @@ echo "vout_op_v = $&vout_op_v"
 
 ac lin 301 1e9 4e9
 let gain = db(v(rfout_p, rfout_n) / v(rfin_p, rfin_n))
-meas ac gain_db find gain at=2.44e9
+meas ac gain_db find gain at=$&band_fc
 
 * find the gain peak
 let peak = vecmax(gain)

@@ -11,10 +11,22 @@ if rf_roles = 0
   quit 1
 end
 
-* band, range and noise constants
-let rf_flo = 2.40e9
-let rf_fhi = 2.48e9
-let rf_fc = 2.44e9
+* the band from the deck: .csparam band_lo, band_hi and band_fc (benches/lna_fixture.spice gives them)
+let rf_band = 0
+let rf_band = length(band_lo) + length(band_hi) + length(band_fc)
+if rf_band ne 3
+  echo "Error: rfmeas: no band; the deck must give band_lo, band_hi and band_fc by .csparam"
+  quit 1
+end
+let rf_flo = band_lo
+let rf_fhi = band_hi
+let rf_fc = band_fc
+if (rf_flo le 0) or (rf_flo ge rf_fc) or (rf_fc ge rf_fhi)
+  echo "Error: rfmeas: the band $&rf_flo, $&rf_fc, $&rf_fhi Hz is not low, centre, high"
+  quit 1
+end
+
+* range and noise constants
 let rf_wlo = 10e6
 let rf_whi = 20e9
 let rf_tol = 1e-9
@@ -23,7 +35,7 @@ let rf_kb = 1.380649e-23
 let rf_t0 = 290
 let rf_rs = 100
 
-* ---- band: Sdd11 over 2.40-2.48 GHz, Sdd12 and Sdd21 at 2.44 GHz ----
+* ---- band: Sdd11 over the band, Sdd12 and Sdd21 at its centre ----
 if $?rfmeas_band
   set rf_p = $rfmeas_band
   let b_f = real({$rf_p}.frequency)
@@ -36,12 +48,12 @@ if $?rfmeas_band
   let b_ok = 0
   let b_ok = (b_f[0] le rf_flo*(1+rf_tol)) and (b_f[b_n-1] ge rf_fhi*(1-rf_tol))
   if b_ok = 0
-    echo "Error: rfmeas: plot $rfmeas_band does not sweep 2.40-2.48 GHz"
+    echo "Error: rfmeas: plot $rfmeas_band does not sweep the band, $&rf_flo to $&rf_fhi Hz"
     quit 1
   end
   let b_in = (b_f ge rf_flo*(1-rf_tol)) and (b_f le rf_fhi*(1+rf_tol))
   if vecmax(b_in) = 0
-    echo "Error: rfmeas: plot $rfmeas_band has no point in 2.40-2.48 GHz"
+    echo "Error: rfmeas: plot $rfmeas_band has no point in the band"
     quit 1
   end
 * mixed mode, pairs (1,2) in and (3,4) out
@@ -60,7 +72,7 @@ if $?rfmeas_band
   end
 * worst point in the band
   let s11_max_db = vecmax(b_in*b_m11 + (b_in - 1)*1e3)
-* bracket 2.44 GHz and interpolate the dB values
+* bracket the centre and interpolate the dB values
   let b_idx = vector(b_n)
   let b_k = vecmax(b_idx*(b_f le rf_fc*(1+rf_tol)))
   if b_k gt b_n - 2
@@ -72,7 +84,7 @@ if $?rfmeas_band
   let b_ok = 0
   let b_ok = (s11_max_db eq s11_max_db) and (s12_db eq s12_db) and (s21_db eq s21_db)
   if b_ok = 0
-    echo "Error: rfmeas: plot $rfmeas_band gives no value at 2.44 GHz"
+    echo "Error: rfmeas: plot $rfmeas_band gives no value at the band centre"
     quit 1
   end
 end
@@ -131,7 +143,7 @@ if $?rfmeas_wide
   end
 end
 
-* ---- noise: F = 1 + inoise^2/(4 k 290 K 100 ohm) over 2.40-2.48 GHz ----
+* ---- noise: F = 1 + inoise^2/(4 k 290 K 100 ohm) over the band ----
 if $?rfmeas_noise
   set rf_p = $rfmeas_noise
   let n_f = real({$rf_p}.frequency)
@@ -144,12 +156,12 @@ if $?rfmeas_noise
   let n_ok = 0
   let n_ok = (n_f[0] le rf_flo*(1+rf_tol)) and (n_f[n_n-1] ge rf_fhi*(1-rf_tol))
   if n_ok = 0
-    echo "Error: rfmeas: plot $rfmeas_noise does not sweep 2.40-2.48 GHz"
+    echo "Error: rfmeas: plot $rfmeas_noise does not sweep the band, $&rf_flo to $&rf_fhi Hz"
     quit 1
   end
   let n_in = (n_f ge rf_flo*(1-rf_tol)) and (n_f le rf_fhi*(1+rf_tol))
   if vecmax(n_in) = 0
-    echo "Error: rfmeas: plot $rfmeas_noise has no point in 2.40-2.48 GHz"
+    echo "Error: rfmeas: plot $rfmeas_noise has no point in the band"
     quit 1
   end
 * inoise_spectrum is in V/sqrt(Hz) at the input source
@@ -165,7 +177,7 @@ if $?rfmeas_noise
   let n_ok = 0
   let n_ok = (nf_max_db eq nf_max_db) and (nf_max_db ge 0)
   if n_ok = 0
-    echo "Error: rfmeas: plot $rfmeas_noise gives no noise figure in 2.40-2.48 GHz"
+    echo "Error: rfmeas: plot $rfmeas_noise gives no noise figure in the band"
     quit 1
   end
 end

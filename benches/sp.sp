@@ -13,7 +13,7 @@ print idd_op_ma vout_op_v
 
 * band for S11 and S12, wide for mu
 * A log sweep stops short of its end, so it runs past 20 GHz; rfmeas.ctl keeps 10 MHz-20 GHz.
-sp lin 17 2.40g 2.48g
+sp lin 17 $&band_lo $&band_hi
 set rfmeas_band = $curplot
 sp dec 40 10meg 25g
 set rfmeas_wide = $curplot

@@ -3,7 +3,7 @@ initio-lna tran: tone gain, supply power and pair V_DS after start-up
 .include $ROOT/benches/lna_fixture.spice
 
 * tone: peak EMF across both sides for pav_dbm available into 2 rs
-.param fin=2.44e9 pav_dbm=-30
+.param fin={band_fc} pav_dbm=-30
 .param vemf={sqrt(16*rs*1e-3*10**(pav_dbm/10))}
 * timing: the 100 ns ramp, the 2 us start-up budget and 0.4 us margin before the tone;
 * the fit window starts 20 ns after it and holds 100 cycles

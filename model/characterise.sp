@@ -7,7 +7,7 @@ LNA model characterisation: operating point, AC, noise and single tones at 2.44 
 * supply at vdd from t = 0: each tone starts from the operating point
 .param ramp=0
 * tone at fin; each transient settles tsettle, then holds cycles whole cycles on a tstep grid
-.param fin=2.44e9 tsettle=15n cycles=24 tstep=5p
+.param fin={band_fc} tsettle=15n cycles=24 tstep=5p
 .csparam fin={fin} rs={rs} tw0={tsettle} tw1={tsettle+cycles/fin} tstep={tstep}
 
 * floating differential source: EMF across both source resistors, which are noiseless, so the 290 K

@@ -66,8 +66,8 @@ let g_peak = vecmax(gain_db)
 let g_k = vecmax(vector(g_n) * (gain_db ge g_peak))
 let gain_peak_db = g_peak
 let gain_peak_ghz = g_f[g_k] / 1e9
-let g_k = vecmax(vector(g_n) * (g_f le 2.44e9 * (1 + 1e-9)))
-let g_w = (2.44e9 - g_f[g_k]) / (g_f[g_k + 1] - g_f[g_k])
+let g_k = vecmax(vector(g_n) * (g_f le band_fc * (1 + 1e-9)))
+let g_w = (band_fc - g_f[g_k]) / (g_f[g_k + 1] - g_f[g_k])
 let gain_2g44_db = gain_db[g_k] + g_w * (gain_db[g_k + 1] - gain_db[g_k])
 echo "gain_points = $&g_n"
 echo "gain_peak_db = $&gain_peak_db"
@@ -80,8 +80,8 @@ let freq_hz = {$curves_meas}.n_f
 let nf_db = {$curves_meas}.n_db
 setscale freq_hz
 let n_n = length(nf_db)
-let n_k = vecmax(vector(n_n) * (freq_hz le 2.44e9 * (1 + 1e-9)))
-let n_w = (2.44e9 - freq_hz[n_k]) / (freq_hz[n_k + 1] - freq_hz[n_k])
+let n_k = vecmax(vector(n_n) * (freq_hz le band_fc * (1 + 1e-9)))
+let n_w = (band_fc - freq_hz[n_k]) / (freq_hz[n_k + 1] - freq_hz[n_k])
 let nf_2g44_db = nf_db[n_k] + n_w * (nf_db[n_k + 1] - nf_db[n_k])
 echo "nf_points = $&n_n"
 echo "nf_2g44_db = $&nf_2g44_db"

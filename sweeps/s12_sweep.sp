@@ -12,7 +12,7 @@ foreach percent 0 75 100 125 200
   let cn = $percent / 100 * $cn0
   alter c.xlna.xcore.xc1.c1 capacitance = $&cn
   alter c.xlna.xcore.xc2.c1 capacitance = $&cn
-  sp lin 17 2.40g 2.48g
+  sp lin 17 $&band_lo $&band_hi
   set rfmeas_band = $curplot
   source $ROOT/benches/rfmeas.ctl
   echo "s12_db_cn$percent = $&s12_db"

@@ -3,7 +3,7 @@ initio-lna two_tone: two-tone IIP3 of the whole LNA on transistors
 .include $ROOT/benches/lna_fixture.spice
 
 * tones: f1 and f2, each of pav_dbm available from the 100 ohm differential source
-.param f1=2.44e9 f2=2.46e9 pav_dbm=-35
+.param f1={band_fc} f2={f1+20e6} pav_dbm=-35
 .param vemf={sqrt(16*rs*1e-3*10**(pav_dbm/10))}
 * timing: 50 ns for the match and tanks to settle, then one 50 ns period of the 20 MHz spacing.
 * The products still drift slowly after that: windows from 100 or 200 ns move the IIP3 by up to

@@ -1,5 +1,9 @@
 * Known-answer networks for the RF measurement tests
 
+* the band that rfmeas.ctl reads, as benches/lna_fixture.spice gives it to the benches; the cases'
+* sweeps and known answers are drawn around it
+.csparam band_lo=2.40e9 band_hi=2.48e9 band_fc=2.44e9
+
 * matched pad, 6.02 dB
 * Differential half: T of 50/3, 200/3 (half of RX), 50/3 ohm, matched to 50 ohm, S21 = 1/2.
 * Common half: RX carries no current, so 100/3 ohm in series.

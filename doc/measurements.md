@@ -23,6 +23,10 @@ Its parameters, which a deck sets with its own `.param` line after the include (
 | `tramp` | 1u | the supply's ramp from 0 V in a transient; DC analyses and the operating point take `vdd` |
 | `ramp` | 1 | 0 holds the supply at `vdd` from t = 0, so that a transient starts from the operating point |
 | `rs` | 50 | source resistance a side |
+| `band_lo`, `band_hi`, `band_fc` | 2.40e9, 2.48e9, 2.44e9 | the band's edges and centre in Hz, also passed to `.control` by `.csparam` |
+
+The band stands here and nowhere else. A deck uses it as `{band_fc}` in a `.param`, as `$&band_lo` in a
+sweep command (`sp lin 17 $&band_lo $&band_hi`) and as `band_fc` in a `let`. Don't override these in a deck.
 
 A deck then drives `SRCP` and `SRCN`: with a source to ground on each (`ac`, `tran`; 0 V where the
 pins are only terminated, as in `startup` and `neut`), with one floating EMF across both (`noise`, the
@@ -53,23 +57,25 @@ one; with none set it stops with an error):
 
 | variable | plot | figures |
 |---|---|---|
-| `rfmeas_band` | `sp` plot over 2.40-2.48 GHz | `s11_max_db`, `s12_db`, `s21_db` |
+| `rfmeas_band` | `sp` plot over the band | `s11_max_db`, `s12_db`, `s21_db` |
 | `rfmeas_wide` | `sp` plot over 10 MHz-20 GHz | `mu_min`, `mu_cm_min` |
-| `rfmeas_noise` | `noise1` plot over 2.40-2.48 GHz | `nf_max_db` |
+| `rfmeas_noise` | `noise1` plot over the band | `nf_max_db` |
 
 Number the `sp` ports 1 RFIN_P, 2 RFIN_N, 3 RFOUT_P, 4 RFOUT_N, 50 ohm each, so that Sdd has a 100 ohm
 and Scc a 25 ohm reference. For noise, make the input source the differential EMF, behind 100 ohm of
 noiseless source resistance. `s11_max_db` is the worst Sdd11 over the band's points; `s12_db` and `s21_db`
-are Sdd12 and Sdd21 at 2.44 GHz, interpolated between the band's points that bracket it; `mu_min` and
+are Sdd12 and Sdd21 at the band's centre, interpolated between the band's points that bracket it; `mu_min` and
 `mu_cm_min` are the least differential and common-mode stability factors mu over the wide sweep's points
 in 10 MHz-20 GHz; `nf_max_db` is the worst noise figure over the band, with the source's 290 K noise
 added by calculation. The figures are printed with `print`, once all are known. The file works in a plot
-of its own and unsets the three variables when it ends.
+of its own and unsets the three variables when it ends. It reads the band from the vectors `band_lo`,
+`band_hi` and `band_fc`, which the fixture's `.csparam` gives; a deck without them, or with a band that
+is not low, centre, high in that order, stops with an error.
 
 `benches/sp.sp` calls it so:
 
 ```
-sp lin 17 2.40g 2.48g
+sp lin 17 $&band_lo $&band_hi
 set rfmeas_band = $curplot
 sp dec 40 10meg 25g
 set rfmeas_wide = $curplot
