@@ -1,5 +1,7 @@
 * Core-only neutralization fixture
 
+.include $ROOT/benches/band.spice
+
 XCORE GP GN DP DN SP SN VREP DREP 0 lna_core
 
 * replica fed as in the LNA at tt

@@ -10,10 +10,8 @@
 * from the operating point; rs: source resistance a side
 .param tramp=1u ramp=1 rs=50
 
-* band: the specification's 2.40-2.48 GHz and its centre, the one place that names them; .csparam hands
-* them to .control as vectors (sweeps take them as $&band_lo, expressions as band_lo)
-.param band_lo=2.40e9 band_hi=2.48e9 band_fc=2.44e9
-.csparam band_lo={band_lo} band_hi={band_hi} band_fc={band_fc}
+* band_lo, band_hi, band_fc
+.include $ROOT/benches/band.spice
 
 * supply: vdd in DC analyses and the operating point, a ramp from 0 V in a transient
 VSUP VDD 0 DC {vdd} PWL(0 {vdd*(1-ramp)} {tramp} {vdd})

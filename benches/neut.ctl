@@ -13,7 +13,7 @@ end
 alter @vdn[acphase] = 180
 * differential drive
 echo "neut: differential drive"
-ac lin 1 2.44e9 2.44e9
+ac lin 1 $&band_fc $&band_fc
 let ip = -i(vagp)
 let in = -i(vagn)
 let y12dd = ((ip - in)/2) / ((v($neut_dp) - v($neut_dn))/2)
@@ -24,7 +24,7 @@ set neut_dd = $curplot
 * common-mode drive
 echo "neut: common-mode drive"
 alter @vdn[acphase] = 0
-ac lin 1 2.44e9 2.44e9
+ac lin 1 $&band_fc $&band_fc
 let ip = -i(vagp)
 let in = -i(vagn)
 let y12cc = ((ip + in)/2) / ((v($neut_dp) + v($neut_dn))/2)

@@ -205,6 +205,25 @@ proc place_text {corner sample} {
     expr {$sample eq "" ? $corner : "$corner, sample $sample"}
 }
 
+# Points of a row's `at` sweep as "KEY=VALUE KEY=VALUE", every combination in the file's order; one
+# empty point for a row with no sweep
+proc sweep_points {row} {
+    set points [list ""]
+    if {![dict exists $row at]} { return $points }
+    set text [dict get $row at]
+    set pairs [regexp -all -inline {(\w+)\s*=\s*(\[[^\]]*\]|"[^"]*"|[^,\s\}]+)} $text]
+    if {[llength $pairs] == 0} { fail "row [dict get $row name]: cannot read its at = $text" }
+    foreach {whole key list} $pairs {
+        set values [regexp -all -inline {[^\[\]",\s]+} $list]
+        set next {}
+        foreach point $points {
+            foreach value $values { lappend next [string trim "$point $key=$value"] }
+        }
+        set points $next
+    }
+    return $points
+}
+
 # Markdown table of every [[spec]] row: least, typical and greatest value with their places.
 proc characteristics {run config} {
     set rows [read_config $config]
@@ -228,7 +247,11 @@ proc characteristics {run config} {
         set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
         set bench [lindex [split [dict get $row figure] .] 0]
         if {![dict exists $values $name]} {
-            append text "| $name | $about | pending | pending | pending | $unit | $limit | - | - |\n"
+            # a swept row is pending once per point of its sweep
+            foreach point [sweep_points $row] {
+                set label [expr {$point eq "" ? $name : "$name ($point)"}]
+                append text "| $label | $about | pending | pending | pending | $unit | $limit | - | - |\n"
+            }
             continue
         }
         # one line per condition (a swept parameter), in the order of the file

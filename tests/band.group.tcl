@@ -1,6 +1,6 @@
 # The band in one place
 
-# The decks and control files that hold the band through benches/lna_fixture.spice's .params.
+# The decks and control files that take the band from benches/band.spice.
 set band_files {
     benches/ac.sp benches/sp.sp benches/noise.sp benches/rfmeas.ctl benches/neut.sp benches/neut.ctl
     benches/tran.sp model/characterise.sp
@@ -21,12 +21,11 @@ group band {
     }
 
     test one_place {
-        # the fixture gives the band once, and no deck or control file that uses it writes
-        # 2.40, 2.44 or 2.48 GHz as a number outside a comment; a listed miss: benches/neut.ctl, which
-        # benches/core_neut.sp also sources without the fixture
-        set fixture [read_file [file join $::root benches lna_fixture.spice]]
+        # benches/band.spice gives the band once, and no deck or control file that uses it writes
+        # 2.40, 2.44 or 2.48 GHz as a number outside a comment
+        set fixture [read_file [file join $::root benches band.spice]]
         set lines [regexp -all -inline -line {^\.param band_lo=2\.40e9 band_hi=2\.48e9 band_fc=2\.44e9$} $fixture]
-        check {[llength $lines] == 1} "benches/lna_fixture.spice does not give the band once: $lines"
+        check {[llength $lines] == 1} "benches/band.spice does not give the band once: $lines"
         set sweeps [lmap file [glob -directory [file join $::root sweeps] -tails *.sp] { file join sweeps $file }]
         foreach file [concat $::band_files [lsort $sweeps]] {
             set path [file join $::root $file]

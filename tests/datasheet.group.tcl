@@ -112,8 +112,7 @@ group datasheet {
             "| startup_time (tramp=1u) | $about(startup) | 0.6 (tt) | 0.6 | 0.84 (ss_hot) | us | at most 10 | tt, ss_hot | extracted core |" \
             "| startup_time (tramp=100u) | $about(startup) | 0 (tt) | 0 | 0.1 (ss_hot) | us | at most 10 | tt, ss_hot | extracted core |" \
             "| model_gain | $about(model_gain) | 0.12 (tt) | 0.12 | 0.31 (ss_cold) | dB | at most 0.5 | tt, ss_cold | model |"]
-        # every row of the configuration once, a swept row once per `at` value; a listed miss:
-        # datasheet.tcl prints a swept row with no values (startup_current here) once, as pending
+        # every row of the configuration once, a swept row once per `at` value, pending ones too
         set lines [lrange [regexp -all -inline -line {^\|.*$} [dict get $r output]] 2 end]
         set labels [lmap line $lines { string trim [lindex [split $line |] 1] }]
         set expected [config_labels signoff/lna.toml]

@@ -4,6 +4,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] initio-lna-tests-[pid]]
 set spice_minutes 5
+# Give files that decks include the project's root too, as signoff does for the decks themselves
+set env(ROOT) $root
 set groups {}
 
 # ---- registry ----

@@ -1,5 +1,7 @@
 * Capacitor pair with known Cgd and C_N, in the neut fixture's terms
 
+.include $ROOT/benches/band.spice
+
 CGDP gp dp 80f
 CGDN gn dn 80f
 CNP gn dp {cn}
