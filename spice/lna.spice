@@ -32,7 +32,11 @@ XLdn DN VCM ind_q10 L={ld}
 Xload VDD VCM DP DN lna_load
 
 * reference and replica feed
-Xbias VDD VSS DREP VREP NBIAS lna_bias
+Xbias VDD VSS DREP VREPF NBIAS lna_bias
+
+* break point of the replica loop for benches/loop.sp, between the replica follower (VREPF) and the
+* replica's gate with R_B (VREP): a zero-valued source is a wire in every analysis
+Vrep_probe VREP VREPF 0
 
 * followers into the mixer
 Xbufp VDD VSS DP RFOUT_P NBIAS lna_buf

@@ -45,13 +45,13 @@ C {devices/lab_pin.sym} 40 340 0 0 {name=l17 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 80 310 0 0 {name=l18 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 80 340 0 0 {name=l19 sig_type=std_logic lab=VDD}
 T {MP4: feeds MN1, 1:1 with MP3} 0 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 340 0 0 {name=MP5 W=2656 L=2 nf=166 mult=1 ad=385.12 as=389.76 pd=2703.14 ps=2735.72 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 620 340 0 0 {name=MP5 W=2432 L=2 nf=152 mult=1 ad=352.64 as=357.28 pd=2476.08 ps=2508.66 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 640 370 0 0 {name=l20 sig_type=std_logic lab=DREP}
 C {devices/lab_pin.sym} 600 340 0 0 {name=l21 sig_type=std_logic lab=PG}
 C {devices/lab_pin.sym} 640 310 0 0 {name=l22 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 640 340 0 0 {name=l23 sig_type=std_logic lab=VDD}
-T {MP5 replica feed: 166 fingers, about 0.33 mA = I_pair/6.5
-at tt. L 2 with MP3 and MP4 four times their L 1 area: MP3 set
+T {MP5 replica feed: 152 fingers, about 0.31 mA = I_pair/6.5
+at tt, for 11.5 mW in all. L 2 with MP3 and MP4 four times their L 1 area: MP3 set
 the largest share of the current's spread after the replica} 560 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1180 340 0 0 {name=MP6 W=320 L=2 nf=20 mult=1 ad=46.4 as=51.04 pd=325.8 ps=358.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 370 0 0 {name=l24 sig_type=std_logic lab=NBIAS}
@@ -82,13 +82,14 @@ T {MF replica follower: lvt, 30 x 4 um, L 0.5 at 20 uA. Its
 0.5 um, 40 uA) shifted 0.8 V, which leaves MP5 no headroom
 at 1.62 V} 560 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1180 640 0 0 {name=MSP W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1200 670 0 0 {name=l40 sig_type=std_logic lab=SU}
-C {devices/lab_pin.sym} 1160 640 0 0 {name=l41 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1200 670 0 0 {name=l40 sig_type=std_logic lab=SH}
+C {devices/lab_pin.sym} 1160 640 0 0 {name=l41 sig_type=std_logic lab=NBIAS}
 C {devices/lab_pin.sym} 1200 610 0 0 {name=l42 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1200 640 0 0 {name=l43 sig_type=std_logic lab=VDD}
-T {MSP start-up pull-up: 0.42 / 20 um, 0.3-1 uA. A 0.5 / 8 um
-one against a 1 um MSD held SU at 0.67 V at ff_cold, and MS
-leaked 4 % of I_ref} 1120 690 0 0 0.2 0.2 {}
+T {MSP start-up pull-up: 0.42 / 20 um, gate on NBIAS, which
+is low while the loop is off. A gate on VSS put 1.98 V on it at
+ff_cold. A 0.5 / 8 um one against a 1 um MSD held SU at
+0.67 V, and MS leaked 4 % of I_ref} 1120 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1740 640 0 0 {name=MSD W=4 L=0.5 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1760 610 0 0 {name=l44 sig_type=std_logic lab=SU}
 C {devices/lab_pin.sym} 1720 640 0 0 {name=l45 sig_type=std_logic lab=NG}
@@ -108,10 +109,17 @@ C {devices/lab_pin.sym} 620 910 0 0 {name=l52 sig_type=std_logic lab=DREP}
 C {devices/lab_pin.sym} 620 970 0 0 {name=l53 sig_type=std_logic lab=VSS}
 T {CC1: 30 x 30 um MIM (the largest one cell), about 1.8 pF;
 CC1 + CC2 make DREP the replica loop's dominant pole: phase
-margin 76 deg with lna_gbias's 0.8 pF} 560 990 0 0 0.2 0.2 {}
+margin about 60 deg with lna_gbias's 0.8 pF (bench loop)} 560 990 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 940 0 0 {name=CC2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 910 0 0 {name=l54 sig_type=std_logic lab=DREP}
 C {devices/lab_pin.sym} 1180 970 0 0 {name=l55 sig_type=std_logic lab=VSS}
 T {CC2: 30 x 30 um MIM (the largest one cell), about 1.8 pF;
 CC1 + CC2 make DREP the replica loop's dominant pole: phase
-margin 76 deg with lna_gbias's 0.8 pF} 1120 990 0 0 0.2 0.2 {}
+margin about 60 deg with lna_gbias's 0.8 pF (bench loop)} 1120 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1740 940 0 0 {name=MSC W=4 L=0.5 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1760 970 0 0 {name=l56 sig_type=std_logic lab=SU}
+C {devices/lab_pin.sym} 1720 940 0 0 {name=l57 sig_type=std_logic lab=NG}
+C {devices/lab_pin.sym} 1760 910 0 0 {name=l58 sig_type=std_logic lab=SH}
+C {devices/lab_pin.sym} 1760 940 0 0 {name=l59 sig_type=std_logic lab=VDD}
+T {MSC stack: 2 x 2 um, L 0.5, gate on NG: once running, SH sits
+about 1 V above NG, so no start-up device sees over 1.7 V at ff_cold} 1680 990 0 0 0.2 0.2 {}

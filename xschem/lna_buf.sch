@@ -21,11 +21,11 @@ T {lvt, W 96 um (48 x 2 um), L 0.15: gm 17 mS at 1.07 mA, input 62 fF (tt).
 lvt lifts the output 0.1 V, which the sink needs at ss, 1.62 V, -40 C.
 Drain on the 25 outer strips, the output on the 24 inner ones} 260 -160 0 0 0.2 0.2 {}
 T {current sink} 140 20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M2 W=104 L=0.5 nf=52 mult=1 ad=15.08 as=15.66 pd=119.08 ps=123.66 nrd=0.0028 nrs=0.0028 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M2 W=94 L=0.5 nf=47 mult=1 ad=13.92 as=13.92 pd=109.92 ps=109.92 nrd=0.0028 nrs=0.0028 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 70 0 1 {name=l5 lab=OUT}
 C {devices/lab_pin.sym} 180 100 0 0 {name=l6 lab=NBIAS}
 C {devices/lab_pin.sym} 220 130 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 220 100 0 1 {name=l8 lab=VSS}
-T {26 x the NBIAS diode of lna_bias (nf 2, 2 um fingers, L 0.5): 1.07 mA,
-about 0.76 mA at ss, -40 C. Its current sets the follower's IIP3 into 150 fF.
+T {23.5 x the NBIAS diode of lna_bias (nf 2, 2 um fingers, L 0.5): 0.97 mA,
+about 0.69 mA at ss, -40 C. Its current sets the follower's IIP3 into 150 fF.
 V_DS,sat 0.12-0.18 V; the output sits 0.4 V or more above it} 260 60 0 0 0.2 0.2 {}
