@@ -62,7 +62,36 @@ foreach name $sources {
 }
 if {[llength $devices] == 0} { fail "$file holds no device contribution (run .noise with pts_per_summary)" }
 
-# kit resistors: rhead and rbody make one device
+# blocks of the LNA, matched on the instance path (the key less its m. or r. and the model name).
+# The extracted core names each finger x<number>, so its fingers (the pair's, and the replica's,
+# which add nothing at 2.44 GHz) count as the pair.
+set blocks {
+    {^xlna\.xcore\.(xm1|xm2|x\d+)$} pair
+    {^xlna\.xcore\.xmr$} replica
+    {^xlna\.xlg[pn]\.} Lg
+    {^xlna\.xls[pn]\.} Ls
+    {^xlna\.xld[pn]\.} Ld
+    {^xlna\.rg[pn]$} R_g
+    {^xlna\.xload\.xr[23]$} R_D
+    {^xlna\.xload\.xr1$} R_CM
+    {^xlna\.xgbias\.xrb[pn]$} R_B
+    {^xlna\.xbuf[pn]\.xm1$} followers
+    {^xlna\.xbuf[pn]\.xm2$} sinks
+    {^xlna\.xbias\.} reference
+}
+
+# A device's block: the first rule that matches its path, else the device itself.
+proc block {key} {
+    set path $key
+    regsub {^[mr]\.} $path {} path
+    regsub {\.msky130_fd_pr__[^.]*$} $path {} path
+    foreach {pattern name} $::blocks {
+        if {[regexp $pattern $path]} { return $name }
+    }
+    return $key
+}
+
+# kit resistors: rhead and rbody make one device; devices add up, as powers, in their block
 foreach device $devices {
     lassign $device name density
     set key [string range $name 7 end]
@@ -71,26 +100,39 @@ foreach device $devices {
         set key $instance
         set pieces [list [list $piece $density]]
     }
-    if {![info exists power($key)]} { set power($key) 0.0; set within($key) {} }
+    set counted($key) 1
+    set key [block $key]
+    if {![info exists power($key)]} { set power($key) 0.0; set kinds($key) {} }
     set power($key) [expr {$power($key) + $density ** 2}]
-    lappend within($key) {*}$pieces
+    foreach piece $pieces {
+        lassign $piece kind part
+        if {![dict exists $kinds($key) $kind]} { dict set kinds($key) $kind 0.0 }
+        dict set kinds($key) $kind [expr {[dict get $kinds($key) $kind] + $part ** 2}]
+    }
 }
 
-# noise factor less one, and each device's part
+# noise factor less one, and each block's part
 set excess [expr {$at(inoise_spectrum) ** 2 / (4 * 1.380649e-23 * 290 * 100)}]
 set total [expr {$at(onoise_spectrum) ** 2}]
 set ranked [lsort -real -decreasing -stride 2 -index 1 [array get power]]
-puts [format "noise at %.4g GHz: F - 1 is %.4f from %d devices; the largest, with what each adds to F:" \
-    [expr {[lindex $best 0] / 1e9}] $excess [array size power]]
+puts [format "noise at %.4g GHz: F - 1 is %.4f from %d devices in %d blocks; the largest, with what each adds to F:" \
+    [expr {[lindex $best 0] / 1e9}] $excess [array size counted] [array size power]]
 set rank 0
 foreach {name part} [lrange $ranked 0 [expr {2 * $count - 1}]] {
     set share [expr {$part / $total}]
     set line [format "noise %d: %s adds %.4f to F (%.1f %% of the output noise)" \
         [incr rank] $name [expr {$share * $excess}] [expr {100 * $share}]]
     # its largest source
-    if {[llength $within($name)] > 0 && $part > 0} {
-        lassign [lindex [lsort -real -decreasing -index 1 $within($name)] 0] piece density
-        append line [format ", mostly %s (%.0f %%)" $piece [expr {100 * $density ** 2 / $part}]]
+    if {[dict size $kinds($name)] > 0 && $part > 0} {
+        lassign [lsort -real -decreasing -stride 2 -index 1 $kinds($name)] piece piecePower
+        append line [format ", mostly %s (%.0f %%)" $piece [expr {100 * $piecePower / $part}]]
     }
     puts $line
 }
+
+# every block's share of the output noise
+set shares {}
+foreach {name part} $ranked {
+    lappend shares [format "%s %.1f %%" $name [expr {100 * $part / $total}]]
+}
+puts "noise by block: [join $shares {, }]"

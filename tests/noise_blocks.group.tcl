@@ -1,0 +1,61 @@
+# Noise contributors summed by block
+
+# A wrdata table at 2.40 and 2.44 GHz with F - 1 = 1: eight extracted pair fingers of 1.5 nV/rtHz
+# (1.2 of it id), gate inductors of LG nV/rtHz a side, R_D as rbody 2 and rhead 1 nV/rtHz a side,
+# followers 1 and sinks 0.5 nV/rtHz a side. Returns the table's path.
+proc finger_table {name lg} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    set table [file join $folder table.txt]
+    set names {frequency inoise_spectrum}
+    set values {}
+    for {set k 0} {$k < 8} {incr k} {
+        set device onoise.m.xlna.xcore.x$k.msky130_fd_pr__nfet_01v8
+        lappend names $device $device.id
+        lappend values 1.5e-9 1.2e-9
+    }
+    foreach side {p n} {
+        lappend names onoise_r.xlna.xlg$side.r1 onoise_r.xlna.xlg$side.r1_thermal
+        lappend values ${lg}e-9 ${lg}e-9
+        lappend names onoise_r.xlna.xload.xr[expr {$side eq "p" ? 2 : 3}].rbody onoise_r.xlna.xload.xr[expr {$side eq "p" ? 2 : 3}].rhead
+        lappend values 2e-9 1e-9
+        lappend names onoise.m.xlna.xbuf$side.xm1.msky130_fd_pr__nfet_01v8_lvt onoise.m.xlna.xbuf$side.xm2.msky130_fd_pr__nfet_01v8
+        lappend values 1e-9 0.5e-9
+    }
+    set total [expr {8 * 2.25 + 2 * $lg ** 2 + 2 * 5 + 2 * 1 + 2 * 0.25}]
+    lappend names onoise_spectrum
+    lappend values [expr {sqrt($total) * 1e-9}]
+    set in [expr {sqrt(4 * 1.380649e-23 * 290 * 100)}]
+    set out [open $table w]
+    puts $out " [join $names]"
+    foreach f {2.40e9 2.44e9} { puts $out " $f $in [join [lrange $values 0 end]]" }
+    close $out
+    return $table
+}
+
+proc rank_blocks {table} {
+    set failed [catch {exec tclsh [file join $::root benches rfmeas.tcl] $table 2.44e9 5 2>@1} output]
+    if {$failed} { problem "rfmeas.tcl failed: $output" }
+    dict create deck rfmeas.tcl lines [split $output "\n"] output $output
+}
+
+group noise_blocks {
+    test pair_fingers_first {
+        # powers 18 (pair, eight fingers), 12.5 (Lg), 10 (R_D), 2 (followers), 0.5 (sinks) of 43:
+        # each gate inductor (6.25) outranks each finger (2.25), the pair's sum outranks both
+        set r [rank_blocks [finger_table pair_fingers_first 2.5]]
+        near_contributors $r [list {pair 0.4186} {Lg 0.2907} {R_D 0.2326} {followers 0.0465} {sinks 0.0116}] 0.0001
+        set out [dict get $r output]
+        check {[regexp {from 16 devices in 5 blocks} $out]} "not 16 devices in 5 blocks: $out"
+        check {[regexp {pair adds 0.4186 to F \(41.9 % of the output noise\), mostly id \(64 %\)} $out]} "pair not mostly id: $out"
+        check {[regexp {R_D adds 0.2326 to F \(23.3 % of the output noise\), mostly rbody \(80 %\)} $out]} "R_D not mostly rbody: $out"
+        check {[regexp -line {^noise by block: pair 41.9 %, Lg 29.1 %, R_D 23.3 %, followers 4.7 %, sinks 1.2 %$} $out]} \
+            "block shares: $out"
+    }
+
+    test inductors_first {
+        # gate inductors of 3.5 nV/rtHz a side: Lg 24.5 of 55 ahead of the pair's 18
+        set r [rank_blocks [finger_table inductors_first 3.5]]
+        near_contributors $r [list {Lg 0.4455} {pair 0.3273} {R_D 0.1818} {followers 0.0364} {sinks 0.0091}] 0.0001
+    }
+}
