@@ -1,0 +1,81 @@
+LNA device voltages under an out-of-band blocker
+
+.include $ROOT/spice/lna.spice
+
+* blocker: peak EMF across both sides for pbl_dbm available into 2 rs. 1.9 GHz is the nearest
+* strong out-of-band signal (a cellular uplink from the same handset), and the drain tanks, tuned
+* to 2.43 GHz with a low Q, pass it with little loss; 5 GHz reaches the drains far weaker.
+.param fbl=1.9e9 pbl_dbm=0 rs=50
+.param vemf={sqrt(16*rs*1e-3*10**(pbl_dbm/10))}
+* timing: the blocker starts at full amplitude from the operating point, the worst edge; 150 ns
+* cover the gate bias's settling through R_B (about 90 ns)
+.param tstop=150n
+
+* supply and LNA
+Vdd VDD 0 {vdd}
+XLNA VDD 0 RFIN_P RFIN_N RFOUT_P RFOUT_N lna
+
+* differential source: EMF vemf peak across 2 x 50 ohm, zero DC
+VSP SRCP 0 DC 0 SIN(0 {vemf/2} {fbl} 0 0 0)
+VSN SRCN 0 DC 0 SIN(0 {vemf/2} {fbl} 0 0 180)
+RSP SRCP RFIN_P {rs}
+RSN SRCN RFIN_N {rs}
+
+* mixer load
+CLP RFOUT_P 0 150f
+CLN RFOUT_N 0 150f
+
+.csparam tstop={tstop}
+
+.control
+set num_threads=1
+op
+let idd_op_ma = -1000*i(vdd)
+echo "idd_op_ma = $&idd_op_ma"
+* A dead reference stresses nothing.
+if idd_op_ma lt 1
+  echo "Error: blocker: the operating point has a dead bias, $&idd_op_ma mA"
+  quit 1
+end
+
+echo "blocker: transient"
+tran 10p $&tstop 0 10p
+echo "blocker: measure"
+
+* inputs of stressmeas.ctl: the pair, and every device of lna_bias with the replica
+let st_t0 = 0
+let st_vdsp = v(xlna.dp) - v(xlna.sp)
+let st_vdsn = v(xlna.dn) - v(xlna.sn)
+let st_vgs_mn1 = v(xlna.xbias.ng)
+let st_vds_mn1 = v(xlna.xbias.ng)
+let st_vgs_mn2 = v(xlna.xbias.ng) - v(xlna.xbias.ns)
+let st_vds_mn2 = v(xlna.xbias.pg) - v(xlna.xbias.ns)
+let st_vgs_mp3 = v(xlna.xbias.pg) - v(vdd)
+let st_vds_mp3 = v(xlna.xbias.pg) - v(vdd)
+let st_vgs_mp4 = v(xlna.xbias.pg) - v(vdd)
+let st_vds_mp4 = v(xlna.xbias.ng) - v(vdd)
+let st_vgs_mp5 = v(xlna.xbias.pg) - v(vdd)
+let st_vds_mp5 = v(xlna.drep) - v(vdd)
+let st_vgs_mp6 = v(xlna.xbias.pg) - v(vdd)
+let st_vds_mp6 = v(xlna.nbias) - v(vdd)
+let st_vgs_mn7 = v(xlna.nbias)
+let st_vds_mn7 = v(xlna.nbias)
+let st_vgs_mn8 = v(xlna.nbias)
+let st_vds_mn8 = v(xlna.vrepf)
+let st_vgs_mf = v(xlna.drep) - v(xlna.vrepf)
+let st_vds_mf = v(vdd) - v(xlna.vrepf)
+let st_vgs_msp = v(xlna.nbias) - v(vdd)
+let st_vds_msp = v(xlna.xbias.sh) - v(vdd)
+let st_vgs_msc = v(xlna.xbias.ng) - v(xlna.xbias.sh)
+let st_vds_msc = v(xlna.xbias.su) - v(xlna.xbias.sh)
+let st_vgs_msd = v(xlna.xbias.ng)
+let st_vds_msd = v(xlna.xbias.su)
+let st_vgs_ms = v(xlna.xbias.su)
+let st_vds_ms = v(xlna.xbias.pg)
+let st_vgs_mr = v(xlna.vrep)
+let st_vds_mr = v(xlna.drep)
+set st_devices = ( mn1 mn2 mp3 mp4 mp5 mp6 mn7 mn8 mf msp msc msd ms mr )
+source $ROOT/benches/stressmeas.ctl
+.endc
+
+.end
