@@ -41,8 +41,9 @@ holds it at 6 mV or less, and the leak is under 1e-7 of I_ref.
 ## Replica loop phase margin of 37 degrees (scratch bench: .ac with the loop broken at the replica's gate)
 
 With 1.8 pF on VREP and nothing on DREP, the follower's output pole fell below the loop's crossover. The
-dominant pole is now 3.6 pF on DREP (two 30 x 30 um MIMs) with 0.8 pF on VREP, and the margin is 76 degrees
-at every corner.
+dominant pole is now 3.6 pF on DREP (two 30 x 30 um MIMs) with 0.8 pF on VREP. The scratch bench read
+76 degrees, which no kept bench repeats. The `loop` bench on the whole LNA around the extracted core reads
+60.7 to 61.6 degrees (see "Replica loop margin on the whole LNA" below).
 
 ## Follower transconductance below its budget (scratch bench: `lna_buf` alone into 150 fF, tt)
 
@@ -131,8 +132,10 @@ of 6.35 x 6.35 um, which reads +0.7 % at tt, +16.3 % at ff_cold and -16.9 % at s
 With the schematic's Lg = 8.5 nH, Ls = 1.2 nH, Ld = 14 nH and R_D = 200 ohm, the LNA around the extracted
 core read NF 4.69 dB at ss_hot (limit 4.5) and S11 of -9.4 dB at ss_hot and -9.6 dB at ss_cold, with the
 gain peak at 2.23 GHz at tt. The extraction adds about 55 fF to each gate (wiring to substrate, to the
-source and to the other gate), which detuned the input, and the larger Lg's loss, the followers and sinks
-(0.36 of F at ss_hot together) and R_D dominated the noise. Three attempts, each at tt, ss_hot, ss_cold
+source and to the other gate), which detuned the input. The contributor list of that time ranked each
+extracted finger alone, so the pair never showed, and the reasoning here named the larger Lg's loss, the
+followers and sinks (0.36 of F at ss_hot together) and R_D. Summed by block, the pair is the largest share
+at every corner (see "Noise contributors by block" below); the fixes below hold all the same. Three attempts, each at tt, ss_hot, ss_cold
 and ff_cold:
 1. Lg = 6.8 nH, Ld = 12.2 nH: NF 2.94 dB at tt and 3.99 dB at ss_hot, S11 -11.0 dB at ss_hot.
 2. Lg = 7.2 nH: NF 3.01 and 4.10 dB, S11 -12.2 dB at ss_hot.
@@ -185,3 +188,68 @@ interpolation onto the uniform grid put false products in the IM3 bins: an IIP3 
 slope of -0.5 dB per dB. `sweeps/two_tone.sp` keeps the default tolerances with a fixed 10 ps step, and
 `benches/twotone.ctl` now refuses a run whose own steps in the window are not all the grid step. The
 IM3 then falls 3.00 dB per dB from -65 dBm up.
+
+## Supply power without margin (`startup` at tt, extracted core)
+
+The supply drew 6.91 mA at tt, 12.45 mW against the 13 mW limit, and the core's redrawing with equal
+diffusion edges could still move it. The pair and the replica (2 x 2.15 + 0.33 mA, through MP5) and
+the follower sinks (2 x 1.07 mA, from NBIAS) take 93 % of it. Both were cut, each at tt by the
+`startup` bench, at ss_hot by `noise` and at ss_cold by `model`:
+1. MP5 154 fingers, sinks 48: 6.49 mA (11.68 mW), NF 4.03 dB at ss_hot, IIP3 -7.62 dBm at ss_cold.
+2. MP5 152 fingers, sinks 47: 6.41 mA (11.53 mW), NF 2.97 dB at tt and 4.05 dB at ss_hot, IIP3 -7.74 dBm
+   at ss_cold. This is kept; the pair carries 2.03 mA and each follower 0.96 mA at tt.
+Both stretch rows still hold, by 0.03 dB (NF at tt) and 0.26 dB (IIP3 at ss_cold). The settled current
+spreads with sigma 0.127 mA over thirty samples (`signoff sim signoff/lna.toml idd --corner tt`), so the
+project's row `idd_spread` reads a mean plus three sigma of 6.79 mA against 7.22 mA (13 mW).
+
+## Start-up pull-up over its rating (`blocker` at ff_cold, and `startup` at four corners)
+
+The pull-up MSP had its gate on VSS and its source on VDD, so it held 1.98 V from gate to source and
+1.98 V from drain to source at ff_cold, above the 1.95 V rating. Each attempt was run on `startup` at
+tt, ss_hot, ss_cold and ff_cold with 1 us and 100 us ramps:
+1. Gate on NG, with a 0.42 / 20 um PMOS diode above MSP: the reference stayed off at ss_cold. NG is
+   coupled up to 0.45 V during the ramp, which turns MSD half on, and the diode's drop left SU too low
+   for MS.
+2. Gate on VSS, with the same diode: every corner starts, but ss_hot settles 20 us after a 1 us ramp.
+3. Gate on VSS, with a 4 / 0.5 um diode: ss_cold no longer settles within the run.
+4. Gate on NBIAS, which is near VSS until the loop runs, and a 4 / 0.5 um PMOS MSC with its gate on NG
+   between MSP and SU: every corner settles within 1.27 us, and once the loop runs MSC holds MSP's drain
+   about 1 V above NG. At ff_cold MSP sees 1.15 V from gate to source and 0.36 V from drain to source,
+   and MSC 1.66 V from drain to source. This is kept, and the start-up fault, moved onto MS's drain
+   wire, still leaves 4e-5 mA at tt and 2e-5 mA at ff_cold.
+
+## Pair V_DS under an out-of-band blocker (`blocker` at ff_cold)
+
+The pair's drains sit 1.68 V above their sources at ff_cold, so a blocker that swings them by 0.27 V
+passes the 1.95 V rating. The `blocker` bench drives a differential tone of `pbl_dbm` available from
+the 100 ohm source at `fbl` from the operating point for 150 ns, and takes about 70 s a run. At 1.9 GHz
+the peak pair V_DS is 1.906 V at -16 dBm, 1.946 V at -14.7 dBm, 1.952 V at -14.5 dBm and 2.000 V at
+-13 dBm, so the largest blocker that keeps the pair within its rating at ff_cold is about -14.6 dBm. At
+-14.7 dBm the bias devices see at most 1.19 V from gate to source (MP3, and MP4 to MP6 on the same
+gate line) and 1.66 V from drain to source (MSC). A 5 GHz blocker of -14.7 dBm moves the peak only to
+1.69 V, since the drain tanks pass little of it. The bench is a design bench with no row.
+
+## Replica loop margin on the whole LNA (`loop` at four corners)
+
+A loop-break run on the extracted LNA read 57 to 58 degrees against the 76 degrees of the earlier note.
+The `loop` bench now measures the loop DREP, follower MF, VREP, replica MR and back to DREP with
+Middlebrook's double injection at a zero-valued source between MF and VREP, and reads 60.7 degrees at tt,
+60.7 at ss_hot, 61.6 at ss_cold and 60.8 at ff_cold, with the loop gain crossing unity at 68 to 131 MHz
+from 27 to 28 dB at 1 kHz. The project's row `replica_loop_pm` holds it at 45 degrees or more at every
+corner.
+
+## Noise contributors by block (`noise` at tt and ss_hot, extracted core)
+
+The contributor list ranked each extracted finger alone, so the pair, whose 208 fingers make 37 % of
+F - 1 at tt, never appeared among the five largest. `benches/rfmeas.tcl` now sums the contributors by
+block before ranking, and prints every block's share. The five largest blocks, with what each adds to F:
+
+| block | tt | ss_hot |
+|---|---|---|
+| pair (every core finger) | 0.353 | 0.674 |
+| Lg | 0.229 | 0.273 |
+| R_D | 0.113 | 0.170 |
+| followers | 0.099 | 0.145 |
+| sinks | 0.062 | 0.094 |
+
+R_g follows with 5.1 % of the output noise at tt and 3.9 % at ss_hot, then Ls, Ld and R_B.
