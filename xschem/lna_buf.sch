@@ -19,7 +19,7 @@ C {devices/lab_pin.sym} 260 -100 0 1 {name=l1 lab=VSS}
 N 220 -70 220 0 {lab=OUT}
 N 220 0 220 70 {lab=OUT}
 N 220 0 460 0 {lab=OUT}
-C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M2 W=94 L=0.5 nf=47 mult=1 ad=13.92 as=13.92 pd=109.92 ps=109.92 nrd=0.0028 nrs=0.0028 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M2 W=94 L=0.5 nf=47 mult=1 ad=13.92 as=13.92 pd=109.92 ps=109.92 nrd=0.0031 nrs=0.0031 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -200 100 180 100 {lab=NBIAS}
 N 220 100 260 100 {lab=VSS}
 C {devices/lab_pin.sym} 260 100 0 1 {name=l2 lab=VSS}
