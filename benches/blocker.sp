@@ -1,36 +1,28 @@
 LNA device voltages under an out-of-band blocker
 
-.include $ROOT/spice/lna.spice
+.include $ROOT/benches/lna_fixture.spice
 
 * blocker: peak EMF across both sides for pbl_dbm available into 2 rs. 1.9 GHz is the nearest
 * strong out-of-band signal (a cellular uplink from the same handset), and the drain tanks, tuned
 * to 2.43 GHz with a low Q, pass it with little loss; 5 GHz reaches the drains far weaker.
-.param fbl=1.9e9 pbl_dbm=0 rs=50
+.param fbl=1.9e9 pbl_dbm=0
 .param vemf={sqrt(16*rs*1e-3*10**(pbl_dbm/10))}
 * timing: the blocker starts at full amplitude from the operating point, the worst edge; 150 ns
 * cover the gate bias's settling through R_B (about 90 ns)
 .param tstop=150n
+* the supply stands at vdd from the operating point on
+.param ramp=0
 
-* supply and LNA
-Vdd VDD 0 {vdd}
-XLNA VDD 0 RFIN_P RFIN_N RFOUT_P RFOUT_N lna
-
-* differential source: EMF vemf peak across 2 x 50 ohm, zero DC
-VSP SRCP 0 DC 0 SIN(0 {vemf/2} {fbl} 0 0 0)
-VSN SRCN 0 DC 0 SIN(0 {vemf/2} {fbl} 0 0 180)
-RSP SRCP RFIN_P {rs}
-RSN SRCN RFIN_N {rs}
-
-* mixer load
-CLP RFOUT_P 0 150f
-CLN RFOUT_N 0 150f
+* differential source: EMF vemf peak across 2 x rs, zero DC
+VSRCP SRCP 0 DC 0 SIN(0 {vemf/2} {fbl} 0 0 0)
+VSRCN SRCN 0 DC 0 SIN(0 {vemf/2} {fbl} 0 0 180)
 
 .csparam tstop={tstop}
 
 .control
 set num_threads=1
 op
-let idd_op_ma = -1000*i(vdd)
+let idd_op_ma = -1000*i(vsup)
 echo "idd_op_ma = $&idd_op_ma"
 * A dead reference stresses nothing.
 if idd_op_ma lt 1

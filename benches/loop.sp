@@ -1,18 +1,10 @@
 LNA replica loop gain, broken at the replica's gate
 
-.include $ROOT/spice/lna.spice
+.include $ROOT/benches/lna_fixture.spice
 
-* supply and LNA
-Vdd VDD 0 {vdd}
-XLNA VDD 0 RFIN_P RFIN_N RFOUT_P RFOUT_N lna
-
-* real 50 ohm sources, no signal
-Rsp RFIN_P 0 50
-Rsn RFIN_N 0 50
-
-* mixer load
-Clp RFOUT_P 0 150f
-Cln RFOUT_N 0 150f
+* the source resistors to ground, no signal
+VSRCP SRCP 0 0
+VSRCN SRCN 0 0
 
 * current injection into the replica's gate line; zero in the operating point
 Iloop 0 xlna.vrep dc 0 ac 0
@@ -20,7 +12,7 @@ Iloop 0 xlna.vrep dc 0 ac 0
 .control
 set num_threads=1
 op
-let idd_op_ma = -1000*i(vdd)
+let idd_op_ma = -1000*i(vsup)
 echo "idd_op_ma = $&idd_op_ma"
 * A dead reference has no loop to measure.
 if idd_op_ma lt 1

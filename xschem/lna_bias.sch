@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 1640 250 0 0 {name=l9 sig_type=std_logic lab=SU}
 N 1720 280 1720 560 {lab=VSS}
 N 1720 250 1760 250 {lab=VSS}
 C {devices/lab_pin.sym} 1760 250 0 1 {name=l10 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 -250 0 0 {name=MP5 W=2432 L=2 nf=152 mult=1 ad=352.64 as=357.28 pd=2476.08 ps=2508.66 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 -250 0 0 {name=MP5 W=2496 L=2 nf=156 mult=1 ad=361.92 as=366.56 pd=2541.24 ps=2573.82 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 100 0 0 {name=CC1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 100 0 0 {name=CC2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 N 2520 -400 2520 -280 {lab=VDD}
@@ -150,8 +150,8 @@ T {RREF: gm(MN1) = 1/R, about 3.0 kohm of res_high_po (2 x
 16.2 um, four times the area of 1 x 8.1 for matching)} 980 400 0 0 0.2 0.2 {}
 T {MS start-up: pulls PG down while SU is high (loop off); once
 running SU is under 10 mV and MS carries under 1e-7 of I_ref} 1780 300 0 0 0.2 0.2 {}
-T {MP5 replica feed: 152 fingers, 0.32 mA = I_pair/6.5 (2.03 mA)
-at tt, for 11.5 mW in all. L 2 with MP3 and MP4 four times their L 1 area: MP3 set
+T {MP5 replica feed: 156 fingers, 0.32 mA; the pair's 2.03 mA a side
+at tt with the 0.77 ohm source path, 11.5 mW in all. L 2 with MP3 and MP4 four times their L 1 area: MP3 set
 the largest share of the current's spread after the replica} 2580 -330 0 0 0.2 0.2 {}
 T {CC1: 30 x 30 um MIM (the largest one cell), about 1.8 pF;
 CC1 + CC2 make DREP the replica loop's dominant pole: phase
