@@ -8,9 +8,9 @@ $(error signoff/lna.cells.toml lists no cells)
 endif
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(filter-out %.limits.toml %.cells.toml,$(wildcard signoff/*.toml))
-BENCHES := ac sp noise tran startup neut model
+BENCHES := ac sp noise tran startup idd loop neut model
 
-.PHONY: all netlist review neut-centre $(BENCHES) test check clean
+.PHONY: all netlist review neut-centre $(BENCHES) blocker idd-stress test check clean
 
 # main job: netlists, the drawn core and the model's bench, then every bench at the typical corner
 all: netlist layout model-bench
@@ -53,8 +53,19 @@ neut-centre: netlist layout
 	@cat doc/runs/neut-centre.md
 
 # one bench at the typical corner, named after it
-ac sp noise tran startup neut: netlist layout
+ac sp noise tran startup idd loop neut: netlist layout
 	signoff sim signoff/lna.toml $@ --corner tt
+
+# the settled supply current with the drawn sa, sb and sd of lna_core's schematic, which the
+# extraction does not carry (diffusion-edge stress)
+idd-stress: netlist
+	signoff sim signoff/lna.toml idd --corner tt --schematic --samples 0
+
+# device voltages under an out-of-band blocker at ff_cold, BLOCKER_DBM available (a list with commas
+# sweeps it)
+BLOCKER_DBM := -14.6
+blocker: netlist layout
+	signoff sim signoff/lna.toml blocker --corner ff_cold --samples 0 --at pbl_dbm=$(BLOCKER_DBM)
 
 model: netlist layout model-bench
 	signoff sim signoff/lna.toml $@ --corner tt

@@ -10,8 +10,8 @@ or the reason for none, and the test or run that covers it with its result. No l
 The results are from the design as it now stands, with ``lna_core`` drawn. "signoff run" means
 ``signoff run signoff/lna.toml``: every row on the whole LNA around the extracted core, at four corners
 with ten mismatch samples where a row asks for them. "make review" means the design sweeps of
-``sweeps/design.toml`` on the schematic at tt, and the cross corner of ``sweeps/cross.toml`` on the
-extracted core, recorded in ``doc/runs/review-tt.md``. "make neut-centre" means the core-only
+``signoff/sweeps/design.toml`` on the schematic at tt, and the cross corner of
+``signoff/sweeps/cross.toml`` on the extracted core, recorded in ``doc/runs/review-tt.md``. "make neut-centre" means the core-only
 neutralization bench on the extracted core, recorded in ``doc/runs/neut-centre.md``.
 
 First round

@@ -147,7 +147,7 @@ The plot at ss_cold shows the model's sweep build/model/ss_cold.sweep and the tr
 ## Curves
 
 The plots below are written by `scripts/datasheet.tcl` (`make datasheet`) from the benches
-`curves_rf` and `curves_startup` of `sweeps/datasheet.toml`, which simulate the whole LNA around the
+`curves_rf` and `curves_startup` of `signoff/sweeps/datasheet.toml`, which simulate the whole LNA around the
 extracted core at the kit's corners. Each plot names its run at its foot. The grey band marks
 2.40 to 2.48 GHz, and the dashed black line the specification's limit.
 
@@ -201,7 +201,7 @@ Clp RFOUT_P 0 150f
 Cln RFOUT_N 0 150f
 ```
 
-The easiest way to simulate it is through `signoff`. Copy `sweeps/datasheet.toml`, replace its benches
+The easiest way to simulate it is through `signoff`. Copy `signoff/sweeps/datasheet.toml`, replace its benches
 with your deck, and run `signoff sim YOUR.toml BENCH --corner tt`. signoff supplies the kit's models for
 the corner, the temperature, `{vdd}`, `$ROOT` and the cells, and because of the `[[cell]]` entry it
 extracts `lna_core` from `build/layout/lna_core.gds` and simulates that in place of its schematic.
