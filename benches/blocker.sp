@@ -32,6 +32,8 @@ end
 
 echo "blocker: transient"
 tran 10p $&tstop 0 10p
+* log the run time and step count
+rusage time tranpoints
 echo "blocker: measure"
 
 * inputs of stressmeas.ctl: the pair, and every device of lna_bias with the replica

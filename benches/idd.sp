@@ -20,6 +20,8 @@ set num_threads=1
 save i(vsup) v(tr)
 echo "idd: transient"
 run
+* log the run time and step count
+rusage time tranpoints
 
 * inputs of iddmeas.ctl
 let im_idd = -i(vsup)

@@ -37,8 +37,15 @@ echo "noise: en = $&en"
 foreach level -40 -34 -28 -24 -21 -18
   let amp = sqrt(16*rs*1e-3*10^($level/10))
   alter @vt[sin] = [ 0 $&amp $&fin 0 0 0 ]
-  tran $&tstep $&tw1 0 $&tstep
-  rusage time tranpoints
+  * settle at a coarse step, then the last nanosecond before the window and the window at tstep;
+  * the inputs of twopart.ctl go to the constants, which every plot sees
+  setplot const
+  let tp_step = tstep
+  let tp_stop = tw1
+  let tp_start = 0
+  let tp_switch = tw0 - 1n
+  let tp_ton = tw0
+  source $ROOT/benches/twopart.ctl
   linearize v(srcp) v(srcn) v(rfin_p) v(rfin_n) v(rfout_p) v(rfout_n) v(xlna.dp) v(xlna.dn) v(xlna.sp) v(xlna.sn)
   let t = time
   let win = t ge tw0

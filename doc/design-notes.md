@@ -94,10 +94,13 @@ the reference's PMOS diode MP3 (0.09 mA), its core device MN1 (0.06 mA), then MP
 0.04 mA each). The replica alone at four times its area left sigma at 0.25 mA. The fix gives area to each:
 MR has 16 fingers of the pair's 3 um at L = 0.15 um (I_pair/6.5), the pair has 104 fingers so that it
 splits into four groups of 26 that end on sources, the reference's NMOS have L = 1 um and its PMOS
-L = 2 um at the same W/L, and RREF is 2 x 16.2 um. The `sp` bench then reads sigma 0.147 mA of 6.43 mA
-(2.3 %). The larger replica current costs 0.6 mW (`tran` power 11.6 mW at tt). Ten samples are a coarse
-estimate: with the core extracted, `make` reads 0.124 mA (1.9 %), and forty samples of the schematic
-(`signoff sim signoff/lna.toml sp --corner tt --schematic --samples 40`) read 0.152 mA (2.4 %).
+L = 2 um at the same W/L, and RREF is 2 x 16.2 um. The `sp` bench of that schematic then read sigma
+0.147 mA of 6.43 mA (2.3 %) over its ten samples, against 0.287 mA before, and the larger replica
+current cost 0.6 mW (`tran` power 11.6 mW at tt). Ten samples are too few to quote one sigma to two
+figures, so the spread is now judged by the project's row `idd_spread`: thirty samples of the settled
+supply current at tt (`idd` bench). On the present design, with the extracted core, they read a mean of
+6.42 mA and sigma 0.167 mA (2.6 %), mean plus three sigma 6.92 mA against 7.22 mA
+(`signoff run signoff/lna.toml`).
 
 ## Gate wiring over its budget in the first drawing (`signoff extract signoff/lna_core.toml lna_core`)
 
@@ -253,9 +256,17 @@ the follower sinks (2 x 1.07 mA, from NBIAS) take 93 % of it. Both were cut, eac
 1. MP5 154 fingers, sinks 48: 6.49 mA (11.68 mW), NF 4.03 dB at ss_hot, IIP3 -7.62 dBm at ss_cold.
 2. MP5 152 fingers, sinks 47: 6.41 mA (11.53 mW), NF 2.97 dB at tt and 4.05 dB at ss_hot, IIP3 -7.74 dBm
    at ss_cold. This is kept; the pair carries 2.03 mA and each follower 0.96 mA at tt.
-Both stretch rows still hold, by 0.03 dB (NF at tt) and 0.26 dB (IIP3 at ss_cold). The settled current
-spreads with sigma 0.127 mA over thirty samples (`signoff sim signoff/lna.toml idd --corner tt`), so the
-project's row `idd_spread` reads a mean plus three sigma of 6.79 mA against 7.22 mA (13 mW).
+Both stretch rows still held then, by 0.03 dB (NF at tt) and 0.26 dB (IIP3 at ss_cold), on the core as
+first drawn.
+3. The redrawn core's source path (0.77 ohm a side, not mirrored in the replica) then took 0.1 mA from
+   the pair: 6.32 mA in all (`idd` at tt), NF 3.08 dB at tt and 4.21 dB at ss_hot. MP5 went to 156
+   fingers, which gives the pair its 2.03 mA a side again: 6.40 mA and 11.54 mW at tt (`tran` power),
+   6.42 mA with the drawn sa, sb and sd (`make idd-stress`), NF 3.06 dB at tt and 4.18 dB at ss_hot,
+   IIP3 -7.98 dBm at ss_cold (`signoff run signoff/lna.toml`).
+The NF stretch row (at most 3.0 dB at tt) is lost by 0.06 dB: 0.06 dB of it is the drawn source path.
+More pair current to win it back would spend the power margin: four more fingers of MP5 added 0.08 mA,
+so 160 would give about 6.48 mA and 11.66 mW (an estimate, not run), before the stress and the spread.
+The IIP3 stretch row holds by 0.02 dB at ss_cold.
 
 ## Start-up pull-up over its rating (`blocker` at ff_cold, and `startup` at four corners)
 
