@@ -63,15 +63,17 @@ foreach name $sources {
 if {[llength $devices] == 0} { fail "$file holds no device contribution (run .noise with pts_per_summary)" }
 
 # blocks of the LNA, matched on the instance path (the key less its m. or r. and the model name).
-# The extracted core names each finger x<number>, so its fingers (the pair's, and the replica's,
-# which add nothing at 2.44 GHz) count as the pair.
+# The schematic core splits each side into groups (xm1a to xm1d); the extracted core names each finger
+# x<number>, so its fingers (the pair's, and the replica's, which add nothing at 2.44 GHz) count as the
+# pair.
 set blocks {
-    {^xlna\.xcore\.(xm1|xm2|x\d+)$} pair
-    {^xlna\.xcore\.xmr$} replica
+    {^xlna\.xcore\.(xm[12][a-d]?|x\d+)$} pair
+    {^xlna\.xcore\.xmr[ab]?$} replica
     {^xlna\.xlg[pn]\.} Lg
     {^xlna\.xls[pn]\.} Ls
     {^xlna\.xld[pn]\.} Ld
     {^xlna\.rg[pn]$} R_g
+    {^xlna\.rs[pn]$} R_s
     {^xlna\.xload\.xr[23]$} R_D
     {^xlna\.xload\.xr1$} R_CM
     {^xlna\.xgbias\.xrb[pn]$} R_B

@@ -53,6 +53,29 @@ group noise_blocks {
             "block shares: $out"
     }
 
+    test schematic_groups {
+        # the schematic core's groups xm1a to xm2d (1 nV/rtHz each, power 8 of 12.5) make the pair,
+        # the drawn source path rsp and rsn (1.5 nV/rtHz each, power 4.5) makes R_s, and the replica's
+        # halves stay apart from the pair
+        set folder [file join $::scratch schematic_groups]
+        file mkdir $folder
+        set table [file join $folder table.txt]
+        set names {frequency inoise_spectrum}
+        set values {}
+        foreach device {xm1a xm1b xm1c xm1d xm2a xm2b xm2c xm2d} {
+            lappend names onoise.m.xlna.xcore.$device.msky130_fd_pr__nfet_01v8
+            lappend values 1e-9
+        }
+        lappend names onoise.m.xlna.xcore.xmra.msky130_fd_pr__nfet_01v8 onoise_r.xlna.rsp onoise_r.xlna.rsn onoise_spectrum
+        lappend values 0 1.5e-9 1.5e-9 [expr {sqrt(12.5) * 1e-9}]
+        set out [open $table w]
+        puts $out " [join $names]"
+        puts $out " 2.44e9 [expr {sqrt(4 * 1.380649e-23 * 290 * 100)}] [join $values]"
+        close $out
+        set r [rank_blocks $table]
+        near_contributors $r [list {pair 0.64} {R_s 0.36} {replica 0}] 0.0001
+    }
+
     test inductors_first {
         # gate inductors of 3.5 nV/rtHz a side: Lg 24.5 of 55 ahead of the pair's 18
         set r [rank_blocks [finger_table inductors_first 3.5]]
