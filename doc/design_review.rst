@@ -32,7 +32,7 @@ First round
      - High
      - Each port reaches the LNA through a bench-side 10 nF block (``benches/sp_ports.spice``).
      - The ``sp`` deck prints its operating point beside the figures. At tt, ``sp`` and ``ac`` both read
-       6.3991 mA and 0.5604 V at RFOUT_P (``make``, extracted), well inside 1 %.
+       6.3997 mA and 0.6883 V at RFOUT_P (``make``, extracted), well inside 1 %.
    * - F2
      - Source resistors at 290 K by instance temperature land at 290 K + TNOM in ngspice, so a true
        4.75 dB reads 4.50 dB and passes.
@@ -47,37 +47,37 @@ First round
      - R_D = 200 ohm, follower and sink sized for noise, NF budget restated term by term. After
        extraction R_D became 237 ohm (design notes, "NF and S11 missed at the slow corners once
        extracted").
-     - ``make review`` at tt (2.44 GHz, schematic): R_D = 100, 150, 200 ohm give 12.5, 15.7, 18.0 dB of
-       gain and 3.81, 3.12, 2.82 dB of NF. ``noise`` prints the five largest contributors. Worst NF over
-       corners is 3.94 dB at ss_hot (signoff run, extracted), under the 4.5 dB limit.
+     - ``make review`` at tt (2.44 GHz, schematic): R_D = 100, 150, 200 ohm give 12.2, 15.5, 17.7 dB of
+       gain and 3.97, 3.22, 2.89 dB of NF. ``noise`` prints the five largest blocks (finding B6). Worst NF over
+       corners is 4.18 dB at ss_hot (signoff run, extracted), under the 4.5 dB limit.
    * - F4
      - A drain tank of about 4 pF of MIM with a small Ld detunes with the MIM corner and costs 3 to 4 dB.
      - Medium
      - Ld = 14 nH resonates the drain's own capacitance; R_D sets a loaded Q near 0.7.
-     - ``ac`` at the four corners (signoff run, extracted): gain 18.5 dB (ff_cold) to 21.5 dB (ss_hot),
-       and the gain peak lies at 2.41 to 2.46 GHz at every corner (``peak_freq_ghz``).
+     - ``ac`` at the four corners (signoff run, extracted): gain 18.3 dB (ff_cold) to 21.1 dB (ss_cold),
+       and the gain peak lies at 2.41 to 2.45 GHz at every corner (``peak_freq_ghz``).
    * - F5
      - Weak common-mode damping gives mu_cm near 1, worse at ff with high MIM.
      - High
      - R_CM = 90 ohm with R_D from each drain to VCM and no decoupling at VCM.
-     - ``sp`` at the four corners with ten samples (signoff run, extracted): mu_cm 1.40 to 1.65.
-       ``make review``: at ff, 1.98 V, -40 C with high MIM and resistors mu_cm is 1.53 (extracted); a
+     - ``sp`` at the four corners with ten samples (signoff run, extracted): mu_cm 1.39 to 1.64.
+       ``make review``: at ff, 1.98 V, -40 C with high MIM and resistors mu_cm is 1.51 (extracted); a
        common-mode kick into both drains at tt rings down to 0.02 % of its first peak within 15 ns
        (schematic).
    * - F6
      - A diode-connected replica at V_DS = V_GS lets the pair draw 25 to 60 % more than N I_rep.
      - High
      - A follower in the replica's loop holds its V_DS at 1.28 V, near the pair's.
-     - ``tran`` at tt: 12.45 mW (signoff run, extracted). ``make review`` (schematic): I_pair/(N I_rep)
-       is 0.896, 0.963 and 1.028 at 1.62, 1.8 and 1.98 V (tt, from a transient after a 1 us ramp), with
+     - ``tran`` at tt: 11.54 mW (signoff run, extracted). ``make review`` (schematic): I_pair/(N I_rep)
+       is 0.896, 0.961 and 1.024 at 1.62, 1.8 and 1.98 V (tt, from a transient after a 1 us ramp), with
        N = 6.5, because the replica's V_DS stays near 1.28 V while the pair's follows the supply.
    * - F7
      - At 1.98 V and ff_cold the drains pass the nfet_01v8's 1.95 V at large inputs.
      - Medium
      - R_CM's drop holds the drains near 1.6 V at ff_cold.
-     - ``tran`` (signoff run, extracted): peak V_DS 1.25 V (ss_hot) to 1.63 V (ff_cold) at -30 dBm. The
-       model's characteriser keeps its tones where the peak stays at most 1.95 V: 1.46 V (ss_hot) to
-       1.83 V (ff_cold) at -18 dBm (signoff run). The two-tone cross-check peaks at 1.75 V at tt and
+     - ``tran`` (signoff run, extracted): peak V_DS 1.28 V (ss_hot) to 1.66 V (ff_cold) at -30 dBm. The
+       model's characteriser keeps its tones where the peak stays at most 1.95 V: 1.47 V (ss_hot) to
+       1.84 V (ff_cold) at -18 dBm (signoff run). Out-of-band blockers are finding B7. The two-tone cross-check peaks at 1.75 V at tt and
        1.66 V at ss_cold with -20 dBm a tone (``make iip3-cross-check``).
    * - F8
      - The s12 row barely moves with C_N, so no locked row guards the neutralization.
@@ -85,18 +85,18 @@ First round
      - Design bench ``neut`` and the project's row ``neut_residual`` (within 25 % at every corner and
        sample).
      - ``make review`` at tt (schematic), C_N at 0, 0.75, 1, 1.25 and 2 times its value: residual 100.0,
-       23.2, -2.4, -27.9, -104.7 %; s12 -39.9, -49.3, -57.2, -45.4, -29.2 dB. The null is at 1.0 (C_N is
+       24.1, -1.2, -26.5, -102.5 %; s12 -39.3, -48.7, -59.1, -45.6, -29.5 dB. The null is at 1.0 (C_N is
        now centred on the extracted core, which the schematic's pair slightly over-neutralizes). The
-       review's claim that s12 stays below -35 dB does not hold at 2 C_N, where S11 reaches +5.4 dB (a
-       negative input resistance). ``neut_residual`` (signoff run, extracted): -19.2 to 19.6 %. ``make
-       neut-centre`` (extracted core alone): +0.7 % at tt, +16.3 % at ff_cold, -16.9 % at ss_hot, and
-       +13.5 % and -13.4 % at tt with the kit's low and high MIM.
+       review's claim that s12 stays below -35 dB does not hold at 2 C_N, where S11 reaches +4.5 dB (a
+       negative input resistance). ``neut_residual`` (signoff run, extracted): -21.5 to 20.0 %. ``make
+       neut-centre`` (extracted core alone): +0.7 % at tt, +17.1 % at ff_cold, -18.0 % at ss_hot, -17.8 %
+       at ss_cold, and +14.4 % and -14.4 % at tt with the kit's low and high MIM.
    * - F9
      - The gate resistance is in the NF budget but in no simulation.
      - Low
      - Gates contacted at both ends; a lumped R_g per side in ``spice/lna.spice``, now the drawn gate
-       path's 2.34 ohm (finding L2).
-     - ``make review`` at tt (schematic): NF 2.72 dB with R_g and 2.52 dB without.
+       path's 2.39 ohm (finding L2).
+     - ``make review`` at tt (schematic): NF 2.78 dB with R_g and 2.58 dB without.
 
 Second round
 ------------
@@ -148,27 +148,26 @@ The extracted results are from signoff run unless a row says otherwise.
      - High
      - At most 20 fF a side inside the core, gates reached from met1 with short poly, Lg and Ls retuned on
        the extraction.
-     - ``signoff extract signoff/lna_core.toml lna_core``: 19.8 fF from each gate to substrate (the first
-       drawing had 29.6 fF), 17.5 fF to its source and 5.6 fF between the gates. Lg = 7.2 nH and
-       Ls = 1.4 nH after retuning: NF at most 3.94 dB (ss_hot) and S11 at most -12.6 dB (ss_hot) over
-       every corner.
+     - ``signoff extract signoff/lna_core.toml lna_core``: 19.5 fF (GP) and 19.7 fF (GN) to substrate on
+       the redrawn core (the first drawing had 29.6 fF). Lg = 7.2 nH and Ls = 1.4 nH after retuning: NF
+       at most 4.18 dB (ss_hot) and S11 at most -12.1 dB (ss_cold) over every corner.
    * - L2
      - Capacitance-only extraction sees no strap resistance; li1 gate bars fed at one end would add about
        19 ohm a side that the lumped R_g of 1.3 ohm does not hold.
      - High
      - Gate straps in met1 and above, fed from both finger ends; the layout script prints the drawn gate
        and source path resistance, and R_g takes it.
-     - ``make layout`` prints a gate path of 2.34 ohm a side (fingers and contacts 1.79, straps, vias and
-       bus 0.55) and a source path of 0.75 ohm; R_g = 2.34 ohm in ``spice/lna.spice``. ``noise`` with it:
-       2.90 dB at tt and 3.94 dB at ss_hot.
+     - ``make layout`` prints a gate path of 2.39 ohm a side (fingers and contacts 1.78, bars, vias,
+       straps and bus 0.61) and a source path of 0.77 ohm at 27 C; R_g = 2.39 ohm and R_s = 0.77 ohm in
+       ``spice/lna.spice`` (finding B3). ``noise`` with them: 3.06 dB at tt and 4.18 dB at ss_hot.
    * - L3
      - Dummies and group boundaries fail LVS: a dummy beside a source strip, a shared diffusion between A
        and B fingers, or a 25-finger group that ends on a drain makes a device that the schematic lacks.
      - High
      - Diffusion broken at every A/B and pair/replica boundary, dummies wholly on VSS, groups of 26
        fingers that end on sources (the pair has 104 fingers).
-     - ``signoff run signoff/lna_core.toml``: LVS matches (7 devices, 9 ports) and DRC is clean in Magic
-       and in the kit's KLayout deck; SIGNOFF PASS.
+     - ``signoff run signoff/lna_core.toml``: LVS matches (19 devices, 9 ports, the groups and dummies of
+       finding B2 included) and DRC is clean in Magic and in the kit's KLayout deck; SIGNOFF PASS.
    * - L4
      - The kit's KLayout LVS deck reads X-prefixed lines as subcircuit calls and compares MIMs on area and
        perimeter.
@@ -177,10 +176,97 @@ The extracted results are from signoff run unless a row says otherwise.
        schematic has it.
      - ``make lvs-klayout`` (run by ``make test``) matches on the clean layout. The deck also keeps the
        shorted dummies, which netgen drops, so the schematic lists them (design notes). Under the layout
-       fault it fails, with both C_N top plates open (run by hand, ``doc/runs/layout-fault-klayout.md``).
+       fault it fails, with one C_N half's top plate open (run by hand, ``doc/runs/layout-fault-klayout.md``).
    * - L5
      - The pending row ``lna_extracted`` and the entry R2.1 asked for an analog configuration running
        every bench on the whole LNA, which cannot pass.
      - Medium
      - The layout key in ``signoff/lna.toml``, as in the plan; the pending row removed and R2.1 reworded.
      - As R2.1.
+
+Review of the built design
+--------------------------
+
+One reader, on the landed design (its netlists, its layout, its benches and scratch runs at the
+corners), against the specification and the plan. Each finding is repaired; the results are from
+``signoff run signoff/lna.toml`` and ``signoff run signoff/lna_core.toml`` unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 38
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - B1
+     - C_N+ and C_N- were drawn 74 um apart on opposite sides of the array, outside the guard ring, not
+       in the common centroid that the specification asks for, so a gradient across the core unbalances
+       the two neutralizing capacitors.
+     - High
+     - Each C_N is split into two halves placed in a cross-coupled 2 x 2 quad beside the array, with
+       mirrored cross wires; C_N re-centred on the extraction (4.42 um halves).
+     - ``core_neut_residual``: -18.0 to 17.1 % over four corners and ten samples; ``neut_residual`` on
+       the whole LNA: -21.5 % (ss_cold sample 8) to 20.0 % (ff_cold sample 7). Both within 25 %.
+   * - B2
+     - The finger groups ended at bare diffusion gaps, and the pair's 26-finger groups and the replica's
+       8-finger halves saw different edges. The kit's stress model (sa, sb, sd) was off in the schematic
+       and absent from the extraction; a scratch run with the drawn values read 7.35 mA instead of
+       6.91 mA at tt, over the power row.
+     - High
+     - Dummy fingers at every group end (one per pair-group end, five per replica-half end), so pair
+       and replica have the same average edge; each group is an instance of its own in the schematic,
+       with the drawn sa, sb and sd.
+     - Supply current at tt with the stress (schematic, ``make idd-stress``) 6.42 mA against 6.40 mA
+       without it (extracted), 0.3 % apart; ``tran`` power on the schematic 11.58 mW
+       (``tclsh scripts/results.tcl --schematic``).
+   * - B3
+     - The drawn source path (0.75 ohm a side) was in no simulation, about 0.06 dB of NF at ss_hot, and
+       R_g had no temperature coefficient.
+     - Medium
+     - R_s of 0.77 ohm a side beside R_g (2.39 ohm) in ``spice/lna.spice``, both with the temperature
+       coefficients of the layers they are drawn in; ``make layout`` prints them.
+     - A scratch copy with R_s shorted read 0.06 dB less NF at tt and 0.07 dB at ss_hot. Worst NF 4.18 dB
+       at ss_hot.
+   * - B4
+     - The power margin was 4.4 % (12.45 mW), which effects no simulation sees can spend.
+     - High
+     - The replica feed MP5 and the follower sinks trimmed (pair 2.03 mA, followers 0.96 mA a side);
+       the project's row ``idd_spread`` on thirty samples.
+     - ``tran`` power 11.54 mW at tt (11.58 mW with the stress); ``idd_spread`` mean plus three sigma
+       6.92 mA against 7.22 mA. Every binding row still met; the NF stretch row is lost (3.06 dB at tt
+       against 3.0 dB), the IIP3 stretch row holds at -7.99 dBm (ss_cold).
+   * - B5
+     - The replica's feedback loop had its stability in a scratch note only, which claimed 76 degrees;
+       a loop-break run on the extracted LNA read 57 to 58 degrees.
+     - High
+     - Bench ``loop``: Middlebrook's double injection at a zero-valued probe between the replica
+       follower and VREP; the project's row ``replica_loop_pm``, at least 45 degrees at every corner.
+       The note corrected.
+     - 60.6 to 61.5 degrees, unity gain at 68 to 131 MHz. ``tests/run.tcl`` checks the measurement on a
+       two-pole loop with a known margin, in both impedance orders, and a swapped sign fails.
+   * - B6
+     - The noise report ranked each extracted finger alone, so the pair (a third of F - 1) never
+       appeared among the five largest contributors, and a design note reasoned from that list.
+     - Medium
+     - ``benches/rfmeas.tcl`` sums contributors by block before ranking and prints every block's share;
+       the note corrected.
+     - ``noise`` at tt: the pair adds 0.36 to F, then Lg 0.23, R_D 0.12, the followers 0.11 and the sinks
+       0.07. ``tests/run.tcl`` checks a device split in fingers and the schematic's groups.
+   * - B7
+     - The start-up pull-up held 1.98 V from gate to source at ff_cold, and an out-of-band blocker takes
+       the pair's V_DS past the 1.95 V rating.
+     - Medium
+     - The pull-up's gate on NBIAS, with a second PMOS (MSC, gate on NG) between it and the start-up
+       node; design bench ``blocker``; the datasheet gives absolute maximum ratings.
+     - At ff_cold the pull-up sees 1.15 V gate-source and MSC 1.66 V drain-source; the start-up rows hold
+       at every corner (1.24 us at ss_cold) and the start-up fault is still caught. ``make blocker``: the
+       pair stays within 1.95 V up to -14.6 dBm at 1.9 GHz (1.948 V).
+   * - B8
+     - The function transient stepped at 10 ps over 2.5 us for one gain figure, 13.5 of CI's 17 minutes.
+     - Medium
+     - A coarse step through the ramp and start-up and 10 ps from 50 ns before the tone
+       (``benches/twopart.ctl``); the characteriser's tones settle at a coarse step too.
+     - ``tran`` at tt: 11,071 time points and 34 s against about 256,000 and 786 s, the same gain and
+       power. Step counts and times of every transient are in ``doc/measurements.md``.

@@ -7,12 +7,15 @@ Neutralization residual against C_N
 set num_threads=1
 op
 * keep the drawn value as a variable, since vectors stay in their plot
-let cn0 = @c.xlna.xcore.xc1.c1[capacitance]
+let cn0 = @c.xlna.xcore.xc1a.c1[capacitance]
 set cn0 = "$&cn0"
 foreach percent 0 75 100 125 200
   let cn = $percent / 100 * $cn0
-  alter c.xlna.xcore.xc1.c1 capacitance = $&cn
-  alter c.xlna.xcore.xc2.c1 capacitance = $&cn
+  * C_N+ and C_N- are two halves each
+  alter c.xlna.xcore.xc1a.c1 capacitance = $&cn
+  alter c.xlna.xcore.xc1b.c1 capacitance = $&cn
+  alter c.xlna.xcore.xc2a.c1 capacitance = $&cn
+  alter c.xlna.xcore.xc2b.c1 capacitance = $&cn
   set neut_dp = xlna.dp
   set neut_dn = xlna.dn
   source $ROOT/benches/neut.ctl

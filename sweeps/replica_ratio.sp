@@ -11,13 +11,19 @@ VSRCN SRCN 0 0
 
 .control
 set num_threads=1
-* currents from a transient, since a self-biased loop may sit anywhere after a failed op
-save @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[id] @m.xlna.xcore.xmr.msky130_fd_pr__nfet_01v8[id]
+* currents from a transient, since a self-biased loop may sit anywhere after a failed op; the pair's
+* side P is four groups and the replica two halves
+save @m.xlna.xcore.xm1a.msky130_fd_pr__nfet_01v8[id] @m.xlna.xcore.xm1b.msky130_fd_pr__nfet_01v8[id]
+save @m.xlna.xcore.xm1c.msky130_fd_pr__nfet_01v8[id] @m.xlna.xcore.xm1d.msky130_fd_pr__nfet_01v8[id]
+save @m.xlna.xcore.xmra.msky130_fd_pr__nfet_01v8[id] @m.xlna.xcore.xmrb.msky130_fd_pr__nfet_01v8[id]
 run
 * log the run time and step count
 rusage time tranpoints
-meas tran ipair avg @m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[id] from=5u to=6u
-meas tran irep avg @m.xlna.xcore.xmr.msky130_fd_pr__nfet_01v8[id] from=5u to=6u
+let idp = @m.xlna.xcore.xm1a.msky130_fd_pr__nfet_01v8[id] + @m.xlna.xcore.xm1b.msky130_fd_pr__nfet_01v8[id]
+let idp = idp + @m.xlna.xcore.xm1c.msky130_fd_pr__nfet_01v8[id] + @m.xlna.xcore.xm1d.msky130_fd_pr__nfet_01v8[id]
+let idr = @m.xlna.xcore.xmra.msky130_fd_pr__nfet_01v8[id] + @m.xlna.xcore.xmrb.msky130_fd_pr__nfet_01v8[id]
+meas tran ipair avg idp from=5u to=6u
+meas tran irep avg idr from=5u to=6u
 * the replica has 16 of the pair's 104 fingers
 let ratio = ipair / (6.5 * irep)
 let ipair_ma = 1000 * ipair

@@ -20,6 +20,7 @@ current through a replica device, and the inductors are lumped Q = 10 models out
       C_N+ DP -> GN  |                         |  C_N- DN -> GP               lna_core
  RFIN_P - Cblk+ - Lg+ - R_g - GP -| M1     M2 |- GN - R_g - Lg- - Cblk- - RFIN_N
           lna_match   ind_q10     | SP     SN |        ind_q10   lna_match
+                                 R_s         R_s      drawn source path
                                  Ls+         Ls-      ind_q10   (lna_core is drawn)
                                   |           |
                                  VSS         VSS
@@ -36,57 +37,69 @@ LNA around its extracted layout; the bias, gate-bias, load, match and follower c
 their schematics. The IIP3 rows are judged on the complex-envelope model, which the `model` bench fits
 at each corner to the whole LNA with the extracted core. The extracted tt column is from `make` (every
 bench at tt), the worst column from `signoff run signoff/lna.toml` (four corners, ten mismatch samples
-where a row asks for them, the run of `make datasheet`), and the schematic column from
-`tclsh scripts/results.tcl --schematic ac sp noise tran startup neut model` (the same benches with the
-core's schematic). All three runs were made from this revision of the circuits.
+where a row asks for them, thirty for `idd_spread`), and the schematic column from
+`tclsh scripts/results.tcl --schematic ac sp noise tran startup idd loop neut model` (the same benches
+with the core's schematic, which carries the drawn diffusion-edge stress). All three runs were made
+from this revision of the circuits.
 
 | row | limit | schematic, tt | extracted, tt | extracted, worst and where | status |
 |---|---|---|---|---|---|
-| gain (`ac.gain_db`) | at least 11 dB | 19.23 dB | 19.93 dB | 18.53 dB, ff_cold | met |
-| nf (`noise.nf_max_db`) | at most 4.5 dB | 2.72 dB | 2.90 dB | 3.94 dB, ss_hot | met |
-| s11 (`sp.s11_max_db`) | at most -8 dB | -11.8 dB | -16.4 dB | -12.6 dB, ss_hot | met |
-| mu (`sp.mu_min`) | above 1 | 1.48 | 1.48 | 1.38, ss_hot sample 6 | met |
-| mu_cm (`sp.mu_cm_min`) | above 1 | 1.53 | 1.51 | 1.40, ss_hot sample 6 | met |
-| s12 (`sp.s12_db`) | at most -25 dB | -57.2 dB | -53.5 dB | -47.1 dB, ss_hot sample 7 | met |
-| iip3 (`model.iip3_dbm`, model) | at least -12 dBm | -2.54 dBm | -2.66 dBm | -7.35 dBm, ss_cold | met |
-| power (`tran.power_mw`) | at most 13 mW at tt | 12.46 mW | 12.45 mW | - | met |
-| function_tt, function (`tran.gain_db`) | at least 11 dB | 19.25 dB | 19.92 dB | 18.52 dB, ff_cold | met |
-| startup_time (`startup.settle_us`) | at most 10 us | 0.49 us | 0.64 us | 0.83 us, ss_hot, 1 us ramp | met |
-| startup_current (`startup.idd_ma`) | at least 1 mA | 6.91 mA | 6.91 mA | 4.64 mA, ss_cold | met |
-| model_gain (`model.gain_err_db`) | at most 0.5 dB | 0.013 dB | 0.006 dB | 0.013 dB, ss_cold | met |
-| nf_stretch (stretch) | at most 3.0 dB at tt | 2.72 dB | 2.90 dB | - | met |
-| iip3_stretch (stretch, model) | at least -8 dBm | -2.54 dBm | -2.66 dBm | -7.35 dBm, ss_cold | met |
-| neut_residual (the project's row) | within 25 % | -2.4 % | 2.5 % | 19.6 %, ff_cold sample 2 | met |
+| gain (`ac.gain_db`) | at least 11 dB | 18.97 dB | 19.58 dB | 18.27 dB, ff_cold | met |
+| nf (`noise.nf_max_db`) | at most 4.5 dB | 2.78 dB | 3.06 dB | 4.18 dB, ss_hot | met |
+| s11 (`sp.s11_max_db`) | at most -8 dB | -11.8 dB | -15.7 dB | -12.1 dB, ss_cold | met |
+| mu (`sp.mu_min`) | above 1 | 1.46 | 1.46 | 1.37, ss_hot sample 3 | met |
+| mu_cm (`sp.mu_cm_min`) | above 1 | 1.49 | 1.49 | 1.39, ss_hot sample 3 | met |
+| s12 (`sp.s12_db`) | at most -25 dB | -59.1 dB | -53.0 dB | -46.1 dB, ss_hot sample 8 | met |
+| iip3 (`model.iip3_dbm`, model) | at least -12 dBm | -2.84 dBm | -3.20 dBm | -7.99 dBm, ss_cold | met |
+| power (`tran.power_mw`) | at most 13 mW at tt | 11.58 mW | 11.54 mW | - | met |
+| function_tt, function (`tran.gain_db`) | at least 11 dB | 18.99 dB | 19.57 dB | 18.26 dB, ff_cold | met |
+| startup_time (`startup.settle_us`) | at most 10 us | 0.58 us | 0.59 us | 1.24 us, ss_cold, 1 us ramp | met |
+| startup_current (`startup.idd_ma`) | at least 1 mA | 6.42 mA | 6.40 mA | 4.30 mA, ss_cold | met |
+| model_gain (`model.gain_err_db`) | at most 0.5 dB | 0.012 dB | 0.005 dB | 0.005 dB, ss_cold | met |
+| nf_stretch (stretch) | at most 3.0 dB at tt | 2.78 dB | 3.06 dB | - | missed by 0.06 dB |
+| iip3_stretch (stretch, model) | at least -8 dBm | -2.84 dBm | -3.20 dBm | -7.99 dBm, ss_cold | met |
+| neut_residual (the project's row) | within 25 % | -1.2 % | 2.1 % | -21.5 %, ss_cold sample 8 | met |
+| replica_loop_pm (the project's row, `loop.pm_deg`) | at least 45 deg | 60.5 deg | 60.6 deg | 60.6 deg, ss_hot | met |
+| idd_spread (the project's row, `idd.idd_ma`) | mean + 3 sigma at most 7.22 mA over 30 samples at tt | - | - | 6.92 mA | met |
+| logic_failures, logic_reset, flow_violations and four slacks (`lna_ctrl`) | locked | - | - | - | pending, not built |
 
 Lg, Ls, Ld, R_D and C_N are tuned on the extraction, so the schematic column is a reference and not a
-design point (its gain peaks at 2.61 GHz). The supply current spreads with sigma 0.139 mA over the ten
-samples of `make` (2.0 % of 6.91 mA). The transistors' own two-tone IIP3 (`make iip3-cross-check`,
-tones at 2.44 and 2.46 GHz) is -3.15 dBm at tt and -7.22 dBm at ss_cold, beside the model's -2.66 and
--7.35 dBm. Every row also holds at eight crossed corners run outside CI (`make crossed-corners`), where
-the lowest IIP3 is -7.15 dBm (ss, 1.98 V, -40 C) and the highest NF 3.46 dB (ss, 85 C, low resistors and
-MIM). The datasheet, `doc/datasheet.md`, gives every row with its minimum, typical and maximum and its
-main curves.
+design point (its gain peaks at 2.61 GHz). The schematic column carries the drawn sa, sb and sd of
+`lna_core`, which the extraction does not: with them the tt supply current is 6.42 mA (11.58 mW), beside
+6.40 mA (11.54 mW) on the extraction, so the diffusion-edge stress moves it by 0.3 % (`make idd-stress`
+prints it alone). Over thirty samples at tt the supply current has a mean of 6.42 mA and sigma 0.167 mA
+(2.6 %). The NF stretch row is lost by 0.06 dB to the drawn source path and the 10 % power margin
+(`doc/design-notes.md`, "Supply power without margin"); `signoff/pending` lists it. The replica loop
+crosses unity at 68 to 131 MHz. The transistors' own two-tone IIP3 is in `doc/runs/iip3-cross-check.md`
+(`make iip3-cross-check`, tones at 2.44 and 2.46 GHz, tt and ss_cold), and the rows at eight crossed
+corners run outside CI in `doc/runs/crossed-corners.md` (`make crossed-corners`). The datasheet,
+`doc/datasheet.md`, gives every row with its minimum, typical and maximum, the absolute maximum ratings
+and the main curves.
 
 The drawn core, judged alone by `signoff run signoff/lna_core.toml` (SIGNOFF PASS):
 
 | figure | value |
 |---|---|
-| area of `lna_core` (bounding box) | 3206 um^2 |
+| area of `lna_core` (bounding box) | 2780 um^2 |
 | DRC in Magic (full rules) and in the kit's KLayout deck | no errors |
 | LVS in netgen, and in the kit's KLayout deck (`make lvs-klayout`) | match |
-| gate path and source path resistance, drawn (`make layout`) | 2.34 ohm and 0.75 ohm a side |
-| gate wiring to substrate, extracted | 19.8 fF a side |
-| neutralization residual of the pair alone (`core_neut`), four corners, ten samples | -17.0 to 16.3 % |
-| the layout fault (a C_N cross wire on its own side's gate) | caught by LVS |
+| common centroid | pair groups A B B A / B A A B, replica halves at the centroid, C_N+ and C_N- each in two halves in a cross-placed quad with mirrored cross wires |
+| diffusion edges | a dummy finger at each end of every pair group, five at each end of every replica half, so that pair and replica see the same average edge |
+| gate path and source path resistance, drawn at 27 C (`make layout`) | 2.39 ohm and 0.77 ohm a side, with the layers' temperature coefficients in `spice/lna.spice` |
+| gate wiring to substrate, extracted (`signoff extract signoff/lna_core.toml lna_core`) | 19.5 fF (GP) and 19.7 fF (GN) |
+| neutralization residual of the pair alone (`core_neut`), four corners, ten samples | -18.0 to 17.1 % |
+| the layout fault (one C_N cross wire drawn unmirrored, onto its own row's half) | caught by LVS |
 
 ![lna_core, drawn layout](doc/lna_core_layout.png)
 
-The last line of `signoff run signoff/lna.toml` is SIGNOFF PASS: every binding row is met on the
-extracted core at every corner and sample, and both planted circuit faults are caught (a start-up
-device wired to the wrong gate line fails `startup_current`, and follower sinks at a quarter of their
-width fail `iip3`). `signoff/pending`, which CI prints, is empty. signoff's table words every row "met
-on the schematic", as it does whenever one block of a run is simulated from its schematic; its notes
-name the five undrawn cells and not `lna_core`. Only SIGNOFF PASS is signed off.
+The last line of `signoff run signoff/lna.toml` is SIGNOFF OPEN: every binding row and the project's
+rows are met on the extracted core at every corner and sample, both planted circuit faults are caught
+(a start-up device wired to the wrong gate line fails `startup_current`, and follower sinks at a quarter
+of their width fail `iip3`), and the seven rows of the control logic `lna_ctrl`, which is not built yet,
+are pending. `signoff/pending`, which CI prints, lists them, the logic's fault and the missed NF stretch
+row. signoff's table words every row "met on the schematic", as it does whenever one block of a run is
+simulated from its schematic; its notes name the five undrawn cells and not `lna_core`. Only SIGNOFF
+PASS is signed off.
 
 ## Using it
 
@@ -104,7 +117,9 @@ Other targets:
 
 | target | what it does |
 |---|---|
-| `make ac`, `make sp`, `make noise`, `make tran`, `make startup`, `make neut`, `make model` | one bench at tt, each named after its bench |
+| `make ac`, `make sp`, `make noise`, `make tran`, `make startup`, `make idd`, `make loop`, `make neut`, `make model` | one bench at tt, each named after its bench |
+| `make idd-stress` | the settled supply current at tt on the core's schematic, which carries the drawn diffusion-edge stress |
+| `make blocker` | the device voltages under a 1.9 GHz blocker at ff_cold (`BLOCKER_DBM`, -14.6 dBm available by default; a list with commas sweeps it) |
 | `make model-bench` | builds the model's Verilator bench `build/model/lna_model_tb` |
 | `make iip3-cross-check` | the two-tone IIP3 of the transistors at tt and ss_cold, recorded in `doc/runs/iip3-cross-check.md` |
 | `make crossed-corners` | the shortest benches at eight crossed corners, recorded in `doc/runs/crossed-corners.md` |
@@ -123,7 +138,7 @@ Other targets:
 | VDD | supply | 1.62 to 1.98 V |
 | VSS | supply | ground and substrate |
 | RFIN_P, RFIN_N | input | differential RF input, 100 ohm, blocked on chip |
-| RFOUT_P, RFOUT_N | output | follower outputs to the mixer, 0.66 V DC at tt (`make`, extracted) |
+| RFOUT_P, RFOUT_N | output | follower outputs to the mixer, 0.69 V DC at tt (`make`, extracted) |
 
 ## Sources
 
@@ -132,8 +147,8 @@ Other targets:
 | `xschem/` | leaf cells `lna_core`, `lna_bias`, `lna_gbias`, `lna_match`, `lna_load`, `lna_buf`: a schematic and a symbol each |
 | `layout/lna_core.tcl` | the Magic script that draws `lna_core` |
 | `model/` | the complex-envelope model `lna_model.sv`, its Verilator bench, and the characteriser's deck `characterise.sp` |
-| `spice/` | top level `lna.spice` with the lumped inductors (`ind_q10.spice`), R_g and the wire loads outside the core |
-| `benches/` | the bench fixture `lna_fixture.spice` (the LNA with its supply, source resistors and loads), the ngspice decks `ac`, `sp`, `noise`, `tran`, `startup`, `neut`, `core_neut`, and their measurement code |
+| `spice/` | top level `lna.spice` with the lumped inductors (`ind_q10.spice`), the drawn gate and source path resistances R_g and R_s, the replica loop's probe and the wire loads outside the core |
+| `benches/` | the bench fixture `lna_fixture.spice` (the LNA with its supply, source resistors and loads), the band (`band.spice`), the ngspice decks `ac`, `sp`, `noise`, `tran`, `startup`, `idd`, `loop`, `neut`, `core_neut` and the design bench `blocker`, and their measurement code |
 | `sweeps/` | decks of the design sweeps (`make review`), the two-tone check and the datasheet's curves |
 | `scripts/` | the model's characteriser, the results table, the datasheet's plots, the records of the longer runs, KLayout's LVS netlist writer and the layout picture's generator |
 | `tests/` | `run.tcl` with known-answer cases in `tests/cases/`, and planted faults in `tests/faults/` |

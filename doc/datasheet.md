@@ -82,6 +82,36 @@ the devices:
 
 Rows that ask for mismatch add ten samples with fixed seeds at each of their corners.
 
+## Absolute maximum ratings
+
+The IP is built of the kit's 1.8 V devices, which are rated at 1.95 V between any two terminals. The
+supply range of the specification reaches 1.98 V, so wherever one device carries the whole supply, the
+top of the range exceeds that rating by 30 mV. In normal operation no device of the IP does: at ff_cold
+(1.98 V, -40 C) the pair's peak V_DS is 1.66 V with a -30 dBm tone in the band (`tran`, from the
+sign-off run), and with a blocker of up to -14.6 dBm the largest gate-source voltage of a bias device is
+1.19 V (the reference's PMOS gate line) and the largest drain-source voltage 1.66 V (the start-up
+stack's MSC), from the `blocker` bench. A large out-of-band signal swings the pair's drains further:
+
+| quantity | rating | condition |
+|---|---|---|
+| supply VDD | 1.98 V | above it the devices' 1.95 V rating is exceeded by more than 30 mV where one device carries the whole supply |
+| out-of-band blocker at RFIN, differential, available from 100 ohm | -14.6 dBm at 1.9 GHz | the pair's peak V_DS is then 1.948 V at ff_cold; it reaches 1.935 V at -15.0 dBm and 1.961 V at -14.2 dBm |
+| temperature | -40 to 85 C | the range that the rows are judged over |
+
+The blocker figures are from `make blocker BLOCKER_DBM=-15,-14.6,-14.2` (a 1.9 GHz tone from the
+operating point for 150 ns, the whole LNA around the extracted core at ff_cold). A 1.9 GHz blocker is
+the nearest strong out-of-band signal, and the drain tanks, tuned to 2.44 GHz with a loaded Q near 0.7,
+pass it with little loss; at 5 GHz the same level moves the pair's V_DS only to 1.69 V (the same bench,
+run on the design before its last bias change).
+
+## Layout
+
+`lna_core` is drawn in 2780 um^2 (its bounding box, from `signoff run signoff/lna_core.toml`). The pair is
+placed in common centroid with the replica's two halves at the centroid, and C_N+ and C_N- each in two
+halves in a cross-placed quad beside the array, with mirrored cross wires. Every finger group ends in
+dummy fingers, so every active finger sees the same diffusion edges. The other five cells are not
+drawn yet.
+
 ## Electrical characteristics
 
 The tables in this section are written by `scripts/datasheet.tcl`, which `make datasheet` runs. The

@@ -154,6 +154,43 @@ inside the band. A missing vector, a NaN, a run too short, a final current of ze
 that never settles, or a failed measure prints Error and quits with exit code 1 before any figure is
 printed.
 
+### Settled supply current: `benches/iddmeas.ctl`
+
+Your deck runs a transient that ends at least 1 us after its supply ramp, then sets `im_idd` (the
+supply current drawn by the IP, A, on the time points) and `im_tramp` (the ramp's end, s) in that plot
+and sources the file. It takes the trapezoid mean of `im_idd` over each half of the last microsecond and
+prints `idd_ma`, the mean of the two halves in mA. The halves must agree within 0.5 % of the current (of 1 uA for a
+current below that), so a current still moving is never read as settled. A missing vector, a NaN, a
+run that ends less than 1 us after the ramp, an empty half, a current that moves, or a current of zero
+or less prints Error and quits with exit code 1. `benches/idd.sp` runs the whole LNA for 5 us after a
+1 us ramp, and the project's row `idd_spread` reads it over thirty mismatch samples at tt.
+
+### Loop gain: `benches/loopmeas.ctl`
+
+It gives the loop gain T of a loop broken at a zero-valued source by Middlebrook's double injection,
+from two AC sweeps over the same frequencies. In the plot named by `loopmeas_v` (the voltage injected in
+series, by the source's `acmag`) set `lm_vx` and `lm_vy`, the voltages on the load side and on the
+driving side of the break. In the plot named by `loopmeas_i` (a unit current injected into the load side)
+set `lm_ix` and `lm_iy`, the currents into the load and into the driver. With T_v = -lm_vy/lm_vx and
+T_i = -lm_iy/lm_ix it takes T = (T_v T_i - 1)/(T_v + T_i + 2) and prints `t0_db` (|T| at the sweep's
+first point), `ugf_mhz` (where |T| falls through unity, interpolated in log frequency and log gain) and
+`pm_deg` (180 degrees plus the phase of T there). The loop must be negative feedback above unity at the
+sweep's start and cross unity once; otherwise, or with a missing vector, unequal sweeps, a NaN, an
+infinity or a zero, it prints Error and quits with exit code 1. `benches/loop.sp` breaks the replica loop
+at `Vrep_probe` in `spice/lna.spice`, between the follower's output VREPF and VREP, and sweeps 1 kHz to
+10 GHz.
+
+### Device voltages: `benches/stressmeas.ctl`
+
+Your deck runs a transient, then sets `st_t0` (the start of the window, s), `st_vdsp` and `st_vdsn` (the
+pair's drain-source voltages) and, for each name in the list variable `st_devices`, the vectors
+`st_vgs_NAME` and `st_vds_NAME`. It prints one line a device with its largest |V_GS| and |V_DS| after
+`st_t0`, the device that holds each largest value, and the figures `vds_pair_max_v`, `bias_vgs_max_v`
+and `bias_vds_max_v`. A missing or garbled vector, an empty device list or a window outside the run
+prints Error and quits with exit code 1. `benches/blocker.sp` drives a differential blocker of `pbl_dbm`
+available at `fbl` (1.9 GHz) from the operating point for 150 ns and lists every device of `lna_bias`
+and the replica.
+
 ### Neutralization residual: `benches/neut.ctl`
 
 `benches/neut.sp` and `benches/core_neut.sp` source it after their fixture's operating point. You name
@@ -188,12 +225,15 @@ tclsh rfmeas.tcl FILE ?FREQ? ?COUNT?
 ```
 
 `FILE` is a `noise1` plot from `.noise` with `pts_per_summary`, written by `wrdata` with `wr_vecnames`
-and `wr_singlescale`. The script prints the `COUNT` (5) devices of most output noise at `FREQ`
-(2.44e9 Hz), each with what it adds to F: (onoise_device / onoise_spectrum)^2 (F - 1), with F - 1 as
-`rfmeas.ctl` has it, and the device's largest noise source. A kit resistor's `rbody` and `rhead` count as
-one device. No line it prints is `name = number`, so none is taken for a figure. Bad input (a file it
-cannot read, a NaN, no point within 0.1 % of `FREQ`, among others) prints a line starting with
-`Error: rfmeas.tcl:` and exits with code 1. `benches/noise.sp` calls it so:
+and `wr_singlescale`. The script sums the devices' output noise powers at `FREQ` (2.44e9 Hz) by block
+of the LNA (the pair, whose extracted core gives each finger an instance of its own, each inductor pair,
+R_g, R_s, R_D, R_CM, R_B, the followers, the sinks, the reference), then prints the `COUNT` (5) blocks of
+most output noise, each with what it adds to F: (onoise_block / onoise_spectrum)^2 (F - 1), with F - 1
+as `rfmeas.ctl` has it, and the block's largest noise source. A line `noise by block:` gives every
+block's share of the output noise. A kit resistor's `rbody` and `rhead` count as one device, and a
+device that no rule names is a block of its own. No line it prints is `name = number`, so none is taken
+for a figure. Bad input (a file it cannot read, a NaN, no point within 0.1 % of `FREQ`, among others)
+prints a line starting with `Error: rfmeas.tcl:` and exits with code 1. `benches/noise.sp` calls it so:
 
 ```
 setplot noise1
@@ -259,7 +299,10 @@ time on this machine (8 cores, 3 other workers):
 | `tran` before this two-part run (one fixed 10 ps step) | the same | about 256,000 | - | 786 s |
 | `startup`, 1 us ramp | `signoff/lna.toml`, extracted core | 1,254 | 3.5 s | 16 s for both ramps |
 | `startup`, 100 us ramp | the same | 3,216 | 6.9 s | (above) |
-| `model` (six tones, 4,975 points each) | `signoff/lna.toml`, extracted core | 29,850 | 86.9 s | 91 s |
+| `model` (six tones, about 2,540 points each: a coarse step through the 15 ns of settling, 5 ps after) | `signoff/lna.toml`, extracted core | 15,241 | 69.4 s | 75 s |
+| `model` before the coarse settling (4,975 points a tone at 5 ps) | the same | 29,850 | 86.9 s alone, 127.7 s beside another run | 91 s |
+| `idd` (1 us ramp, 5 us) | `signoff/lna.toml`, extracted core | 291 | 1.1 s | 7 s |
+| `blocker` (150 ns at 10 ps, ff_cold) | `signoff/lna.toml`, extracted core | 15,008 | 63 to 89 s | 77 s a level |
 | `two_tone` (seven levels, 10,008 points each) | `signoff/sweeps/iip3.toml`, extracted core | 70,056 | 153 s | 160 s |
 | `curves_startup` | `signoff/sweeps/datasheet.toml`, extracted core | 454 | 1.7 s | 7 s |
 | `cm_kick` | `signoff/sweeps/design.toml`, schematics | 15,020 | 2.1 s | 4 s with `replica_ratio` |
@@ -267,8 +310,12 @@ time on this machine (8 cores, 3 other workers):
 
 Commands: `signoff sim -j 1 CONFIG BENCH --corner tt --samples 0 --out build/steps/NAME`, the time
 points and analysis time from the bench's `run.log` (the characteriser's `model.log`); the old `tran`
-from the same command on the previous revision. `two_tone` and the characteriser run their tones from
-the operating point with the tone on throughout, so their whole runs are signal and keep a fixed step.
+from the same command on the previous revision. `two_tone` runs its tones from the operating point
+with the tones on throughout and keeps a fixed step. The characteriser's tones settle for 15 ns at the
+step that ngspice's error control chooses (through `benches/twopart.ctl`) and take the fixed 5 ps step
+from 1 ns before the fit window; against the fixed step throughout, its IIP3 moved from -3.113 to
+-3.195 dBm at tt and from -7.979 to -7.985 dBm at ss_cold, and its gain error stayed under 0.01 dB
+(`signoff sim signoff/lna.toml model --corner CORNER --samples 0 -j 1`).
 
 ## The model's characteriser: `scripts/characterise.tcl`
 

@@ -1,16 +1,16 @@
 # Neutralization of the extracted core
 
-Written by make neut-centre from sweeps/core.toml (the core_neut bench on the extracted lna_core); do not edit.
+Written by make neut-centre from signoff/sweeps/core.toml (the core_neut bench on the extracted lna_core); do not edit.
 
 
 | figure (tt; extracted netlists) | value |
 |---|---|
 | core_neut.vgate_v | 0.71207 |
 | core_neut.ipair_ma | 4.21 |
-| core_neut.cgd_eff_ff | 89.058 |
-| core_neut.cn_eff_ff | 88.472 |
-| core_neut.residual_ff | 0.58683 |
-| core_neut.residual_pct | 0.65892 |
+| core_neut.cgd_eff_ff | 89.504 |
+| core_neut.cn_eff_ff | 88.888 |
+| core_neut.residual_ff | 0.61601 |
+| core_neut.residual_pct | 0.68824 |
 
 results.tcl exit status at tt: 0
 
@@ -19,10 +19,10 @@ results.tcl exit status at tt: 0
 |---|---|
 | core_neut.vgate_v | 0.72403 |
 | core_neut.ipair_ma | 4.2135 |
-| core_neut.cgd_eff_ff | 86.355 |
-| core_neut.cn_eff_ff | 100.96 |
-| core_neut.residual_ff | -14.608 |
-| core_neut.residual_pct | -16.916 |
+| core_neut.cgd_eff_ff | 86.801 |
+| core_neut.cn_eff_ff | 102.41 |
+| core_neut.residual_ff | -15.607 |
+| core_neut.residual_pct | -17.98 |
 
 results.tcl exit status at ss_hot: 0
 
@@ -31,10 +31,10 @@ results.tcl exit status at ss_hot: 0
 |---|---|
 | core_neut.vgate_v | 0.79104 |
 | core_neut.ipair_ma | 4.1888 |
-| core_neut.cgd_eff_ff | 86.483 |
-| core_neut.cn_eff_ff | 100.96 |
-| core_neut.residual_ff | -14.481 |
-| core_neut.residual_pct | -16.744 |
+| core_neut.cgd_eff_ff | 86.929 |
+| core_neut.cn_eff_ff | 102.41 |
+| core_neut.residual_ff | -15.48 |
+| core_neut.residual_pct | -17.807 |
 
 results.tcl exit status at ss_cold: 0
 
@@ -43,10 +43,10 @@ results.tcl exit status at ss_cold: 0
 |---|---|
 | core_neut.vgate_v | 0.70732 |
 | core_neut.ipair_ma | 4.208 |
-| core_neut.cgd_eff_ff | 91.953 |
-| core_neut.cn_eff_ff | 76.994 |
-| core_neut.residual_ff | 14.959 |
-| core_neut.residual_pct | 16.268 |
+| core_neut.cgd_eff_ff | 92.399 |
+| core_neut.cn_eff_ff | 76.64 |
+| core_neut.residual_ff | 15.759 |
+| core_neut.residual_pct | 17.056 |
 
 results.tcl exit status at ff_cold: 0
 
@@ -55,10 +55,10 @@ results.tcl exit status at ff_cold: 0
 |---|---|
 | core_neut.vgate_v | 0.71207 |
 | core_neut.ipair_ma | 4.21 |
-| core_neut.cgd_eff_ff | 89.058 |
-| core_neut.cn_eff_ff | 76.994 |
-| core_neut.residual_ff | 12.064 |
-| core_neut.residual_pct | 13.546 |
+| core_neut.cgd_eff_ff | 89.504 |
+| core_neut.cn_eff_ff | 76.64 |
+| core_neut.residual_ff | 12.864 |
+| core_neut.residual_pct | 14.373 |
 
 results.tcl exit status at tt_mim_low: 0
 
@@ -67,9 +67,9 @@ results.tcl exit status at tt_mim_low: 0
 |---|---|
 | core_neut.vgate_v | 0.71207 |
 | core_neut.ipair_ma | 4.21 |
-| core_neut.cgd_eff_ff | 89.058 |
-| core_neut.cn_eff_ff | 100.96 |
-| core_neut.residual_ff | -11.905 |
-| core_neut.residual_pct | -13.367 |
+| core_neut.cgd_eff_ff | 89.504 |
+| core_neut.cn_eff_ff | 102.41 |
+| core_neut.residual_ff | -12.904 |
+| core_neut.residual_pct | -14.417 |
 
 results.tcl exit status at tt_mim_high: 0
