@@ -5,6 +5,8 @@ set usage {usage: tclsh scripts/datasheet.tcl ?--reuse?
        tclsh scripts/datasheet.tcl --crosscheck-only FILE CORNER
        tclsh scripts/datasheet.tcl --sweep-only FILE}
 
+package require csv
+
 set root [file dirname [file dirname [file normalize [info script]]]]
 set number {[-+]?(?:[0-9]+(?:\.[0-9]*)?|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 
@@ -172,16 +174,21 @@ proc read_values {run} {
     set n 1
     foreach line [lrange $lines 1 end] {
         incr n
-        set fields [split $line ","]
+        # a place with a comma (a statistic over samples) comes quoted
+        if {[catch {csv::split $line} fields]} { fail "$path line $n: unparsed line '$line'" }
         if {[llength $fields] != 5} { fail "$path line $n: [llength $fields] fields in '$line', expected 5" }
         lassign $fields row where value unit netlist
         if {![regexp {^\w+$} $row]} { fail "$path line $n: row name '$row'" }
-        if {![regexp {^(\w+)(?: sample ([0-9]+))?((?: [A-Za-z_]\w*=[^ =]+)*)$} $where -> corner sample condition]} {
+        set statistic ""
+        if {[regexp {^(\w+), (\w+ of [0-9]+ samples)$} $where -> corner statistic]} {
+            set sample ""
+            set condition ""
+        } elseif {![regexp {^(\w+)(?: sample ([0-9]+))?((?: [A-Za-z_]\w*=[^ =]+)*)$} $where -> corner sample condition]} {
             fail "$path line $n: unparsed place '$where'"
         }
         if {![finite $value]} { fail "$path line $n: value '$value' of $row is not a finite number" }
         if {$netlist ni {schematic layout}} { fail "$path line $n: netlist '$netlist', expected schematic or layout" }
-        dict lappend values $row [list $corner $sample [string trim $condition] $value $unit $netlist]
+        dict lappend values $row [list $corner $sample [string trim $condition] $value $unit $netlist $statistic]
     }
     return $values
 }
@@ -254,6 +261,20 @@ proc characteristics {run config} {
             }
             continue
         }
+        # a row judged on a statistic holds the band about the mean that it spans, low end and high end
+        set statistics [lsort -unique [lmap entry [dict get $values $name] { lindex $entry 6 }]]
+        if {[llength $statistics] > 1 || [lindex $statistics 0] ne ""} {
+            set entries [dict get $values $name]
+            if {[llength $statistics] != 1 || [llength $entries] != 2} {
+                fail "$run/spec/values.csv: row $name has [llength $entries] values of statistics '$statistics', expected the two ends of one"
+            }
+            lassign [lsort -real [lmap entry $entries { lindex $entry 3 }]] low high
+            set corner [lindex $entries 0 0]
+            set from [expr {$view eq "extracted" ? "extracted core" : "schematic"}]
+            append text "| $name | $about | [number_text $low] | [number_text [expr {($low + $high) / 2.0}]] (mean) | [number_text $high] | $unit | $limit | $corner, [lindex $statistics 0] | $from |\n"
+            continue
+        }
+
         # one line per condition (a swept parameter), in the order of the file
         set conditions {}
         foreach entry [dict get $values $name] {

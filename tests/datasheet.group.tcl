@@ -122,6 +122,22 @@ group datasheet {
         check {[llength [label_differences [concat $expected [lrange $expected 0 0]] $expected]] == 1} "a repeated row was not caught"
     }
 
+    test table_statistic {
+        # a row judged on mean plus three sigma gives the two ends of the band, quoted places with a comma,
+        # in either order; a third value or a garbled quote fails
+        foreach {name ends} {high_first {6.9 5.9} low_first {5.9 6.9}} {
+            set text [known_values]
+            foreach end $ends { append text "idd_spread,\"tt, 3sigma of 30 samples\",$end,mA,schematic\n" }
+            set r [datasheet --table-only [scratch_run statistic_$name $text]]
+            set about "settled supply current after a supply ramp, mean plus three sigma over thirty mismatch samples (13 mW at 1.8 V)"
+            prints $r [list "| idd_spread | $about | 5.9 | 6.4 (mean) | 6.9 | mA | at most 7.22 (3sigma) | tt, 3sigma of 30 samples | extracted core |"]
+        }
+        set text [known_values]
+        foreach end {5.9 6.4 6.9} { append text "idd_spread,\"tt, 3sigma of 30 samples\",$end,mA,schematic\n" }
+        refused [datasheet --table-only [scratch_run statistic_three $text]] 1 {row idd_spread has 3 values}
+        refused [datasheet --table-only [scratch_run statistic_quote "[known_values]idd_spread,\"tt, 3sigma,6.9,mA,schematic\n"]] 1 {6 fields in}
+    }
+
     test table_views {
         # the same values from a run with the core's schematic, and from one that names no core
         set run [scratch_run schematic_run [known_values] lna_core.schematic.spice]

@@ -28,6 +28,7 @@ core.
       C_N+ DP -> GN  |                         |  C_N- DN -> GP               lna_core
  RFIN_P - Cblk+ - Lg+ - R_g - GP -| M1     M2 |- GN - R_g - Lg- - Cblk- - RFIN_N
           lna_match   ind_q10     | SP     SN |        ind_q10   lna_match
+                                 R_s         R_s      drawn source path
                                  Ls+         Ls-      ind_q10   (lna_core is drawn)
                                   |           |
                                  VSS         VSS
@@ -122,7 +123,7 @@ corner, including the supply current and the DC level of RFOUT_P and RFOUT_N.
 
 <!-- begin: written by scripts/datasheet.tcl -->
 Written by `make datasheet` (scripts/datasheet.tcl) from `signoff run signoff/lna.toml`, whose
-verdict was SIGNOFF PASS, and from `signoff sim sweeps/datasheet.toml` (benches curves_rf and
+verdict was SIGNOFF OPEN, and from `signoff sim signoff/sweeps/datasheet.toml` (benches curves_rf and
 curves_startup). Do not edit it by hand. The min and max columns are over every corner and mismatch
 sample that the row is judged at, and name the place of each. "extracted core" means the whole LNA
 simulated around the extracted layout of lna_core, with the other five cells from their schematics.
@@ -131,33 +132,42 @@ simulated around the extracted layout of lna_core, with the other five cells fro
 
 | row | conditions | min | typ (tt) | max | unit | limit | judged at | from |
 |---|---|---|---|---|---|---|---|---|
-| gain | voltage gain, input pins to mixer load (150 fF per side), differential, at 2.44 GHz | 18.53 (ff_cold) | 19.93 | 21.47 (ss_hot) | dB | at least 11 | 4 corners | extracted core |
-| nf | noise figure from .noise on the linearized circuit, worst point of 2.40 to 2.48 GHz | 2.001 (ff_cold) | 2.895 | 3.935 (ss_hot) | dB | at most 4.5 | 4 corners | extracted core |
-| s11 | differential S11, 100 ohm reference, mixer load in place, worst point of 2.40 to 2.48 GHz | -17.68 (ff_cold) | -16.35 | -12.6 (ss_hot) | dB | at most -8 | 4 corners | extracted core |
-| mu | differential stability factor mu, least value from 10 MHz to 20 GHz, every corner and mismatch sample | 1.377 (ss_hot, sample 6) | 1.473 (mean of 10 samples) | 1.612 (ff_cold, sample 1) |  | at least 1 | 4 corners, 10 samples | extracted core |
-| mu_cm | common-mode stability factor mu, least value from 10 MHz to 20 GHz, every corner and mismatch sample | 1.403 (ss_hot, sample 6) | 1.505 (mean of 10 samples) | 1.655 (ff_cold, sample 1) |  | at least 1 | 4 corners, 10 samples | extracted core |
-| s12 | differential S12 at 2.44 GHz, 100 ohm references, every corner with mismatch | -53.69 (tt, sample 4) | -53.51 (mean of 10 samples) | -47.08 (ss_hot, sample 7) | dB | at most -25 | 4 corners, 10 samples | extracted core |
-| iip3 | input third-order intercept, two-tone run of the complex-envelope model fitted at this corner | -7.347 (ss_cold) | -2.661 | -1.109 (ff_cold) | dBm | at least -12 | 4 corners | model |
-| power | supply power after start-up, from a transient, transistors | 12.45 (tt) | 12.45 | 12.45 (tt) | mW | at most 13 | tt | extracted core |
-| function_tt | 2.44 GHz tone gain, input pins to mixer load, transient after a supply ramp, typical corner | 19.92 (tt) | 19.92 | 19.92 (tt) | dB | at least 11 | tt | extracted core |
-| function | 2.44 GHz tone gain, input pins to mixer load, transient after a supply ramp, every corner | 18.52 (ff_cold) | 19.92 | 21.45 (ss_hot) | dB | at least 11 | 4 corners | extracted core |
-| startup_time (tramp=1u) | time from the end of the supply ramp until the supply current stays within 2% of its final value | 0.1324 (ff_cold) | 0.6351 | 0.8282 (ss_hot) | us | at most 10 | 4 corners | extracted core |
+| gain | voltage gain, input pins to mixer load (150 fF per side), differential, at 2.44 GHz | 18.27 (ff_cold) | 19.58 | 21.12 (ss_cold) | dB | at least 11 | 4 corners | extracted core |
+| nf | noise figure from .noise on the linearized circuit, worst point of 2.40 to 2.48 GHz | 2.092 (ff_cold) | 3.06 | 4.178 (ss_hot) | dB | at most 4.5 | 4 corners | extracted core |
+| s11 | differential S11, 100 ohm reference, mixer load in place, worst point of 2.40 to 2.48 GHz | -17.24 (ff_cold) | -15.65 | -12.12 (ss_cold) | dB | at most -8 | 4 corners | extracted core |
+| mu | differential stability factor mu, least value from 10 MHz to 20 GHz, every corner and mismatch sample | 1.37 (ss_hot, sample 3) | 1.46 (mean of 10 samples) | 1.598 (ff_cold, sample 5) |  | at least 1 | 4 corners, 10 samples | extracted core |
+| mu_cm | common-mode stability factor mu, least value from 10 MHz to 20 GHz, every corner and mismatch sample | 1.394 (ss_hot, sample 3) | 1.49 (mean of 10 samples) | 1.641 (ff_cold, sample 5) |  | at least 1 | 4 corners, 10 samples | extracted core |
+| s12 | differential S12 at 2.44 GHz, 100 ohm references, every corner with mismatch | -53.07 (tt, sample 9) | -53.01 (mean of 10 samples) | -46.13 (ss_hot, sample 8) | dB | at most -25 | 4 corners, 10 samples | extracted core |
+| iip3 | input third-order intercept, two-tone run of the complex-envelope model fitted at this corner | -7.985 (ss_cold) | -3.195 | -1.466 (ff_cold) | dBm | at least -12 | 4 corners | model |
+| power | supply power after start-up, from a transient, transistors | 11.54 (tt) | 11.54 | 11.54 (tt) | mW | at most 13 | tt | extracted core |
+| function_tt | 2.44 GHz tone gain, input pins to mixer load, transient after a supply ramp, typical corner | 19.57 (tt) | 19.57 | 19.57 (tt) | dB | at least 11 | tt | extracted core |
+| function | 2.44 GHz tone gain, input pins to mixer load, transient after a supply ramp, every corner | 18.26 (ff_cold) | 19.57 | 21.09 (ss_cold) | dB | at least 11 | 4 corners | extracted core |
+| startup_time (tramp=1u) | time from the end of the supply ramp until the supply current stays within 2% of its final value | 0.3925 (ff_cold) | 0.5948 | 1.243 (ss_cold) | us | at most 10 | 4 corners | extracted core |
 | startup_time (tramp=100u) | time from the end of the supply ramp until the supply current stays within 2% of its final value | 0 (tt) | 0 | 0 (tt) | us | at most 10 | 4 corners | extracted core |
-| startup_current (tramp=1u) | supply current after the ramp: the self-biased reference has left its zero-current state | 4.638 (ss_cold) | 6.906 | 7.591 (ff_cold) | mA | at least 1 | 4 corners | extracted core |
-| startup_current (tramp=100u) | supply current after the ramp: the self-biased reference has left its zero-current state | 4.638 (ss_cold) | 6.906 | 7.591 (ff_cold) | mA | at least 1 | 4 corners | extracted core |
-| model_gain | magnitude of the model's gain error against the transistor AC gain at 2.44 GHz, same corner | 0.0033 (ff_cold) | 0.0062 | 0.0128 (ss_cold) | dB | at most 0.5 | 4 corners | model |
-| nf_stretch | noise figure, typical corner, 2.40 to 2.48 GHz | 2.895 (tt) | 2.895 | 2.895 (tt) | dB | at most 3.0 (stretch goal) | tt | extracted core |
-| iip3_stretch | input third-order intercept, model, every corner | -7.347 (ss_cold) | -2.661 | -1.109 (ff_cold) | dBm | at least -8 (stretch goal) | 4 corners | model |
-| neut_residual | neutralization residual (Cgd_eff - C_N) / Cgd_eff of the pair at 2.44 GHz, every corner and mismatch sample; negative is over-neutralized | -19.15 (ss_cold, sample 7) | 2.528 (mean of 10 samples) | 19.57 (ff_cold, sample 2) | % | at least -25, at most 25 | 4 corners, 10 samples | extracted core |
+| startup_current (tramp=1u) | supply current after the ramp: the self-biased reference has left its zero-current state | 4.302 (ss_cold) | 6.4 | 7.02 (ff_cold) | mA | at least 1 | 4 corners | extracted core |
+| startup_current (tramp=100u) | supply current after the ramp: the self-biased reference has left its zero-current state | 4.302 (ss_cold) | 6.4 | 7.02 (ff_cold) | mA | at least 1 | 4 corners | extracted core |
+| model_gain | magnitude of the model's gain error against the transistor AC gain at 2.44 GHz, same corner | 0.0028 (ss_hot) | 0.0046 | 0.0048 (ss_cold) | dB | at most 0.5 | 4 corners | model |
+| nf_stretch | noise figure, typical corner, 2.40 to 2.48 GHz | 3.06 (tt) | 3.06 | 3.06 (tt) | dB | at most 3.0 (stretch goal) | tt | extracted core |
+| iip3_stretch | input third-order intercept, model, every corner | -7.985 (ss_cold) | -3.195 | -1.466 (ff_cold) | dBm | at least -8 (stretch goal) | 4 corners | model |
+| logic_failures | failed checks of the self-checking bench of lna_ctrl around the LNA model | pending | pending | pending |  | at most 0 | - | - |
+| logic_reset | output bits of lna_ctrl that are unknown after reset, Icarus | pending | pending | pending |  | at most 0 | - | - |
+| flow_violations | routing, DRC and antenna violations of lna_ctrl after the stock OpenROAD flow | pending | pending | pending |  | at most 0 | - | - |
+| setup_slack_slow | worst setup slack of lna_ctrl at the slow corner, 50 MHz, 5 % derate, routed | pending | pending | pending | ns | at least 0 | - | - |
+| hold_slack_slow | worst hold slack of lna_ctrl at the slow corner, 5 % derate, routed | pending | pending | pending | ns | at least 0 | - | - |
+| setup_slack_fast | worst setup slack of lna_ctrl at the fast corner, 50 MHz, 5 % derate, routed | pending | pending | pending | ns | at least 0 | - | - |
+| hold_slack_fast | worst hold slack of lna_ctrl at the fast corner, 5 % derate, routed | pending | pending | pending | ns | at least 0 | - | - |
+| neut_residual | neutralization residual (Cgd_eff - C_N) / Cgd_eff of the pair at 2.44 GHz, every corner and mismatch sample; negative is over-neutralized | -21.49 (ss_cold, sample 8) | 2.164 (mean of 10 samples) | 20.01 (ff_cold, sample 7) | % | at least -25, at most 25 | 4 corners, 10 samples | extracted core |
+| replica_loop_pm | phase margin of the replica loop (DREP, follower, VREP, replica gate), Middlebrook's double injection at the replica's gate line, every corner | 60.57 (ss_hot) | 60.61 | 61.48 (ss_cold) | deg | at least 45 | 4 corners | extracted core |
+| idd_spread | settled supply current after a supply ramp, mean plus three sigma over thirty mismatch samples (13 mW at 1.8 V) | 5.917 | 6.419 (mean) | 6.921 | mA | at most 7.22 (3sigma) | tt, 3sigma of 30 samples | extracted core |
 
 ### Figures of the curve runs (extracted core)
 
 | corner | supply current (mA) | RFOUT DC level (V) | peak gain (dB) at (GHz) | gain at 2.44 GHz (dB) | NF at 2.44 GHz (dB) | NF max 2.40-2.48 GHz (dB) | S11 min (dB) at (GHz) | mu min | mu_cm min |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 6.906 | 0.6579 | 19.93 at 2.44 | 19.93 | 2.839 | 2.895 | -20.54 at 2.512 | 1.475 | 1.506 |
-| ss_hot | 6.257 | 0.4548 | 21.47 at 2.45 | 21.47 | 3.837 | 3.935 | -13.34 at 2.483 | 1.387 | 1.414 |
-| ss_cold | 4.638 | 0.5276 | 21.37 at 2.46 | 21.36 | 2.621 | 2.692 | -13.63 at 2.483 | 1.42 | 1.447 |
-| ff_cold | 7.591 | 0.8762 | 18.54 at 2.41 | 18.53 | 1.973 | 2.001 | -36.33 at 2.541 | 1.597 | 1.639 |
+| tt | 6.4 | 0.6883 | 19.58 at 2.44 | 19.58 | 2.999 | 3.06 | -19.7 at 2.541 | 1.462 | 1.493 |
+| ss_hot | 5.806 | 0.4857 | 21.06 at 2.44 | 21.06 | 4.073 | 4.178 | -12.98 at 2.483 | 1.376 | 1.401 |
+| ss_cold | 4.302 | 0.5491 | 21.12 at 2.45 | 21.12 | 2.758 | 2.834 | -12.96 at 2.483 | 1.407 | 1.433 |
+| ff_cold | 7.02 | 0.9055 | 18.29 at 2.41 | 18.27 | 2.062 | 2.092 | -41.48 at 2.57 | 1.585 | 1.627 |
 
 The supply current and the DC level are those of the operating point.
 
@@ -165,8 +175,8 @@ The supply current and the DC level are those of the operating point.
 
 | corner | settling time after the ramp (us) | final supply current (mA) |
 |---|---|---|
-| tt | 0.6351 | 6.906 |
-| ss_cold | 0.5637 | 4.638 |
+| tt | 0.5948 | 6.4 |
+| ss_cold | 1.243 | 4.302 |
 
 ### Two-tone plots
 
@@ -294,7 +304,7 @@ model's own bench). The model holds no memory, so it has no bandwidth: keep the 
 2.40 to 2.48 GHz band. Its compression is a cubic, which follows the transistors up to about 20 dB
 under the IIP3. Above that their higher orders add to the products (the two-tone plots above).
 
-The model's gain agrees with the transistors' `.ac` gain within 0.013 dB at every corner (row
+The model's gain agrees with the transistors' `.ac` gain within 0.005 dB at every corner (row
 `model_gain` above). Its IIP3 comes from a single-tone fit. The transistors' own two-tone run
-(`make iip3-cross-check`, tones at 2.44 and 2.46 GHz, -55 dBm each) gives -3.15 dBm at tt and -7.22 dBm
-at ss_cold, where the model gives -2.66 and -7.35 dBm.
+(`make iip3-cross-check`, tones at 2.44 and 2.46 GHz, -55 dBm each) gives -3.51 dBm at tt and -7.71 dBm
+at ss_cold, where the model gives -3.20 and -7.99 dBm (`signoff run signoff/lna.toml`).

@@ -319,3 +319,19 @@ block before ranking, and prints every block's share. The five largest blocks, w
 | sinks | 0.062 | 0.094 |
 
 R_g follows with 5.1 % of the output noise at tt and 3.9 % at ss_hot, then Ls, Ld and R_B.
+
+## The sink fault no longer applied (`signoff run signoff/lna.toml`, faults)
+
+Once `lna_buf` was redrawn with wires and its sink trimmed to 47 fingers, the fault
+`tests/faults/follower_sink_quarter.patch` no longer applied, and the run ended SIGNOFF FAIL with the
+fault check in error rather than a row missed. The patch now enters the redrawn sink at 12 of its 47
+fingers; the fault is caught at every corner, the model's IIP3 reading -17.78 dBm at ss_cold.
+
+## Design sweeps lost their devices after the core's split (`make review`)
+
+`neut_sweep` and `s12_sweep` altered C_N by the instance names `xc1` and `xc2`, and `replica_ratio`
+read the currents of `xm1` and `xmr`. Once the core's groups and C_N's halves became instances of their
+own, ngspice stopped on the missing names and `make review` recorded no figures for them. The sweeps now
+alter all four C_N halves and sum the pair's four groups and the replica's two halves. The schematic's
+pair now also carries R_s that the replica does not, and I_pair/(N I_rep) reads 0.961 at 1.8 V
+against 0.963 before.

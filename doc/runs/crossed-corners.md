@@ -2,63 +2,74 @@
 
 Written by `make crossed-corners` on the extracted core (the whole LNA around lna_core as extracted from its layout, capacitance only); do not edit.
 
-Run of 2026-12-19 23:53 UTC on the work tree at `5502bf6`: the shortest bench of each block at the crossings of the specification's ranges that the locked corners leave out, each value nominal (no mismatch samples). A cell reads value and met, or MISSED.
+Run of 2026-12-20 17:51 UTC on the work tree at `300f92e-dirty`: the shortest bench of each block at the crossings of the specification's ranges that the locked corners leave out, each value nominal (no mismatch samples). The values come from each run's spec/values.csv, the rows and limits from its report.json. A cell reads value and met, or MISSED.
 
-## sweeps/crossed.toml
+## signoff/sweeps/crossed.toml
 
-`signoff run sweeps/crossed.toml` exited 0 after 556 s; its folder is build/signoff/crossed.
+`signoff run signoff/sweeps/crossed.toml` exited 0 after 291 s.
 Its first line: `signoff 1.6c: crossed (models, sky130); logs in build/signoff/crossed`
+Its folder: build/signoff/crossed.
+
+Each row's worst value, the least margin to its limit:
+
+| row | limit | unit | worst | where | status |
+|---|---|---|---|---|---|
+| gain | at least 11 | dB | 17.52474 | ss_hot_rc_low | met |
+| nf | at most 4.5 | dB | 3.68313761 | ss_hot_rc_low | met |
+| s11 | at most -8 | dB | -11.62143188 | ss_cold_hv | met |
+| mu | at least 1 |  | 1.4339447332 | ff_hot_rc_high | met |
+| mu_cm | at least 1 |  | 1.4629798429 | ff_hot_rc_high | met |
+| s12 | at most -25 | dB | -47.12033538 | ss_cold_hv | met |
+| iip3 | at least -12 | dBm | -7.8562 | ss_cold_hv | met |
+| startup_time | at most 10 | us | 1.41123 | ss_cold_rc_low tramp=1u | met |
+| startup_current | at least 1 | mA | 5.0681 | ss_cold_hv tramp=1u | met |
+| model_gain | at most 0.5 | dB | 0.0102 | ss_cold_hv | met |
+
+Every value, by corner:
 
 | row | limit | unit | ss_cold_hv | ff_hot_lv | sf_tt | fs_tt | ss_cold_rc_low | ss_hot_rc_low | ff_cold_rc_high | ff_hot_rc_high |
 |---|---|---|---|---|---|---|---|---|---|---|
-| gain | at least 11 | dB | 22.16126 met | 17.95001 met | 20.10607 met | 19.73405 met | 17.90237 met | 17.99099 met | 22.01668 met | 21.70821 met |
-| nf | at most 4.5 | dB | 2.3943873359 met | 3.3428463346 met | 2.8619013979 met | 2.931146451 met | 2.3638863536 met | 3.4588571013 met | 2.21077934 met | 3.4162512302 met |
-| s11 | at most -8 | dB | -12.29147683 met | -19.52877169 met | -16.11254009 met | -16.5713521 met | -16.48053864 met | -16.62858483 met | -14.11459687 met | -14.50157689 met |
-| mu | at least 1 |  | 1.450521862 met | 1.5141211134 met | 1.490920193 met | 1.4621489358 met | 1.5039275369 met | 1.4602854939 met | 1.4945799569 met | 1.4497281881 met |
-| mu_cm | at least 1 |  | 1.4795346211 met | 1.5496566657 met | 1.519903523 met | 1.4944181214 met | 1.5373091285 met | 1.4940595317 met | 1.5262678848 met | 1.4786537616 met |
-| s12 | at most -25 | dB | -48.08306497 met | -49.83884632 met | -53.35727056 met | -53.69429798 met | -53.29514171 met | -52.27090749 met | -50.77137622 met | -49.79871314 met |
-| iip3 | at least -12 | dBm | -7.1528 met | 0.1924 met | -2.3866 met | -2.8736 met | -1.343 met | -1.5042 met | -7.1086 met | -4.5965 met |
-| startup_time tramp=1u | at most 10 | us | 0.363444 met | 0.707965 met | 0.411021 met | 0.611253 met | 0.371318 met | 0.729568 met | 0.387825 met | 0.581139 met |
+| gain | at least 11 | dB | 21.94611 met | 17.57056 met | 19.83192 met | 19.31663 met | 17.53548 met | 17.52474 met | 21.90392 met | 21.45787 met |
+| nf | at most 4.5 | dB | 2.5118162208 met | 3.5473761838 met | 3.0139722548 met | 3.1085376123 met | 2.4894743548 met | 3.68313761 met | 2.3110551093 met | 3.613898852 met |
+| s11 | at most -8 | dB | -11.62143188 met | -18.77430227 met | -15.47737503 met | -15.81390452 met | -15.87361437 met | -15.99527495 met | -13.23030601 met | -13.77253362 met |
+| mu | at least 1 |  | 1.4366945931 met | 1.5030705106 met | 1.476079529 met | 1.4505554802 met | 1.4941184461 met | 1.4542945441 met | 1.477853935 met | 1.4339447332 met |
+| mu_cm | at least 1 |  | 1.4649628055 met | 1.5381297879 met | 1.5059390687 met | 1.4811992388 met | 1.5268854435 met | 1.4856763195 met | 1.5101283914 met | 1.4629798429 met |
+| s12 | at most -25 | dB | -47.12033538 met | -49.33044927 met | -52.91811256 met | -53.14076631 met | -52.6085773 met | -51.63649703 met | -49.67702372 met | -48.93834352 met |
+| iip3 | at least -12 | dBm | -7.8562 met | 0.1613 met | -2.9595 met | -3.4068 met | -1.7325 met | -0.9269 met | -7.851 met | -5.1258 met |
+| startup_time tramp=1u | at most 10 | us | 0.657906 met | 0.926262 met | 0.82213 met | 0.692785 met | 1.41123 met | 1.07632 met | 0.656072 met | 0.645112 met |
 | startup_time tramp=100u | at most 10 | us | 0.0 met | 0.0 met | 0.0 met | 0.0 met | 0.0 met | 0.0 met | 0.0 met | 0.0 met |
-| startup_current tramp=1u | at least 1 | mA | 5.46778 met | 8.64528 met | 6.99745 met | 6.82416 met | 6.35526 met | 8.5552 met | 5.59116 met | 7.30656 met |
-| startup_current tramp=100u | at least 1 | mA | 5.46778 met | 8.64528 met | 6.99745 met | 6.82416 met | 6.35526 met | 8.5552 met | 5.59116 met | 7.30656 met |
-| model_gain | at most 0.5 | dB | 0.0135 met | 0.0027 met | 0.0072 met | 0.0051 met | 0.0066 met | 0.0051 met | 0.0101 met | 0.007 met |
+| startup_current tramp=1u | at least 1 | mA | 5.0681 met | 8.01616 met | 6.48718 met | 6.3209 met | 5.88285 met | 7.92084 met | 5.18538 met | 6.7881 met |
+| startup_current tramp=100u | at least 1 | mA | 5.0681 met | 8.01616 met | 6.48718 met | 6.3209 met | 5.88285 met | 7.92084 met | 5.18538 met | 6.7881 met |
+| model_gain | at most 0.5 | dB | 0.0102 met | 0.0021 met | 0.0057 met | 0.0035 met | 0.0048 met | 0.0045 met | 0.0077 met | 0.0044 met |
 
-- ss_cold_hv: ss, 1.98 V, -40 C, res high, cap high
-- ff_hot_lv: ff, 1.62 V, 85 C, res low, cap low
-- sf_tt: sf, 1.8 V, 27 C
-- fs_tt: fs, 1.8 V, 27 C
-- ss_cold_rc_low: ss, 1.62 V, -40 C, res low, cap low
-- ss_hot_rc_low: ss, 1.62 V, 85 C, res low, cap low
-- ff_cold_rc_high: ff, 1.98 V, -40 C, res high, cap high
-- ff_hot_rc_high: ff, 1.98 V, 85 C, res high, cap high
 - netlists, as values.csv names them: schematic (a bench holds cells with no layout, which signoff's notes below name)
-- the run read build/layout/lna_core.gds (sha256 b968c2992ad5...) and extracted lna_core from it
+- the run read build/layout/lna_core.gds (sha256 0dcc3aa1ebd4...) and extracted lna_core from it
 - signoff's note: lna_match, lna_gbias, lna_load, lna_bias, lna_buf: simulated from the SPICE netlist, with no layout extracted
 - signoff's note: lna_bias, lna_gbias, lna_match, lna_load, lna_buf: simulated from the SPICE netlist, with no layout extracted
 - signoff's note: the project's own commands, whose figures are taken as printed: model
 
 signoff's verdict line: `SIGNOFF PASS crossed: 2 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults`
 
-## sweeps/crossed_core.toml
+## signoff/sweeps/crossed_core.toml
 
-`signoff run sweeps/crossed_core.toml` exited 0 after 13 s; its folder is build/signoff/crossed_core.
+`signoff run signoff/sweeps/crossed_core.toml` exited 0 after 11 s.
 Its first line: `signoff 1.6c: crossed_core (models, sky130); logs in build/signoff/crossed_core`
+Its folder: build/signoff/crossed_core.
+
+Each row's worst value, the least margin to its limit:
+
+| row | limit | unit | worst | where | status |
+|---|---|---|---|---|---|
+| core_neut_residual | at least -25, at most 25 | % | -17.8351 | ss_cold_hv | met |
+
+Every value, by corner:
 
 | row | limit | unit | ss_cold_hv | ff_hot_lv | sf_tt | fs_tt | ss_cold_rc_low | ss_hot_rc_low | ff_cold_rc_high | ff_hot_rc_high |
 |---|---|---|---|---|---|---|---|---|---|---|
-| core_neut_residual | at least -25, at most 25 | % | -16.7716 met | 16.1654 met | 0.658836 met | 0.659104 met | 10.9713 met | 10.8399 met | -9.79841 met | -9.95784 met |
+| core_neut_residual | at least -25, at most 25 | % | -17.8351 met | 16.9545 met | 0.688154 met | 0.688421 met | 11.8357 met | 11.7062 met | -10.8324 met | -10.9925 met |
 
-- ss_cold_hv: ss, 1.98 V, -40 C, res high, cap high
-- ff_hot_lv: ff, 1.62 V, 85 C, res low, cap low
-- sf_tt: sf, 1.8 V, 27 C
-- fs_tt: fs, 1.8 V, 27 C
-- ss_cold_rc_low: ss, 1.62 V, -40 C, res low, cap low
-- ss_hot_rc_low: ss, 1.62 V, 85 C, res low, cap low
-- ff_cold_rc_high: ff, 1.98 V, -40 C, res high, cap high
-- ff_hot_rc_high: ff, 1.98 V, 85 C, res high, cap high
 - netlists, as values.csv names them: configured (the netlists that the configuration names)
-- the run read build/layout/lna_core.gds (sha256 b968c2992ad5...) and extracted lna_core from it
+- the run read build/layout/lna_core.gds (sha256 0dcc3aa1ebd4...) and extracted lna_core from it
 
 signoff's verdict line: `SIGNOFF PASS crossed_core: 2 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults`
 
