@@ -245,7 +245,7 @@ corners), against the specification and the plan. Each finding is repaired; the 
      - Bench ``loop``: Middlebrook's double injection at a zero-valued probe between the replica
        follower and VREP; the project's row ``replica_loop_pm``, at least 45 degrees at every corner.
        The note corrected.
-     - 60.6 to 61.5 degrees, unity gain at 68 to 131 MHz. ``tests/run.tcl`` checks the measurement on a
+     - 60.6 to 61.5 degrees, unity gain at 69 to 132 MHz. ``tests/run.tcl`` checks the measurement on a
        two-pole loop with a known margin, in both impedance orders, and a swapped sign fails.
    * - B6
      - The noise report ranked each extracted finger alone, so the pair (a third of F - 1) never

@@ -70,7 +70,7 @@ design point (its gain peaks at 2.61 GHz). The schematic column carries the draw
 prints it alone). Over thirty samples at tt the supply current has a mean of 6.42 mA and sigma 0.167 mA
 (2.6 %). The NF stretch row is lost by 0.06 dB to the drawn source path and the 10 % power margin
 (`doc/design-notes.md`, "Supply power without margin"); `signoff/pending` lists it. The replica loop
-crosses unity at 68 to 131 MHz. The transistors' own two-tone IIP3 (`make iip3-cross-check`, tones at
+crosses unity at 69 to 132 MHz. The transistors' own two-tone IIP3 (`make iip3-cross-check`, tones at
 2.44 and 2.46 GHz, -55 dBm each) is -3.51 dBm at tt and -7.71 dBm at ss_cold, beside the model's -3.20
 and -7.99 dBm. Every row also holds at eight crossed corners run outside CI (`make crossed-corners`,
 `doc/runs/crossed-corners.md`). The datasheet,

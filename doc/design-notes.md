@@ -301,8 +301,9 @@ A loop-break run on the extracted LNA read 57 to 58 degrees against the 76 degre
 The `loop` bench now measures the loop DREP, follower MF, VREP, replica MR and back to DREP with
 Middlebrook's double injection at a zero-valued source between MF and VREP, and reads 60.7 degrees at tt,
 60.7 at ss_hot, 61.6 at ss_cold and 60.8 at ff_cold, with the loop gain crossing unity at 68 to 131 MHz
-from 27 to 28 dB at 1 kHz. The project's row `replica_loop_pm` holds it at 45 degrees or more at every
-corner.
+from 27 to 28 dB at 1 kHz (on the core as first drawn). The project's row `replica_loop_pm` holds it at
+45 degrees or more at every corner. On the redrawn core, with MP5 at 156 fingers, `signoff run
+signoff/lna.toml` reads 60.6 to 61.5 degrees and unity at 69 to 132 MHz.
 
 ## Noise contributors by block (`noise` at tt and ss_hot, extracted core)
 
