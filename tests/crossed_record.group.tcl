@@ -2,7 +2,7 @@
 #
 # tests/cases/crossed/known holds a run written for these tests: two corners a and b, each row's worst
 # value at the first corner in some rows and the second in others, one row swept over tramp.
-# tests/cases/crossed/real holds the logs, report.json and values.csv of a real
+# tests/cases/crossed/real holds the log (as .log.txt), report.json and values.csv of a real
 # `signoff run signoff/sweeps/crossed_core.toml`. The other files in tests/cases/crossed replace one
 # file of the known run.
 
@@ -15,6 +15,10 @@ proc crossed_copy {name case changes} {
     file delete -force $folder
     file mkdir $folder
     foreach part {logs runs} { file copy [file join $::cases crossed $case $part] $folder }
+    # the captured logs are kept as .log.txt, so that no log file is committed
+    foreach log [glob -nocomplain -directory [file join $folder logs] *.log.txt] {
+        file rename $log [file rootname $log]
+    }
     foreach {file source} $changes {
         set path [file join $folder $file]
         switch -glob -- $source {
