@@ -53,13 +53,14 @@ proc complain {message} {
     set ::failed 1
 }
 
-# Output of signoff sim for one bench, or the saved output; a failed run is reported.
-proc simulate {bench args} {
+# Output of one signoff sim of the BENCHES together, which it spreads over the cores, or the saved
+# output; a failed run is reported.
+proc simulate {benches args} {
     if {$::from ne ""} { return $::saved }
-    puts stderr [string trim "running $bench at $::corner $args"]
-    if {[catch {exec signoff sim $::config $bench --corner $::corner {*}$::options {*}$args 2>@1} output]} {
+    puts stderr [string trim "running [join $benches {, }] at $::corner $args"]
+    if {[catch {exec signoff sim $::config {*}$benches --corner $::corner {*}$::options {*}$args 2>@1} output]} {
         puts stderr $output
-        complain "$bench: signoff sim failed at $::corner"
+        complain "[join $benches {, }]: signoff sim failed at $::corner"
     }
     return $output
 }
@@ -78,8 +79,9 @@ proc parse {bench output} {
         }
         if {[string trim $line] eq "" || [regexp {^(row \S+, |note: )} $line]} { continue }
         if {[lindex [split $line] 0] ne $bench} {
-            # another bench's lines in a saved output
-            if {$::from ne "" && [regexp {^[A-Za-z0-9_]+ \S+[^:]*: } $line]} { continue }
+            # another bench's lines: the run holds them all, and a saved output may hold others
+            set other [lindex [split $line] 0]
+            if {($other in $::argv || $::from ne "") && [regexp {^[A-Za-z0-9_]+ \S+[^:]*: } $line]} { continue }
             complain "$bench: unparsed line '$line'"
             continue
         }
@@ -120,8 +122,10 @@ proc parse {bench output} {
 
 set order {}
 set views {}
+set output [simulate $argv]
+set sampled {}
 foreach bench $argv {
-    if {[parse $bench [simulate $bench]] == 0} {
+    if {[parse $bench $output] == 0} {
         complain "$bench printed no figures at $corner"
         continue
     }
@@ -129,8 +133,14 @@ foreach bench $argv {
     # rows that all ask for samples: signoff sim prints the mismatch line alone
     if {$from ne ""} {
         complain "$bench: the saved output holds its mismatch line but no nominal line"
-    } elseif {[parse $bench [simulate $bench --samples 0]] == 0} {
-        complain "$bench printed no nominal figures at $corner"
+    } else {
+        lappend sampled $bench
+    }
+}
+if {[llength $sampled] > 0} {
+    set output [simulate $sampled --samples 0]
+    foreach bench $sampled {
+        if {[parse $bench $output] == 0} { complain "$bench printed no nominal figures at $corner" }
     }
 }
 
