@@ -386,8 +386,9 @@ for bad arguments, with nothing written.
 tclsh scripts/results.tcl ?--config CONFIG? ?--corner CORNER? ?--at NAME=VALUES? ?--schematic? ?--from FILE? BENCH ...
 ```
 
-It runs `signoff sim CONFIG BENCH --corner CORNER` for each bench (CONFIG is `signoff/lna.toml` and
-CORNER `tt` unless you name others; `--at` and `--schematic` are passed on) and prints a Markdown table
+It runs one `signoff sim CONFIG BENCH ... --corner CORNER` for all the benches, which signoff spreads
+over the cores (CONFIG is `signoff/lna.toml` and CORNER `tt` unless you name others; `--at` and
+`--schematic` are passed on), and prints a Markdown table
 of every figure. Its heading names the views that ran, as signoff's closing line gives them: extracted
 netlists, or the blocks still simulated from their schematics; an output without that line fails.
 `make` calls it on every bench at tt, `make review` on the design sweeps of `signoff/sweeps/design.toml`
@@ -405,8 +406,8 @@ It reads these lines of `signoff sim`'s output:
 
 It skips signoff's verdict lines (`row ...`, `note: ...`, `Not a sign-off. ...`). Any other line, a
 figure that is not a number, a line printed twice, or a bench that printed no figures is an error. When
-every row of a bench asks for samples, `signoff sim` prints its mismatch line alone (`neut` here); the
-script then runs that bench again with `--samples 0` for its nominal figures.
+every row of a bench asks for samples, `signoff sim` prints its mismatch line alone (`idd` and `neut`
+here); the script then runs those benches again together with `--samples 0` for their nominal figures.
 
 With `--from FILE` it reads a saved output of `signoff sim` (one or more benches) in place of running it;
 each bench that you name must have a nominal line in it. The exit code is 0 when every figure was read,
