@@ -320,8 +320,8 @@ from 1 ns before the fit window; against the fixed step throughout, its IIP3 mov
 On a fresh clone of this revision with an empty HOME, on this machine's 8 cores, `.ci/run` took 410 s
 (the tests, KLayout's LVS, `signoff run signoff/lna.toml` with 177 s of rows and 134 s of faults, and
 `signoff run signoff/lna_core.toml`), and `make` took 117 s, its netlists, layout and model bench
-included. The longest single run is the characteriser at one corner: 69 s of analysis alone, up to
-about 170 s beside the sign-off run's other benches.
+included. The longest single run is the characteriser at one corner: 69 s of analysis alone, and 113 to
+127 s beside the other benches of that CI run's sign-off (`tran` 67 to 71 s there).
 
 ## The model's characteriser: `scripts/characterise.tcl`
 
