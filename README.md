@@ -97,8 +97,8 @@ The last line of `signoff run signoff/lna.toml` is SIGNOFF OPEN: every binding r
 rows are met on the extracted core at every corner and sample, both planted circuit faults are caught
 (a start-up device wired to the wrong gate line fails `startup_current`, and follower sinks at a quarter
 of their width fail `iip3`), and the seven rows of the control logic `lna_ctrl`, which is not built yet,
-are pending. `signoff/pending`, which CI prints, lists them, the logic's fault and the missed NF stretch
-row. signoff's table words every row "met on the schematic", as it does whenever one block of a run is
+are pending. `signoff/pending`, which CI prints, lists them, the logic block itself, its fault and the
+missed NF stretch row. signoff's table words every row "met on the schematic", as it does whenever one block of a run is
 simulated from its schematic; its notes name the five undrawn cells and not `lna_core`. Only SIGNOFF
 PASS is signed off.
 

@@ -336,3 +336,11 @@ own, ngspice stopped on the missing names and `make review` recorded no figures 
 alter all four C_N halves and sum the pair's four groups and the replica's two halves. The schematic's
 pair now also carries R_s that the replica does not, and I_pair/(N I_rep) reads 0.961 at 1.8 V
 against 0.963 before.
+
+## The datasheet could not read the spread row (`tclsh scripts/datasheet.tcl --reuse`)
+
+The first datasheet run of this revision stopped at `idd_spread`: signoff writes the place of a row
+judged on a statistic as `"tt, 3sigma of 30 samples"`, quoted because of its comma, and the datasheet's
+reader split each line of `spec/values.csv` on every comma. It now reads the file with tcllib's CSV
+reader and gives such a row the two ends of its band about the mean, with tests on both orders, a third
+value and a broken quote.
