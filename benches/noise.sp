@@ -12,11 +12,11 @@ noise v(RFOUT_P,RFOUT_N) Vin lin 17 $&band_lo $&band_hi 1
 set rfmeas_noise = noise1
 source $ROOT/benches/rfmeas.ctl
 
-* five largest contributors at the band centre
+* five largest contributors at the band's worst noise figure
 setplot noise1
 set wr_vecnames
 set wr_singlescale
 wrdata noise_contrib.txt all
-shell tclsh $ROOT/benches/rfmeas.tcl noise_contrib.txt $&band_fc 5
+shell tclsh $ROOT/benches/rfmeas.tcl noise_contrib.txt worst 5
 .endc
 .end

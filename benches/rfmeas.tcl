@@ -7,8 +7,11 @@ proc fail {message} {
 
 lassign $argv file freq count
 if {$file eq ""} { fail "no file named" }
-if {$freq eq ""} { set freq 2.44e9 }
+if {$freq eq ""} { set freq worst }
 if {$count eq ""} { set count 5 }
+if {$freq ne "worst" && !([string is double -strict $freq] && $freq > 0)} {
+    fail "frequency $freq is neither worst nor a frequency in Hz"
+}
 
 # read the table
 if {[catch {open $file} in]} { fail "cannot read $file" }
@@ -16,18 +19,33 @@ set lines [split [string trim [read $in]] "\n"]
 close $in
 set names [lindex $lines 0]
 if {[lindex $names 0] ne "frequency" || [llength $lines] < 2} { fail "$file is no wrdata table with vector names" }
+set inoise [lsearch -exact $names inoise_spectrum]
+if {$inoise < 0} { fail "$file has no inoise_spectrum" }
 
-# row nearest FREQ
+# the row of the worst noise figure (largest input-referred noise), or the row nearest FREQ
 set best ""
 foreach line [lrange $lines 1 end] {
     if {[llength $line] != [llength $names]} { fail "$file has a row of [llength $line] columns for [llength $names] names" }
-    set distance [expr {abs([lindex $line 0] - $freq)}]
-    if {$best eq "" || $distance < $bestDistance} {
-        set best $line
-        set bestDistance $distance
+    if {$freq eq "worst"} {
+        set value [lindex $line $inoise]
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value] || $value <= 0} {
+            fail "inoise_spectrum is $value at [lindex $line 0] Hz"
+        }
+        if {$best eq "" || $value > $bestNoise} {
+            set best $line
+            set bestNoise $value
+        }
+    } else {
+        set distance [expr {abs([lindex $line 0] - $freq)}]
+        if {$best eq "" || $distance < $bestDistance} {
+            set best $line
+            set bestDistance $distance
+        }
     }
 }
-if {$bestDistance > 1e-3 * $freq} { fail "$file has no point within 0.1 % of $freq Hz" }
+if {$freq ne "worst" && $bestDistance > 1e-3 * $freq} { fail "$file has no point within 0.1 % of $freq Hz" }
+set worst [expr {$freq eq "worst"}]
+set freq [lindex $best 0]
 
 # values of the row
 set devices {}
@@ -117,8 +135,8 @@ foreach device $devices {
 set excess [expr {$at(inoise_spectrum) ** 2 / (4 * 1.380649e-23 * 290 * 100)}]
 set total [expr {$at(onoise_spectrum) ** 2}]
 set ranked [lsort -real -decreasing -stride 2 -index 1 [array get power]]
-puts [format "noise at %.4g GHz: F - 1 is %.4f from %d devices in %d blocks; the largest, with what each adds to F:" \
-    [expr {[lindex $best 0] / 1e9}] $excess [array size counted] [array size power]]
+puts [format "noise at %.4g GHz%s: F - 1 is %.4f from %d devices in %d blocks; the largest, with what each adds to F:" \
+    [expr {[lindex $best 0] / 1e9}] [expr {$worst ? ", the band's worst noise figure" : ""}] $excess [array size counted] [array size power]]
 set rank 0
 foreach {name part} [lrange $ranked 0 [expr {2 * $count - 1}]] {
     set share [expr {$part / $total}]

@@ -39,6 +39,40 @@ proc rank_blocks {table} {
     dict create deck rfmeas.tcl lines [split $output "\n"] output $output
 }
 
+# A wrdata table over 2.40, 2.44 and 2.48 GHz: one extracted pair finger of 2 nV/rtHz and gate
+# inductors of 1 nV/rtHz a side (F - 1 = 1) at each point but WORST, where the gate inductors make
+# 2 nV/rtHz a side and F - 1 is 2. BAD, if given, replaces the input noise at 2.40 GHz.
+proc band_table {name worst {bad ""}} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    set table [file join $folder table.txt]
+    set in [expr {sqrt(4 * 1.380649e-23 * 290 * 100)}]
+    set out [open $table w]
+    puts $out " frequency inoise_spectrum onoise.m.xlna.xcore.x0.msky130_fd_pr__nfet_01v8 onoise_r.xlna.xlgp.r1 onoise_r.xlna.xlgn.r1 onoise_spectrum"
+    foreach f {2.40e9 2.44e9 2.48e9} {
+        set lg [expr {$f == $worst ? 2e-9 : 1e-9}]
+        set total [expr {4e-18 + 2 * $lg ** 2}]
+        set input [expr {$in * sqrt($total / 6e-18)}]
+        if {$bad ne "" && $f == 2.40e9} { set input $bad }
+        puts $out " $f $input 2e-9 $lg $lg [expr {sqrt($total)}]"
+    }
+    close $out
+    return $table
+}
+
+proc rank_at {table args} {
+    set failed [catch {exec tclsh [file join $::root benches rfmeas.tcl] $table {*}$args 2>@1} output]
+    if {$failed} { problem "rfmeas.tcl failed: $output" }
+    dict create deck rfmeas.tcl lines [split $output "\n"] output $output
+}
+
+proc rank_fails {table freq} {
+    set failed [catch {exec tclsh [file join $::root benches rfmeas.tcl] $table $freq 5 2>@1} output]
+    if {!$failed} { problem "rfmeas.tcl passed, expected a failure: $output" }
+    check {[regexp -line {^Error: rfmeas.tcl: } $output]} "no line starting with Error: $output"
+    check {![regexp {adds} $output]} "ranked although it failed: $output"
+}
+
 group noise_blocks {
     test pair_fingers_first {
         # powers 18 (pair, eight fingers), 12.5 (Lg), 10 (R_D), 2 (followers), 0.5 (sinks) of 43:
@@ -80,5 +114,43 @@ group noise_blocks {
         # gate inductors of 3.5 nV/rtHz a side: Lg 24.5 of 55 ahead of the pair's 18
         set r [rank_blocks [finger_table inductors_first 3.5]]
         near_contributors $r [list {Lg 0.4455} {pair 0.3273} {R_D 0.1818} {followers 0.0364} {sinks 0.0091}] 0.0001
+    }
+
+    # the ranking is read at the band's worst noise figure, wherever in the band it lies:
+    # there the gate inductors (power 8 of 12) add 1.3333 and the pair 0.6667 to F - 1 = 2; at the
+    # centre the pair (4 of 6) would lead with 0.6667 of F - 1 = 1
+    foreach {name worst} {worst_high 2.48e9 worst_low 2.40e9} {
+        test $name [string map [list @NAME@ $name @WORST@ $worst] {
+            set r [rank_at [band_table @NAME@ @WORST@] worst 5]
+            near_contributors $r [list {Lg 1.3333} {pair 0.6667}] 0.0001
+            set at [format %.4g [expr {@WORST@ / 1e9}]]
+            check {[regexp "noise at $at GHz, the band's worst noise figure: F - 1 is 2.0000" [dict get $r output]]} \
+                "not read at $at GHz: [dict get $r output]"
+        }]
+    }
+
+    test worst_by_default {
+        set r [rank_at [band_table worst_by_default 2.48e9]]
+        near_contributors $r [list {Lg 1.3333} {pair 0.6667}] 0.0001
+    }
+
+    test named_frequency {
+        set r [rank_at [band_table named_frequency 2.48e9] 2.44e9 5]
+        near_contributors $r [list {pair 0.6667} {Lg 0.3333}] 0.0001
+        check {[regexp {noise at 2.44 GHz: F - 1 is 1.0000} [dict get $r output]]} "not read at 2.44 GHz: [dict get $r output]"
+    }
+
+    # ---- garbled inputs: each must fail and rank nothing ----
+    test worst_nan_elsewhere {
+        # a NaN away from the worst point still voids the search for the worst
+        rank_fails [band_table worst_nan_elsewhere 2.48e9 nan] worst
+    }
+
+    test worst_zero_input {
+        rank_fails [band_table worst_zero_input 2.48e9 0] worst
+    }
+
+    test garbled_frequency {
+        rank_fails [band_table garbled_frequency 2.48e9] 2.44GHz
     }
 }

@@ -508,7 +508,7 @@ group rfmeas {
     }
 
     test contributors_garbled {
-        # the contributor list fails on a table without names, or with a NaN
+        # the contributor list read at 2.44 GHz fails on a table without names, or with a NaN
         set folder [file join $::scratch contributors_garbled]
         file mkdir $folder
         set table [file join $folder table.txt]
@@ -521,7 +521,7 @@ group rfmeas {
             set out [open $table w]
             puts -nonewline $out $content
             close $out
-            set failed [catch {exec tclsh [file join $::root benches rfmeas.tcl] $table 2>@1} output]
+            set failed [catch {exec tclsh [file join $::root benches rfmeas.tcl] $table 2.44e9 2>@1} output]
             check {$failed && [regexp -line {^Error} $output]} "rfmeas.tcl passed a table with $why: $output"
         }
     }

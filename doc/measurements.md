@@ -225,22 +225,26 @@ tclsh rfmeas.tcl FILE ?FREQ? ?COUNT?
 ```
 
 `FILE` is a `noise1` plot from `.noise` with `pts_per_summary`, written by `wrdata` with `wr_vecnames`
-and `wr_singlescale`. The script sums the devices' output noise powers at `FREQ` (2.44e9 Hz) by block
-of the LNA (the pair, whose extracted core gives each finger an instance of its own, each inductor pair,
-R_g, R_s, R_D, R_CM, R_B, the followers, the sinks, the reference), then prints the `COUNT` (5) blocks of
-most output noise, each with what it adds to F: (onoise_block / onoise_spectrum)^2 (F - 1), with F - 1
-as `rfmeas.ctl` has it, and the block's largest noise source. A line `noise by block:` gives every
-block's share of the output noise. A kit resistor's `rbody` and `rhead` count as one device, and a
-device that no rule names is a block of its own. No line it prints is `name = number`, so none is taken
-for a figure. Bad input (a file it cannot read, a NaN, no point within 0.1 % of `FREQ`, among others)
-prints a line starting with `Error: rfmeas.tcl:` and exits with code 1. `benches/noise.sp` calls it so:
+and `wr_singlescale`. The script reads the point of the band's worst noise figure, the row of largest
+`inoise_spectrum` (F - 1 grows with it, since the source resistors are noiseless), or the row nearest
+`FREQ` in Hz when one is given. `FREQ` defaults to `worst`. There it sums the devices' output noise powers
+by block of the LNA (the pair, whose extracted core gives each finger an instance of its own, each inductor
+pair, R_g, R_s, R_D, R_CM, R_B, the followers, the sinks, the reference), then prints the `COUNT` (5)
+blocks of most output noise, each with what it adds to F: (onoise_block / onoise_spectrum)^2 (F - 1),
+with F - 1 as `rfmeas.ctl` has it, and the block's largest noise source. Its first line names the
+frequency it read. A line `noise by block:` gives every block's share of the output noise. A kit
+resistor's `rbody` and `rhead` count as one device, and a device that no rule names is a block of its own.
+No line it prints is `name = number`, so none is taken for a figure. Bad input (a file it cannot read, a
+NaN, an input noise that is not positive at any point of the search for the worst, no point within 0.1 %
+of `FREQ`, a `FREQ` that is neither `worst` nor a number, among others) prints a line starting with
+`Error: rfmeas.tcl:` and exits with code 1. `benches/noise.sp` calls it so:
 
 ```
 setplot noise1
 set wr_vecnames
 set wr_singlescale
 wrdata noise_contrib.txt all
-shell tclsh $ROOT/benches/rfmeas.tcl noise_contrib.txt 2.44e9 5
+shell tclsh $ROOT/benches/rfmeas.tcl noise_contrib.txt worst 5
 ```
 
 ## The transient and neutralization benches
