@@ -27,6 +27,18 @@ if sx_ok = 0
   quit 1
 end
 let sx_len = 0
+let sx_len = length(sm_isink)
+if sx_len ne sx_n
+  echo "Error: startmeas: plot $curplot has no vector sm_isink of the time sweep's length"
+  quit 1
+end
+let sx_ok = 0
+let sx_ok = vecmax((sm_isink ne sm_isink) or (abs(sm_isink) gt 1e200)) eq 0
+if sx_ok = 0
+  echo "Error: startmeas: sm_isink holds a NaN or infinity"
+  quit 1
+end
+let sx_len = 0
 let sx_len = length(sm_tramp)
 let sx_ok = 0
 let sx_ok = (sx_len eq 1) and (sm_tramp ge 0) and (sm_tramp lt 1e200)
@@ -53,6 +65,8 @@ let sx_mid = (sm_idd[1,sx_n-1] + sm_idd[0,sx_n-2])/2
 let sx_in = sx_t[0,sx_n-2] ge sx_tfin0
 let sx_iest = 0
 let sx_iest = mean(sx_in*sx_dt*sx_mid)/mean(sx_in*sx_dt)
+let sx_smid = (sm_isink[1,sx_n-1] + sm_isink[0,sx_n-2])/2
+let sx_isink = mean(sx_in*sx_dt*sx_smid)/mean(sx_in*sx_dt)
 let sx_ok = 0
 let sx_ok = sx_iest gt 0
 if sx_ok = 0
@@ -98,6 +112,8 @@ if settle lt 0
 end
 let settle_us = settle*1e6
 let idd_ma = ifin*1e3
+let isink_ma = sx_isink*1e3
 echo "settle_us = $&settle_us"
 echo "idd_ma = $&idd_ma"
+echo "isink_ma = $&isink_ma"
 .endc

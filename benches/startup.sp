@@ -18,7 +18,7 @@ VTR TR 0 {tramp}
 
 .control
 set num_threads=1
-save i(vsup) v(tr)
+save i(vsup) v(tr) @m.xlna.xbufp.xm2.msky130_fd_pr__nfet_01v8[id] @m.xlna.xbufn.xm2.msky130_fd_pr__nfet_01v8[id]
 echo "startup: transient"
 run
 * log the run time and step count
@@ -28,6 +28,8 @@ echo "startup: measure"
 * inputs of startmeas.ctl
 let sm_idd = -i(vsup)
 let sm_tramp = v(tr)[0]
+* the follower sinks' drain current, mean of the two sides
+let sm_isink = (@m.xlna.xbufp.xm2.msky130_fd_pr__nfet_01v8[id] + @m.xlna.xbufn.xm2.msky130_fd_pr__nfet_01v8[id])/2
 source $ROOT/benches/startmeas.ctl
 .endc
 

@@ -1,7 +1,7 @@
 # Transient measurement tests
 
 set tran_figures {vin_pk_v gain_db power_mw vds_max_v idd_tone_pct}
-set start_figures {settle_us idd_ma tlast}
+set start_figures {settle_us idd_ma isink_ma tlast}
 
 # A line printed by meas, "name = value from= ... to= ...", which the figure parser skips.
 proc measured {result name} {
@@ -81,10 +81,21 @@ group transient {
 
     # ---- settling time and final current: benches/startmeas.ctl ----
     test start_settle {
-        # last exit from the band at 3.4 us, ramp's end at 1 us; the first entry would read 0.05 us
+        # last exit from the band at 3.4 us, ramp's end at 1 us; the first entry would read 0.05 us;
+        # the sinks' current is the supply current over 5
         set r [spice start_settle]
         clean $r
         picks $r settle_us 2.4 0.05 0.05
+        near $r idd_ma 5 1e-6
+        near $r isink_ma 1 1e-6
+    }
+
+    test start_sink {
+        # the sinks' own ramp, 0.7 to 0.9 mA: the mean over the last 10 us, 0.88305 mA, not the
+        # run's start (0.7 mA), and not the supply current
+        set r [spice start_sink]
+        clean $r
+        picks $r isink_ma 0.883051 0.7 1e-4
         near $r idd_ma 5 1e-6
     }
 
@@ -127,6 +138,8 @@ group transient {
         fail_start_nan start "one NaN in sm_idd"
         fail_start_short start "the run ends 7 us after the ramp"
         fail_start_zero start "no current at the end of the run"
+        fail_start_no_sink start "the sinks' current under another name, no sm_isink"
+        fail_start_sink_nan start "one NaN in sm_isink"
     } {
         test $name [string map [list @NAME@ $name @FIGURES@ $figures] {
             set r [spice @NAME@]

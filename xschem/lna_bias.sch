@@ -95,7 +95,7 @@ C {devices/iopin.sym} 3440 120 0 1 {name=p4 lab=VREP}
 N 3320 280 3320 560 {lab=VSS}
 N 3320 250 3360 250 {lab=VSS}
 C {devices/lab_pin.sym} 3360 250 0 1 {name=l13 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 4100 -250 0 0 {name=MP6 W=320 L=2 nf=20 mult=1 ad=46.4 as=51.04 pd=325.8 ps=358.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4100 -250 0 0 {name=MP6 W=256 L=2 nf=16 mult=1 ad=37.12 as=41.76 pd=260.64 ps=293.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4100 250 0 0 {name=MN7 W=4 L=0.5 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 4120 -400 4120 -280 {lab=VDD}
 N 4120 -250 4160 -250 {lab=VDD}
@@ -164,9 +164,10 @@ T {MF replica follower: lvt, 30 x 4 um, L 0.5 at 20 uA. Its
 0.5 um, 40 uA) shifted 0.8 V, which leaves MP5 no headroom
 at 1.62 V} 3400 -80 0 0 0.2 0.2 {}
 T {MN8 follower sink: one NBIAS finger, 20 uA} 3380 300 0 0 0.2 0.2 {}
-T {MP6: 20 fingers, 40 uA into the NBIAS diode} 4180 -330 0 0 0.2 0.2 {}
-T {MN7 NBIAS diode: 2 x 2 um, L 0.5 at 40 uA; the lna_buf sinks
-use the same finger with nf 52 for 1.05 mA} 4180 300 0 0 0.2 0.2 {}
+T {MP6: 16 fingers, 34 uA into the NBIAS diode at tt; MP9 gives
+the rest} 4180 -330 0 0 0.2 0.2 {}
+T {MN7 NBIAS diode: 2 x 2 um, L 0.5 at 43 uA (MP6 and MP9); the
+lna_buf sinks use the same finger with nf 47 for 0.98 mA} 4180 300 0 0 0.2 0.2 {}
 T {MSP start-up pull-up: 0.42 / 20 um, gate on NBIAS, which
 is low while the loop is off. A gate on VSS put 1.98 V on it at
 ff_cold. A 0.5 / 8 um one against a 1 um MSD held SU at
@@ -175,3 +176,86 @@ T {MSC stack: 2 x 2 um, L 0.5, gate on NG: once running, SH sits
 about 1 V above NG, so no start-up device sees over 1.7 V at ff_cold} 4980 -20 0 0 0.2 0.2 {}
 T {MSD start-up sense: 2 x 2 um, L 0.5, pulls SU low once NG is
 up} 4980 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5800 -250 0 0 {name=MP7 W=16 L=2 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 5820 -280 5820 -320 {lab=VDD}
+C {devices/lab_pin.sym} 5820 -320 0 0 {name=l101 sig_type=std_logic lab=VDD}
+N 5820 -220 5820 -180 {lab=VF}
+C {devices/lab_pin.sym} 5820 -180 0 0 {name=l102 sig_type=std_logic lab=VF}
+N 5780 -250 5740 -250 {lab=PG}
+C {devices/lab_pin.sym} 5740 -250 0 0 {name=l103 sig_type=std_logic lab=PG}
+N 5820 -250 5860 -250 {lab=VDD}
+C {devices/lab_pin.sym} 5860 -250 0 0 {name=l104 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5820 0 0 0 {name=CV model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+N 5820 -30 5820 -70 {lab=VF}
+C {devices/lab_pin.sym} 5820 -70 0 0 {name=l105 sig_type=std_logic lab=VF}
+N 5820 30 5820 70 {lab=VSS}
+C {devices/lab_pin.sym} 5820 70 0 0 {name=l106 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 5800 250 0 0 {name=MV W=8 L=1 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 5820 220 5820 180 {lab=VF}
+C {devices/lab_pin.sym} 5820 180 0 0 {name=l107 sig_type=std_logic lab=VF}
+N 5820 280 5820 320 {lab=VSS}
+C {devices/lab_pin.sym} 5820 320 0 0 {name=l108 sig_type=std_logic lab=VSS}
+N 5780 250 5740 250 {lab=VR}
+C {devices/lab_pin.sym} 5740 250 0 0 {name=l109 sig_type=std_logic lab=VR}
+N 5820 250 5860 250 {lab=VSS}
+C {devices/lab_pin.sym} 5860 250 0 0 {name=l110 sig_type=std_logic lab=VSS}
+C {devices/vsource.sym} 6200 0 0 0 {name=VSLP value=0}
+N 6200 -30 6200 -70 {lab=VFG}
+C {devices/lab_pin.sym} 6200 -70 0 0 {name=l111 sig_type=std_logic lab=VFG}
+N 6200 30 6200 70 {lab=VF}
+C {devices/lab_pin.sym} 6200 70 0 0 {name=l112 sig_type=std_logic lab=VF}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6600 -250 0 0 {name=MP8 W=16 L=2 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 6620 -280 6620 -320 {lab=VDD}
+C {devices/lab_pin.sym} 6620 -320 0 0 {name=l113 sig_type=std_logic lab=VDD}
+N 6620 -220 6620 -180 {lab=PV}
+C {devices/lab_pin.sym} 6620 -180 0 0 {name=l114 sig_type=std_logic lab=PV}
+N 6580 -250 6540 -250 {lab=PV}
+C {devices/lab_pin.sym} 6540 -250 0 0 {name=l115 sig_type=std_logic lab=PV}
+N 6620 -250 6660 -250 {lab=VDD}
+C {devices/lab_pin.sym} 6660 -250 0 0 {name=l116 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6600 0 0 0 {name=MVF W=8 L=0.5 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+N 6620 -30 6620 -70 {lab=PV}
+C {devices/lab_pin.sym} 6620 -70 0 0 {name=l117 sig_type=std_logic lab=PV}
+N 6620 30 6620 70 {lab=VR}
+C {devices/lab_pin.sym} 6620 70 0 0 {name=l118 sig_type=std_logic lab=VR}
+N 6580 0 6540 0 {lab=VFG}
+C {devices/lab_pin.sym} 6540 0 0 0 {name=l119 sig_type=std_logic lab=VFG}
+N 6620 0 6660 0 {lab=VSS}
+C {devices/lab_pin.sym} 6660 0 0 0 {name=l120 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 6620 300 0 0 {name=RV W=0.5 L=112 model=res_high_po spiceprefix=X mult=1}
+N 6620 270 6620 230 {lab=VR}
+C {devices/lab_pin.sym} 6620 230 0 0 {name=l121 sig_type=std_logic lab=VR}
+N 6620 330 6620 370 {lab=VSS}
+C {devices/lab_pin.sym} 6620 370 0 0 {name=l122 sig_type=std_logic lab=VSS}
+N 6600 300 6560 300 {lab=VSS}
+C {devices/lab_pin.sym} 6560 300 0 0 {name=l123 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 7200 -250 0 0 {name=MP9 W=24 L=2 nf=6 mult=1 ad=3.48 as=4.64 pd=25.74 ps=34.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+N 7220 -280 7220 -320 {lab=VDD}
+C {devices/lab_pin.sym} 7220 -320 0 0 {name=l124 sig_type=std_logic lab=VDD}
+N 7220 -220 7220 -180 {lab=NBIAS}
+C {devices/lab_pin.sym} 7220 -180 0 0 {name=l125 sig_type=std_logic lab=NBIAS}
+N 7180 -250 7140 -250 {lab=PV}
+C {devices/lab_pin.sym} 7140 -250 0 0 {name=l126 sig_type=std_logic lab=PV}
+N 7220 -250 7260 -250 {lab=VDD}
+C {devices/lab_pin.sym} 7260 -250 0 0 {name=l127 sig_type=std_logic lab=VDD}
+T {MP7 feed of MV: one MP6 finger on PG, 2 uA at tt. The
+reference starts the branch through it, so the branch has no
+state without current and no start-up of its own} 5880 -330 0 0 0.2 0.2 {}
+T {CV: 16 x 16 um MIM, about 0.55 pF on VF, the V_GS/R loop's
+dominant pole: phase margin 89 deg, 32 to 39 deg without it
+(bench sinkloop)} 5880 20 0 0 0.2 0.2 {}
+T {MV V_GS device: lvt, 2 x 4 um, L 1 at 2 uA, near weak
+inversion, so VR follows its threshold: 0.47 V at tt, 0.52 V at
+ss, -40 C. An nfet_01v8 stack left MP8 no headroom at 1.62 V} 5880 300 0 0 0.2 0.2 {}
+T {VSLP: zero-valued break of the loop for benches/sinkloop.sp,
+a wire in every analysis} 6260 -20 0 0 0.2 0.2 {}
+T {MP8 mirror diode: lvt, 4 x 4 um, L 2 at 6.2 uA, V_SG 0.80 V at
+ss, -40 C. A pfet_01v8 diode needed over 1 V there and left MVF in
+triode} 6680 -330 0 0 0.2 0.2 {}
+T {MVF follower: lvt, 2 x 4 um, L 0.5; holds VR at MV's V_GS,
+0.29 V of V_DS left at ss, -40 C} 6680 -60 0 0 0.2 0.2 {}
+T {RV: 0.5 x 112 um res_high_po, 75 kohm at tt; V_GS(MV)/RV is
+6.2 uA at tt. It falls as 1/R, not as 1/R^2, and rises in the cold} 6680 300 0 0 0.2 0.2 {}
+T {MP9: 1.5 x MP8, 9.5 uA into the NBIAS diode at tt, 22 % of
+its 43 uA. Sized so that the sinks keep their ss, 85 C current
+(0.90 mA) and gain 12 % at ss, -40 C} 7280 -330 0 0 0.2 0.2 {}

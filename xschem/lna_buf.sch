@@ -28,6 +28,6 @@ N -200 240 220 240 {lab=VSS}
 T {M1 follower: lvt, W 96 um (48 x 2 um), L 0.15: gm 16 mS at 0.96 mA, input 62 fF (tt).
 lvt lifts the output 0.1 V, which the sink needs at ss, 1.62 V, -40 C.
 Drain on the 25 outer strips, the output on the 24 inner ones} 300 -220 0 0 0.2 0.2 {}
-T {M2 sink: 23.5 x the NBIAS diode of lna_bias (nf 2, 2 um fingers, L 0.5): 0.96 mA,
-about 0.69 mA at ss, -40 C. Its current sets the follower's IIP3 into 150 fF.
+T {M2 sink: 23.5 x the NBIAS diode of lna_bias (nf 2, 2 um fingers, L 0.5): 0.98 mA,
+0.90 mA at ss, 85 C and 0.76 mA at ss, -40 C. Its current sets the follower's IIP3 into 150 fF.
 V_DS,sat 0.12-0.18 V; the output sits 0.4 V or more above it} 300 60 0 0 0.2 0.2 {}

@@ -10,6 +10,7 @@ VTR TR 0 {tramp}
 save i(vsup) v(tr)
 run
 let sm_idd = -i(vsup)
+let sm_isink = -i(vsup)/5
 let sm_tramp = v(tr)[0]
 source $ROOT/benches/startmeas.ctl
 .endc

@@ -137,20 +137,23 @@ sources the file:
 | vector | meaning |
 |---|---|
 | `sm_idd` | supply current drawn by the IP, A, on the transient's time points |
+| `sm_isink` | drain current of one follower sink (the mean of the two), A, on the same time points |
 | `sm_tramp` | the end of the supply ramp, s |
 
-It prints four figures:
+It prints five figures:
 
 - `ifin` (from `meas`): the mean of `sm_idd` over the last 10 us of the run;
 - `tlast` (from `meas`): the last time `sm_idd` crosses the edge of the band of 2 % around `ifin`;
 - `settle_us` (`echo`): `tlast` less `sm_tramp`, or 0 when the current last left the band before the
   ramp's end;
-- `idd_ma` (`echo`): `ifin` in mA.
+- `idd_ma` (`echo`): `ifin` in mA;
+- `isink_ma` (`echo`): the mean of `sm_isink` over the same last 10 us, in mA.
 
 The band is 2 % of `ifin`, but never narrower than 20 uA, so that a reference that never starts (nA that
 drift) is measured and fails the current row rather than voiding the run. A current that never leaves
 the band settled before the ramp's end, and reads 0. The last 10 us must follow the ramp's end and stay
-inside the band. A missing vector, a NaN, a run too short, a final current of zero or less, a current
+inside the band. The sinks' current is only averaged, so that a sink bias that never starts is
+measured and fails its row. A missing vector, a NaN, a run too short, a final current of zero or less, a current
 that never settles, or a failed measure prints Error and quits with exit code 1 before any figure is
 printed.
 
@@ -261,7 +264,9 @@ tt with tmax = 2 ns throughout took steps of up to 75 ps in the window and read 
 
 `settle_us` is the time from the end of the ramp until the supply current stays within 2 % of its final
 value; `idd_ma` is that final value, the mean of the last 10 us of a run 60 us past the ramp, so the 2 %
-band is judged over 50 us beyond the 10 us limit. Both are measured by `startmeas.ctl`. There is no tone.
+band is judged over 50 us beyond the 10 us limit. `isink_ma` is the follower sinks' current a side over
+the same last 10 us, read from the drain current of `lna_buf`'s M2 on both sides. All three are measured
+by `startmeas.ctl`. There is no tone.
 
 ### `benches/neut.sp`
 
