@@ -72,4 +72,23 @@ group loop {
         set top [read_file [file join $::root spice lna.spice]]
         check {[regexp -line {^Vrep_probe VREP VREPF 0$} $top]} "spice/lna.spice has no zero-valued probe Vrep_probe from VREP to VREPF"
     }
+
+    test sink_bench_sources {
+        # benches/sinkloop.sp does the same at the sink bias's break, the probe VSLP of lna_bias
+        # from VFG (the follower's gate) to VF (the V_GS device's drain)
+        set text [read_file [file join $::root benches sinkloop.sp]]
+        foreach name {lm_vx lm_vy lm_ix lm_iy} {
+            check {[regexp -line "^let $name = " $text]} "sinkloop.sp does not set $name"
+        }
+        foreach name {loopmeas_v loopmeas_i} {
+            check {[regexp -line "^set $name = \\\$curplot\$" $text]} "sinkloop.sp does not set $name"
+        }
+        check {[regexp -line {^source \$ROOT/benches/loopmeas.ctl$} $text]} "sinkloop.sp does not source loopmeas.ctl"
+        check {[regexp -line {^alter @v\.xlna\.xbias\.vslp\[acmag\]=1$} $text]} "sinkloop.sp does not drive the probe vslp"
+        set cell [read_file [file join $::root xschem lna_bias.sch]]
+        check {[regexp -line {^C \{devices/vsource\.sym\} (\S+) (\S+) 0 0 \{name=VSLP value=0\}$} $cell]} "xschem/lna_bias.sch has no zero-valued probe VSLP"
+        foreach {node} {VFG VF} {
+            check {[regexp -line "lab=$node\\\}\$" $cell]} "xschem/lna_bias.sch has no net $node"
+        }
+    }
 }
