@@ -344,3 +344,73 @@ judged on a statistic as `"tt, 3sigma of 30 samples"`, quoted because of its com
 reader split each line of `spec/values.csv` on every comma. It now reads the file with tcllib's CSV
 reader and gives such a row the two ends of its band about the mean, with tests on both orders, a third
 value and a broken quote.
+
+## Follower linearity fell with the resistor corner (`model` at the corners and at ff_cold_rc_high)
+
+The sinks were mirrored from the constant-gm reference alone, whose current falls about as 1/R^2 while
+R_D raises the gain, so IIP3 was worst at high resistors: -7.99 dBm at ss_cold and -7.85 dBm at the
+crossed corner ff_cold_rc_high (`signoff sim signoff/sweeps/crossed.toml model --corner
+ff_cold_rc_high`), against -1.73 dBm at ss_cold with low resistors. The sinks carried 0.96 mA at tt,
+0.91 mA at ss_hot, 0.68 mA at ss_cold and 0.72 mA at ff_cold_rc_high (scratch bench: an operating
+point of the whole LNA, schematic). A share of the NBIAS diode's current now comes from a V_GS/R
+branch in `lna_bias`, whose current falls only as 1/R and rises in the cold, where V_GS rises. At
+ss_hot the follower is short of headroom, not of current, so the sinks' current there was to stay as
+it was. Three attempts:
+1. A self-biased V_GS/R cell (nfet_01v8 V_GS device, follower into R, pfet_01v8 diode mirrored back to
+   the V_GS device), on a scratch bench of the cell alone: at ss_cold the diode needs over 1 V and the
+   V_GS device 0.7 V, which 1.62 V cannot hold. The follower fell into triode and R read 0.42 V, a
+   current that no longer followed V_GS. Dropped.
+2. An lvt V_GS device MV fed from the reference's PMOS line, an lvt follower MVF into RV
+   (res_high_po 0.5 x 115 um), an lvt PMOS mirror MP8 with MP9 = 2 x MP8 into NBIAS, and MP6 cut from
+   20 to 14 fingers: sinks 0.95 mA at tt, 0.76 mA at ss_cold and 0.77 mA at ff_cold_rc_high, but
+   0.87 mA at ss_hot (-4 %). IIP3 (`model`) -7.12 dBm at ss_cold and -7.31 dBm at ff_cold_rc_high, and
+   -6.41 dBm at ss_hot against -6.08 dBm. RV rises 15 % from tt to ss_hot (high corner, positive
+   temperature coefficient) while the threshold falls, so the V_GS/R share fell faster there than the
+   reference's. Dropped.
+3. MP6 16 fingers, MP9 1.5 x MP8, RV 0.5 x 112 um (75 kohm at tt): the branch gives 9.5 uA of the
+   diode's 43 uA at tt (22 %). This is kept.
+
+With 3, on the extracted core:
+
+| corner | sinks, before | sinks, now | IIP3 (model), before | IIP3 (model), now | supply, now |
+|---|---|---|---|---|---|
+| tt | 0.96 mA | 0.984 mA | -3.20 dBm | -2.98 dBm | 6.457 mA |
+| ss_hot | 0.905 mA | 0.903 mA | -6.08 dBm | -6.10 dBm | 5.808 mA |
+| ss_cold | 0.683 mA | 0.762 mA | -7.99 dBm | -7.09 dBm | 4.470 mA |
+| ff_cold | 1.007 mA | 1.077 mA | -1.47 dBm | -1.08 dBm | 7.170 mA |
+| ff_cold_rc_high (crossed) | 0.720 mA | 0.777 mA | -7.85 dBm | -7.18 dBm | 5.305 mA |
+
+The sinks' current is `startup.isink_ma` (before: the scratch operating point), the supply current
+`startup.idd_ma` (`signoff sim signoff/lna.toml startup --corner tt,ss_hot,ss_cold,ff_cold --samples
+0`), and IIP3 from `signoff sim signoff/lna.toml model --corner C` and the crossed configuration.
+The supply draws 6.457 mA at tt, about 11.64 mW, against 6.40 mA before. NF (`noise`) reads 3.05 dB at
+tt and 4.18 dB at ss_hot, as before. Thirty samples at tt (`idd`) give a mean of 6.48 mA and sigma
+0.166 mA, mean plus three sigma 6.97 mA against 7.22 mA. The ss_hot figure is 0.02 dB under the old
+one, with the sinks 0.3 % under their old current there.
+
+The branch has no state without current of its own: MP7 feeds MV from PG, so it starts with the
+reference, settling within the reference's own start-up (1.25 us at ss_hot after a 1 us ramp). The
+project's row `sink_startup` holds the sinks' current after both ramps at every corner at 0.65 mA or
+more, between the kept design's least 0.762 mA (ss_cold) and the 0.549 mA that the reference's share
+alone gives there. The fault `tests/faults/sink_feed_gate.patch` puts MP7's gate on the branch's own
+mirror line PV, which makes the branch self-feeding with a state at zero current: it stays off after
+the ramp and reads 0.549 mA at ss_cold and 0.772 mA at tt (`startup` on a patched copy), so the row
+fails at ss_cold.
+
+The branch's loop (MV, its drain VF, MVF, RV and back to MV's gate) gains 36 dB. CV (16 x 16 um MIM,
+about 0.55 pF) on VF makes its dominant pole: the bench `sinkloop` (Middlebrook's double injection at
+the zero-valued VSLP between VF and MVF's gate) reads 88.6 to 89.2 degrees at the four corners with
+unity at 7.8 to 14.5 MHz, and 32 to 39 degrees with CV removed (a scratch copy of the bench, schematic).
+The project's row `sink_loop_pm` holds it at 45 degrees or more.
+
+Lines that the power-down must reach, with the rail that EN low pulls each to:
+
+| line | devices on it | EN low |
+|---|---|---|
+| PV | MP8, MP9 (PMOS) | VDD |
+| VF, VFG | MVF's gate, CV (NMOS line) | VSS |
+| VR | MV's gate (NMOS line), already on VSS through RV | VSS |
+| PG | MP7, the branch's only start-up path | VDD, with the reference |
+
+When EN rises, the reference starts, PG falls and MP7 feeds MV again, so the branch re-arms with the
+reference and needs no start-up device of its own.
