@@ -395,7 +395,9 @@ more, between the kept design's least 0.762 mA (ss_cold) and the 0.549 mA that t
 alone gives there. The fault `tests/faults/sink_feed_gate.patch` puts MP7's gate on the branch's own
 mirror line PV, which makes the branch self-feeding with a state at zero current: it stays off after
 the ramp and reads 0.549 mA at ss_cold and 0.772 mA at tt (`startup` on a patched copy), so the row
-fails at ss_cold.
+fails at ss_cold. `signoff run signoff/lna.toml --only faults` catches all three circuit faults: this
+one at ss_cold, the dead reference at every corner, and the quarter-width sinks at every corner
+(IIP3 -17.07 dBm at ss_cold).
 
 The branch's loop (MV, its drain VF, MVF, RV and back to MV's gate) gains 36 dB. CV (16 x 16 um MIM,
 about 0.55 pF) on VF makes its dominant pole: the bench `sinkloop` (Middlebrook's double injection at
