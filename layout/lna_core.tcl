@@ -7,10 +7,10 @@ set NF_PAIR  104   ;# fingers of M1 and of M2, four groups of 26 each
 set NF_REP   16    ;# fingers of MR, two halves of 8 at the centroid
 set ND_PAIR  1     ;# dummy fingers at each end of a pair group, on the group's source net
 set ND_REP   5     ;# dummy fingers at each end of a replica half, on VSS
-set CN_W     4.42  ;# each half of C_N+ and of C_N- (cap_mim_m3_1), um
-set CN_L     4.42
-set CEX_W    10.0  ;# C_ex+ and C_ex- (cap_mim_m3_1), um
-set CEX_L    10.0
+set CN_W     4.41  ;# each half of C_N+ and of C_N- (cap_mim_m3_1), um
+set CN_L     4.41
+set CEX_W    8.0   ;# C_ex+ and C_ex- (cap_mim_m3_1), um
+set CEX_L    8.0
 
 # Set the drawing constants (um)
 set P     0.48  ;# finger pitch: a 0.27 um poly pad at both ends of every finger, 0.21 apart

@@ -2,11 +2,13 @@
 
 .include ind_q10.spice
 
-.subckt lna VDD VSS RFIN_P RFIN_N RFOUT_P RFOUT_N lg=7.2n ls=1.4n ld=12.2n
-* Lg and Ls are tuned on the extracted core: Lg + Ls resonate the gate's 0.5 pF at 2.42 GHz, and Ls
-* sets the real part so that S11 stays below -12 dB at the slow corners, where gm is lowest. A larger
-* Lg matches better there but its Q = 10 loss costs NF. Ld resonates the drains (device, C_N, follower
-* and wiring) near 2.43 GHz.
+.subckt lna VDD VSS RFIN_P RFIN_N RFOUT_P RFOUT_N lg=8.0n ls=1.3n ld=12.2n
+* Lg and Ls are tuned on the extracted core with C_ex at 8 x 8 um: the smaller gate capacitance raises
+* the stage gain, so the pair, R_D and the followers count less in F, and Lg + Ls resonate it near
+* 2.44 GHz. Ls = 1.3 nH holds S11 below -11 dB at the slow corners, where gm is lowest; 1.4 nH with
+* Lg = 7.8 nH moves the input resonance above the band there, and Lg = 8.2 nH with Ls = 1.2 nH gives
+* 0.5 dB more gain, which the followers' IIP3 pays, for no lower NF. Ld resonates the drains (device,
+* C_N, follower and wiring) near 2.43 GHz.
 
 * input match
 Xmatch RFIN_P RFIN_N LGP LGN lna_match

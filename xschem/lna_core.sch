@@ -55,17 +55,17 @@ C {devices/lab_pin.sym} 1270 -30 0 0 {name=l29 lab=DN}
 C {devices/lab_pin.sym} 1230 0 0 0 {name=l30 lab=GN}
 C {devices/lab_pin.sym} 1270 30 0 0 {name=l31 lab=SN}
 C {devices/lab_pin.sym} 1270 0 0 0 {name=l32 lab=VSS}
-T {C_N: two halves a side, 4.42 x 4.42 um MIM each, 84 fF a side, drawn in a common-centroid quad; centred on the extracted Cgd and gate-drain wiring over the corners and the MIM corners} 160 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 250 0 0 {name=C1A model=cap_mim_m3_1 W=4.42 L=4.42 MF=1 spiceprefix=X}
+T {C_N: two halves a side, 4.41 x 4.41 um MIM each, 84 fF a side, drawn in a common-centroid quad; centred on the extracted Cgd and gate-drain wiring over the corners and the MIM corners} 160 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 250 0 0 {name=C1A model=cap_mim_m3_1 W=4.41 L=4.41 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 220 0 0 {name=l33 lab=GN}
 C {devices/lab_pin.sym} 200 280 0 0 {name=l34 lab=DP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 350 250 0 0 {name=C1B model=cap_mim_m3_1 W=4.42 L=4.42 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 350 250 0 0 {name=C1B model=cap_mim_m3_1 W=4.41 L=4.41 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 350 220 0 0 {name=l35 lab=GN}
 C {devices/lab_pin.sym} 350 280 0 0 {name=l36 lab=DP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 250 0 0 {name=C2A model=cap_mim_m3_1 W=4.42 L=4.42 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 250 0 0 {name=C2A model=cap_mim_m3_1 W=4.41 L=4.41 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 220 0 0 {name=l37 lab=GP}
 C {devices/lab_pin.sym} 500 280 0 0 {name=l38 lab=DN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 650 250 0 0 {name=C2B model=cap_mim_m3_1 W=4.42 L=4.42 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 650 250 0 0 {name=C2B model=cap_mim_m3_1 W=4.41 L=4.41 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 650 220 0 0 {name=l39 lab=GP}
 C {devices/lab_pin.sym} 650 280 0 0 {name=l40 lab=DN}
 T {replica: same L and finger, 16 fingers in two halves of 8 (I_pair / 6.5), each one instance: sa = sb = 2.71 um (five dummy fingers at each end), so that its average stress equals a pair group's} 1460 -150 0 0 0.2 0.2 {}
@@ -79,11 +79,11 @@ C {devices/lab_pin.sym} 1670 -30 0 0 {name=l45 lab=DREP}
 C {devices/lab_pin.sym} 1630 0 0 0 {name=l46 lab=VREP}
 C {devices/lab_pin.sym} 1670 30 0 0 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} 1670 0 0 0 {name=l48 lab=VSS}
-T {C_ex: 10 x 10 um MIM, 0.2 pF gate-source, brings the gate to 0.5 pF so Lg stays small} 160 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 450 0 0 {name=C3 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {C_ex: 8 x 8 um MIM, 0.13 pF gate-source, so Lg stays near 8 nH. A smaller gate raises the stage gain and lowers NF; a smaller C_ex would raise the gain that the IIP3 of the followers pays for} 160 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 450 0 0 {name=C3 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 420 0 0 {name=l49 lab=GP}
 C {devices/lab_pin.sym} 200 480 0 0 {name=l50 lab=SP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 350 450 0 0 {name=C4 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 350 450 0 0 {name=C4 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 350 420 0 0 {name=l51 lab=GN}
 C {devices/lab_pin.sym} 350 480 0 0 {name=l52 lab=SN}
 T {dummies: the end fingers of every group, off; the pair's on its source net, the replica's on VSS. Listed so that KLayout's LVS, which keeps them, matches} 660 330 0 0 0.2 0.2 {}

@@ -344,3 +344,97 @@ judged on a statistic as `"tt, 3sigma of 30 samples"`, quoted because of its com
 reader split each line of `spec/values.csv` on every comma. It now reads the file with tcllib's CSV
 reader and gives such a row the two ends of its band about the mean, with tests on both orders, a third
 value and a broken quote.
+
+## NF without headroom under the stretch row (`noise`, `sp` and `ac` at four corners, extracted)
+
+With C_ex at 10 x 10 um, Lg = 7.2 nH and Ls = 1.4 nH, NF read 3.06 dB at tt and 4.18 dB at ss_hot
+(`signoff run signoff/lna.toml`), so the NF stretch row was missed and blocks still to come have no
+share of it. The pair, R_D, the followers and the sinks make half of F - 1, and their share falls as the
+gate capacitance falls, since the stage gain rises. C_ex went to 8 x 8 um (0.13 pF) and the input was
+retuned around it. Each attempt was run with `signoff sim signoff/lna.toml noise sp ac --corner
+tt,ss_hot,ss_cold,ff_cold --samples 0 -j 3` on the extracted core, with C_N as before:
+1. Lg = 8.2 nH, Ls = 1.2 nH, Ld = 12.2 nH: NF 2.87 dB at tt and 3.88 dB at ss_hot, S11 at most
+   -11.1 dB (ss_hot), gain 21.07 dB at tt with its peak at 2.40 GHz, mu at least 1.376.
+2. The same with Ld = 11.8 nH: NF 2.87 and 3.88 dB, gain 21.09 dB, peak still at 2.40 GHz at tt. The
+   peak is set by the input, so Ld stays at 12.2 nH.
+3. Lg = 8.0 nH, Ls = 1.3 nH: NF 2.86 and 3.86 dB, S11 at most -11.1 dB (ss_hot and ss_cold), gain
+   20.61 dB at tt with its peak at 2.43 GHz. This is kept: 0.5 dB less gain than 1, which the
+   followers' IIP3 would pay, for the same NF.
+4. Lg = 7.8 nH, Ls = 1.4 nH: NF 2.87 and 3.84 dB, gain 20.09 dB, but S11 -10.8 dB at ss_cold, with the
+   slow corners' gain peak at 2.49 GHz, above the band.
+A larger C_ex with a smaller Lg was not run here. At the kept point, with C_N re-centred (below), the
+block contributions to F at 2.44 GHz are: pair 0.312, Lg 0.254, R_D 0.097, followers 0.087 and sinks
+0.055 at tt; pair 0.591, Lg 0.303, R_D 0.146, followers 0.122 and sinks 0.079 at ss_hot.
+
+| corner | NF | S11, worst of 10 samples | gain | mu, least of 10 samples | mu_cm, least | S12, worst |
+|---|---|---|---|---|---|---|
+| tt | 2.87 dB | -16.2 dB | 20.58 dB | 1.453 | 1.484 | -54.2 dB |
+| ss_hot | 3.86 dB | -11.2 dB | 22.44 dB | 1.369 | 1.394 | -46.0 dB |
+| ss_cold | 2.60 dB | -11.1 dB | 22.48 dB | 1.396 | 1.423 | -46.2 dB |
+| ff_cold | 1.99 dB | -21.0 dB | 19.10 dB | 1.573 | 1.616 | -50.5 dB |
+
+NF and gain are from `signoff sim signoff/lna.toml noise ac --corner tt,ss_hot,ss_cold,ff_cold
+--samples 0`, the rest from `signoff sim signoff/lna.toml sp --corner tt,ss_hot,ss_cold,ff_cold
+--samples 10`. `tran` reads 11.58 mW at tt and a tone gain of 19.08 to 22.45 dB, `startup` settles
+within 1.27 us and draws at least 4.31 mA at both ramps and four corners, and `idd` over thirty
+samples at tt reads a mean plus three sigma of 6.87 mA (`signoff sim signoff/lna.toml idd --corner tt
+--samples 30`). The redrawn core passes `signoff run signoff/lna_core.toml` (DRC, LVS, its own row and
+the layout fault, whose patch still applies) and `make lvs-klayout`, its bounding box falls from 2780
+to 2724 um^2, and its gate wiring to substrate is 19.45 fF (GP) and 19.73 fF (GN)
+(`signoff extract signoff/lna_core.toml lna_core`).
+
+The higher gain costs the followers' linearity. The model's IIP3 reads -4.13 dBm at tt, -7.26 at
+ss_hot, -9.09 at ss_cold and -2.11 at ff_cold, with its gain within 0.01 dB of the transistors'
+(`signoff sim signoff/lna.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0`), so the iip3
+row (-12 dBm) holds and the IIP3 stretch row (-8 dBm) is missed at ss_cold by 1.09 dB, where the
+10 x 10 um point read -7.99 dBm. Attempt 1 reads -9.54 dBm at ss_cold (the same command at ss_cold
+alone), 0.45 dB worse than the kept point. Winning it back is left to the followers' sink bias.
+
+## tran's settling guard at ss_hot after the retune (`tran` at ss_hot)
+
+With the core redrawn, `tran` stopped at ss_hot with "bias still moving before the tone, supply
+current drift 0.0101", against its 1 % guard, where the earlier core read 0.46 % (a scratch copy of
+the deck that prints the drift). The old Lg and Ls on the new core read 0.96 %, so the redrawn core and
+not the tuning moved it. The same scratch deck with its coarse part run from t = 0 reads 1.52 % on the
+old core and 1.56 % on the new one, with the same waveform: after the 100 ns ramp the reference starts
+at about 0.55 us at ss_hot, and the gate bias, fed from VREP through R_B, then settles with a time
+constant of about 0.2 us. Where the coarse steps fall moves the start by tens of nanoseconds, and so
+the drift over the microsecond before the tone. The tone now starts at 3 us instead of 2.5 us, which
+only lengthens the coarse part: the drift reads 0.02 % at tt, 0.07 % at ss_hot, 0.42 % at ss_cold and
+0.02 % at ff_cold (`signoff sim signoff/lna.toml tran --corner tt,ss_hot,ss_cold,ff_cold --samples 0`,
+the scratch copy for the drift).
+
+## C_N re-centred after the retune (`core_neut` and `neut` at four corners, ten samples)
+
+With C_ex at 8 x 8 um and halves of 4.42 um, the core alone read -18.07 to +17.09 % and the whole LNA
+-20.93 to +19.19 %, both a little over-neutralized at their centre. Halves of 4.41 um read -17.59 to
++17.46 % on the core (`signoff sim signoff/lna_core.toml core_neut --corner tt,ss_hot,ss_cold,ff_cold
+--samples 10`) and -20.30 to +19.64 % on the whole LNA (`signoff sim signoff/lna.toml neut --corner
+tt,ss_hot,ss_cold,ff_cold --samples 10`). The MIM corner sets the spread: ss_hot and ss_cold carry
+high MIM, ff_cold low.
+
+## Low-gain S11 and the drain step (`gain_step` at ss_cold and ff_cold, ten samples)
+
+A gain step taken at the drains changes the gate's Miller capacitance by the neutralization residual
+times the drain gain, with the residual's sign set by the MIM corner, so the low-gain input match
+could miss. `sweeps/gain_step.sp` puts an ideal resistor `rshunt` from each drain to VCM (the step's
+switch and resistor are not drawn yet, so their capacitance is not in it), reads S11 over the band in
+that state, and the gain at 2.44 GHz with and without the shunts. At the kept point
+(`signoff sim signoff/sweeps/gain_step.toml gain_step --corner ss_cold,ff_cold --samples 10 --at
+rshunt=2,10,25,67,150 -j 2`):
+
+| rshunt a side | step, ss_cold | low-gain S11, ss_cold | step, ff_cold | low-gain S11, ff_cold |
+|---|---|---|---|---|
+| 150 ohm | 9.2 to 9.4 dB | -16.1 dB | 6.2 to 6.3 dB | -14.8 dB |
+| 67 ohm | 14.4 to 14.5 dB | -18.0 dB | 10.5 to 10.6 dB | -13.1 dB |
+| 25 ohm | 21.8 to 22.0 dB | -18.8 dB | 17.2 to 17.4 dB | -11.8 dB |
+| 10 ohm | 29.3 to 29.5 dB | -19.0 dB | 24.5 to 24.6 dB | -11.3 dB |
+| 2 ohm | 43.0 to 43.3 dB | -19.1 dB | 38.0 to 38.2 dB | -10.9 dB |
+
+The S11 columns are the worst of the ten samples. Over-neutralized at ss_cold, the match improves as
+the drain gain falls; under-neutralized at ff_cold, it worsens, but stays at -10.9 dB or better even
+with the drains nearly shorted. At tt, 67 ohm gives a step of 12.2 dB and S11 of -17.1 dB
+(`--corner tt --samples 0 --at rshunt=67`). So the low-gain S11 does not limit the drain step at this
+point: the whole 12 dB step (67 ohm a side) can be taken at the drains. A fixed shunt gives a step
+that moves with the corner, 10.5 dB at ff_cold to 14.5 dB at ss_cold, since R_D moves with the
+resistor corner.

@@ -248,7 +248,7 @@ shell tclsh $ROOT/benches/rfmeas.tcl noise_contrib.txt 2.44e9 5
 ### `benches/tran.sp`
 
 The supply ramps from 0 to vdd in 100 ns; a 2.44 GHz differential tone of -30 dBm, available from two real
-50 ohm source resistors, is switched on at `ton` (2.5 us) once the bias has settled. The DFT spans 100
+50 ohm source resistors, is switched on at `ton` (3 us) once the bias has settled. The DFT spans 100
 whole cycles and is measured by `tranmeas.ctl`.
 
 The run is one transient in two parts, by `twopart.ctl`: the ramp and start-up at the step that
