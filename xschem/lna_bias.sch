@@ -95,7 +95,7 @@ C {devices/iopin.sym} 3440 120 0 1 {name=p4 lab=VREP}
 N 3320 280 3320 560 {lab=VSS}
 N 3320 250 3360 250 {lab=VSS}
 C {devices/lab_pin.sym} 3360 250 0 1 {name=l13 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 4100 -250 0 0 {name=MP6 W=256 L=2 nf=16 mult=1 ad=37.12 as=41.76 pd=260.64 ps=293.22 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4100 -250 0 0 {name=MP6 W=208 L=2 nf=13 mult=1 ad=32.48 as=32.48 pd=228.06 ps=228.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4100 250 0 0 {name=MN7 W=4 L=0.5 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 4120 -400 4120 -280 {lab=VDD}
 N 4120 -250 4160 -250 {lab=VDD}
@@ -164,7 +164,7 @@ T {MF replica follower: lvt, 30 x 4 um, L 0.5 at 20 uA. Its
 0.5 um, 40 uA) shifted 0.8 V, which leaves MP5 no headroom
 at 1.62 V} 3400 -80 0 0 0.2 0.2 {}
 T {MN8 follower sink: one NBIAS finger, 20 uA} 3380 300 0 0 0.2 0.2 {}
-T {MP6: 16 fingers, 34 uA into the NBIAS diode at tt; MP9 gives
+T {MP6: 13 fingers, 28 uA into the NBIAS diode at tt; MP9 gives
 the rest} 4180 -330 0 0 0.2 0.2 {}
 T {MN7 NBIAS diode: 2 x 2 um, L 0.5 at 43 uA (MP6 and MP9); the
 lna_buf sinks use the same finger with nf 47 for 0.98 mA} 4180 300 0 0 0.2 0.2 {}
@@ -229,7 +229,7 @@ N 6620 330 6620 370 {lab=VSS}
 C {devices/lab_pin.sym} 6620 370 0 0 {name=l122 sig_type=std_logic lab=VSS}
 N 6600 300 6560 300 {lab=VSS}
 C {devices/lab_pin.sym} 6560 300 0 0 {name=l123 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 7200 -250 0 0 {name=MP9 W=24 L=2 nf=6 mult=1 ad=3.48 as=4.64 pd=25.74 ps=34.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 7200 -250 0 0 {name=MP9 W=40 L=2 nf=10 mult=1 ad=5.8 as=6.96 pd=42.9 ps=51.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 7220 -280 7220 -320 {lab=VDD}
 C {devices/lab_pin.sym} 7220 -320 0 0 {name=l124 sig_type=std_logic lab=VDD}
 N 7220 -220 7220 -180 {lab=NBIAS}
@@ -256,6 +256,6 @@ T {MVF follower: lvt, 2 x 4 um, L 0.5; holds VR at MV's V_GS,
 0.29 V of V_DS left at ss, -40 C} 6680 -60 0 0 0.2 0.2 {}
 T {RV: 0.5 x 112 um res_high_po, 75 kohm at tt; V_GS(MV)/RV is
 6.2 uA at tt. It falls as 1/R, not as 1/R^2, and rises in the cold} 6680 300 0 0 0.2 0.2 {}
-T {MP9: 1.5 x MP8, 9.5 uA into the NBIAS diode at tt, 22 % of
-its 43 uA. Sized so that the sinks keep their ss, 85 C current
-(0.90 mA) and gain 12 % at ss, -40 C} 7280 -330 0 0 0.2 0.2 {}
+T {MP9: 2.5 x MP8, 15.5 uA into the NBIAS diode at tt, 36 % of
+its 43 uA. The sinks lose 2 % at ss, 85 C, where they are short of
+headroom, not current, and gain 18 % at ss, -40 C} 7280 -330 0 0 0.2 0.2 {}
