@@ -368,7 +368,8 @@ it was. Three attempts:
    temperature coefficient) while the threshold falls, so the V_GS/R share fell faster there than the
    reference's. Dropped.
 3. MP6 16 fingers, MP9 1.5 x MP8, RV 0.5 x 112 um (75 kohm at tt): the branch gives 9.5 uA of the
-   diode's 43 uA at tt (22 %). This is kept.
+   diode's 43 uA at tt (22 %). This was kept until the input network was retuned (see "IIP3 stretch
+   after the retune" below), which took the branch's share to 36 %.
 
 With 3, on the extracted core:
 
@@ -430,8 +431,9 @@ tt,ss_hot,ss_cold,ff_cold --samples 0 -j 3` on the extracted core, with C_N as b
 2. The same with Ld = 11.8 nH: NF 2.87 and 3.88 dB, gain 21.09 dB, peak still at 2.40 GHz at tt. The
    peak is set by the input, so Ld stays at 12.2 nH.
 3. Lg = 8.0 nH, Ls = 1.3 nH: NF 2.86 and 3.86 dB, S11 at most -11.1 dB (ss_hot and ss_cold), gain
-   20.61 dB at tt with its peak at 2.43 GHz. This is kept: 0.5 dB less gain than 1, which the
-   followers' IIP3 would pay, for the same NF.
+   20.61 dB at tt with its peak at 2.43 GHz. This was kept first: 0.5 dB less gain than 1, which the
+   followers' IIP3 would pay, for the same NF. Lg = 7.9 nH with Ls = 1.4 nH replaced it (see "IIP3
+   stretch after the retune" below).
 4. Lg = 7.8 nH, Ls = 1.4 nH: NF 2.87 and 3.84 dB, gain 20.09 dB, but S11 -10.8 dB at ss_cold, with the
    slow corners' gain peak at 2.49 GHz, above the band.
 A larger C_ex with a smaller Lg was not run here. At the kept point, with C_N re-centred (below), the
@@ -510,3 +512,32 @@ with the drains nearly shorted. At tt, 67 ohm gives a step of 12.2 dB and S11 of
 point: the whole 12 dB step (67 ohm a side) can be taken at the drains. A fixed shunt gives a step
 that moves with the corner, 10.5 dB at ff_cold to 14.5 dB at ss_cold, since R_D moves with the
 resistor corner.
+
+## IIP3 stretch after the retune (`model` at four corners and at ff_cold_rc_high)
+
+With the retuned input (C_ex 8 x 8 um, Lg 8.0 nH, Ls 1.3 nH) and the V_GS/R branch at 22 % of the
+sinks' bias, the model's IIP3 read -8.31 dBm at ss_cold, -7.29 at ss_hot, -3.92 at tt and -1.74 at
+ff_cold, and -8.52 dBm at the crossed corner ff_cold_rc_high, so the IIP3 stretch row was missed at
+ss_cold by 0.31 dB. The slow corners carry high resistors and MIM, and there the stage gain is about
+1.9 dB above tt's. Each attempt below was run on a copy of the tree with its change, with `signoff sim
+signoff/lna.toml model --corner ss_cold,ss_hot --samples 0` (four corners where given), `signoff sim
+signoff/sweeps/crossed.toml model --corner ff_cold_rc_high`, and where the input moved `signoff sim
+signoff/lna.toml noise sp --corner tt,ss_hot,ss_cold,ff_cold --samples 0`:
+1. The branch's share at 36 % (MP6 13 fingers, MP9 2.5 x MP8): -7.91 dBm at ss_cold, -7.42 at ss_hot,
+   -8.23 at ff_cold_rc_high. The sinks carry 0.805 mA at ss_cold and 0.887 mA at ss_hot, 2 % less than
+   before the branch there, and 0.985 mA at tt, where the supply draws 6.48 mA (`startup`).
+2. The share at 45 % (MP6 11 fingers, MP9 3 x MP8): -7.88 dBm at ss_cold, -7.71 at ss_hot, -8.28 at
+   ff_cold_rc_high. The sinks' current at ss_cold rose only from 0.805 to 0.809 mA while ss_hot lost
+   another 3 %, so a larger share buys nothing at ss_cold. Why the branch saturates there was not
+   run down. Dropped.
+3. Ls = 1.4 nH with Lg = 7.8 nH (the share at 22 %): NF 2.86 dB at tt and 3.84 dB at ss_hot, S11 at
+   most -10.93 dB (ss_cold), gain 21.85 dB and IIP3 -7.81 dBm at ss_cold. Ls = 1.4 nH with Lg =
+   8.0 nH: NF 2.90 and 3.90 dB, S11 at most -11.64 dB, IIP3 -8.03 dBm at ss_cold. The larger Ls lowers
+   the input loop's Q and with it the slow corners' gain.
+4. Lg = 7.8 nH, Ls = 1.4 nH and the 36 % share: NF 2.86 and 3.84 dB, S11 at most -10.92 dB (ss_cold),
+   IIP3 -3.46 dBm at tt, -7.02 at ss_hot, -7.41 at ss_cold, -1.28 at ff_cold and -7.59 at
+   ff_cold_rc_high. S11 keeps less than 1 dB to the -10 dB target.
+5. Lg = 7.9 nH, Ls = 1.4 nH and the 36 % share: NF 2.88 dB at tt, 3.87 at ss_hot, 2.58 at ss_cold and
+   2.00 at ff_cold; S11 at most -11.28 dB (ss_cold); IIP3 -3.55 dBm at tt, -7.10 at ss_hot, -7.54 at
+   ss_cold, -1.33 at ff_cold and -7.73 at ff_cold_rc_high; gain 20.10 dB at tt and 21.93 dB at
+   ss_cold. This is kept. The whole sign-off run of this revision gives the figures in the README.
