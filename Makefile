@@ -63,7 +63,7 @@ idd-stress: netlist
 
 # device voltages under an out-of-band blocker at ff_cold, BLOCKER_DBM available (a list with commas
 # sweeps it)
-BLOCKER_DBM := -14.6
+BLOCKER_DBM := -15.0
 blocker: netlist layout
 	signoff sim signoff/lna.toml blocker --corner ff_cold --samples 0 --at pbl_dbm=$(BLOCKER_DBM)
 

@@ -4,7 +4,8 @@ Design review
 The design review of the plan was held before any circuit existed. Its readers had no part in the plan
 and worked only from the requirements and the plan, by hand, and reported only faults that they could show
 with a concrete failing case. A second round read the plan and the specification again, also without
-simulation, and a third read the layout step and the first cut as built. Each finding below has its fix,
+simulation, and a third read the layout step and the first cut as built. A fourth read the built design,
+and a fifth the change that wins back the noise and linearity headroom. Each finding below has its fix,
 or the reason for none, and the test or run that covers it with its result. No limit was eased.
 
 The results are from the design as it now stands, with ``lna_core`` drawn. "signoff run" means
@@ -32,7 +33,7 @@ First round
      - High
      - Each port reaches the LNA through a bench-side 10 nF block (``benches/sp_ports.spice``).
      - The ``sp`` deck prints its operating point beside the figures. At tt, ``sp`` and ``ac`` both read
-       6.3997 mA and 0.6883 V at RFOUT_P (``make``, extracted), well inside 1 %.
+       6.4582 mA and 0.6871 V at RFOUT_P (``make``, extracted), well inside 1 %.
    * - F2
      - Source resistors at 290 K by instance temperature land at 290 K + TNOM in ngspice, so a true
        4.75 dB reads 4.50 dB and passes.
@@ -47,37 +48,37 @@ First round
      - R_D = 200 ohm, follower and sink sized for noise, NF budget restated term by term. After
        extraction R_D became 237 ohm (design notes, "NF and S11 missed at the slow corners once
        extracted").
-     - ``make review`` at tt (2.44 GHz, schematic): R_D = 100, 150, 200 ohm give 12.2, 15.5, 17.7 dB of
-       gain and 3.97, 3.22, 2.89 dB of NF. ``noise`` prints the five largest blocks (finding B6). Worst NF over
-       corners is 4.18 dB at ss_hot (signoff run, extracted), under the 4.5 dB limit.
+     - ``make review`` at tt (2.44 GHz, schematic): R_D = 100, 150, 200 ohm give 12.7, 15.9, 18.1 dB of
+       gain and 3.67, 3.01, 2.71 dB of NF. ``noise`` prints the five largest blocks (finding B6). Worst NF over
+       corners is 3.87 dB at ss_hot (signoff run, extracted), under the 4.5 dB limit.
    * - F4
      - A drain tank of about 4 pF of MIM with a small Ld detunes with the MIM corner and costs 3 to 4 dB.
      - Medium
      - Ld = 14 nH resonates the drain's own capacitance; R_D sets a loaded Q near 0.7.
-     - ``ac`` at the four corners (signoff run, extracted): gain 18.3 dB (ff_cold) to 21.1 dB (ss_cold),
-       and the gain peak lies at 2.41 to 2.45 GHz at every corner (``peak_freq_ghz``).
+     - ``ac`` at the four corners (signoff run, extracted): gain 18.6 dB (ff_cold) to 21.9 dB (ss_cold),
+       and the gain peak lies at 2.39 GHz (ff_cold) to 2.48 GHz (ss_cold), by ``peak_freq_ghz``.
    * - F5
      - Weak common-mode damping gives mu_cm near 1, worse at ff with high MIM.
      - High
      - R_CM = 90 ohm with R_D from each drain to VCM and no decoupling at VCM.
-     - ``sp`` at the four corners with ten samples (signoff run, extracted): mu_cm 1.39 to 1.64.
-       ``make review``: at ff, 1.98 V, -40 C with high MIM and resistors mu_cm is 1.51 (extracted); a
+     - ``sp`` at the four corners with ten samples (signoff run, extracted): mu_cm 1.39 to 1.67.
+       ``make review``: at ff, 1.98 V, -40 C with high MIM and resistors mu_cm is 1.55 (extracted); a
        common-mode kick into both drains at tt rings down to 0.02 % of its first peak within 15 ns
        (schematic).
    * - F6
      - A diode-connected replica at V_DS = V_GS lets the pair draw 25 to 60 % more than N I_rep.
      - High
      - A follower in the replica's loop holds its V_DS at 1.28 V, near the pair's.
-     - ``tran`` at tt: 11.54 mW (signoff run, extracted). ``make review`` (schematic): I_pair/(N I_rep)
-       is 0.896, 0.961 and 1.024 at 1.62, 1.8 and 1.98 V (tt, from a transient after a 1 us ramp), with
+     - ``tran`` at tt: 11.65 mW (signoff run, extracted). ``make review`` (schematic): I_pair/(N I_rep)
+       is 0.895, 0.960 and 1.024 at 1.62, 1.8 and 1.98 V (tt, from a transient after a 1 us ramp), with
        N = 6.5, because the replica's V_DS stays near 1.28 V while the pair's follows the supply.
    * - F7
      - At 1.98 V and ff_cold the drains pass the nfet_01v8's 1.95 V at large inputs.
      - Medium
      - R_CM's drop holds the drains near 1.6 V at ff_cold.
      - ``tran`` (signoff run, extracted): peak V_DS 1.28 V (ss_hot) to 1.66 V (ff_cold) at -30 dBm. The
-       model's characteriser keeps its tones where the peak stays at most 1.95 V: 1.47 V (ss_hot) to
-       1.84 V (ff_cold) at -18 dBm (signoff run). The two-tone cross-check peaks at 1.76 V at tt and
+       model's characteriser keeps its tones where the peak stays at most 1.95 V: 1.49 V (ss_hot) to
+       1.85 V (ff_cold) at -18 dBm (signoff run). The two-tone cross-check peaks at 1.76 V at tt and
        1.65 V at ss_cold with -20 dBm a tone (``make iip3-cross-check``). Out-of-band blockers are
        finding B7.
    * - F8
@@ -86,18 +87,18 @@ First round
      - Design bench ``neut`` and the project's row ``neut_residual`` (within 25 % at every corner and
        sample).
      - ``make review`` at tt (schematic), C_N at 0, 0.75, 1, 1.25 and 2 times its value: residual 100.0,
-       24.1, -1.2, -26.5, -102.5 %; s12 -39.3, -48.7, -59.1, -45.6, -29.5 dB. The null is at 1.0 (C_N is
+       23.3, -2.2, -27.8, -104.5 %; s12 -39.0, -48.5, -59.4, -44.6, -28.8 dB. The null is at 1.0 (C_N is
        now centred on the extracted core, which the schematic's pair slightly over-neutralizes). The
-       review's claim that s12 stays below -35 dB does not hold at 2 C_N, where S11 reaches +4.5 dB (a
-       negative input resistance). ``neut_residual`` (signoff run, extracted): -21.5 to 20.0 %. ``make
-       neut-centre`` (extracted core alone): +0.7 % at tt, +17.1 % at ff_cold, -18.0 % at ss_hot, -17.8 %
-       at ss_cold, and +14.4 % and -14.4 % at tt with the kit's low and high MIM.
+       review's claim that s12 stays below -35 dB does not hold at 2 C_N, where S11 reaches +6.1 dB (a
+       negative input resistance). ``neut_residual`` (signoff run, extracted): -19.9 to 19.9 %. ``make
+       neut-centre`` (extracted core alone): +1.1 % at tt, +17.4 % at ff_cold, -17.5 % at ss_hot, -17.3 %
+       at ss_cold, and +14.7 % and -13.9 % at tt with the kit's low and high MIM.
    * - F9
      - The gate resistance is in the NF budget but in no simulation.
      - Low
      - Gates contacted at both ends; a lumped R_g per side in ``spice/lna.spice``, now the drawn gate
        path's 2.39 ohm (finding L2).
-     - ``make review`` at tt (schematic): NF 2.78 dB with R_g and 2.58 dB without.
+     - ``make review`` at tt (schematic): NF 2.61 dB with R_g and 2.42 dB without.
 
 Second round
 ------------
@@ -123,10 +124,10 @@ Second round
      - signoff run: its notes name lna_match, lna_gbias, lna_load, lna_bias and lna_buf as simulated from
        their SPICE netlists and not ``lna_core``, whose extraction each run's netlist holds. The first
        run around the extracted core read NF 4.69 dB at ss_hot, above the limit, where the schematic had
-       4.10 dB; the retune in the design notes brings it to 4.01 dB, and the followers of the IIP3 fix
-       to 3.94 dB. signoff's table still words every
-       row "met on the schematic", as it does for any run in which one block is simulated from its
-       schematic; the five undrawn blocks are.
+       4.10 dB; the retune in the design notes brought it to 4.01 dB, and the followers of the IIP3 fix
+       to 3.94 dB (these four figures are from earlier revisions); on this revision it reads 3.87 dB.
+       signoff's table still words every row "met on the schematic", as it does for any run in which
+       one block is simulated from its schematic; the five undrawn blocks are.
 
 Third round
 -----------
@@ -149,9 +150,9 @@ The extracted results are from signoff run unless a row says otherwise.
      - High
      - At most 20 fF a side inside the core, gates reached from met1 with short poly, Lg and Ls retuned on
        the extraction.
-     - ``signoff extract signoff/lna_core.toml lna_core``: 19.5 fF (GP) and 19.7 fF (GN) to substrate on
-       the redrawn core (the first drawing had 29.6 fF). Lg = 7.2 nH and Ls = 1.4 nH after retuning: NF
-       at most 4.18 dB (ss_hot) and S11 at most -12.1 dB (ss_cold) over every corner.
+     - ``signoff extract signoff/lna_core.toml lna_core``: 19.45 fF (GP) and 19.73 fF (GN) to substrate on
+       the redrawn core (the first drawing had 29.6 fF). Lg = 7.9 nH and Ls = 1.4 nH after retuning: NF
+       at most 3.87 dB (ss_hot) and S11 at most -11.3 dB (ss_cold) over every corner.
    * - L2
      - Capacitance-only extraction sees no strap resistance; li1 gate bars fed at one end would add about
        19 ohm a side that the lumped R_g of 1.3 ohm does not hold.
@@ -160,7 +161,7 @@ The extracted results are from signoff run unless a row says otherwise.
        and source path resistance, and R_g takes it.
      - ``make layout`` prints a gate path of 2.39 ohm a side (fingers and contacts 1.78, bars, vias,
        straps and bus 0.61) and a source path of 0.77 ohm at 27 C; R_g = 2.39 ohm and R_s = 0.77 ohm in
-       ``spice/lna.spice`` (finding B3). ``noise`` with them: 3.06 dB at tt and 4.18 dB at ss_hot.
+       ``spice/lna.spice`` (finding B3). ``noise`` with them: 2.88 dB at tt and 3.87 dB at ss_hot.
    * - L3
      - Dummies and group boundaries fail LVS: a dummy beside a source strip, a shared diffusion between A
        and B fingers, or a 25-finger group that ends on a drain makes a device that the schematic lacks.
@@ -177,7 +178,8 @@ The extracted results are from signoff run unless a row says otherwise.
        schematic has it.
      - ``make lvs-klayout`` (run by ``make test``) matches on the clean layout. The deck also keeps the
        shorted dummies, which netgen drops, so the schematic lists them (design notes). Under the layout
-       fault it fails, with one C_N half's top plate open (run by hand, ``doc/runs/layout-fault-klayout.md``).
+       fault it fails, with one C_N half's top plate open (run by hand on the earlier revision's layout,
+       ``doc/runs/layout-fault-klayout.md``).
    * - L5
      - The pending row ``lna_extracted`` and the entry R2.1 asked for an analog configuration running
        every bench on the whole LNA, which cannot pass.
@@ -207,9 +209,9 @@ corners), against the specification and the plan. Each finding is repaired; the 
        the two neutralizing capacitors.
      - High
      - Each C_N is split into two halves placed in a cross-coupled 2 x 2 quad beside the array, with
-       mirrored cross wires; C_N re-centred on the extraction (4.42 um halves).
-     - ``core_neut_residual``: -18.0 to 17.1 % over four corners and ten samples; ``neut_residual`` on
-       the whole LNA: -21.5 % (ss_cold sample 8) to 20.0 % (ff_cold sample 7). Both within 25 %.
+       mirrored cross wires; C_N re-centred on the extraction (4.41 um halves).
+     - ``core_neut_residual``: -17.6 to 17.5 % over four corners and ten samples; ``neut_residual`` on
+       the whole LNA: -19.9 % (ss_cold sample 8) to 19.9 % (ff_cold sample 2). Both within 25 %.
    * - B2
      - The finger groups ended at bare diffusion gaps, and the pair's 26-finger groups and the replica's
        8-finger halves saw different edges. The kit's stress model (sa, sb, sd) was off in the schematic
@@ -219,25 +221,26 @@ corners), against the specification and the plan. Each finding is repaired; the 
      - Dummy fingers at every group end (one per pair-group end, five per replica-half end), so pair
        and replica have the same average edge; each group is an instance of its own in the schematic,
        with the drawn sa, sb and sd.
-     - Supply current at tt with the stress (schematic, ``make idd-stress``) 6.42 mA against 6.40 mA
-       without it (extracted), 0.3 % apart; ``tran`` power on the schematic 11.58 mW
-       (``tclsh scripts/results.tcl --schematic``).
+     - Supply current at tt with the stress (schematic, the ``idd`` bench of ``make idd-stress``) 6.48 mA
+       against 6.46 mA without it (extracted), 0.3 % apart; ``tran`` power on the schematic 11.69 mW
+       (both from ``tclsh scripts/results.tcl --schematic``).
    * - B3
      - The drawn source path (0.75 ohm a side) was in no simulation, about 0.06 dB of NF at ss_hot, and
        R_g had no temperature coefficient.
      - Medium
      - R_s of 0.77 ohm a side beside R_g (2.39 ohm) in ``spice/lna.spice``, both with the temperature
        coefficients of the layers they are drawn in; ``make layout`` prints them.
-     - A scratch copy with R_s shorted read 0.06 dB less NF at tt and 0.07 dB at ss_hot. Worst NF 4.18 dB
-       at ss_hot.
+     - A scratch copy with R_s shorted read 0.06 dB less NF at tt and 0.07 dB at ss_hot (on the earlier
+       revision). Worst NF 3.87 dB at ss_hot.
    * - B4
      - The power margin was 4.4 % (12.45 mW), which effects no simulation sees can spend.
      - High
      - The replica feed MP5 and the follower sinks trimmed (pair 2.03 mA, followers 0.96 mA a side);
        the project's row ``idd_spread`` on thirty samples.
-     - ``tran`` power 11.54 mW at tt (11.58 mW with the stress); ``idd_spread`` mean plus three sigma
-       6.92 mA against 7.22 mA. Every binding row still met; the NF stretch row is lost (3.06 dB at tt
-       against 3.0 dB), the IIP3 stretch row holds at -7.99 dBm (ss_cold).
+     - ``tran`` power 11.65 mW at tt (11.69 mW with the stress); ``idd_spread`` mean plus three sigma
+       6.89 mA against 7.22 mA. Every binding row still met; on the earlier revision the NF stretch row
+       was lost (3.06 dB at tt against 3.0 dB) and the IIP3 stretch row held at -7.99 dBm (ss_cold); on
+       this revision both are met, 2.88 dB and -7.54 dBm (finding N2).
    * - B5
      - The replica's feedback loop had its stability in a scratch note only, which claimed 76 degrees;
        a loop-break run on the extracted LNA read 57 to 58 degrees.
@@ -245,7 +248,7 @@ corners), against the specification and the plan. Each finding is repaired; the 
      - Bench ``loop``: Middlebrook's double injection at a zero-valued probe between the replica
        follower and VREP; the project's row ``replica_loop_pm``, at least 45 degrees at every corner.
        The note corrected.
-     - 60.6 to 61.5 degrees, unity gain at 69 to 132 MHz. ``tests/run.tcl`` checks the measurement on a
+     - 60.6 to 63.1 degrees, unity gain at 69 to 137 MHz. ``tests/run.tcl`` checks the measurement on a
        two-pole loop with a known margin, in both impedance orders, and a swapped sign fails.
    * - B6
      - The noise report ranked each extracted finger alone, so the pair (a third of F - 1) never
@@ -253,21 +256,128 @@ corners), against the specification and the plan. Each finding is repaired; the 
      - Medium
      - ``benches/rfmeas.tcl`` sums contributors by block before ranking and prints every block's share;
        the note corrected.
-     - ``noise`` at tt: the pair adds 0.36 to F, then Lg 0.23, R_D 0.12, the followers 0.11 and the sinks
-       0.07. ``tests/run.tcl`` checks a device split in fingers and the schematic's groups.
+     - ``noise`` at tt: the pair adds 0.32 to F, then Lg 0.25, R_D 0.11, the followers 0.09 and the sinks
+       0.06 (at 2.48 GHz, finding N3). ``tests/run.tcl`` checks a device split in fingers and the
+       schematic's groups.
    * - B7
      - The start-up pull-up held 1.98 V from gate to source at ff_cold, and an out-of-band blocker takes
        the pair's V_DS past the 1.95 V rating.
      - Medium
      - The pull-up's gate on NBIAS, with a second PMOS (MSC, gate on NG) between it and the start-up
        node; design bench ``blocker``; the datasheet gives absolute maximum ratings.
-     - At ff_cold the pull-up sees 1.15 V gate-source and MSC 1.66 V drain-source; the start-up rows hold
-       at every corner (1.24 us at ss_cold) and the start-up fault is still caught. ``make blocker``: the
-       pair stays within 1.95 V up to -14.6 dBm at 1.9 GHz (1.948 V).
+     - At ff_cold the pull-up sees 1.14 V gate-source and MSC 1.65 V drain-source (design bench
+       ``blocker``); the start-up rows hold at every corner (1.25 us at ss_hot) and the start-up fault is
+       still caught. ``make blocker``: the pair stays within 1.95 V up to -15.0 dBm at 1.9 GHz (1.949 V)
+       on the retuned input.
    * - B8
      - The function transient stepped at 10 ps over 2.5 us for one gain figure, 13.5 of CI's 17 minutes.
      - Medium
      - A coarse step through the ramp and start-up and 10 ps from 50 ns before the tone
        (``benches/twopart.ctl``); the characteriser's tones settle at a coarse step too.
-     - ``tran`` at tt: 11,071 time points and 34 s against about 256,000 and 786 s, the same gain and
-       power. Step counts and times of every transient are in ``doc/measurements.md``.
+     - ``tran`` at tt: 11,107 time points (signoff run). The 34 s against about 256,000 points and 786 s
+       at one fixed 10 ps step, with the same gain and power, are from the earlier revision. Step counts
+       and times of every transient are in ``doc/measurements.md``.
+
+Review of the repairs
+---------------------
+
+One reader, on the repaired design and its records, against the specification and the plan, with
+scratch runs of the whole LNA around the extracted core. The results are from ``signoff run
+signoff/lna.toml`` on this revision unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 38
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - N1
+     - The power cut took the noise margin: NF read 4.18 dB at ss_hot, 0.32 dB under the limit, with the
+       step cell and the blocks still to be drawn each to spend some of it.
+     - High
+     - C_ex from 10 x 10 to 8 x 8 um, so that the stage gain rises and the pair, R_D, the followers and
+       the sinks count less in F; Lg 7.9 nH and Ls 1.4 nH retuned on the extraction; C_N halves 4.41 um.
+     - NF at most 3.87 dB (ss_hot), 2.88 dB at tt; S11 at most -11.28 dB (ss_cold). Design notes, "NF
+       without headroom under the stretch row" and "IIP3 stretch after the retune".
+   * - N2
+     - Both stretch rows were at their edge: NF 3.06 dB at tt against 3.0 dB (missed) and IIP3 -7.99 dBm
+       at ss_cold against -8 dBm (held by 0.015 dB). The retune for N1 alone takes IIP3 at ss_cold to
+       -9.09 dBm.
+     - Medium
+     - The followers' sinks take 36 % of their bias from a V_GS/R branch (H4 below), and Ls = 1.4 nH
+       lowers the slow corners' gain.
+     - Stretch rows: NF 2.88 dB at tt, IIP3 (model) -7.54 dBm at ss_cold, -7.10 at ss_hot, -3.55 at tt and
+       -1.33 at ff_cold; both met.
+   * - N3
+     - The noise bench ranked the blocks at 2.44 GHz while the row reads its worst at 2.48 GHz, where
+       the gate inductor's and the pair's shares differ.
+     - Low
+     - ``benches/rfmeas.tcl`` ranks at the point of the band's worst noise figure (largest input-referred
+       noise), and names that frequency.
+     - ``noise`` at tt ranks at 2.48 GHz. ``tests/noise_blocks.group.tcl`` checks tables whose worst point
+       is the upper and the lower band edge, where the centre would rank otherwise, a named frequency,
+       and NaN, zero and garbled inputs, which fail.
+
+Fifth round: the noise and linearity headroom
+---------------------------------------------
+
+One reader, on the headroom change against the plan, the built design's netlists and records, and the
+modes that follow, by reading and hand calculation. The modes are not built yet, so the rows that need
+them stand as not yet run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 38
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - H1
+     - A drain step changes the gate's Miller capacitance by the neutralization residual times the drain
+       gain, with a sign that flips between ss and ff. With a smaller gate capacitance the low-gain S11
+       at ff_cold reads about -7 dB by hand against the -10 dB budget.
+     - High
+     - The retuned point was chosen with a low-gain check before C_ex was redrawn: an ideal shunt from
+       each drain to VCM, ``sp`` at ss_cold and ff_cold with ten samples; the modes take at the drains
+       no more of the step than keeps the low-gain S11.
+     - ``signoff sim signoff/sweeps/gain_step.toml gain_step --corner ss_cold,ff_cold --samples 10 --at
+       rshunt=2,10,25,67,150``: with 67 ohm a side (a 10.6 to 14.4 dB step) the low-gain S11 is at most
+       -11.8 dB (ff_cold), and it stays at -10 dB or better for steps up to 24.6 dB at ff_cold (design
+       notes, "Low-gain S11 and the drain step"), so the whole step can be taken at the drains. The low-gain ``sp`` of the modes in the circuit,
+       at every corner and sample, is not yet run: the modes are not built.
+   * - H2
+     - A new self-biased sink bias that stays dead after the ramp fails no row, since the supply still
+       reads above the start-up row's 1 mA.
+     - High
+     - The ``startup`` bench prints the sinks' current and the project's row ``sink_startup`` holds it at
+       0.65 mA or more at both ramps and every corner; a planted fault on the branch's start-up path.
+     - ``sink_startup``: 0.805 mA (ss_cold) to 1.107 mA (ff_cold). The fault
+       ``tests/faults/sink_feed_gate.patch`` (MP7's gate on the branch's own mirror line, so that the
+       branch feeds itself and has a state at zero current) is caught by ``sink_startup`` at ss_cold.
+       The branch's loop has its own bench, ``sinkloop``, and row ``sink_loop_pm``: 88.6 to 89.2 degrees.
+   * - H3
+     - The planned power-down reaches only today's lines; a new bias branch keeps drawing with EN low.
+     - High
+     - Every new gate line and start-up path is listed with the rail that EN low must pull it to (design
+       notes, "Follower linearity fell with the resistor corner": PV to VDD, VF and VR to VSS, MP7 off
+       with PG at VDD).
+     - Not yet run: the off-current transient at every corner and at ff, 1.98 V, 85 C comes with the
+       power-down.
+   * - H4
+     - The resistor and MIM corner, not the temperature, sets the IIP3 spread; a constant-gm sink
+       current falls as 1/R^2 and gains nothing at the high-resistor corners, and at ss_hot the follower
+       is short of headroom, not current.
+     - High
+     - A V_GS/R branch in ``lna_bias`` (MV, MVF, RV, mirror MP8 and MP9) gives 36 % of the NBIAS diode's
+       current, which falls only as 1/R and rises in the cold; the reference's share through MP6 is cut
+       to keep the tt power. The sinks' current at ss_hot falls by 2 %, never rises.
+     - ``model``: -7.54 dBm at ss_cold, -7.10 at ss_hot; ``signoff sim signoff/sweeps/crossed.toml model
+       --corner ff_cold_rc_high``: -7.73 dBm, against -7.85 dBm before the retune. Sinks 0.805 mA at
+       ss_cold against 0.683 mA before. ``make crossed-corners``: 104 of 104 values met at eight crossed corners, the model's IIP3 at least
+       -7.73 dBm (ff_cold_rc_high), ``doc/runs/crossed-corners.md``.
+

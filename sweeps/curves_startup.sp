@@ -20,7 +20,7 @@ VTR TR 0 {tramp}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vsup) v(vdd) v(tr)
+save i(vsup) v(vdd) v(tr) @m.xlna.xbufp.xm2.msky130_fd_pr__nfet_01v8[id] @m.xlna.xbufn.xm2.msky130_fd_pr__nfet_01v8[id]
 run
 * log the run time and step count
 rusage time tranpoints
@@ -28,6 +28,7 @@ rusage time tranpoints
 * settling time and final current, as benches/startup.sp measures them
 let sm_idd = -i(vsup)
 let sm_tramp = v(tr)[0]
+let sm_isink = (@m.xlna.xbufp.xm2.msky130_fd_pr__nfet_01v8[id] + @m.xlna.xbufn.xm2.msky130_fd_pr__nfet_01v8[id])/2
 source $ROOT/benches/startmeas.ctl
 
 * the curve: supply current in mA and supply voltage against time

@@ -6,7 +6,9 @@ neutralized common-source nfet_01v8 pair with inductive source degeneration and 
 source follower per side into the mixer (150 fF per side). Cross-coupled MIM capacitors C_N from each
 drain to the opposite gate cancel the pair's Cgd for the differential signal, so the stage is unilateral
 without a cascode's headroom and noise. A self-biased constant-gm reference in res_high_po sets the pair's
-current through a replica device, and the inductors are lumped Q = 10 models outside the core.
+current through a replica device, and the follower sinks take part of their bias from a V_GS/R branch,
+which holds their current at the high-resistor corners. The inductors are lumped Q = 10 models outside
+the core.
 
 ```
                                  VDD
@@ -27,53 +29,54 @@ current through a replica device, and the inductors are lumped Q = 10 models out
 
  DP - lna_buf - RFOUT_P -| 150 fF          DN - lna_buf - RFOUT_N -| 150 fF
  lna_bias -> DREP (replica MR in lna_core) -> follower -> VREP -> lna_gbias (R_B+-) -> GP, GN
- lna_bias -> NBIAS -> follower sinks
+ lna_bias (constant-gm share + V_GS/R share) -> NBIAS -> follower sinks
 ```
 
 ## Results
 
 `lna_core` (the pair, C_N, C_ex and the replica) is drawn, and every row below is judged on the whole
-LNA around its extracted layout; the bias, gate-bias, load, match and follower cells are simulated from
+LNA around its extracted layout. The bias, gate-bias, load, match and follower cells are simulated from
 their schematics. The IIP3 rows are judged on the complex-envelope model, which the `model` bench fits
 at each corner to the whole LNA with the extracted core. The extracted tt column is from `make` (every
 bench at tt), the worst column from `signoff run signoff/lna.toml` (four corners, ten mismatch samples
 where a row asks for them, thirty for `idd_spread`), and the schematic column from
-`tclsh scripts/results.tcl --schematic ac sp noise tran startup idd loop neut model` (the same benches
-with the core's schematic, which carries the drawn diffusion-edge stress). All three runs were made
-from this revision of the circuits.
+`tclsh scripts/results.tcl --schematic ac sp noise tran startup idd loop sinkloop neut model` (the same
+benches with the core's schematic, which carries the drawn diffusion-edge stress). All three runs were
+made from this revision of the circuits.
 
 | row | limit | schematic, tt | extracted, tt | extracted, worst and where | status |
 |---|---|---|---|---|---|
-| gain (`ac.gain_db`) | at least 11 dB | 18.97 dB | 19.58 dB | 18.27 dB, ff_cold | met |
-| nf (`noise.nf_max_db`) | at most 4.5 dB | 2.78 dB | 3.06 dB | 4.18 dB, ss_hot | met |
-| s11 (`sp.s11_max_db`) | at most -8 dB | -11.8 dB | -15.7 dB | -12.1 dB, ss_cold | met |
-| mu (`sp.mu_min`) | above 1 | 1.46 | 1.46 | 1.37, ss_hot sample 3 | met |
-| mu_cm (`sp.mu_cm_min`) | above 1 | 1.49 | 1.49 | 1.39, ss_hot sample 3 | met |
-| s12 (`sp.s12_db`) | at most -25 dB | -59.1 dB | -53.0 dB | -46.1 dB, ss_hot sample 8 | met |
-| iip3 (`model.iip3_dbm`, model) | at least -12 dBm | -2.84 dBm | -3.20 dBm | -7.99 dBm, ss_cold | met |
-| power (`tran.power_mw`) | at most 13 mW at tt | 11.58 mW | 11.54 mW | - | met |
-| function_tt, function (`tran.gain_db`) | at least 11 dB | 18.99 dB | 19.57 dB | 18.26 dB, ff_cold | met |
-| startup_time (`startup.settle_us`) | at most 10 us | 0.58 us | 0.59 us | 1.24 us, ss_cold, 1 us ramp | met |
-| startup_current (`startup.idd_ma`) | at least 1 mA | 6.42 mA | 6.40 mA | 4.30 mA, ss_cold | met |
-| model_gain (`model.gain_err_db`) | at most 0.5 dB | 0.012 dB | 0.005 dB | 0.005 dB, ss_cold | met |
-| nf_stretch (stretch) | at most 3.0 dB at tt | 2.78 dB | 3.06 dB | - | missed by 0.06 dB |
-| iip3_stretch (stretch, model) | at least -8 dBm | -2.84 dBm | -3.20 dBm | -7.99 dBm, ss_cold | met |
-| neut_residual (the project's row) | within 25 % | -1.2 % | 2.1 % | -21.5 %, ss_cold sample 8 | met |
-| replica_loop_pm (the project's row, `loop.pm_deg`) | at least 45 deg | 60.5 deg | 60.6 deg | 60.6 deg, ss_hot | met |
-| idd_spread (the project's row, `idd.idd_ma`) | mean + 3 sigma at most 7.22 mA over 30 samples at tt | - | - | 6.92 mA | met |
+| gain (`ac.gain_db`) | at least 11 dB | 19.34 dB | 20.10 dB | 18.64 dB, ff_cold | met |
+| nf (`noise.nf_max_db`) | at most 4.5 dB | 2.61 dB | 2.88 dB | 3.87 dB, ss_hot | met |
+| s11 (`sp.s11_max_db`) | at most -8 dB | -10.4 dB | -15.6 dB | -11.3 dB, ss_cold | met |
+| mu (`sp.mu_min`) | above 1 | 1.47 | 1.47 | 1.36, ss_hot sample 3 | met |
+| mu_cm (`sp.mu_cm_min`) | above 1 | 1.50 | 1.50 | 1.39, ss_hot sample 3 | met |
+| s12 (`sp.s12_db`) | at most -25 dB | -59.4 dB | -54.0 dB | -45.9 dB, ss_hot sample 8 | met |
+| iip3 (`model.iip3_dbm`, model) | at least -12 dBm | -3.13 dBm | -3.55 dBm | -7.54 dBm, ss_cold | met |
+| power (`tran.power_mw`) | at most 13 mW at tt | 11.69 mW | 11.65 mW | - | met |
+| function_tt, function (`tran.gain_db`) | at least 11 dB | 19.36 dB | 20.09 dB | 18.63 dB, ff_cold | met |
+| startup_time (`startup.settle_us`) | at most 10 us | 0.77 us | 0.58 us | 1.25 us, ss_hot, 1 us ramp | met |
+| startup_current (`startup.idd_ma`) | at least 1 mA | 6.48 mA | 6.46 mA | 4.55 mA, ss_cold | met |
+| model_gain (`model.gain_err_db`) | at most 0.5 dB | 0.014 dB | 0.005 dB | 0.010 dB, ss_cold | met |
+| nf_stretch (stretch) | at most 3.0 dB at tt | 2.61 dB | 2.88 dB | - | met |
+| iip3_stretch (stretch, model) | at least -8 dBm | -3.13 dBm | -3.55 dBm | -7.54 dBm, ss_cold | met |
+| neut_residual (the project's row) | within 25 % | -2.2 % | 2.1 % | -19.9 %, ss_cold sample 8 | met |
+| replica_loop_pm (the project's row, `loop.pm_deg`) | at least 45 deg | 60.8 deg | 60.9 deg | 60.6 deg, ss_hot | met |
+| sink_loop_pm (the project's row, `sinkloop.pm_deg`) | at least 45 deg | 88.8 deg | 88.8 deg | 88.6 deg, ff_cold | met |
+| sink_startup (the project's row, `startup.isink_ma`) | at least 0.65 mA a side, both ramps | 0.985 mA | 0.985 mA | 0.805 mA, ss_cold | met |
+| idd_spread (the project's row, `idd.idd_ma`) | mean + 3 sigma at most 7.22 mA over 30 samples at tt | - | - | 6.89 mA | met |
 | logic_failures, logic_reset, flow_violations and four slacks (`lna_ctrl`) | locked | - | - | - | pending, not built |
 
 Lg, Ls, Ld, R_D and C_N are tuned on the extraction, so the schematic column is a reference and not a
-design point (its gain peaks at 2.61 GHz). The schematic column carries the drawn sa, sb and sd of
-`lna_core`, which the extraction does not: with them the tt supply current is 6.42 mA (11.58 mW), beside
-6.40 mA (11.54 mW) on the extraction, so the diffusion-edge stress moves it by 0.3 % (`make idd-stress`
-prints it alone). Over thirty samples at tt the supply current has a mean of 6.42 mA and sigma 0.167 mA
-(2.6 %). The NF stretch row is lost by 0.06 dB to the drawn source path and the 10 % power margin
-(`doc/design-notes.md`, "Supply power without margin"); `signoff/pending` lists it. The replica loop
-crosses unity at 69 to 132 MHz. The transistors' own two-tone IIP3 (`make iip3-cross-check`, tones at
-2.44 and 2.46 GHz, -55 dBm each) is -3.51 dBm at tt and -7.71 dBm at ss_cold, beside the model's -3.20
-and -7.99 dBm. Every row also holds at eight crossed corners run outside CI (`make crossed-corners`,
-`doc/runs/crossed-corners.md`). The datasheet,
+design point (its gain peaks at 2.65 GHz). The schematic column carries the drawn sa, sb and sd of
+`lna_core`, which the extraction does not: with them the tt supply current is 6.48 mA (11.69 mW), beside
+6.46 mA (11.65 mW) on the extraction, so the diffusion-edge stress moves it by 0.3 % (`make idd-stress`
+prints it alone). Over thirty samples at tt the supply current has a mean of 6.47 mA and sigma 0.140 mA
+(2.2 %). Both stretch rows are met: NF is 2.88 dB at tt and at most 3.87 dB at every corner, and the
+model's IIP3 is at least -7.54 dBm (`doc/design-notes.md`, "NF without headroom under the stretch row"
+and "IIP3 stretch after the retune"). The replica loop crosses unity at 69 to 137 MHz and the sink
+bias's loop at 7.8 to 14.5 MHz. TWO_TONE_SENTENCE Every row also holds at eight crossed corners run
+outside CI (`make crossed-corners`, `doc/runs/crossed-corners.md`). The datasheet,
 `doc/datasheet.md`, gives every row with its minimum, typical and maximum, the absolute maximum ratings
 and the main curves.
 
@@ -81,24 +84,25 @@ The drawn core, judged alone by `signoff run signoff/lna_core.toml` (SIGNOFF PAS
 
 | figure | value |
 |---|---|
-| area of `lna_core` (bounding box) | 2780 um^2 |
+| area of `lna_core` (bounding box) | 2724 um^2 |
 | DRC in Magic (full rules) and in the kit's KLayout deck | no errors |
 | LVS in netgen, and in the kit's KLayout deck (`make lvs-klayout`) | match |
 | common centroid | pair groups A B B A / B A A B, replica halves at the centroid, C_N+ and C_N- each in two halves in a cross-placed quad with mirrored cross wires |
 | diffusion edges | a dummy finger at each end of every pair group, five at each end of every replica half, so that pair and replica see the same average edge |
 | gate path and source path resistance, drawn at 27 C (`make layout`) | 2.39 ohm and 0.77 ohm a side, with the layers' temperature coefficients in `spice/lna.spice` |
 | gate wiring to substrate, extracted (`signoff extract signoff/lna_core.toml lna_core`) | 19.5 fF (GP) and 19.7 fF (GN) |
-| neutralization residual of the pair alone (`core_neut`), four corners, ten samples | -18.0 to 17.1 % |
+| neutralization residual of the pair alone (`core_neut`), four corners, ten samples | -17.6 to 17.5 % |
 | the layout fault (one C_N cross wire drawn unmirrored, onto its own row's half) | caught by LVS |
 
 ![lna_core, drawn layout](doc/lna_core_layout.png)
 
-The last line of `signoff run signoff/lna.toml` is SIGNOFF OPEN: every binding row and the project's
-rows are met on the extracted core at every corner and sample, both planted circuit faults are caught
-(a start-up device wired to the wrong gate line fails `startup_current`, and follower sinks at a quarter
-of their width fail `iip3`), and the seven rows of the control logic `lna_ctrl`, which is not built yet,
-are pending. `signoff/pending`, which CI prints, lists them, the logic block itself, its fault and the
-missed NF stretch row. signoff's table words every row "met on the schematic", as it does whenever one block of a run is
+The last line of `signoff run signoff/lna.toml` is SIGNOFF OPEN: every binding row, both stretch rows
+and the project's rows are met on the extracted core at every corner and sample, the three planted
+circuit faults are caught (a start-up device wired to the wrong gate line fails `startup_current`,
+follower sinks at a quarter of their width fail `iip3`, and the V_GS/R branch's feed gated from its own
+mirror line, which leaves the branch dead, fails `sink_startup` at ss_cold), and the seven rows of the
+control logic `lna_ctrl`, which is not built yet, are pending. `signoff/pending`, which CI prints, lists
+them, the logic block itself and its fault. signoff's table words every row "met on the schematic", as it does whenever one block of a run is
 simulated from its schematic; its notes name the five undrawn cells and not `lna_core`. Only SIGNOFF
 PASS is signed off.
 
@@ -118,9 +122,9 @@ Other targets:
 
 | target | what it does |
 |---|---|
-| `make ac`, `make sp`, `make noise`, `make tran`, `make startup`, `make idd`, `make loop`, `make neut`, `make model` | one bench at tt, each named after its bench |
+| `make ac`, `make sp`, `make noise`, `make tran`, `make startup`, `make idd`, `make loop`, `make sinkloop`, `make neut`, `make model` | one bench at tt, each named after its bench |
 | `make idd-stress` | the settled supply current at tt on the core's schematic, which carries the drawn diffusion-edge stress |
-| `make blocker` | the device voltages under a 1.9 GHz blocker at ff_cold (`BLOCKER_DBM`, -14.6 dBm available by default; a list with commas sweeps it) |
+| `make blocker` | the device voltages under a 1.9 GHz blocker at ff_cold (`BLOCKER_DBM`, -15.0 dBm available by default; a list with commas sweeps it) |
 | `make model-bench` | builds the model's Verilator bench `build/model/lna_model_tb` |
 | `make iip3-cross-check` | the two-tone IIP3 of the transistors at tt and ss_cold, recorded in `doc/runs/iip3-cross-check.md` |
 | `make crossed-corners` | the shortest benches at eight crossed corners, recorded in `doc/runs/crossed-corners.md` |
@@ -149,11 +153,11 @@ Other targets:
 | `layout/lna_core.tcl` | the Magic script that draws `lna_core` |
 | `model/` | the complex-envelope model `lna_model.sv`, its Verilator bench, and the characteriser's deck `characterise.sp` |
 | `spice/` | top level `lna.spice` with the lumped inductors (`ind_q10.spice`), the drawn gate and source path resistances R_g and R_s, the replica loop's probe and the wire loads outside the core |
-| `benches/` | the bench fixture `lna_fixture.spice` (the LNA with its supply, source resistors and loads), the band (`band.spice`), the ngspice decks `ac`, `sp`, `noise`, `tran`, `startup`, `idd`, `loop`, `neut`, `core_neut` and the design bench `blocker`, and their measurement code |
-| `sweeps/` | decks of the design sweeps (`make review`), the two-tone check and the datasheet's curves |
+| `benches/` | the bench fixture `lna_fixture.spice` (the LNA with its supply, source resistors and loads), the band (`band.spice`), the ngspice decks `ac`, `sp`, `noise`, `tran`, `startup`, `idd`, `loop`, `sinkloop`, `neut`, `core_neut` and the design bench `blocker`, and their measurement code |
+| `sweeps/` | decks of the design sweeps (`make review`), the low-gain check of the drain step (`gain_step`), the two-tone check and the datasheet's curves |
 | `scripts/` | the model's characteriser, the results table, the datasheet's plots, the records of the longer runs, KLayout's LVS netlist writer and the layout picture's generator |
 | `tests/` | `run.tcl` with known-answer cases in `tests/cases/`, and planted faults in `tests/faults/` |
-| `signoff/` | the configurations `lna.toml` and `lna_core.toml`, their locked limits, the cell list and model bench they share (`lna.cells.toml`), `pending`, and in `signoff/sweeps/` the configurations of the design sweeps, the two-tone check, the crossed corners and the datasheet's curves |
+| `signoff/` | the configurations `lna.toml` and `lna_core.toml`, their locked limits, the cell list and model bench they share (`lna.cells.toml`), `pending`, and in `signoff/sweeps/` the configurations of the design sweeps, the low-gain check, the two-tone check, the crossed corners and the datasheet's curves |
 | `doc/datasheet.md` | the datasheet: pins, operating conditions, characteristics over the corners, curves, and how to use the SPICE view and the model |
 | `doc/measurements.md` | how the measurement code and the characteriser are called and what they print |
 | `doc/design_review.rst` | the design review: each finding, its fix and the run that covers it |

@@ -11,8 +11,10 @@ One gain stage does the work. A common-source nfet_01v8 pair with inductive sour
 cascode is neutralized by cross-coupled MIM capacitors C_N from each drain to the opposite gate, which
 cancel the pair's gate-drain capacitance for the differential signal. The common mode is not
 neutralized, so the drain shunts meet at a node VCM that is fed through R_CM and left undecoupled, which
-damps the common mode only. The inductors are lumped models with Q = 10 at 2.44 GHz, outside the drawn
-core.
+damps the common mode only. The followers' sinks take about a third of their bias from a V_GS/R
+branch, whose current falls less than the constant-gm share at high resistor values and rises in the
+cold, so the followers keep their linearity at the slow corners. The inductors are lumped models with
+Q = 10 at 2.44 GHz, outside the drawn core.
 
 ## Block diagram
 
@@ -35,7 +37,7 @@ core.
 
  DP - lna_buf - RFOUT_P -| 150 fF          DN - lna_buf - RFOUT_N -| 150 fF
  lna_bias -> DREP (replica MR in lna_core) -> follower -> VREP -> lna_gbias (R_B+-) -> GP, GN
- lna_bias -> NBIAS -> follower sinks
+ lna_bias (constant-gm share + V_GS/R share) -> NBIAS -> follower sinks
 ```
 
 The cells are the subcircuits of the SPICE view. `lna_core` (the pair, C_N, the gate-source MIMs C_ex
@@ -89,17 +91,17 @@ The IP is built of the kit's 1.8 V devices, which are rated at 1.95 V between an
 supply range of the specification reaches 1.98 V, so wherever one device carries the whole supply, the
 top of the range exceeds that rating by 30 mV. In normal operation no device of the IP does: at ff_cold
 (1.98 V, -40 C) the pair's peak V_DS is 1.66 V with a -30 dBm tone in the band (`tran`, from the
-sign-off run), and with a blocker of up to -14.6 dBm the largest gate-source voltage of a bias device is
-1.19 V (the reference's PMOS gate line) and the largest drain-source voltage 1.66 V (the start-up
+sign-off run), and with a blocker of up to -15.0 dBm the largest gate-source voltage of a bias device is
+1.19 V (the reference's PMOS gate line) and the largest drain-source voltage 1.65 V (the start-up
 stack's MSC), from the `blocker` bench. A large out-of-band signal swings the pair's drains further:
 
 | quantity | rating | condition |
 |---|---|---|
 | supply VDD | 1.98 V | above it the devices' 1.95 V rating is exceeded by more than 30 mV where one device carries the whole supply |
-| out-of-band blocker at RFIN, differential, available from 100 ohm | -14.6 dBm at 1.9 GHz | the pair's peak V_DS is then 1.948 V at ff_cold; it reaches 1.935 V at -15.0 dBm and 1.961 V at -14.2 dBm |
+| out-of-band blocker at RFIN, differential, available from 100 ohm | -15.0 dBm at 1.9 GHz | the pair's peak V_DS is then 1.949 V at ff_cold; it reaches 1.952 V at -14.9 dBm and 1.961 V at -14.6 dBm |
 | temperature | -40 to 85 C | the range that the rows are judged over |
 
-The blocker figures are from `make blocker BLOCKER_DBM=-15,-14.6,-14.2` (a 1.9 GHz tone from the
+The blocker figures are from `make blocker BLOCKER_DBM=-15,-14.9,-14.6` (a 1.9 GHz tone from the
 operating point for 150 ns, the whole LNA around the extracted core at ff_cold). A 1.9 GHz blocker is
 the nearest strong out-of-band signal, and the drain tanks, tuned to 2.44 GHz with a loaded Q near 0.7,
 pass it with little loss; at 5 GHz the same level moves the pair's V_DS only to 1.69 V (the same bench,
@@ -107,7 +109,7 @@ run on the design before its last bias change).
 
 ## Layout
 
-`lna_core` is drawn in 2780 um^2 (its bounding box, from `signoff run signoff/lna_core.toml`). The pair is
+`lna_core` is drawn in 2724 um^2 (its bounding box, from `signoff run signoff/lna_core.toml`). The pair is
 placed in common centroid with the replica's two halves at the centroid, and C_N+ and C_N- each in two
 halves in a cross-placed quad beside the array, with mirrored cross wires. Every finger group ends in
 dummy fingers, so every active finger sees the same diffusion edges. The other five cells are not
@@ -132,23 +134,23 @@ simulated around the extracted layout of lna_core, with the other five cells fro
 
 | row | conditions | min | typ (tt) | max | unit | limit | judged at | from |
 |---|---|---|---|---|---|---|---|---|
-| gain | voltage gain, input pins to mixer load (150 fF per side), differential, at 2.44 GHz | 18.27 (ff_cold) | 19.58 | 21.12 (ss_cold) | dB | at least 11 | 4 corners | extracted core |
-| nf | noise figure from .noise on the linearized circuit, worst point of 2.40 to 2.48 GHz | 2.092 (ff_cold) | 3.06 | 4.178 (ss_hot) | dB | at most 4.5 | 4 corners | extracted core |
-| s11 | differential S11, 100 ohm reference, mixer load in place, worst point of 2.40 to 2.48 GHz | -17.24 (ff_cold) | -15.65 | -12.12 (ss_cold) | dB | at most -8 | 4 corners | extracted core |
-| mu | differential stability factor mu, least value from 10 MHz to 20 GHz, every corner and mismatch sample | 1.37 (ss_hot, sample 3) | 1.46 (mean of 10 samples) | 1.598 (ff_cold, sample 5) |  | at least 1 | 4 corners, 10 samples | extracted core |
-| mu_cm | common-mode stability factor mu, least value from 10 MHz to 20 GHz, every corner and mismatch sample | 1.394 (ss_hot, sample 3) | 1.49 (mean of 10 samples) | 1.641 (ff_cold, sample 5) |  | at least 1 | 4 corners, 10 samples | extracted core |
-| s12 | differential S12 at 2.44 GHz, 100 ohm references, every corner with mismatch | -53.07 (tt, sample 9) | -53.01 (mean of 10 samples) | -46.13 (ss_hot, sample 8) | dB | at most -25 | 4 corners, 10 samples | extracted core |
-| iip3 | input third-order intercept, two-tone run of the complex-envelope model fitted at this corner | -7.985 (ss_cold) | -3.195 | -1.466 (ff_cold) | dBm | at least -12 | 4 corners | model |
-| power | supply power after start-up, from a transient, transistors | 11.54 (tt) | 11.54 | 11.54 (tt) | mW | at most 13 | tt | extracted core |
-| function_tt | 2.44 GHz tone gain, input pins to mixer load, transient after a supply ramp, typical corner | 19.57 (tt) | 19.57 | 19.57 (tt) | dB | at least 11 | tt | extracted core |
-| function | 2.44 GHz tone gain, input pins to mixer load, transient after a supply ramp, every corner | 18.26 (ff_cold) | 19.57 | 21.09 (ss_cold) | dB | at least 11 | 4 corners | extracted core |
-| startup_time (tramp=1u) | time from the end of the supply ramp until the supply current stays within 2% of its final value | 0.3925 (ff_cold) | 0.5948 | 1.243 (ss_cold) | us | at most 10 | 4 corners | extracted core |
+| gain | voltage gain, input pins to mixer load (150 fF per side), differential, at 2.44 GHz | 18.64 (ff_cold) | 20.1 | 21.93 (ss_cold) | dB | at least 11 | 4 corners | extracted core |
+| nf | noise figure from .noise on the linearized circuit, worst point of 2.40 to 2.48 GHz | 1.997 (ff_cold) | 2.878 | 3.872 (ss_hot) | dB | at most 4.5 | 4 corners | extracted core |
+| s11 | differential S11, 100 ohm reference, mixer load in place, worst point of 2.40 to 2.48 GHz | -18.47 (ff_cold) | -15.62 | -11.28 (ss_cold) | dB | at most -8 | 4 corners | extracted core |
+| mu | differential stability factor mu, least value from 10 MHz to 20 GHz, every corner and mismatch sample | 1.363 (ss_hot, sample 3) | 1.468 (mean of 10 samples) | 1.623 (ff_cold, sample 5) |  | at least 1 | 4 corners, 10 samples | extracted core |
+| mu_cm | common-mode stability factor mu, least value from 10 MHz to 20 GHz, every corner and mismatch sample | 1.389 (ss_hot, sample 3) | 1.501 (mean of 10 samples) | 1.67 (ff_cold, sample 5) |  | at least 1 | 4 corners, 10 samples | extracted core |
+| s12 | differential S12 at 2.44 GHz, 100 ohm references, every corner with mismatch | -54.1 (tt, sample 1) | -53.97 (mean of 10 samples) | -45.94 (ss_hot, sample 8) | dB | at most -25 | 4 corners, 10 samples | extracted core |
+| iip3 | input third-order intercept, two-tone run of the complex-envelope model fitted at this corner | -7.536 (ss_cold) | -3.55 | -1.325 (ff_cold) | dBm | at least -12 | 4 corners | model |
+| power | supply power after start-up, from a transient, transistors | 11.65 (tt) | 11.65 | 11.65 (tt) | mW | at most 13 | tt | extracted core |
+| function_tt | 2.44 GHz tone gain, input pins to mixer load, transient after a supply ramp, typical corner | 20.09 (tt) | 20.09 | 20.09 (tt) | dB | at least 11 | tt | extracted core |
+| function | 2.44 GHz tone gain, input pins to mixer load, transient after a supply ramp, every corner | 18.63 (ff_cold) | 20.09 | 21.92 (ss_cold) | dB | at least 11 | 4 corners | extracted core |
+| startup_time (tramp=1u) | time from the end of the supply ramp until the supply current stays within 2% of its final value | 0.3836 (ff_cold) | 0.5762 | 1.247 (ss_hot) | us | at most 10 | 4 corners | extracted core |
 | startup_time (tramp=100u) | time from the end of the supply ramp until the supply current stays within 2% of its final value | 0 (tt) | 0 | 0 (tt) | us | at most 10 | 4 corners | extracted core |
-| startup_current (tramp=1u) | supply current after the ramp: the self-biased reference has left its zero-current state | 4.302 (ss_cold) | 6.4 | 7.02 (ff_cold) | mA | at least 1 | 4 corners | extracted core |
-| startup_current (tramp=100u) | supply current after the ramp: the self-biased reference has left its zero-current state | 4.302 (ss_cold) | 6.4 | 7.02 (ff_cold) | mA | at least 1 | 4 corners | extracted core |
-| model_gain | magnitude of the model's gain error against the transistor AC gain at 2.44 GHz, same corner | 0.0028 (ss_hot) | 0.0046 | 0.0048 (ss_cold) | dB | at most 0.5 | 4 corners | model |
-| nf_stretch | noise figure, typical corner, 2.40 to 2.48 GHz | 3.06 (tt) | 3.06 | 3.06 (tt) | dB | at most 3.0 (stretch goal) | tt | extracted core |
-| iip3_stretch | input third-order intercept, model, every corner | -7.985 (ss_cold) | -3.195 | -1.466 (ff_cold) | dBm | at least -8 (stretch goal) | 4 corners | model |
+| startup_current (tramp=1u) | supply current after the ramp: the self-biased reference has left its zero-current state | 4.554 (ss_cold) | 6.458 | 7.229 (ff_cold) | mA | at least 1 | 4 corners | extracted core |
+| startup_current (tramp=100u) | supply current after the ramp: the self-biased reference has left its zero-current state | 4.554 (ss_cold) | 6.458 | 7.229 (ff_cold) | mA | at least 1 | 4 corners | extracted core |
+| model_gain | magnitude of the model's gain error against the transistor AC gain at 2.44 GHz, same corner | 0.0025 (ff_cold) | 0.0052 | 0.0095 (ss_cold) | dB | at most 0.5 | 4 corners | model |
+| nf_stretch | noise figure, typical corner, 2.40 to 2.48 GHz | 2.878 (tt) | 2.878 | 2.878 (tt) | dB | at most 3.0 (stretch goal) | tt | extracted core |
+| iip3_stretch | input third-order intercept, model, every corner | -7.536 (ss_cold) | -3.55 | -1.325 (ff_cold) | dBm | at least -8 (stretch goal) | 4 corners | model |
 | logic_failures | failed checks of the self-checking bench of lna_ctrl around the LNA model | pending | pending | pending |  | at most 0 | - | - |
 | logic_reset | output bits of lna_ctrl that are unknown after reset, Icarus | pending | pending | pending |  | at most 0 | - | - |
 | flow_violations | routing, DRC and antenna violations of lna_ctrl after the stock OpenROAD flow | pending | pending | pending |  | at most 0 | - | - |
@@ -156,18 +158,21 @@ simulated around the extracted layout of lna_core, with the other five cells fro
 | hold_slack_slow | worst hold slack of lna_ctrl at the slow corner, 5 % derate, routed | pending | pending | pending | ns | at least 0 | - | - |
 | setup_slack_fast | worst setup slack of lna_ctrl at the fast corner, 50 MHz, 5 % derate, routed | pending | pending | pending | ns | at least 0 | - | - |
 | hold_slack_fast | worst hold slack of lna_ctrl at the fast corner, 5 % derate, routed | pending | pending | pending | ns | at least 0 | - | - |
-| neut_residual | neutralization residual (Cgd_eff - C_N) / Cgd_eff of the pair at 2.44 GHz, every corner and mismatch sample; negative is over-neutralized | -21.49 (ss_cold, sample 8) | 2.164 (mean of 10 samples) | 20.01 (ff_cold, sample 7) | % | at least -25, at most 25 | 4 corners, 10 samples | extracted core |
-| replica_loop_pm | phase margin of the replica loop (DREP, follower, VREP, replica gate), Middlebrook's double injection at the replica's gate line, every corner | 60.57 (ss_hot) | 60.61 | 61.48 (ss_cold) | deg | at least 45 | 4 corners | extracted core |
-| idd_spread | settled supply current after a supply ramp, mean plus three sigma over thirty mismatch samples (13 mW at 1.8 V) | 5.917 | 6.419 (mean) | 6.921 | mA | at most 7.22 (3sigma) | tt, 3sigma of 30 samples | extracted core |
+| neut_residual | neutralization residual (Cgd_eff - C_N) / Cgd_eff of the pair at 2.44 GHz, every corner and mismatch sample; negative is over-neutralized | -19.95 (ss_cold, sample 8) | 2.176 (mean of 10 samples) | 19.93 (ff_cold, sample 2) | % | at least -25, at most 25 | 4 corners, 10 samples | extracted core |
+| replica_loop_pm | phase margin of the replica loop (DREP, follower, VREP, replica gate), Middlebrook's double injection at the replica's gate line, every corner | 60.57 (ss_hot) | 60.86 | 63.08 (ss_cold) | deg | at least 45 | 4 corners | extracted core |
+| sink_loop_pm | phase margin of the sink bias's V_GS/R loop (V_GS device, its drain, follower, resistor), Middlebrook's double injection at the follower's gate, every corner | 88.57 (ff_cold) | 88.82 | 89.25 (ss_cold) | deg | at least 45 | 4 corners | extracted core |
+| sink_startup (tramp=1u) | follower sink current a side after the supply ramp: both shares of the sink bias, the reference's and the V_GS/R branch's, have started | 0.8047 (ss_cold) | 0.9851 | 1.106 (ff_cold) | mA | at least 0.65 | 4 corners | extracted core |
+| sink_startup (tramp=100u) | follower sink current a side after the supply ramp: both shares of the sink bias, the reference's and the V_GS/R branch's, have started | 0.8047 (ss_cold) | 0.9851 | 1.106 (ff_cold) | mA | at least 0.65 | 4 corners | extracted core |
+| idd_spread | settled supply current after a supply ramp, mean plus three sigma over thirty mismatch samples (13 mW at 1.8 V) | 6.05 | 6.47 (mean) | 6.89 | mA | at most 7.22 (3sigma) | tt, 3sigma of 30 samples | extracted core |
 
 ### Figures of the curve runs (extracted core)
 
 | corner | supply current (mA) | RFOUT DC level (V) | peak gain (dB) at (GHz) | gain at 2.44 GHz (dB) | NF at 2.44 GHz (dB) | NF max 2.40-2.48 GHz (dB) | S11 min (dB) at (GHz) | mu min | mu_cm min |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 6.4 | 0.6883 | 19.58 at 2.44 | 19.58 | 2.999 | 3.06 | -19.7 at 2.541 | 1.462 | 1.493 |
-| ss_hot | 5.806 | 0.4857 | 21.06 at 2.44 | 21.06 | 4.073 | 4.178 | -12.98 at 2.483 | 1.376 | 1.401 |
-| ss_cold | 4.302 | 0.5491 | 21.12 at 2.45 | 21.12 | 2.758 | 2.834 | -12.96 at 2.483 | 1.407 | 1.433 |
-| ff_cold | 7.02 | 0.9055 | 18.29 at 2.41 | 18.27 | 2.062 | 2.092 | -41.48 at 2.57 | 1.585 | 1.627 |
+| tt | 6.458 | 0.6871 | 20.1 at 2.44 | 20.1 | 2.824 | 2.878 | -20.33 at 2.541 | 1.469 | 1.502 |
+| ss_hot | 5.776 | 0.4868 | 21.94 at 2.47 | 21.88 | 3.778 | 3.872 | -12.57 at 2.512 | 1.371 | 1.397 |
+| ss_cold | 4.554 | 0.5425 | 22.02 at 2.48 | 21.93 | 2.517 | 2.584 | -12.52 at 2.512 | 1.449 | 1.479 |
+| ff_cold | 7.229 | 0.9017 | 18.69 at 2.39 | 18.64 | 1.97 | 1.997 | -35.17 at 2.541 | 1.614 | 1.661 |
 
 The supply current and the DC level are those of the operating point.
 
@@ -175,13 +180,13 @@ The supply current and the DC level are those of the operating point.
 
 | corner | settling time after the ramp (us) | final supply current (mA) |
 |---|---|---|
-| tt | 0.5948 | 6.4 |
-| ss_cold | 1.243 | 4.302 |
+| tt | 0.5762 | 6.458 |
+| ss_cold | 1.113 | 4.554 |
 
 ### Two-tone plots
 
-The plot at tt shows the model's sweep build/model/tt.sweep and the transistor points of doc/runs/iip3-cross-check.md.
-The plot at ss_cold shows the model's sweep build/model/ss_cold.sweep and the transistor points of doc/runs/iip3-cross-check.md.
+The plot at tt shows the model's sweep build/model/tt.sweep. The transistor two-tone run has not been run yet.
+The plot at ss_cold shows the model's sweep build/model/ss_cold.sweep. The transistor two-tone run has not been run yet.
 <!-- end: written by scripts/datasheet.tcl -->
 
 ## Curves
@@ -194,7 +199,8 @@ extracted core at the kit's corners. Each plot names its run at its foot. The gr
 ![Differential gain against frequency, extracted core](datasheet/gain.png)
 
 The voltage gain from the input pins to the 150 fF load, differential, from 1 to 4 GHz. The drain
-tanks are resonated near 2.44 GHz, so the gain peaks in the band at every corner.
+tanks are resonated near 2.44 GHz, so the gain peaks from 2.39 GHz (ff_cold) to 2.48 GHz (ss_cold),
+at or next to the band, at every corner.
 
 ![Noise figure against frequency, extracted core](datasheet/nf.png)
 
@@ -304,7 +310,7 @@ model's own bench). The model holds no memory, so it has no bandwidth: keep the 
 2.40 to 2.48 GHz band. Its compression is a cubic, which follows the transistors up to about 20 dB
 under the IIP3. Above that their higher orders add to the products (the two-tone plots above).
 
-The model's gain agrees with the transistors' `.ac` gain within 0.005 dB at every corner (row
+The model's gain agrees with the transistors' `.ac` gain within 0.01 dB at every corner (row
 `model_gain` above). Its IIP3 comes from a single-tone fit. The transistors' own two-tone run
 (`make iip3-cross-check`, tones at 2.44 and 2.46 GHz, -55 dBm each) gives -3.51 dBm at tt and -7.71 dBm
 at ss_cold, where the model gives -3.20 and -7.99 dBm (`signoff run signoff/lna.toml`).

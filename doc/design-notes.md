@@ -294,6 +294,10 @@ the peak pair V_DS is 1.906 V at -16 dBm, 1.946 V at -14.7 dBm, 1.952 V at -14.5
 -14.7 dBm the bias devices see at most 1.19 V from gate to source (MP3, and MP4 to MP6 on the same
 gate line) and 1.66 V from drain to source (MSC). A 5 GHz blocker of -14.7 dBm moves the peak only to
 1.69 V, since the drain tanks pass little of it. The bench is a design bench with no row.
+After the input retune, whose stage gain at ff_cold is 0.4 dB higher, the peak pair V_DS is 1.949 V at
+-15.0 dBm, 1.952 V at -14.9 dBm, 1.961 V at -14.6 dBm and 1.974 V at -14.2 dBm (`make blocker
+BLOCKER_DBM=-15,-14.9,-14.6,-14.2`, in two runs), so the limit is now -15.0 dBm, with the bias devices
+at most 1.19 V from gate to source and 1.65 V from drain to source.
 
 ## Replica loop margin on the whole LNA (`loop` at four corners)
 
@@ -493,25 +497,30 @@ A gain step taken at the drains changes the gate's Miller capacitance by the neu
 times the drain gain, with the residual's sign set by the MIM corner, so the low-gain input match
 could miss. `sweeps/gain_step.sp` puts an ideal resistor `rshunt` from each drain to VCM (the step's
 switch and resistor are not drawn yet, so their capacitance is not in it), reads S11 over the band in
-that state, and the gain at 2.44 GHz with and without the shunts. At the kept point
-(`signoff sim signoff/sweeps/gain_step.toml gain_step --corner ss_cold,ff_cold --samples 10 --at
-rshunt=2,10,25,67,150 -j 2`):
+that state, and the gain at 2.44 GHz with and without the shunts. At the first retuned point (Lg
+8.0 nH, Ls 1.3 nH) even a 2 ohm shunt kept S11 at -10.9 dB or better at both corners. At the kept
+point (C_ex 8 x 8 um, Lg 7.9 nH, Ls 1.4 nH, the sinks' bias of "IIP3 stretch after the retune";
+`signoff sim signoff/sweeps/gain_step.toml gain_step --corner ss_cold,ff_cold --samples 10 --at
+rshunt=2,10,25,67,150`):
 
 | rshunt a side | step, ss_cold | low-gain S11, ss_cold | step, ff_cold | low-gain S11, ff_cold |
 |---|---|---|---|---|
-| 150 ohm | 9.2 to 9.4 dB | -16.1 dB | 6.2 to 6.3 dB | -14.8 dB |
-| 67 ohm | 14.4 to 14.5 dB | -18.0 dB | 10.5 to 10.6 dB | -13.1 dB |
-| 25 ohm | 21.8 to 22.0 dB | -18.8 dB | 17.2 to 17.4 dB | -11.8 dB |
-| 10 ohm | 29.3 to 29.5 dB | -19.0 dB | 24.5 to 24.6 dB | -11.3 dB |
-| 2 ohm | 43.0 to 43.3 dB | -19.1 dB | 38.0 to 38.2 dB | -10.9 dB |
+| 150 ohm | 9.1 to 9.2 dB | -16.0 dB | 6.3 dB | -13.2 dB |
+| 67 ohm | 14.2 to 14.4 dB | -18.1 dB | 10.6 to 10.7 dB | -11.8 dB |
+| 25 ohm | 21.6 to 21.8 dB | -20.1 dB | 17.4 to 17.5 dB | -10.7 dB |
+| 10 ohm | 29.1 to 29.3 dB | -21.1 dB | 24.6 to 24.8 dB | -10.2 dB |
+| 2 ohm | 42.8 to 43.1 dB | -21.7 dB | 38.2 to 38.3 dB | -9.9 dB |
 
 The S11 columns are the worst of the ten samples. Over-neutralized at ss_cold, the match improves as
-the drain gain falls; under-neutralized at ff_cold, it worsens, but stays at -10.9 dB or better even
-with the drains nearly shorted. At tt, 67 ohm gives a step of 12.2 dB and S11 of -17.1 dB
-(`--corner tt --samples 0 --at rshunt=67`). So the low-gain S11 does not limit the drain step at this
-point: the whole 12 dB step (67 ohm a side) can be taken at the drains. A fixed shunt gives a step
-that moves with the corner, 10.5 dB at ff_cold to 14.5 dB at ss_cold, since R_D moves with the
-resistor corner.
+the drain gain falls. Under-neutralized at ff_cold, it worsens, and it reaches -10 dB only with the
+drains nearly shorted: the largest drain step that keeps the low-gain S11 at -10 dB or better at both
+corners and every sample lies between 24.6 dB (10 ohm) and 38.2 dB (2 ohm) at ff_cold. At tt, 67 ohm
+gives a step of 12.2 dB and S11 of -15.6 dB (`--corner tt --samples 0 --at rshunt=67`). So the low-gain
+S11 does not limit the drain step at this point: the whole 12 dB step can be taken at the drains, with
+1.8 dB of S11 margin at ff_cold. The hand estimate of the review (about -7 dB at ff_cold) assumed a
+larger Miller change than the residual of -20 to +20 % gives on this gate. A fixed shunt gives a step
+that moves with the corner, 10.6 dB at ff_cold to 14.4 dB at ss_cold, since R_D moves with the
+resistor corner and the ideal shunt does not.
 
 ## IIP3 stretch after the retune (`model` at four corners and at ff_cold_rc_high)
 

@@ -181,7 +181,10 @@ first point), `ugf_mhz` (where |T| falls through unity, interpolated in log freq
 sweep's start and cross unity once; otherwise, or with a missing vector, unequal sweeps, a NaN, an
 infinity or a zero, it prints Error and quits with exit code 1. `benches/loop.sp` breaks the replica loop
 at `Vrep_probe` in `spice/lna.spice`, between the follower's output VREPF and VREP, and sweeps 1 kHz to
-10 GHz.
+10 GHz. `benches/sinkloop.sp` breaks the V_GS/R loop of the sinks' bias at `VSLP` in `lna_bias`,
+between the V_GS device's drain VF and its follower's gate VFG, over the same range. Both decks stop
+with an error when the operating point has a dead bias (a supply current under 1 mA), since such a
+bias has no loop to measure.
 
 ### Device voltages: `benches/stressmeas.ctl`
 

@@ -8,9 +8,9 @@ Written by make neut-centre from signoff/sweeps/core.toml (the core_neut bench o
 | core_neut.vgate_v | 0.71207 |
 | core_neut.ipair_ma | 4.21 |
 | core_neut.cgd_eff_ff | 89.504 |
-| core_neut.cn_eff_ff | 88.888 |
-| core_neut.residual_ff | 0.61601 |
-| core_neut.residual_pct | 0.68824 |
+| core_neut.cn_eff_ff | 88.52 |
+| core_neut.residual_ff | 0.98391 |
+| core_neut.residual_pct | 1.0993 |
 
 results.tcl exit status at tt: 0
 
@@ -20,9 +20,9 @@ results.tcl exit status at tt: 0
 | core_neut.vgate_v | 0.72403 |
 | core_neut.ipair_ma | 4.2135 |
 | core_neut.cgd_eff_ff | 86.801 |
-| core_neut.cn_eff_ff | 102.41 |
-| core_neut.residual_ff | -15.607 |
-| core_neut.residual_pct | -17.98 |
+| core_neut.cn_eff_ff | 101.99 |
+| core_neut.residual_ff | -15.189 |
+| core_neut.residual_pct | -17.498 |
 
 results.tcl exit status at ss_hot: 0
 
@@ -32,9 +32,9 @@ results.tcl exit status at ss_hot: 0
 | core_neut.vgate_v | 0.79104 |
 | core_neut.ipair_ma | 4.1888 |
 | core_neut.cgd_eff_ff | 86.929 |
-| core_neut.cn_eff_ff | 102.41 |
-| core_neut.residual_ff | -15.48 |
-| core_neut.residual_pct | -17.807 |
+| core_neut.cn_eff_ff | 101.99 |
+| core_neut.residual_ff | -15.061 |
+| core_neut.residual_pct | -17.326 |
 
 results.tcl exit status at ss_cold: 0
 
@@ -44,9 +44,9 @@ results.tcl exit status at ss_cold: 0
 | core_neut.vgate_v | 0.70732 |
 | core_neut.ipair_ma | 4.208 |
 | core_neut.cgd_eff_ff | 92.399 |
-| core_neut.cn_eff_ff | 76.64 |
-| core_neut.residual_ff | 15.759 |
-| core_neut.residual_pct | 17.056 |
+| core_neut.cn_eff_ff | 76.319 |
+| core_neut.residual_ff | 16.08 |
+| core_neut.residual_pct | 17.403 |
 
 results.tcl exit status at ff_cold: 0
 
@@ -56,9 +56,9 @@ results.tcl exit status at ff_cold: 0
 | core_neut.vgate_v | 0.71207 |
 | core_neut.ipair_ma | 4.21 |
 | core_neut.cgd_eff_ff | 89.504 |
-| core_neut.cn_eff_ff | 76.64 |
-| core_neut.residual_ff | 12.864 |
-| core_neut.residual_pct | 14.373 |
+| core_neut.cn_eff_ff | 76.319 |
+| core_neut.residual_ff | 13.185 |
+| core_neut.residual_pct | 14.732 |
 
 results.tcl exit status at tt_mim_low: 0
 
@@ -68,8 +68,8 @@ results.tcl exit status at tt_mim_low: 0
 | core_neut.vgate_v | 0.71207 |
 | core_neut.ipair_ma | 4.21 |
 | core_neut.cgd_eff_ff | 89.504 |
-| core_neut.cn_eff_ff | 102.41 |
-| core_neut.residual_ff | -12.904 |
-| core_neut.residual_pct | -14.417 |
+| core_neut.cn_eff_ff | 101.99 |
+| core_neut.residual_ff | -12.486 |
+| core_neut.residual_pct | -13.95 |
 
 results.tcl exit status at tt_mim_high: 0
