@@ -78,8 +78,8 @@ First round
      - R_CM's drop holds the drains near 1.6 V at ff_cold.
      - ``tran`` (signoff run, extracted): peak V_DS 1.28 V (ss_hot) to 1.66 V (ff_cold) at -30 dBm. The
        model's characteriser keeps its tones where the peak stays at most 1.95 V: 1.49 V (ss_hot) to
-       1.85 V (ff_cold) at -18 dBm (signoff run). The two-tone cross-check peaks at 1.76 V at tt and
-       1.65 V at ss_cold with -20 dBm a tone (``make iip3-cross-check``). Out-of-band blockers are
+       1.85 V (ff_cold) at -18 dBm (signoff run). The two-tone cross-check peaks at 1.78 V at tt and
+       1.67 V at ss_cold with -20 dBm a tone (``make iip3-cross-check``). Out-of-band blockers are
        finding B7.
    * - F8
      - The s12 row barely moves with C_N, so no locked row guards the neutralization.

@@ -75,7 +75,9 @@ prints it alone). Over thirty samples at tt the supply current has a mean of 6.4
 (2.2 %). Both stretch rows are met: NF is 2.88 dB at tt and at most 3.87 dB at every corner, and the
 model's IIP3 is at least -7.54 dBm (`doc/design-notes.md`, "NF without headroom under the stretch row"
 and "IIP3 stretch after the retune"). The replica loop crosses unity at 69 to 137 MHz and the sink
-bias's loop at 7.8 to 14.5 MHz. TWO_TONE_SENTENCE Every row also holds at eight crossed corners run
+bias's loop at 7.8 to 14.5 MHz. The transistors' own two-tone IIP3 (`make iip3-cross-check`, tones at
+2.44 and 2.46 GHz, -55 dBm each) is -3.92 dBm at tt and -7.45 dBm at ss_cold, beside the model's -3.55
+and -7.54 dBm. Every row also holds at eight crossed corners run
 outside CI (`make crossed-corners`, `doc/runs/crossed-corners.md`). The datasheet,
 `doc/datasheet.md`, gives every row with its minimum, typical and maximum, the absolute maximum ratings
 and the main curves.

@@ -185,8 +185,8 @@ The supply current and the DC level are those of the operating point.
 
 ### Two-tone plots
 
-The plot at tt shows the model's sweep build/model/tt.sweep. The transistor two-tone run has not been run yet.
-The plot at ss_cold shows the model's sweep build/model/ss_cold.sweep. The transistor two-tone run has not been run yet.
+The plot at tt shows the model's sweep build/model/tt.sweep and the transistor points of doc/runs/iip3-cross-check.md.
+The plot at ss_cold shows the model's sweep build/model/ss_cold.sweep and the transistor points of doc/runs/iip3-cross-check.md.
 <!-- end: written by scripts/datasheet.tcl -->
 
 ## Curves
@@ -312,5 +312,5 @@ under the IIP3. Above that their higher orders add to the products (the two-tone
 
 The model's gain agrees with the transistors' `.ac` gain within 0.01 dB at every corner (row
 `model_gain` above). Its IIP3 comes from a single-tone fit. The transistors' own two-tone run
-(`make iip3-cross-check`, tones at 2.44 and 2.46 GHz, -55 dBm each) gives -3.51 dBm at tt and -7.71 dBm
-at ss_cold, where the model gives -3.20 and -7.99 dBm (`signoff run signoff/lna.toml`).
+(`make iip3-cross-check`, tones at 2.44 and 2.46 GHz, -55 dBm each) gives -3.92 dBm at tt and -7.45 dBm
+at ss_cold, where the model gives -3.55 and -7.54 dBm (`signoff run signoff/lna.toml`).
