@@ -307,11 +307,11 @@ time on this machine (8 cores, 3 other workers):
 
 | transient | configuration and netlist | time points | analysis time | `signoff sim` wall time |
 |---|---|---|---|---|
-| `tran` | `signoff/lna.toml`, extracted core | 11,071 (185 before the fine step) | 28.9 s | 34 s |
+| `tran` | `signoff/lna.toml`, extracted core | 11,107 (221 before the fine step) | 34.0 s | 38 s |
 | `tran` before this two-part run (one fixed 10 ps step) | the same | about 256,000 | - | 786 s |
-| `startup`, 1 us ramp | `signoff/lna.toml`, extracted core | 1,254 | 3.5 s | 16 s for both ramps |
-| `startup`, 100 us ramp | the same | 3,216 | 6.9 s | (above) |
-| `model` (six tones, about 2,540 points each: a coarse step through the 15 ns of settling, 5 ps after) | `signoff/lna.toml`, extracted core | 15,241 | 69.4 s | 75 s |
+| `startup`, 1 us ramp | `signoff/lna.toml`, extracted core | 1,276 | 3.2 s | 16 s for both ramps |
+| `startup`, 100 us ramp | the same | 3,223 | 7.8 s | (above) |
+| `model` (six tones, about 2,540 points each: a coarse step through the 15 ns of settling, 5 ps after) | `signoff/lna.toml`, extracted core | 15,251 | 51.5 s | 56 s |
 | `model` before the coarse settling (4,975 points a tone at 5 ps) | the same | 29,850 | 86.9 s alone, 127.7 s beside another run | 91 s |
 | `idd` (1 us ramp, 5 us) | `signoff/lna.toml`, extracted core | 291 | 1.1 s | 7 s |
 | `blocker` (150 ns at 10 ps, ff_cold) | `signoff/lna.toml`, extracted core | 15,008 | 63 to 89 s | 77 s a level |
@@ -320,7 +320,8 @@ time on this machine (8 cores, 3 other workers):
 | `cm_kick` | `signoff/sweeps/design.toml`, schematics | 15,020 | 2.1 s | 4 s with `replica_ratio` |
 | `replica_ratio` | the same | 621 | 0.12 s | (above) |
 
-Commands: `signoff sim -j 1 CONFIG BENCH --corner tt --samples 0 --out build/steps/NAME`, the time
+The `tran`, `startup` and `model` rows are from this revision, the others from earlier revisions, not
+run again here. Commands: `signoff sim -j 1 CONFIG BENCH --corner tt --samples 0 --out build/steps/NAME`, the time
 points and analysis time from the bench's `run.log` (the characteriser's `model.log`); the old `tran`
 from the same command on the previous revision. `two_tone` runs its tones from the operating point
 with the tones on throughout and keeps a fixed step. The characteriser's tones settle for 15 ns at the
