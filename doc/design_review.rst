@@ -4,8 +4,10 @@ Design review
 The design review of the plan was held before any circuit existed. Its readers had no part in the plan
 and worked only from the requirements and the plan, by hand, and reported only faults that they could show
 with a concrete failing case. A second round read the plan and the specification again, also without
-simulation, and a third read the layout step and the first cut as built. A fourth read the built design,
-and a fifth the change that wins back the noise and linearity headroom. Each finding below has its fix,
+simulation, and a third read the layout step and the first cut as built. Later reviews read the built
+design, its repairs, and the change that wins back the noise and linearity headroom (the fifth round of
+the plan's review). The plan's fourth round, on the modes and the control logic, is not listed here
+until those are built. Each finding below has its fix,
 or the reason for none, and the test or run that covers it with its result. No limit was eased.
 
 The results are from the design as it now stands, with ``lna_core`` drawn. "signoff run" means
@@ -274,8 +276,8 @@ corners), against the specification and the plan. Each finding is repaired; the 
      - Medium
      - A coarse step through the ramp and start-up and 10 ps from 50 ns before the tone
        (``benches/twopart.ctl``); the characteriser's tones settle at a coarse step too.
-     - ``tran`` at tt: 11,107 time points (signoff run). The 34 s against about 256,000 points and 786 s
-       at one fixed 10 ps step, with the same gain and power, are from the earlier revision. Step counts
+     - ``tran`` at tt: 11,107 time points and 34 s of analysis, run alone. At one fixed 10 ps step an
+       earlier revision took about 256,000 points and 786 s for the same gain and power. Step counts
        and times of every transient are in ``doc/measurements.md``.
 
 Review of the repairs
