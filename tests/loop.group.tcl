@@ -2,6 +2,19 @@
 
 set loop_figures {t0_db ugf_mhz pm_deg}
 
+# The deck sets the four vectors and both plots of loopmeas.ctl and sources it; returns its text.
+proc loop_deck_sources {deck} {
+    set text [read_file [file join $::root benches $deck]]
+    foreach name {lm_vx lm_vy lm_ix lm_iy} {
+        check {[regexp -line "^let $name = " $text]} "$deck does not set $name"
+    }
+    foreach name {loopmeas_v loopmeas_i} {
+        check {[regexp -line "^set $name = \\\$curplot\$" $text]} "$deck does not set $name"
+    }
+    check {[regexp -line {^source \$ROOT/benches/loopmeas.ctl$} $text]} "$deck does not source loopmeas.ctl"
+    return $text
+}
+
 # Unity crossing and phase margin of T = 100 / ((1 + jf/10 kHz)(1 + jf/1 MHz)(1 + jf/3 MHz)),
 # the loop of tests/cases/loop_known_*.sp, by bisection: {ugf_hz pm_deg}
 proc two_pole_loop {} {
@@ -61,14 +74,7 @@ group loop {
     test bench_sources {
         # benches/loop.sp sets the four vectors and both plots, and sources the file; the probe it
         # alters is in spice/lna.spice
-        set text [read_file [file join $::root benches loop.sp]]
-        foreach name {lm_vx lm_vy lm_ix lm_iy} {
-            check {[regexp -line "^let $name = " $text]} "loop.sp does not set $name"
-        }
-        foreach name {loopmeas_v loopmeas_i} {
-            check {[regexp -line "^set $name = \\\$curplot\$" $text]} "loop.sp does not set $name"
-        }
-        check {[regexp -line {^source \$ROOT/benches/loopmeas.ctl$} $text]} "loop.sp does not source loopmeas.ctl"
+        loop_deck_sources loop.sp
         set top [read_file [file join $::root spice lna.spice]]
         check {[regexp -line {^Vrep_probe VREP VREPF 0$} $top]} "spice/lna.spice has no zero-valued probe Vrep_probe from VREP to VREPF"
     }
@@ -76,14 +82,7 @@ group loop {
     test sink_bench_sources {
         # benches/sinkloop.sp does the same at the sink bias's break, the probe VSLP of lna_bias
         # from VFG (the follower's gate) to VF (the V_GS device's drain)
-        set text [read_file [file join $::root benches sinkloop.sp]]
-        foreach name {lm_vx lm_vy lm_ix lm_iy} {
-            check {[regexp -line "^let $name = " $text]} "sinkloop.sp does not set $name"
-        }
-        foreach name {loopmeas_v loopmeas_i} {
-            check {[regexp -line "^set $name = \\\$curplot\$" $text]} "sinkloop.sp does not set $name"
-        }
-        check {[regexp -line {^source \$ROOT/benches/loopmeas.ctl$} $text]} "sinkloop.sp does not source loopmeas.ctl"
+        set text [loop_deck_sources sinkloop.sp]
         check {[regexp -line {^alter @v\.xlna\.xbias\.vslp\[acmag\]=1$} $text]} "sinkloop.sp does not drive the probe vslp"
         set cell [read_file [file join $::root xschem lna_bias.sch]]
         check {[regexp -line {^C \{devices/vsource\.sym\} (\S+) (\S+) 0 0 \{name=VSLP value=0\}$} $cell]} "xschem/lna_bias.sch has no zero-valued probe VSLP"
