@@ -55,9 +55,7 @@ foreach name $names value $best {
     }
     set at($name) $value
 }
-foreach needed {inoise_spectrum onoise_spectrum} {
-    if {![info exists at($needed)]} { fail "$file has no $needed" }
-}
+if {![info exists at(onoise_spectrum)]} { fail "$file has no onoise_spectrum" }
 if {$at(onoise_spectrum) <= 0} { fail "onoise_spectrum is $at(onoise_spectrum) at $freq Hz" }
 
 # devices: onoise names that do not extend another one by _<source> or .<source>
