@@ -72,10 +72,10 @@ design point (its gain peaks at 2.65 GHz). The schematic column carries the draw
 `lna_core`, which the extraction does not: with them the tt supply current is 6.48 mA (11.69 mW), beside
 6.46 mA (11.65 mW) on the extraction, so the diffusion-edge stress moves it by 0.3 % (`make idd-stress`
 prints it alone). Over thirty samples at tt the supply current has a mean of 6.47 mA and sigma 0.140 mA
-(2.2 %). Both stretch rows are met: NF is 2.88 dB at tt and at most 3.87 dB at every corner, and the
+(2.2 %, `signoff run signoff/lna.toml`). Both stretch rows are met: NF is 2.88 dB at tt and at most 3.87 dB at every corner, and the
 model's IIP3 is at least -7.54 dBm (`doc/design-notes.md`, "NF without headroom under the stretch row"
-and "IIP3 stretch after the retune"). The replica loop crosses unity at 69 to 137 MHz and the sink
-bias's loop at 7.8 to 14.5 MHz. The transistors' own two-tone IIP3 (`make iip3-cross-check`, tones at
+and "IIP3 stretch after the retune"). In the same sign-off run the replica loop crosses unity at 69 to
+137 MHz and the sink bias's loop at 7.8 to 14.5 MHz. The transistors' own two-tone IIP3 (`make iip3-cross-check`, tones at
 2.44 and 2.46 GHz, -55 dBm each) is -3.92 dBm at tt and -7.45 dBm at ss_cold, beside the model's -3.55
 and -7.54 dBm. Every row also holds at eight crossed corners run
 outside CI (`make crossed-corners`, `doc/runs/crossed-corners.md`). The datasheet,
@@ -104,7 +104,8 @@ circuit faults are caught (a start-up device wired to the wrong gate line fails 
 follower sinks at a quarter of their width fail `iip3`, and the V_GS/R branch's feed gated from its own
 mirror line, which leaves the branch dead, fails `sink_startup` at ss_cold), and the seven rows of the
 control logic `lna_ctrl`, which is not built yet, are pending. `signoff/pending`, which CI prints, lists
-them, the logic block itself and its fault. signoff's table words every row "met on the schematic", as it does whenever one block of a run is
+them, the logic block itself and its fault, and the parts not built yet: the power-down, the gain step,
+the balun model and the layouts of the five undrawn cells. signoff's table words every row "met on the schematic", as it does whenever one block of a run is
 simulated from its schematic; its notes name the five undrawn cells and not `lna_core`. Only SIGNOFF
 PASS is signed off.
 

@@ -550,3 +550,11 @@ signoff/lna.toml noise sp --corner tt,ss_hot,ss_cold,ff_cold --samples 0`:
    2.00 at ff_cold; S11 at most -11.28 dB (ss_cold); IIP3 -3.55 dBm at tt, -7.10 at ss_hot, -7.54 at
    ss_cold, -1.33 at ff_cold and -7.73 at ff_cold_rc_high; gain 20.10 dB at tt and 21.93 dB at
    ss_cold. This is kept. The whole sign-off run of this revision gives the figures in the README.
+
+## The datasheet's start-up curve lost its input (`tclsh scripts/datasheet.tcl --reuse`)
+
+Once `benches/startmeas.ctl` took the sinks' current `sm_isink` as an input, `sweeps/curves_startup.sp`,
+which sources the same measurement, still set only the supply current and the ramp. Its runs stopped
+with "plot tran1 has no vector sm_isink", so the datasheet script refused to write, while CI, which runs
+no curve deck, stayed green. The curve deck now saves and sets the sinks' current as `benches/startup.sp`
+does, and `signoff sim signoff/sweeps/datasheet.toml curves_startup --corner tt,ss_cold` runs.
