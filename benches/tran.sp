@@ -5,8 +5,9 @@ initio-lna tran: tone gain, supply power and pair V_DS after start-up
 * tone: peak EMF across both sides for pav_dbm available into 2 rs
 .param fin={band_fc} pav_dbm=-30
 .param vemf={sqrt(16*rs*1e-3*10**(pav_dbm/10))}
-* timing: the 100 ns ramp, the 2.5 us start-up budget and 0.4 us margin before the tone;
-* the fit window starts 20 ns after it and holds 100 cycles
+* timing: the 100 ns ramp, the 2 us start-up budget and 0.9 us margin before the tone, in which the
+* gate bias at ss_hot settles within the 1 % guard; the fit window starts 20 ns after the tone and
+* holds 100 cycles
 .param tramp=100n
 .param ton=3u tw0={ton+20n} tw1={tw0+100/fin}
 * the fine step starts tfine before the tone
