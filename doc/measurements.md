@@ -330,11 +330,12 @@ from 1 ns before the fit window; against the fixed step throughout, its IIP3 mov
 -3.195 dBm at tt and from -7.979 to -7.985 dBm at ss_cold, and its gain error stayed under 0.01 dB
 (`signoff sim signoff/lna.toml model --corner CORNER --samples 0 -j 1`).
 
-On a fresh clone of this revision with an empty HOME, on this machine's 8 cores, `.ci/run` took 346 s
-(the tests, KLayout's LVS, `signoff run signoff/lna.toml` with 127 s of rows and 145 s of faults, and
-`signoff run signoff/lna_core.toml`), and `make` took 98 s, its netlists, layout and model bench
-included. The longest single run is the characteriser at one corner: 77 to 87 s of analysis beside the
-other benches of that CI run's sign-off (`tran` 46 to 59 s there).
+On a fresh clone of this revision (commit ac975bb; only this paragraph changed after it) with an empty
+HOME, on this machine's 8 cores, `.ci/run` took 365 s (the tests, KLayout's LVS, `signoff run
+signoff/lna.toml` with 117 s of rows and 170 s of faults, and `signoff run signoff/lna_core.toml`), and
+`make` in the same clone took 85 s, its netlists, layout and model bench included. The longest single run
+is the characteriser at one corner: 67 to 84 s of analysis beside the other benches of that CI run's
+sign-off, 86 s from its first file to its last at ss_cold (`tran` 40 to 52 s there).
 
 ## The model's characteriser: `scripts/characterise.tcl`
 
