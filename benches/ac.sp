@@ -31,5 +31,14 @@ end
 let peak_ghz = frequency[index] / 1e9
 echo "peak_gain_db = $&peak"
 echo "peak_freq_ghz = $&peak_ghz"
+
+* the gain step: STEP high through its driver, gain at the band centre
+set gain_high = "$&gain_db"
+alter vstepi dc = 0
+ac lin 1 $&band_fc $&band_fc
+let gain_low = db(v(rfout_p, rfout_n) / v(rfin_p, rfin_n))
+let step = $gain_high - gain_low
+echo "gain_low_db = $&gain_low"
+echo "step_db = $&step"
 .endc
 .end

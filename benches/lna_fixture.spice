@@ -16,7 +16,18 @@
 * supply: vdd in DC analyses and the operating point, a ramp from 0 V in a transient
 VSUP VDD 0 DC {vdd} PWL(0 {vdd*(1-ramp)} {tramp} {vdd})
 
-XLNA VDD 0 RFIN_P RFIN_N RFOUT_P RFOUT_N lna
+XLNA VDD 0 RFIN_P RFIN_N RFOUT_P RFOUT_N EN STEP lna
+
+* mode pins EN (high on) and STEP (high gives low gain), each driven by a kit inverter on VDD from a
+* source with a tedge edge: en and step are the levels in DC analyses and from t = 0, en_to and
+* step_to the levels from en_at and step_at on (a negative value keeps the first level)
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.param en=1 en_at=1 en_to=-1 step=0 step_at=1 step_to=-1 tedge=100p
+.param en_end={en_to < 0 ? en : en_to} step_end={step_to < 0 ? step : step_to}
+VENI ENI 0 DC {vdd*(1-en)} PWL(0 {vdd*(1-en)} {en_at} {vdd*(1-en)} {en_at+tedge} {vdd*(1-en_end)})
+VSTEPI STEPI 0 DC {vdd*(1-step)} PWL(0 {vdd*(1-step)} {step_at} {vdd*(1-step)} {step_at+tedge} {vdd*(1-step_end)})
+XENDRV ENI 0 0 VDD VDD EN sky130_fd_sc_hd__inv_2
+XSTEPDRV STEPI 0 0 VDD VDD STEP sky130_fd_sc_hd__inv_2
 
 * source resistors from the driven nodes, noiseless: rfmeas.ctl adds their 290 K noise by calculation,
 * since ngspice's resistor noise at an instance temperature is not trusted

@@ -2,7 +2,7 @@
 
 .include ind_q10.spice
 
-.subckt lna VDD VSS RFIN_P RFIN_N RFOUT_P RFOUT_N lg=7.9n ls=1.4n ld=12.2n
+.subckt lna VDD VSS RFIN_P RFIN_N RFOUT_P RFOUT_N EN STEP lg=7.9n ls=1.4n ld=12.2n
 * Lg and Ls are tuned on the extracted core with C_ex at 8 x 8 um: the smaller gate capacitance raises
 * the stage gain, so the pair, R_D and the followers count less in F, and Lg + Ls resonate it near
 * 2.44 GHz. Ls = 1.4 nH lowers the input loop's Q and so the stage gain at the slow corners, whose
