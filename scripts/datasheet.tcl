@@ -559,9 +559,10 @@ proc curve {bench corner file names count_figure figure_names} {
     return $figures
 }
 
-set rf_figures {idd_op_ma vout_op_v gain_peak_db gain_peak_ghz gain_2g44_db nf_2g44_db nf_max_db s11_min_db s11_min_ghz mu_min mu_cm_min}
+set rf_figures {idd_op_ma vout_op_v gain_peak_db gain_peak_ghz gain_2g44_db gain_low_2g44_db nf_2g44_db nf_max_db s11_min_db s11_min_ghz mu_min mu_cm_min}
 foreach corner $rf_corners {
     set figures($corner) [curve curves_rf $corner curves_gain.txt {frequency gain_db} gain_points $rf_figures]
+    curve curves_rf $corner curves_gain_low.txt {frequency gain_low_db} gain_points {}
     curve curves_rf $corner curves_nf.txt {freq_hz nf_db} nf_points {}
     curve curves_rf $corner curves_wide.txt {freq_hz s11_db mu mu_cm} wide_points {}
 }
@@ -646,12 +647,18 @@ proc series {file corners using extra} {
 set band "set object 1 rect from 2.40,graph 0 to 2.48,graph 1 behind fc rgb '#e8e8e8' fs solid noborder\n"
 set plots {}
 
-lappend plots gain "[plot_head gain {Differential gain, pins to 150 fF load, extracted core} {frequency (GHz)} {gain (dB)}]$band
+lappend plots gain "[plot_head gain {Differential gain, pins to 150 fF load, high gain (solid) and low gain (dashed), extracted core} {frequency (GHz)} {gain (dB)}]$band
 set xrange \[1:4\]
+set key right top box opaque font 'sans,7'
 set arrow 1 from 1,11 to 4,11 nohead dt 2 lc rgb 'black'
-set label 1 'limit 11 dB' at 1.05,12 font 'sans,8'
-plot [series curves_gain $rf_corners {($1/1e9):2} {}]
+set label 1 'limit 11 dB, high gain' at 1.05,12 font 'sans,8'
+plot [series curves_gain $rf_corners {($1/1e9):2} {}], [series curves_gain_low $rf_corners {($1/1e9):2} {dt 2}]
 "
+# tell the low-gain series from the high-gain ones
+set k [expr {[llength $plots] - 1}]
+foreach corner $rf_corners {
+    lset plots $k [string map [list "dt 2 title '$corner'" "dt 2 title '$corner, low gain'"] [lindex $plots $k]]
+}
 
 lappend plots nf "[plot_head nf {Noise figure, 100 ohm source at 290 K, extracted core} {frequency (GHz)} {NF (dB)}]$band
 set xrange \[2.2:2.7\]
@@ -755,14 +762,14 @@ append part "sample that the row is judged at, and name the place of each. \"ext
 append part "simulated around the extracted layout of lna_core, with the other five cells from their schematics.\n\n"
 append part "### Specification rows\n\n$table\n"
 append part "### Figures of the curve runs (extracted core)\n\n"
-append part "| corner | supply current (mA) | RFOUT DC level (V) | peak gain (dB) at (GHz) | gain at 2.44 GHz (dB) | NF at 2.44 GHz (dB) | NF max 2.40-2.48 GHz (dB) | S11 min (dB) at (GHz) | mu min | mu_cm min |\n"
-append part "|---|---|---|---|---|---|---|---|---|---|\n"
+append part "| corner | supply current (mA) | RFOUT DC level (V) | peak gain (dB) at (GHz) | gain at 2.44 GHz (dB) | low-gain mode's gain at 2.44 GHz (dB) | NF at 2.44 GHz (dB) | NF max 2.40-2.48 GHz (dB) | S11 min (dB) at (GHz) | mu min | mu_cm min |\n"
+append part "|---|---|---|---|---|---|---|---|---|---|---|\n"
 foreach corner $rf_corners {
     set f $figures($corner)
     set cells [list $corner]
     foreach name {idd_op_ma vout_op_v} { lappend cells [number_text [dict get $f $name]] }
     lappend cells "[number_text [dict get $f gain_peak_db]] at [number_text [dict get $f gain_peak_ghz]]"
-    foreach name {gain_2g44_db nf_2g44_db nf_max_db} { lappend cells [number_text [dict get $f $name]] }
+    foreach name {gain_2g44_db gain_low_2g44_db nf_2g44_db nf_max_db} { lappend cells [number_text [dict get $f $name]] }
     lappend cells "[number_text [dict get $f s11_min_db]] at [number_text [dict get $f s11_min_ghz]]"
     foreach name {mu_min mu_cm_min} { lappend cells [number_text [dict get $f $name]] }
     append part "| [join $cells { | }] |\n"

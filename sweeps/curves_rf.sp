@@ -42,6 +42,22 @@ wrdata curves_gain.txt gain_db
 noise v(RFOUT_P,RFOUT_N) Vin lin 51 2.2g 2.7g
 set rfmeas_noise = noise1
 
+* gain in the low-gain mode: STEP high through its driver, then back
+let stepi_dc = @vstepi[dc]
+set stepi_dc = "$&stepi_dc"
+alter vstepi dc = 0
+ac lin 301 1e9 4e9
+set curves_ac_low = $curplot
+let gain_low_db = db(v(rfout_p, rfout_n) / v(rfin_p, rfin_n))
+let g_ok = 0
+let g_ok = vecmax((gain_low_db ne gain_low_db) or (abs(gain_low_db) gt 1e200)) = 0
+if g_ok = 0
+  echo "Error: curves_rf: the low-gain mode's gain holds a NaN or infinity"
+  quit 1
+end
+wrdata curves_gain_low.txt gain_low_db
+alter vstepi dc = $stepi_dc
+
 * ---- ports in place, source open: S-parameters ----
 alter cb1 = 10n
 alter cb2 = 10n
@@ -73,6 +89,11 @@ echo "gain_points = $&g_n"
 echo "gain_peak_db = $&gain_peak_db"
 echo "gain_peak_ghz = $&gain_peak_ghz"
 echo "gain_2g44_db = $&gain_2g44_db"
+set g_k = "$&g_k"
+set g_w = "$&g_w"
+setplot $curves_ac_low
+let gain_low_2g44_db = gain_low_db[$g_k] + $g_w * (gain_low_db[$g_k + 1] - gain_low_db[$g_k])
+echo "gain_low_2g44_db = $&gain_low_2g44_db"
 
 * ---- noise figure curve ----
 setplot new
