@@ -17,15 +17,16 @@ LNA device voltages under an out-of-band blocker
 VSRCP SRCP 0 DC 0 SIN(0 {vemf/2} {fbl} 0 0 0)
 VSRCN SRCN 0 DC 0 SIN(0 {vemf/2} {fbl} 0 0 180)
 
-.csparam tstop={tstop}
+.csparam tstop={tstop} en={en}
 
 .control
 set num_threads=1
 op
 let idd_op_ma = -1000*i(vsup)
 echo "idd_op_ma = $&idd_op_ma"
-* A dead reference stresses nothing.
-if idd_op_ma lt 1
+* A dead reference stresses nothing; with EN low (en = 0) the bias is off on purpose, and the
+* switches of lna_bias hold every line of it
+if (idd_op_ma lt 1) and (en gt 0.5)
   echo "Error: blocker: the operating point has a dead bias, $&idd_op_ma mA"
   quit 1
 end
@@ -36,7 +37,8 @@ tran 10p $&tstop 0 10p
 rusage time tranpoints
 echo "blocker: measure"
 
-* inputs of stressmeas.ctl: the pair, and every device of lna_bias with the replica
+* inputs of stressmeas.ctl: the pair, every device of lna_bias with the replica, and the P side's
+* follower (buf1) and sink (buf2)
 let st_t0 = 0
 let st_vdsp = v(xlna.dp) - v(xlna.sp)
 let st_vdsn = v(xlna.dn) - v(xlna.sn)
@@ -58,8 +60,8 @@ let st_vgs_mn8 = v(xlna.nbias)
 let st_vds_mn8 = v(xlna.vrepf)
 let st_vgs_mf = v(xlna.drep) - v(xlna.vrepf)
 let st_vds_mf = v(vdd) - v(xlna.vrepf)
-let st_vgs_msp = v(xlna.nbias) - v(vdd)
-let st_vds_msp = v(xlna.xbias.sh) - v(vdd)
+let st_vgs_msp = v(xlna.nbias) - v(xlna.xbias.se)
+let st_vds_msp = v(xlna.xbias.sh) - v(xlna.xbias.se)
 let st_vgs_msc = v(xlna.xbias.ng) - v(xlna.xbias.sh)
 let st_vds_msc = v(xlna.xbias.su) - v(xlna.xbias.sh)
 let st_vgs_msd = v(xlna.xbias.ng)
@@ -68,7 +70,45 @@ let st_vgs_ms = v(xlna.xbias.su)
 let st_vds_ms = v(xlna.xbias.pg)
 let st_vgs_mr = v(xlna.vrep)
 let st_vds_mr = v(xlna.drep)
-set st_devices = ( mn1 mn2 mp3 mp4 mp5 mp6 mn7 mn8 mf msp msc msd ms mr )
+let st_vgs_mp7 = v(xlna.xbias.pg) - v(vdd)
+let st_vds_mp7 = v(xlna.xbias.vf) - v(vdd)
+let st_vgs_mv = v(xlna.xbias.vr)
+let st_vds_mv = v(xlna.xbias.vf)
+let st_vgs_mp8 = v(xlna.xbias.pv) - v(vdd)
+let st_vds_mp8 = v(xlna.xbias.pv) - v(vdd)
+let st_vgs_mvf = v(xlna.xbias.vfg) - v(xlna.xbias.vr)
+let st_vds_mvf = v(xlna.xbias.pv) - v(xlna.xbias.vr)
+let st_vgs_mp9 = v(xlna.xbias.pv) - v(vdd)
+let st_vds_mp9 = v(xlna.nbias) - v(vdd)
+let st_vgs_mip = v(en) - v(vdd)
+let st_vds_mip = v(xlna.xbias.enb) - v(vdd)
+let st_vgs_min = v(en)
+let st_vds_min = v(xlna.xbias.enb)
+let st_vgs_mpg = v(en) - v(vdd)
+let st_vds_mpg = v(xlna.xbias.pg) - v(vdd)
+let st_vgs_mng = v(xlna.xbias.enb)
+let st_vds_mng = v(xlna.xbias.ng)
+let st_vgs_mdr = v(xlna.xbias.enb)
+let st_vds_mdr = v(xlna.drep)
+let st_vgs_mvr = v(xlna.xbias.enb)
+let st_vds_mvr = v(xlna.vrepf)
+let st_vgs_mnb = v(xlna.xbias.enb)
+let st_vds_mnb = v(xlna.nbias)
+let st_vgs_mse = v(xlna.xbias.enb) - v(vdd)
+let st_vds_mse = v(xlna.xbias.se) - v(vdd)
+let st_vgs_msu = v(xlna.xbias.enb)
+let st_vds_msu = v(xlna.xbias.su)
+let st_vgs_mpv = v(en) - v(vdd)
+let st_vds_mpv = v(xlna.xbias.pv) - v(vdd)
+let st_vgs_mvfd = v(xlna.xbias.enb)
+let st_vds_mvfd = v(xlna.xbias.vf)
+let st_vgs_mvrd = v(xlna.xbias.enb)
+let st_vds_mvrd = v(xlna.xbias.vr)
+let st_vgs_buf1 = v(xlna.dp) - v(rfout_p)
+let st_vds_buf1 = v(vdd) - v(rfout_p)
+let st_vgs_buf2 = v(xlna.nbias)
+let st_vds_buf2 = v(rfout_p)
+set st_devices = ( mn1 mn2 mp3 mp4 mp5 mp6 mn7 mn8 mf msp msc msd ms mr mp7 mv mp8 mvf mp9 mip min mpg mng mdr mvr mnb mse msu mpv mvfd mvrd buf1 buf2 )
 source $ROOT/benches/stressmeas.ctl
 .endc
 

@@ -16,7 +16,9 @@
 * supply: vdd in DC analyses and the operating point, a ramp from 0 V in a transient
 VSUP VDD 0 DC {vdd} PWL(0 {vdd*(1-ramp)} {tramp} {vdd})
 
-XLNA VDD 0 RFIN_P RFIN_N RFOUT_P RFOUT_N EN STEP lna
+* the LNA's own supply current, i(vidd), apart from the mode pins' driver inverters
+VIDD VDD VDDL 0
+XLNA VDDL 0 RFIN_P RFIN_N RFOUT_P RFOUT_N EN STEP lna
 
 * mode pins EN (high on) and STEP (high gives low gain), each driven by a kit inverter on VDD from a
 * source with a tedge edge: en and step are the levels in DC analyses and from t = 0, en_to and

@@ -41,7 +41,7 @@ XLdn DN VCM ind_q10 L={ld}
 Xload VDD VCM DP DN lna_load
 
 * reference and replica feed
-Xbias VDD VSS DREP VREPF NBIAS lna_bias
+Xbias VDD VSS DREP VREPF NBIAS EN lna_bias
 
 * break point of the replica loop for benches/loop.sp, between the replica follower (VREPF) and the
 * replica's gate with R_B (VREP): a zero-valued source is a wire in every analysis

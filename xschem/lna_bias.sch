@@ -116,7 +116,8 @@ C {devices/lab_pin.sym} 4160 250 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 4900 -250 0 0 {name=MSP W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 4900 0 0 0 {name=MSC W=4 L=0.5 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4900 250 0 0 {name=MSD W=4 L=0.5 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 4920 -400 4920 -280 {lab=VDD}
+N 4920 -280 4920 -320 {lab=SE}
+C {devices/lab_pin.sym} 4920 -320 0 0 {name=l128 sig_type=std_logic lab=SE}
 N 4920 -250 4960 -250 {lab=VDD}
 C {devices/lab_pin.sym} 4960 -250 0 1 {name=l16 sig_type=std_logic lab=VDD}
 N 4880 -250 4840 -250 {lab=NBIAS}
@@ -259,3 +260,137 @@ T {RV: 0.5 x 112 um res_high_po, 75 kohm at tt; V_GS(MV)/RV is
 T {MP9: 2.5 x MP8, 15.5 uA into the NBIAS diode at tt, 36 % of
 its 43 uA. The sinks lose 2 % at ss, 85 C, where they are short of
 headroom, not current, and gain 18 % at ss, -40 C} 7280 -330 0 0 0.2 0.2 {}
+C {devices/ipin.sym} 7800 -800 0 0 {name=p6 lab=EN}
+N 7800 -800 7880 -800 {lab=EN}
+C {devices/lab_pin.sym} 7880 -800 0 0 {name=l201 sig_type=std_logic lab=EN}
+T {Power-down: EN high (VDD) runs the bias, EN low leaves no current path. PMOS lines go to VDD,
+NMOS lines to VSS, and the start-up is cut and held reset, so it re-arms when EN rises} 7800 -1000 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 7900 -500 0 0 {name=MIP W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 7920 -530 7920 -570 {lab=VDD}
+C {devices/lab_pin.sym} 7920 -570 0 0 {name=l202 sig_type=std_logic lab=VDD}
+N 7920 -470 7920 -430 {lab=ENB}
+C {devices/lab_pin.sym} 7920 -430 0 0 {name=l203 sig_type=std_logic lab=ENB}
+N 7880 -500 7840 -500 {lab=EN}
+C {devices/lab_pin.sym} 7840 -500 0 0 {name=l204 sig_type=std_logic lab=EN}
+N 7920 -500 7960 -500 {lab=VDD}
+C {devices/lab_pin.sym} 7960 -500 0 0 {name=l205 sig_type=std_logic lab=VDD}
+T {MIP, MIN: inverter for ENB, EN's complement;
+smallest devices, gates of eight switches only} 7980 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 7900 -200 0 0 {name=MIN W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 7920 -230 7920 -270 {lab=ENB}
+C {devices/lab_pin.sym} 7920 -270 0 0 {name=l206 sig_type=std_logic lab=ENB}
+N 7920 -170 7920 -130 {lab=VSS}
+C {devices/lab_pin.sym} 7920 -130 0 0 {name=l207 sig_type=std_logic lab=VSS}
+N 7880 -200 7840 -200 {lab=EN}
+C {devices/lab_pin.sym} 7840 -200 0 0 {name=l208 sig_type=std_logic lab=EN}
+N 7920 -200 7960 -200 {lab=VSS}
+C {devices/lab_pin.sym} 7960 -200 0 0 {name=l209 sig_type=std_logic lab=VSS}
+T {MIN: 0.5 / 0.15 um, draws leakage only} 7980 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 8800 -500 0 0 {name=MPG W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 8820 -530 8820 -570 {lab=VDD}
+C {devices/lab_pin.sym} 8820 -570 0 0 {name=l210 sig_type=std_logic lab=VDD}
+N 8820 -470 8820 -430 {lab=PG}
+C {devices/lab_pin.sym} 8820 -430 0 0 {name=l211 sig_type=std_logic lab=PG}
+N 8780 -500 8740 -500 {lab=EN}
+C {devices/lab_pin.sym} 8740 -500 0 0 {name=l212 sig_type=std_logic lab=EN}
+N 8820 -500 8860 -500 {lab=VDD}
+C {devices/lab_pin.sym} 8860 -500 0 0 {name=l213 sig_type=std_logic lab=VDD}
+T {MPG: PG to VDD, MP3 to MP7 off; 2 um lifts PG's
+40 pF (MP5's gate) within 0.1 us at tt (bench off)} 8880 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8800 -200 0 0 {name=MNG W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 8820 -230 8820 -270 {lab=NG}
+C {devices/lab_pin.sym} 8820 -270 0 0 {name=l214 sig_type=std_logic lab=NG}
+N 8820 -170 8820 -130 {lab=VSS}
+C {devices/lab_pin.sym} 8820 -130 0 0 {name=l215 sig_type=std_logic lab=VSS}
+N 8780 -200 8740 -200 {lab=ENB}
+C {devices/lab_pin.sym} 8740 -200 0 0 {name=l216 sig_type=std_logic lab=ENB}
+N 8820 -200 8860 -200 {lab=VSS}
+C {devices/lab_pin.sym} 8860 -200 0 0 {name=l217 sig_type=std_logic lab=VSS}
+T {MNG: NG to VSS, off MN1, MN2, MSD} 8880 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8800 100 0 0 {name=MDR W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 8820 70 8820 30 {lab=DREP}
+C {devices/lab_pin.sym} 8820 30 0 0 {name=l218 sig_type=std_logic lab=DREP}
+N 8820 130 8820 170 {lab=VSS}
+C {devices/lab_pin.sym} 8820 170 0 0 {name=l219 sig_type=std_logic lab=VSS}
+N 8780 100 8740 100 {lab=ENB}
+C {devices/lab_pin.sym} 8740 100 0 0 {name=l220 sig_type=std_logic lab=ENB}
+N 8820 100 8860 100 {lab=VSS}
+C {devices/lab_pin.sym} 8860 100 0 0 {name=l221 sig_type=std_logic lab=VSS}
+T {MDR: DREP to VSS, so that MF (drain on VDD)
+turns off; empties CC1 + CC2 (3.6 pF) in tens of ns} 8880 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8800 400 0 0 {name=MVR W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 8820 370 8820 330 {lab=VREP}
+C {devices/lab_pin.sym} 8820 330 0 0 {name=l222 sig_type=std_logic lab=VREP}
+N 8820 430 8820 470 {lab=VSS}
+C {devices/lab_pin.sym} 8820 470 0 0 {name=l223 sig_type=std_logic lab=VSS}
+N 8780 400 8740 400 {lab=ENB}
+C {devices/lab_pin.sym} 8740 400 0 0 {name=l224 sig_type=std_logic lab=ENB}
+N 8820 400 8860 400 {lab=VSS}
+C {devices/lab_pin.sym} 8860 400 0 0 {name=l225 sig_type=std_logic lab=VSS}
+T {MVR: VREP to VSS, and the pair's gates
+through R_B: the pair off} 8880 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 8800 700 0 0 {name=MNB W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 8820 670 8820 630 {lab=NBIAS}
+C {devices/lab_pin.sym} 8820 630 0 0 {name=l226 sig_type=std_logic lab=NBIAS}
+N 8820 730 8820 770 {lab=VSS}
+C {devices/lab_pin.sym} 8820 770 0 0 {name=l227 sig_type=std_logic lab=VSS}
+N 8780 700 8740 700 {lab=ENB}
+C {devices/lab_pin.sym} 8740 700 0 0 {name=l228 sig_type=std_logic lab=ENB}
+N 8820 700 8860 700 {lab=VSS}
+C {devices/lab_pin.sym} 8860 700 0 0 {name=l229 sig_type=std_logic lab=VSS}
+T {MNB: NBIAS to VSS: MN7, MN8 and the
+follower sinks off} 8880 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 9800 -500 0 0 {name=MSE W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 9820 -530 9820 -570 {lab=VDD}
+C {devices/lab_pin.sym} 9820 -570 0 0 {name=l230 sig_type=std_logic lab=VDD}
+N 9820 -470 9820 -430 {lab=SE}
+C {devices/lab_pin.sym} 9820 -430 0 0 {name=l231 sig_type=std_logic lab=SE}
+N 9780 -500 9740 -500 {lab=ENB}
+C {devices/lab_pin.sym} 9740 -500 0 0 {name=l232 sig_type=std_logic lab=ENB}
+N 9820 -500 9860 -500 {lab=VDD}
+C {devices/lab_pin.sym} 9860 -500 0 0 {name=l233 sig_type=std_logic lab=VDD}
+T {MSE: cuts the start-up pull-up MSP, which NBIAS
+at VSS turns on; on VDD above MSP, so that off
+MSP sees no whole supply from gate to source} 9880 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 9800 -200 0 0 {name=MSU W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 9820 -230 9820 -270 {lab=SU}
+C {devices/lab_pin.sym} 9820 -270 0 0 {name=l234 sig_type=std_logic lab=SU}
+N 9820 -170 9820 -130 {lab=VSS}
+C {devices/lab_pin.sym} 9820 -130 0 0 {name=l235 sig_type=std_logic lab=VSS}
+N 9780 -200 9740 -200 {lab=ENB}
+C {devices/lab_pin.sym} 9740 -200 0 0 {name=l236 sig_type=std_logic lab=ENB}
+N 9820 -200 9860 -200 {lab=VSS}
+C {devices/lab_pin.sym} 9860 -200 0 0 {name=l237 sig_type=std_logic lab=VSS}
+T {MSU: holds SU and so MS off; released with EN,
+SU rises through MSP as after a supply ramp} 9880 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 9800 100 0 0 {name=MPV W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+N 9820 70 9820 30 {lab=VDD}
+C {devices/lab_pin.sym} 9820 30 0 0 {name=l238 sig_type=std_logic lab=VDD}
+N 9820 130 9820 170 {lab=PV}
+C {devices/lab_pin.sym} 9820 170 0 0 {name=l239 sig_type=std_logic lab=PV}
+N 9780 100 9740 100 {lab=EN}
+C {devices/lab_pin.sym} 9740 100 0 0 {name=l240 sig_type=std_logic lab=EN}
+N 9820 100 9860 100 {lab=VDD}
+C {devices/lab_pin.sym} 9860 100 0 0 {name=l241 sig_type=std_logic lab=VDD}
+T {MPV: PV to VDD, MP8 and MP9 off} 9880 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 9800 400 0 0 {name=MVFD W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 9820 370 9820 330 {lab=VF}
+C {devices/lab_pin.sym} 9820 330 0 0 {name=l242 sig_type=std_logic lab=VF}
+N 9820 430 9820 470 {lab=VSS}
+C {devices/lab_pin.sym} 9820 470 0 0 {name=l243 sig_type=std_logic lab=VSS}
+N 9780 400 9740 400 {lab=ENB}
+C {devices/lab_pin.sym} 9740 400 0 0 {name=l244 sig_type=std_logic lab=ENB}
+N 9820 400 9860 400 {lab=VSS}
+C {devices/lab_pin.sym} 9860 400 0 0 {name=l245 sig_type=std_logic lab=VSS}
+T {MVFD: VF (and VFG) to VSS, MVF off; CV
+empties, so the branch restarts from MP7} 9880 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 9800 700 0 0 {name=MVRD W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 9820 670 9820 630 {lab=VR}
+C {devices/lab_pin.sym} 9820 630 0 0 {name=l246 sig_type=std_logic lab=VR}
+N 9820 730 9820 770 {lab=VSS}
+C {devices/lab_pin.sym} 9820 770 0 0 {name=l247 sig_type=std_logic lab=VSS}
+N 9780 700 9740 700 {lab=ENB}
+C {devices/lab_pin.sym} 9740 700 0 0 {name=l248 sig_type=std_logic lab=ENB}
+N 9820 700 9860 700 {lab=VSS}
+C {devices/lab_pin.sym} 9860 700 0 0 {name=l249 sig_type=std_logic lab=VSS}
+T {MVRD: VR to VSS, MV off} 9880 650 0 0 0.2 0.2 {}

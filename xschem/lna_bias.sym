@@ -26,6 +26,9 @@ T {VREP} 75 -4 0 1 0.2 0.2 {}
 B 5 97.5 17.5 102.5 22.5 {name=NBIAS dir=inout}
 L 4 80 20 100 20 {}
 T {NBIAS} 75 16 0 1 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=EN dir=in}
+L 4 -100 20 -80 20 {}
+T {EN} -75 16 0 0 0.2 0.2 {}
 T {@symname} -60 -70 0 0 0.3 0.3 {}
 T {@name} -60 45 0 0 0.2 0.2 {}
 T {constant-gm reference} -60 -54 0 0 0.15 0.15 {}

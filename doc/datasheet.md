@@ -107,6 +107,16 @@ the nearest strong out-of-band signal, and the drain tanks, tuned to 2.44 GHz wi
 pass it with little loss; at 5 GHz the same level moves the pair's V_DS only to 1.69 V (the same bench,
 run on the design before its last bias change).
 
+With EN low (power-down) the devices that hold the two rails apart carry the whole supply, so at
+1.98 V they exceed the 1.95 V rating by 30 mV, as the supply row above says. At ff_cold with EN low and a
+-15.0 dBm blocker (`signoff sim signoff/lna.toml blocker --corner ff_cold --samples 0 --at en=0 --at
+pbl_dbm=-15.0`, schematic of the bias cells around the extracted core) these are: the pair, whose drains
+sit at VDD (peak V_DS 1.987 V); from drain to source the off devices of the bias, MN2, MP4 to MP7, MP9,
+MF, MS, MVF and the EN inverter's MIN (1.98 V); and from gate to source the on switches MPG, MPV, MNG,
+MDR, MVR, MNB, MSU, MVFD, MVRD and the inverter's MIP (1.98 V). The start-up pull-up MSP stays at 0.89 V,
+the followers' sinks at 1.82 V. With EN high the EN inverter (MIN's V_GS, MIP's V_DS) and the start-up cut MSE (V_GS) carry the whole
+supply by construction, as any logic gate on VDD does; that case was not run.
+
 ## Layout
 
 `lna_core` is drawn in 2724 um^2 (its bounding box, from `signoff run signoff/lna_core.toml`). The pair is

@@ -558,3 +558,120 @@ which sources the same measurement, still set only the supply current and the ra
 with "plot tran1 has no vector sm_isink", so the datasheet script refused to write, while CI, which runs
 no curve deck, stayed green. The curve deck now saves and sets the sinks' current as `benches/startup.sp`
 does, and `signoff sim signoff/sweeps/datasheet.toml curves_startup --corner tt,ss_cold` runs.
+
+## Power-down from EN (`off` and `turnon` at four corners, extracted core)
+
+`lna_bias` takes EN (VDD on, VSS off). An inverter of its own (MIP, MIN) makes ENB. EN low pulls PG to
+VDD (MPG) and PV to VDD (MPV); NG, DREP, VREP, NBIAS, VF and VR to VSS (MNG, MDR, MVR, MNB, MVFD, MVRD).
+The start-up pull-up MSP, which NBIAS at VSS turns on, gets MSE in series on the VDD side, gated by ENB,
+and MSU holds SU at VSS, so MS stays off. MSE sits above MSP so that off MSP never holds the whole supply
+from gate to source. With the pair off, the drains rise to VDD and the followers' outputs float up with
+their sinks off; RFOUT is not pulled down. When EN rises every line is released at once, SU rises
+through MSP and MS pulls PG down as after a supply ramp, and the V_GS/R branch restarts from MP7.
+
+`off` ramps the supply with EN high, lets EN fall at 4 us through the fixture's inverter and reads the
+LNA's own supply current (`i(vidd)`, a zero-valued source of the fixture, without the mode pins'
+drivers) over the last 2 us of a 20 us wait. `signoff sim signoff/lna.toml off --corner
+tt,ss_hot,ss_cold,ff_cold --samples 0 -j 3`, and `--corner ff_cold --at temp=85`:
+
+| corner | idd_ua | idd_on_ma | rfout_off_v | drep_fall_us |
+|---|---|---|---|---|
+| tt | 0.0021 | 6.458 | 1.585 | 0.024 |
+| ss_hot | 0.0066 | 5.776 | 1.456 | 0.035 |
+| ss_cold | 0.0010 | 4.554 | 1.212 | 0.026 |
+| ff_cold | 0.0018 | 7.229 | 1.686 | 0.013 |
+| ff_cold at 85 C (ff, 1.98 V) | 0.067 | 8.990 | 1.944 | 0.022 |
+
+RFOUT still creeps up 20 us after EN falls, since the followers then carry only the sinks' leakage: an
+operating point with EN low (a scratch deck, schematic, tt) puts it at 1.711 V, VDD - 0.09 V. The
+off level is at least VDD - 0.41 V 20 us after EN falls (ss_cold), rising towards VDD - 0.1 V.
+
+`turnon` ramps the supply with EN low, raises EN at 3 us and sends eleven tone bursts (2.44 GHz, -30 dBm,
+a window of ten cycles 5 ns after each tone starts) at 0.25 to 3 us and 5 us after EN; the fine step
+(10 ps) covers only the bursts (`benches/bursts.ctl`). `signoff sim signoff/lna.toml turnon --corner
+tt,ss_hot,ss_cold,ff_cold --samples 0 -j 3`:
+
+| corner | turnon_us | gain_db | ipair_us | ipair_ma | isink_ma | idd_ma | vg_v |
+|---|---|---|---|---|---|---|---|
+| tt | 0.504 | 20.089 | 0.694 | 2.024 | 0.985 | 6.458 | 0.717 |
+| ss_hot | 0.735 | 21.869 | 0.902 | 1.793 | 0.887 | 5.776 | 0.719 |
+| ss_cold | 0.719 | 21.919 | 1.259 | 1.312 | 0.805 | 4.554 | 0.766 |
+| ff_cold | 0.417 | 18.624 | 0.749 | 2.274 | 1.107 | 7.229 | 0.718 |
+
+`turnon_us` is interpolated between bursts 0.25 us apart; the first burst within 0.5 dB of the last
+comes at 0.76 us at most (ss_hot, ss_cold), so the 2 us budget holds without the interpolation. The
+gain is within 0.5 dB before the pair's current is within 2 % (`ipair_us`). The supply and sink currents after EN rises equal those
+after a supply ramp (`startup`) to four digits at every corner: the reference restarts from EN. The
+run at tt took 80 s alone, 72 s of it in the transient's 12900 steps.
+
+The locked figures with EN high, before (the parent revision, and a copy of it for `sp` and for
+`startup` at ss_hot and ff_cold) and after, `signoff sim signoff/lna.toml startup loop sinkloop ac
+noise sp --corner tt,ss_cold --samples 0 -j 3` and `startup --corner ss_hot,ff_cold`:
+
+| figure | tt before | tt after | ss_cold before | ss_cold after |
+|---|---|---|---|---|
+| ac.gain_db | 20.103 | 20.103 | 21.933 | 21.933 |
+| noise.nf_max_db | 2.8783 | 2.8783 | 2.5836 | 2.5836 |
+| sp.s11_max_db | -15.619 | -15.619 | -11.282 | -11.282 |
+| sp.s12_db | -53.988 | -53.988 | -46.776 | -46.776 |
+| sp.mu_min | 1.4688 | 1.4688 | 1.4491 | 1.4491 |
+| sp.mu_cm_min | 1.5019 | 1.5032 | 1.4794 | 1.4798 |
+| loop.pm_deg | 60.858 | 60.847 | 63.078 | 63.068 |
+| sinkloop.pm_deg | 88.825 | 88.808 | 89.245 | 89.234 |
+| startup.idd_ma (both ramps) | 6.4582 | 6.4581 | 4.5542 | 4.5542 |
+| startup.isink_ma (both ramps) | 0.98507 | 0.98507 | 0.80474 | 0.80474 |
+| startup.settle_us, 1 us ramp | 0.576 | 0.778 | 1.113 | 1.173 |
+
+At ss_hot the 1 us ramp's settling went from 1.247 to 1.094 us and at ff_cold from 0.384 to 0.375 us;
+after the 100 us ramp it stays 0 at every corner, and the supply and sink currents are unchanged there
+too. All but the start-up time are unchanged to the third digit; the start-up time is the next section.
+
+## The start-up cut moved the start-up time (`startup` at tt, 1 us ramp, bisected on the netlist)
+
+With the switches in, `startup.settle_us` after a 1 us ramp read 0.778 us at tt against 0.576 us before,
+and 1.173 against 1.113 us at ss_cold, while ss_hot fell from 1.247 to 1.094 us: the worst corner is
+faster, but the figure moved. The supply current approaches its final value more slowly from 1.2 us on
+and last leaves the 2 % band 0.2 us later at tt. Each attempt below removed or resized devices in a copy
+of the netlist `build/lna_bias.spice` and ran `signoff sim signoff/lna.toml startup --corner tt
+--samples 0`:
+1. Every new device removed (MSP back on VDD): 0.576 us, as before. The inverter alone: 0.576 us.
+2. The PMOS pull-ups MPG and MPV held off, or the NMOS switches gated from VSS: 0.818 and 0.819 us.
+   Without MSE: 0.704 us. Without MSE and MSU: 0.577 us. Without MSE and MNG: 0.765 us. So the start-up
+   chain's own two devices move it, MSE and MSU about equally.
+3. MSU 0.42 / 0.15 um: 0.814 us. MSU 0.42 / 2 um without MSE: 0.712 us. MSU 0.42 / 2 um with MSE 4 /
+   0.15 um: 0.742 us. Early in the ramp EN lags VDD, ENB stands about 0.1 V above VSS at 0.3 us and MSE
+   drops about 80 mV, so SU charges slower through the 0.42 / 20 um MSP; neither size removes it.
+MSE 1 / 0.5 um and MSU 1 / 0.5 um are kept: the start-up time stays at least 8.8 us inside the 10 us row at
+every corner and its worst corner improved. Making the start-up chain transparent during a ramp with EN high
+(for example a stronger EN-to-ENB inverter at low VDD, or SU's pull-down gated from a delayed ENB) is
+left open.
+
+## Off current read 1.5 uA with the trapezoidal rule (`off` at tt, while writing it)
+
+The first `off` read 1.5 to 1.8 uA at tt from 4 to 20 us after EN fell, and -0.37 uA with a 20 ns in
+place of a 200 ns step, while an operating point with EN low (a scratch deck, schematic) read 1.0 nA and
+no device carried more than 0.12 nA. The current of the LNA's supply source is the sum of every
+capacitor's current, and the trapezoidal rule leaves an error on it that does not die out at a coarse
+step. With `.options method=gear` the same run reads 2.2 nA, falling with RFOUT's creep, so the bench
+runs Gear.
+
+## Devices over their rating with EN low (`blocker` at ff_cold, EN low)
+
+`signoff sim signoff/lna.toml blocker --corner ff_cold --samples 0 --at en=0 --at pbl_dbm=-15.0` (the
+bench now skips its dead-bias stop when EN is low, and lists every device of `lna_bias` and the P side's
+follower and sink) reads 1.2 nA of supply current at the operating point, the pair's peak V_DS 1.987 V,
+and 1.98 V from drain to source on MN2, MP4 to MP7, MP9, MF, MS, MVF and MIN, and from gate to source on
+MIP, MPG, MPV, MNG, MDR, MVR, MNB, MSU, MVFD and MVRD. MSP stays at 0.89 V (V_GS) behind MSE, MSC at
+0.81 V, MSE at 1.09 V (V_DS), the follower at 0.17 V and its sink at 1.82 V. Any power-down that holds
+lines at the rails puts the whole supply on these devices, so the datasheet's absolute maximum ratings
+name them; nothing was changed for it.
+
+## The dead start-up caught from EN (`turnon` and `startup` at tt on a patched copy)
+
+The fault `tests/faults/startup_dead.patch` (MS's drain on NG) now has a second entry that fails
+`spec:en_restart`. On a copy of the tree with the patch applied and `make netlist layout`, `signoff sim
+signoff/lna.toml turnon startup --corner tt --samples 0` reads `turnon.idd_ma` 3.6e-6 mA and
+`startup.idd_ma` 5.0e-5 mA, so both `en_restart` and `startup_current` fail (and `en_sink_restart` and
+`sink_startup` with them); `turnon.turnon_us` reads the first burst's 0.257 us, since a dead gain never
+moves. `signoff run signoff/lna.toml --only faults` was not run: the sink fault reruns `model` at every
+corner.

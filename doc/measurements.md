@@ -10,7 +10,8 @@ ngspice decks in `benches/`. You run one with `signoff sim signoff/lna.toml BENC
 
 Every deck that simulates the whole LNA (`benches/*.sp` but `core_neut.sp`, `sweeps/*.sp` and the
 characteriser's `model/characterise.sp`) includes this one file, which holds what they share: the
-`.include` of `spice/lna.spice`, the supply source `VSUP`, the instance `XLNA`, the 50 ohm source
+`.include` of `spice/lna.spice`, the supply source `VSUP`, the zero-valued `VIDD` whose current
+`i(vidd)` is the LNA's own supply current (without the mode pins' driver inverters), the instance `XLNA`, the 50 ohm source
 resistors `RSP` and `RSN` from the nodes `SRCP` and `SRCN` to the pins, 1 Gohm DC paths on the pins
 (`RDCP`, `RDCN`; the pins are blocked on chip) and the 150 fF mixer loads. The resistors are noiseless
 (`noisy=0`), since `rfmeas.ctl` adds the source's 290 K noise by calculation; outside `.noise` that
@@ -155,6 +156,63 @@ the band settled before the ramp's end, and reads 0. The last 10 us must follow 
 inside the band. The sinks' current is only averaged, so that a sink bias that never starts is
 measured and fails its row. A missing vector, a NaN, a run too short, a final current of zero or less, a current
 that never settles, or a failed measure prints Error and quits with exit code 1 before any figure is
+printed.
+
+### Off current: `benches/offmeas.ctl`
+
+Your deck runs a transient in which the bias runs, EN falls, and the run goes on for at least 10 us,
+then sets these vectors in that plot and sources the file:
+
+| vector | meaning |
+|---|---|
+| `om_idd` | the LNA's own supply current, A (`i(vidd)` of the fixture, without the mode pins' drivers) |
+| `om_vdrep` | the replica's drain line DREP, V |
+| `om_voutp`, `om_voutn` | RFOUT_P and RFOUT_N, V |
+| `om_ten` | the time at which EN falls, s |
+
+It prints `idd_ua`, the trapezoid mean of `om_idd` over the run's last 2 us in uA; `idd_on_ma`, its mean
+over the microsecond before EN falls, in mA; `vdrep_v`, DREP at the end; `rfout_off_v`, the mean of the
+two outputs at the end; and `drep_fall_us`, the last time after EN falls at which DREP stands more than
+10 mV from VSS, less `om_ten`. A current under 1 mA before EN falls (a bias that never ran), DREP more than
+10 mV from VSS in the last 2 us, a run that covers less than 1 us before and 10 us after EN falls, a
+missing vector or a NaN prints Error and quits with exit code 1 before any figure is printed.
+
+### Tone bursts: `benches/bursts.ctl`
+
+A transient on the coarse step with the fine step over each tone burst, as `twopart.ctl` does for one
+window. Set `bs_step` (the fine step), `bs_stop` (the run's end), and the lists `bs_fine0`, `bs_tone`
+and `bs_fine1`, one entry a burst: where the fine step starts, where the tone starts and where the fine
+step ends. Your deck must put a breakpoint at each fine start (a corner of a PWL source), so that the
+coarse part stops there. The coarse step may reach `bs_stop`/50. Each stop is checked to land after its
+fine start and before its tone; lists of unequal length, a NaN, or bursts that overlap or leave the run
+print Error and quit with exit code 1.
+
+### Turn-on: `benches/turnmeas.ctl`
+
+After `bursts.ctl`, set these in the plot and source the file:
+
+| vector | meaning |
+|---|---|
+| `tn_vin`, `tn_vout` | the differential input and output, V |
+| `tn_idd` | the LNA's own supply current, A |
+| `tn_isink` | drain current of one follower sink (the mean of the two), A |
+| `tn_ipair` | current of one side of the pair (the mean of the two source inductors' currents), A |
+| `tn_vg` | the pair's gate bias (the mean of GP and GN), V |
+| `tn_ten`, `tn_fin` | the time at which EN rises, s, and the tone's frequency, Hz |
+| `tn_w0`, `tn_w1` | one entry a burst: its window's start and end, whole cycles; the last burst gives the final gain |
+
+The gain of each burst is a trapezoid DFT of input and output over its window, echoed as a line that
+signoff does not read. It prints `turnon_us`: the last burst more than 0.5 dB from the final burst's
+gain, interpolated linearly in its error to the next burst, and measured from EN's rise to the window's
+centre (the first burst's time when every burst is within 0.5 dB); `gain_db` and `gain_first_db`, the
+last and first burst's gain; and, over the microsecond before the last burst, `ipair_ma`, `isink_ma`,
+`idd_ma` and `vg_v`; and `ipair_us`, the first time point after the pair's current last stood more than
+2 % from `ipair_ma`, from EN's rise. The drift and the band of the pair's current are judged against 1 mA when
+the current is less, so that a bias that never restarts is measured and fails its rows rather than
+voiding the run. The burst before the last more than 0.5 dB from it, the pair's
+current moving by more than 1 % between the two microseconds before the last burst, a window not
+covered by steps of at most a twentieth of a cycle, windows out of order or less than 2 us between EN
+and the last one, a missing vector or a NaN prints Error and quits with exit code 1 before any figure is
 printed.
 
 ### Settled supply current: `benches/iddmeas.ctl`
