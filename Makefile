@@ -8,7 +8,7 @@ $(error signoff/lna.cells.toml lists no cells)
 endif
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(filter-out %.limits.toml %.cells.toml,$(wildcard signoff/*.toml))
-BENCHES := ac sp noise tran startup idd loop sinkloop neut model
+BENCHES := ac sp noise tran startup idd loop sinkloop neut off turnon model
 
 .PHONY: all netlist review neut-centre $(BENCHES) blocker idd-stress test check clean
 
@@ -53,7 +53,7 @@ neut-centre: netlist layout
 	@cat doc/runs/neut-centre.md
 
 # one bench at the typical corner, named after it
-ac sp noise tran startup idd loop sinkloop neut: netlist layout
+ac sp noise tran startup idd loop sinkloop neut off turnon: netlist layout
 	signoff sim signoff/lna.toml $@ --corner tt
 
 # the settled supply current with the drawn sa, sb and sd of lna_core's schematic, which the
