@@ -147,6 +147,8 @@ Other targets:
 | VSS | supply | ground and substrate |
 | RFIN_P, RFIN_N | input | differential RF input, 100 ohm, blocked on chip |
 | RFOUT_P, RFOUT_N | output | follower outputs to the mixer, 0.69 V DC at tt (`make`, extracted) |
+| EN | input | power-down when low, CMOS levels of VDD: with EN low the LNA draws no bias current and RFOUT rises to the followers' high level |
+| STEP | input | gain step, CMOS levels of VDD: high gives the low-gain mode, 12 dB below the high-gain mode |
 
 ## Sources
 

@@ -56,6 +56,8 @@ The ports of subcircuit `lna`, in order:
 | RFIN_N | input | no DC path on chip | the negative side of that source |
 | RFOUT_P | output | set by the follower, given per corner below | the mixer's positive input, 150 fF |
 | RFOUT_N | output | the same as RFOUT_P | the mixer's negative input, 150 fF |
+| EN | input | VDD on, VSS off | the radio's control logic on the same VDD; high for receive, low for power-down |
+| STEP | input | VDD low gain, VSS high gain | the same logic; high for the low-gain mode |
 
 Each input is AC-coupled inside the IP by a 3.6 pF MIM capacitor (two 30 x 30 um cap_mim_m3_1, Cblk in
 `lna_match`), whose 18 ohm at 2.44 GHz is part of the input match. The gates are biased inside the IP, so
