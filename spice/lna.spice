@@ -2,13 +2,14 @@
 
 .include ind_q10.spice
 
-.subckt lna VDD VSS RFIN_P RFIN_N RFOUT_P RFOUT_N EN STEP lg=7.9n ls=1.4n ld=12.2n
+.subckt lna VDD VSS RFIN_P RFIN_N RFOUT_P RFOUT_N EN STEP lg=7.9n ls=1.4n ld=11.8n
 * Lg and Ls are tuned on the extracted core with C_ex at 8 x 8 um: the smaller gate capacitance raises
 * the stage gain, so the pair, R_D and the followers count less in F, and Lg + Ls resonate it near
 * 2.44 GHz. Ls = 1.4 nH lowers the input loop's Q and so the stage gain at the slow corners, whose
 * IIP3 the followers set, by about 0.5 dB against 1.3 nH for 0.01 dB of NF. Lg = 7.9 nH holds S11 below
 * -11 dB at the slow corners, where 7.8 nH moves the input resonance above the band. Ld resonates the
-* drains (device, C_N, follower and wiring) near 2.43 GHz.
+* drains (device, C_N, follower, wiring and lna_step's switch, off) near 2.43 GHz; 11.8 nH with the
+* switch in place, where 12.2 nH served without it.
 
 * input match
 Xmatch RFIN_P RFIN_N LGP LGN lna_match
@@ -39,6 +40,9 @@ XLsn LSN VSS ind_q10 L={ls}
 XLdp DP VCM ind_q10 L={ld}
 XLdn DN VCM ind_q10 L={ld}
 Xload VDD VCM DP DN lna_load
+
+* gain step: a switched shunt across the drains, on with STEP high
+Xstep VDD VSS DP DN STEP lna_step
 
 * reference and replica feed
 Xbias VDD VSS DREP VREPF NBIAS lna_bias
