@@ -2,13 +2,13 @@
 
 .include ind_q10.spice
 
-.subckt lna VDD VSS RFIN_P RFIN_N RFOUT_P RFOUT_N EN STEP lg=7.9n ls=1.4n ld=11.8n
+.subckt lna VDD VSS RFIN_P RFIN_N RFOUT_P RFOUT_N EN STEP lg=7.9n ls=1.4n ld=11.4n
 * Lg and Ls are tuned on the extracted core with C_ex at 8 x 8 um: the smaller gate capacitance raises
 * the stage gain, so the pair, R_D and the followers count less in F, and Lg + Ls resonate it near
 * 2.44 GHz. Ls = 1.4 nH lowers the input loop's Q and so the stage gain at the slow corners, whose
 * IIP3 the followers set, by about 0.5 dB against 1.3 nH for 0.01 dB of NF. Lg = 7.9 nH holds S11 below
 * -11 dB at the slow corners, where 7.8 nH moves the input resonance above the band. Ld resonates the
-* drains (device, C_N, follower, wiring and lna_step's switch, off) near 2.43 GHz; 11.8 nH with the
+* drains (device, C_N, follower, wiring and lna_step's switch, off) near 2.43 GHz; 11.4 nH with the
 * switch in place, where 12.2 nH served without it.
 
 * input match

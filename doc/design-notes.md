@@ -558,3 +558,117 @@ which sources the same measurement, still set only the supply current and the ra
 with "plot tran1 has no vector sm_isink", so the datasheet script refused to write, while CI, which runs
 no curve deck, stayed green. The curve deck now saves and sets the sinks' current as `benches/startup.sp`
 does, and `signoff sim signoff/sweeps/datasheet.toml curves_startup --corner tt,ss_cold` runs.
+
+## The gain step's switch: form, size and Ld (`ac` and `noise` at four corners, extracted core)
+
+`lna_step` takes the whole 12 dB step at the drains: "Low-gain S11 and the drain step" above left
+1.8 dB of low-gain S11 margin at ff_cold for a 67 ohm shunt, and the cell's own low-gain S11 below
+keeps 1.8 dB. Before the cell (the revision that gave `lna` its STEP pin, `signoff sim
+signoff/lna.toml ac noise --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 3`) the gain read 20.10,
+21.88, 21.93 and 18.64 dB and NF 2.88, 3.87, 2.58 and 2.00 dB at tt, ss_hot, ss_cold and ff_cold.
+Each attempt below was run with the same command (`ac` alone where no NF is given); those marked
+scratch had the cell's netlist replaced by hand in `build/` and are not kept:
+1. A differential shunt DP - R_S/2 - pfet - R_S/2 - DN, R_S/2 of 44.7 ohm (res_high_po W 5.73, L 1.08,
+   three legs) and a 155 um pfet (31 x 5 um): step 11.92 (ff_cold) to 12.86 dB (ss_cold). The gain
+   fell by 0.42 to 0.61 dB with Ld at 12.2 nH, and by 0.36 to 0.52 dB at 11.8 nH with NF up by 0.02 to
+   0.09 dB. Off, the switch's junctions sit behind R_S/2 on each tank and add loss and noise, which
+   retuning Ld does not win back. Dropped.
+2. The pfet alone across the drains, 54 um (11 x 4.9 um), Ld 11.8 nH (scratch): gain within 0.07 dB and
+   NF within 0.016 dB, but a step of 13.15 to 14.37 dB, over 13.5 dB at tt and ff_cold.
+3. Each drain to VSS through a MIM and an nfet (scratch): 30 x 30 um cap_mim_m3_1 and a 20 um nfet a
+   side, gate on STEP, switch node held at VDD by an ideal 100 kohm: gain within 0.08 dB, but a step of
+   11.98 (ff_cold) to 15.33 dB (ss_cold), 3.35 dB wide, more than the 3 dB window. This form also needs
+   two 900 um^2 MIMs, whose bottom-plate parasitic (not in the kit's model) loads the drains while off,
+   and it loads the common mode when on. Not run further; the shunt across the drains is kept, since
+   its pfet's R_on falls at ff_cold (fast, 1.98 V) as R_D does and so narrows the step's spread.
+4. The pfet alone, 42 um (9 x 4.67 um): with Ld 12.2, 12.0, 11.8 and 11.6 nH the largest gain change
+   was 0.084, 0.062, 0.058 and 0.069 dB; at 11.8 nH NF rose by 0.003 to 0.010 dB and the step read
+   11.46 (ss_hot) to 12.55 dB (ff_cold). This was the first cut. Its low-gain two-tone IIP3 was far
+   below the high-gain one (next section): the switch carries the whole differential drain swing at
+   V_DS near 0. Replaced.
+5. R_S/2 of 33.7 ohm (res_high_po W 5.73, L 0.5, three legs) and an 84 um pfet (17 x 4.94 um): the pfet
+   carries about half the shunt and so about half the swing. With Ld 11.8, 11.6 and 11.4 nH the largest
+   gain change was 0.188, 0.176 and 0.170 dB (ss_hot). Kept, with Ld at 11.4 nH.
+
+The kept point (`signoff sim signoff/lna.toml ac noise --corner tt,ss_hot,ss_cold,ff_cold --samples 0
+-j 3`, which also runs `nf_low` at STEP high):
+
+| corner | gain before | gain with the cell, off | change | NF before | NF with the cell, off | change | step |
+|---|---|---|---|---|---|---|---|
+| tt | 20.10 dB | 19.97 dB | -0.14 dB | 2.88 dB | 2.89 dB | +0.01 dB | 11.97 dB |
+| ss_hot | 21.88 dB | 21.71 dB | -0.17 dB | 3.87 dB | 3.90 dB | +0.03 dB | 12.29 dB |
+| ss_cold | 21.93 dB | 21.79 dB | -0.15 dB | 2.58 dB | 2.60 dB | +0.02 dB | 12.37 dB |
+| ff_cold | 18.64 dB | 18.54 dB | -0.11 dB | 2.00 dB | 2.00 dB | +0.01 dB | 11.96 dB |
+
+The step holds 11.96 to 12.37 dB, 0.4 dB wide, where the ideal 67 ohm shunt spread 10.6 to 14.4 dB:
+R_S follows R_D's resistor corner and the pfet's R_on falls where R_D's does. With the cell off the
+locked rows of `sp` still hold (`signoff sim signoff/lna.toml sp --corner tt,ss_hot,ss_cold,ff_cold
+--samples 10 -j 3`): S11 at most -11.41 dB (ss_cold), mu at least 1.363 and mu_cm at least 1.390
+(ss_hot, sample 2), S12 at most -46.26 dB (ss_hot, sample 9). C_N's centring barely moves: the
+neutralization residual reads -20.11 to +19.67 % (`signoff sim signoff/lna.toml neut --corner
+ss_cold,ff_cold --samples 10 -j 3`), beside -20.30 to +19.64 % before the cell ("C_N re-centred after
+the retune").
+
+## Low-gain figures (`ac`, `sp`, `noise` and `tran` with STEP high, extracted core)
+
+From the runs of the kept point above, and `signoff sim signoff/lna.toml tran --corner tt --samples 0
+--at step=1 -j 3`. S11, mu and mu_cm are the worst of ten mismatch samples.
+
+| corner | step (`step`) | S11 (`s11_low`) | mu (`mu_low`) | mu_cm (`mu_cm_low`) | NF (`nf_low`) |
+|---|---|---|---|---|---|
+| tt | 11.97 dB | -15.45 dB | 1.476 | 1.495 | 6.02 dB |
+| ss_hot | 12.29 dB | -17.36 dB | 1.371 | 1.392 | 7.11 dB |
+| ss_cold | 12.37 dB | -17.46 dB | 1.448 | 1.471 | 5.02 dB |
+| ff_cold | 11.96 dB | -11.79 dB | 1.640 | 1.652 | 4.62 dB |
+
+The low-gain supply power is 11.66 mW at tt (`power_low`). The step moves no bias: over the ten
+samples of `sp` the supply current spans the same 6.24 to 6.64 mA at tt in both modes. As "Low-gain S11 and the drain step" found with an ideal shunt, the low-gain match improves at the
+over-neutralized slow corners and worsens at ff_cold, where it keeps 1.8 dB to -10 dB.
+
+## Two-tone IIP3 in both modes (`two_tone` at tt and ss_cold, STEP low and high, extracted core)
+
+The low-gain IIP3 should stand at least 3 dB above the high-gain one at the same corner. The whole LNA's
+two-tone IIP3 (tones at 2.44 and 2.46 GHz, the headline at -55 dBm a tone) was run in both modes with
+`signoff sim signoff/sweeps/iip3.toml two_tone --corner tt,ss_cold --at step=0,1 -j 3`, 300 to 330 s a
+run. The runs marked scratch used copies of the deck under `build/` with levels of -55, -45, -35 (and
+-25) dBm; those at the drains read v(DP) - v(DN) in place of the outputs, over a window from 150 to
+200 ns.
+
+| cell, mode, corner | -55 dBm | -45 dBm | -35 dBm | IM3 slope, -55 to -45 dBm |
+|---|---|---|---|---|
+| kept (84 um, 33.7 ohm), high gain, tt | -3.05 dBm | -3.73 dBm | -3.87 dBm | 3.14 |
+| kept, low gain, tt | -2.97 dBm | +1.78 dBm | +4.53 dBm | 2.05 |
+| kept, high gain, ss_cold | -7.19 dBm | -7.07 dBm | -7.45 dBm | 2.98 |
+| kept, low gain, ss_cold | -8.51 dBm | -1.05 dBm | +1.19 dBm | 1.51 |
+| pfet alone (42 um), high gain, tt | -3.64 dBm | -3.83 dBm | -3.92 dBm | 3.04 |
+| pfet alone, low gain, tt | -7.09 dBm | -3.59 dBm | -1.40 dBm | 2.30 |
+| pfet alone, high gain, ss_cold | -7.30 dBm | -7.15 dBm | -7.54 dBm | 2.97 |
+| pfet alone, low gain, ss_cold | -14.63 dBm | -7.93 dBm | -0.62 dBm | 1.66 |
+| pfet alone, at the drains, high gain, tt (scratch) | -0.15 dBm | -0.38 dBm | -0.34 dBm | 3.05 |
+| pfet alone, at the drains, low gain, tt (scratch) | -7.14 dBm | -3.93 dBm | -2.12 dBm | 2.36 |
+| pfet alone, at the drains, high gain, ss_cold (scratch) | -3.93 dBm | -3.92 dBm | -4.23 dBm | 3.00 |
+| ideal 140 ohm in place of the cell, low gain, tt (scratch) | -1.67 dBm | -1.76 dBm | -1.78 dBm | 3.02 |
+| ideal 140 ohm, low gain, ss_cold (scratch) | -3.99 dBm | -3.90 dBm | -3.73 dBm | 2.98 |
+
+The kept cell's low-gain run at ss_cold reads +5.70 dBm at -40 dBm, where its IM3 passes through a
+null, and -3.84 dBm at -20 dBm. A later window (150 to 200 ns, scratch) moved the pfet-alone low-gain
+figures at -55 and -45 dBm by under 0.02 dB, so they are not a settling effect.
+
+With a linear shunt the low-gain IIP3 has a clean cubic slope and reads -1.67 dBm at tt and -3.99 dBm at
+ss_cold: the pair, whose input swing the drain step leaves as it is, caps the low-gain figure 2.0 dB
+(tt) and 3.3 dB (ss_cold) above the high-gain figures of the pfet-alone runs, and 1.4 and 3.2 dB above
+the kept cell's, so at tt no drain step can give 3 dB. The switch adds
+an IM3 product that rises 2 dB per dB instead of 3, as a term in |v| v would; it rules at -55 dBm,
+and at higher levels it partly cancels the pair's own product. Whether it comes from the device or from
+the kit's model near V_DS = 0 was not run down. R_S takes about half the swing off the pfet in the kept
+cell, which lifted the -55 dBm figure by 4.1 dB at tt and 6.1 dB at ss_cold against the pfet alone. At
+-55 dBm the kept cell's low-gain figure stands +0.08 dB (tt) and -1.32 dB (ss_cold) from the
+high-gain one, short of +3 dB by 2.9 and 4.3 dB; from -45 dBm up it stands at least 5.5 dB above.
+
+What the step ahead of the pair would need, from these figures and not run: an attenuation of A dB
+ahead of the pair raises the input-referred IIP3 of the pair and of the drain switch by A dB, so the
++3 dB target at -55 dBm needs about 3 dB (tt) to 4.5 dB (ss_cold) ahead of the pair, say 5 dB ahead
+and 7 dB at the drains, where the smaller drain step also lightens the switch. That attenuation adds
+about its own value to the low-gain NF, which reads 7.11 dB at ss_hot with the whole step at the drains,
+against a 10 dB budget; it must also hold the input match in both modes, and its off-state load counts
+against the high-gain NF and S11 as the drain switch's does.
