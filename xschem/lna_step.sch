@@ -53,10 +53,10 @@ N 300 -50 420 -50 {lab=STEP}
 T {R1, R2: R_S/2, 33.7 ohm a side (three 101 ohm legs, res_high_po as R_D). In series with M1 they
 take about half the drain swing off the switch, whose own distortion at V_DS near 0 set the
 low-gain IIP3, and they follow R_D's resistor corner. Bodies on VDD, as in lna_load} -200 320 0 0 0.2 0.2 {}
-T {M1 switch: pfet, W 84 um (17 x 4.94 um), L 0.15, on with its gate at VSS (STEP high); R_on about
-80 ohm at tt, so R_S/2 + R_on/2 is about 74 ohm a side to the differential virtual ground: the 12 dB
+T {M1 switch: pfet, W 84 um (17 x 4.94 um), L 0.15, on with its gate at VSS (STEP high); R_on 68 ohm
+at tt (V_SG 1.4 V), so R_S/2 + R_on/2 is 67 ohm a side to the differential virtual ground: the 12 dB
 step. Its R_on falls at the fast corner and high supply as R_D does. Width from R_on x C_off: off,
-its junctions (about 40 fF a terminal, by hand) sit behind R_S/2 on each tank; 155 um with 45 ohm
-cost 0.4 dB of high-gain gain. Odd nf: equal junctions on both sides. Body on VDD} -200 420 0 0 0.2 0.2 {}
+its terminals (31 fF each at tt) sit behind R_S/2 on each tank; 155 um with 45 ohm cost 0.4 dB of
+high-gain gain. Odd nf: equal junctions on both sides. Body on VDD} -200 420 0 0 0.2 0.2 {}
 T {M2, M3: inverter from VDD, STEP to STEPB; M2's
-4 kohm into M1's gate (about 0.1 pF) switches it in a few ns} 600 -80 0 0 0.2 0.2 {}
+2 kohm into M1's gate (about 0.1 pF) switches it in a few ns} 600 -80 0 0 0.2 0.2 {}

@@ -672,3 +672,21 @@ and 7 dB at the drains, where the smaller drain step also lightens the switch. T
 about its own value to the low-gain NF, which reads 7.11 dB at ss_hot with the whole step at the drains,
 against a 10 dB budget; it must also hold the input match in both modes, and its off-state load counts
 against the high-gain NF and S11 as the drain switch's does.
+
+## The step at the crossed corners (`ac` on `signoff/sweeps/crossed.toml`, extracted core)
+
+The `step` row holds at the four locked corners, where the resistor corner moves with the process
+(ss with high resistors, ff with low). Crossed, the step leaves the 10.5 to 13.5 dB window (`signoff
+sim signoff/sweeps/crossed.toml ac --corner ss_cold_hv,ff_hot_lv,sf_tt,fs_tt,ss_cold_rc_low,
+ss_hot_rc_low,ff_cold_rc_high,ff_hot_rc_high --samples 0 -j 3`, a design run; the crossed
+configuration has no step row):
+
+| corner | ss_cold_hv | ff_hot_lv | sf_tt | fs_tt | ss_cold_rc_low | ss_hot_rc_low | ff_cold_rc_high | ff_hot_rc_high |
+|---|---|---|---|---|---|---|---|---|
+| step | 14.18 dB | 10.37 dB | 11.47 dB | 12.32 dB | 9.63 dB | 9.55 dB | 14.27 dB | 13.97 dB |
+
+Cause: half of the shunt is the pfet's R_on, which follows the process and the supply, not R_D's
+resistor corner. At the locked corners the two errors cancel; crossed, they add. Not fixed here. A
+larger share in R_S tracks R_D better but costs high-gain gain through the switch's junctions behind
+R_S (attempt 1 above: 0.36 to 0.52 dB); a gate drive that holds R_on to a res_high_po replica would
+track the resistor corner without that cost, and was not tried.
