@@ -1,0 +1,18 @@
+Garbled gain change: one NaN in V_DS of device a
+* One NaN in V_DS of device a.
+BT TONE 0 V = (time < 150n ? 0.25 : 1 - 0.3*exp(-(time - 150n)/20n))*sin(2*pi*1e9*time)
+.tran 20p 300n 0 20p
+.control
+run
+let gm_fin = 1e9
+let gm_edge = 150n
+let gm_vout = v(tone)
+let gm_vgs_a = 1.2 + 0*time
+let gm_vds_a = 0.7 + 0*time
+let gm_vgd_a = -0.5 + 0*time
+let big = 1e308*10
+let gm_vds_a[4000] = big - big
+set gm_devices = ( a )
+source $ROOT/benches/gainmeas.ctl
+.endc
+.end

@@ -197,6 +197,37 @@ prints Error and quits with exit code 1. `benches/blocker.sp` drives a different
 available at `fbl` (1.9 GHz) from the operating point for 150 ns and lists every device of `lna_bias`
 and the replica.
 
+### Gain change: `benches/gainmeas.ctl`
+
+Your deck runs one transient in which STEP changes once, with a tone on from before the edge to the run's
+end, then sets these in the transient's plot (its raw time points: the peaks are read there, and the file
+linearizes the output itself, onto the transient's `tstep`) and sources the file:
+
+| vector or variable | meaning |
+|---|---|
+| `gm_fin` | tone frequency, Hz |
+| `gm_edge` | time of the STEP edge, s (the start of the driver's input edge) |
+| `gm_vout` | differential output voltage, V |
+| `gm_devices` | list variable (`set`) of device names |
+| `gm_vgs_NAME`, `gm_vds_NAME`, `gm_vgd_NAME` | V_GS, V_DS and V_GD of each listed device, V |
+
+The output envelope is the tone's amplitude over the one cycle (the transient's step times the points a
+cycle, rounded) that ends at each point, from running sums of the output times cos and sin at `gm_fin`.
+Its final value is the mean in dB over the run's last 20 ns. It prints with `echo`:
+
+- `settle_ns`: the time from `gm_edge` to the end of the last cycle after it whose envelope lies more than
+  0.5 dB from the final value (0 if none);
+- `change_db`: the final value less the mean over the 20 ns before the edge;
+- `vgs_NAME_v`, `vds_NAME_v`, `vgd_NAME_v`: each device's largest magnitude over the whole run;
+- `vmax_v`: the largest of them, with a line naming its device and kind.
+
+The envelope must be flat within 0.1 dB over the 20 ns before the edge (the tone has settled) and over
+the last 20 ns (the run is long enough), and above 1 uV at both (a dead output has no settling time). A
+missing vector or list, a NaN, an edge outside the run, fewer than 20 points a cycle, too little run on
+either side of the edge, or a moving or dead envelope prints Error and quits with exit code 1 before any
+figure is printed. `benches/gainchange.sp` sets these for the pair, the followers (`lna_buf`'s M1) and
+their sinks (M2) on both sides.
+
 ### Neutralization residual: `benches/neut.ctl`
 
 `benches/neut.sp` and `benches/core_neut.sp` source it after their fixture's operating point. You name
