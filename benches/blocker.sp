@@ -36,7 +36,7 @@ tran 10p $&tstop 0 10p
 rusage time tranpoints
 echo "blocker: measure"
 
-* inputs of stressmeas.ctl: the pair, and every device of lna_bias with the replica
+* inputs of stressmeas.ctl: the pair, every device of lna_bias with the replica, and lna_step's
 let st_t0 = 0
 let st_vdsp = v(xlna.dp) - v(xlna.sp)
 let st_vdsn = v(xlna.dn) - v(xlna.sn)
@@ -68,7 +68,17 @@ let st_vgs_ms = v(xlna.xbias.su)
 let st_vds_ms = v(xlna.xbias.pg)
 let st_vgs_mr = v(xlna.vrep)
 let st_vds_mr = v(xlna.drep)
-set st_devices = ( mn1 mn2 mp3 mp4 mp5 mp6 mn7 mn8 mf msp msc msd ms mr )
+* lna_step: the switch M1 (a pfet from DN to DP, gate on STEPB), read from each end, and its gate
+* inverter M2 (pfet) and M3 (nfet) from STEP
+let st_vgs_stepm1 = v(xlna.xstep.stepb) - v(xlna.dp)
+let st_vds_stepm1 = v(xlna.dn) - v(xlna.dp)
+let st_vgs_stepm1r = v(xlna.xstep.stepb) - v(xlna.dn)
+let st_vds_stepm1r = v(xlna.dp) - v(xlna.dn)
+let st_vgs_stepm2 = v(step) - v(vdd)
+let st_vds_stepm2 = v(xlna.xstep.stepb) - v(vdd)
+let st_vgs_stepm3 = v(step)
+let st_vds_stepm3 = v(xlna.xstep.stepb)
+set st_devices = ( mn1 mn2 mp3 mp4 mp5 mp6 mn7 mn8 mf msp msc msd ms mr stepm1 stepm1r stepm2 stepm3 )
 source $ROOT/benches/stressmeas.ctl
 .endc
 

@@ -2,27 +2,32 @@ initio-lna gainchange: output settling and device voltages when STEP toggles wit
 
 .include $ROOT/benches/lna_fixture.spice
 
-* tone: peak EMF across both sides for pav_dbm available into 2 rs
-.param fin={band_fc} pav_dbm=-25
+* tone: peak EMF across both sides for pav_dbm available into 2 rs. -15 dBm is an in-band signal
+* that a radio switches gain for: 0.5 dB below the largest at which the high-gain mode keeps every
+* device within 1.95 V at ff_cold (the pair's V_DS, 1.934 V; 1.949 V at -14.5 dBm)
+.param fin={band_fc} pav_dbm=-15
 .param vemf={sqrt(16*rs*1e-3*10**(pav_dbm/10))}
 * one edge a run: STEP starts at step (0 high gain, 1 low gain) and takes the other level at step_at
 .param step_to={1-step}
 * timing: the supply stands at vdd from the operating point on; the tone starts at full amplitude at
-* t = 0 and the STEP edge comes tpre later; tpost after the edge holds the 200 ns budget and the 20 ns
-* final span
+* t = 0 and the STEP edge comes tpre later, after the 20 ns span in which the tone must be flat;
+* tpost after the edge holds the 200 ns budget and the 20 ns final span
 .param ramp=0
-.param tpre=50n tpost=230n
+.param tpre=40n tpost=220n
 .param step_at={tpre} tstop={tpre+tpost}
+* the step: a 34th of a tone cycle (12.06 ps), whose samples miss a peak by at most 0.5 % of the
+* swing's amplitude; the tone is on throughout, so the whole run takes it
+.param tstep={1/(34*fin)}
 
 * differential source: EMF vemf peak across 2 x rs, zero DC
 VSRCP SRCP 0 DC 0 SIN(0 {vemf/2} {fin} 0 0 0)
 VSRCN SRCN 0 DC 0 SIN(0 {vemf/2} {fin} 0 0 180)
 
-.csparam fin={fin} step_at={step_at} tstop={tstop}
+.csparam fin={fin} step_at={step_at} tstop={tstop} tstep={tstep}
 
 .control
 set num_threads=1
-save v(vdd) i(vsup) v(rfout_p) v(rfout_n) v(xlna.gp) v(xlna.gn) v(xlna.dp) v(xlna.dn) v(xlna.sp) v(xlna.sn) v(xlna.nbias)
+save v(vdd) i(vsup) v(rfout_p) v(rfout_n) v(xlna.gp) v(xlna.gn) v(xlna.dp) v(xlna.dn) v(xlna.sp) v(xlna.sn) v(xlna.nbias) v(xlna.xstep.stepb)
 op
 let gc_idd_ma = -1000*i(vsup)
 echo "gainchange: operating point $&gc_idd_ma mA"
@@ -32,9 +37,8 @@ if gc_idd_ma lt 1
   quit 1
 end
 
-* the whole run at the 10 ps step, since the tone is on throughout
 echo "gainchange: transient"
-tran 10p $&tstop 0 10p
+tran $&tstep $&tstop 0 $&tstep
 * log the run time and step count
 rusage time tranpoints
 echo "gainchange: measure"
@@ -63,7 +67,11 @@ let gm_vgd_buf_p_m2 = v(xlna.nbias) - v(rfout_p)
 let gm_vgs_buf_n_m2 = v(xlna.nbias)
 let gm_vds_buf_n_m2 = v(rfout_n)
 let gm_vgd_buf_n_m2 = v(xlna.nbias) - v(rfout_n)
-set gm_devices = ( pair_p pair_n buf_p_m1 buf_n_m1 buf_p_m2 buf_n_m2 )
+* the step switch (lna_step M1, a pfet from DN to DP, gate on STEPB)
+let gm_vgs_step_m1 = v(xlna.xstep.stepb) - v(xlna.dp)
+let gm_vds_step_m1 = v(xlna.dn) - v(xlna.dp)
+let gm_vgd_step_m1 = v(xlna.xstep.stepb) - v(xlna.dn)
+set gm_devices = ( pair_p pair_n buf_p_m1 buf_n_m1 buf_p_m2 buf_n_m2 step_m1 )
 source $ROOT/benches/gainmeas.ctl
 .endc
 

@@ -91,9 +91,14 @@ if gx_ok = 0
   echo "Error: gainmeas: fewer than 20 time points a tone cycle"
   quit 1
 end
-* points a cycle, rounded: the window's part of a cycle over or short leaves a ripple of about
-* 1/(4 pi m) of it
+* whole points a cycle: a window short of a cycle by a part e leaves a ripple of about e
 let gx_m = floor(1/(gx_fin*gx_step) + 0.5)
+let gx_ok = 0
+let gx_ok = abs(1/(gx_fin*gx_step) - gx_m) le 1e-3*gx_m
+if gx_ok = 0
+  echo "Error: gainmeas: the step does not divide a tone cycle into whole points"
+  quit 1
+end
 * amplitude of the tone over the cycle that ends at each point, from running sums of I and Q
 let gx_w = 2*pi*gx_fin
 let gx_k = vector(gx_n) + 1

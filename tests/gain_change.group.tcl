@@ -47,6 +47,7 @@ group gain_change {
         gain_fail_nan "one NaN in gm_vds_a"
         gain_fail_edge "the edge after the run's end"
         gain_fail_coarse "10 points a cycle"
+        gain_fail_fraction "43.48 points a cycle"
         gain_fail_short_before "less than 20 ns of tone before the edge"
         gain_fail_short_after "the run ends 15 ns after the edge"
         gain_fail_moving "the tone still grows before the edge"
