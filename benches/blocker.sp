@@ -108,6 +108,20 @@ let st_vgs_buf1 = v(xlna.dp) - v(rfout_p)
 let st_vds_buf1 = v(vdd) - v(rfout_p)
 let st_vgs_buf2 = v(xlna.nbias)
 let st_vds_buf2 = v(rfout_p)
+* the pair's P and N sides and the P side's follower and sink, each also read from its drain end
+* (name ending in r: its V_GS there is V_GD)
+let st_vgs_pairp = v(xlna.gp) - v(xlna.sp)
+let st_vds_pairp = v(xlna.dp) - v(xlna.sp)
+let st_vgs_pairpr = v(xlna.gp) - v(xlna.dp)
+let st_vds_pairpr = v(xlna.sp) - v(xlna.dp)
+let st_vgs_pairn = v(xlna.gn) - v(xlna.sn)
+let st_vds_pairn = v(xlna.dn) - v(xlna.sn)
+let st_vgs_pairnr = v(xlna.gn) - v(xlna.dn)
+let st_vds_pairnr = v(xlna.sn) - v(xlna.dn)
+let st_vgs_buf1r = v(xlna.dp) - v(vdd)
+let st_vds_buf1r = v(rfout_p) - v(vdd)
+let st_vgs_buf2r = v(xlna.nbias) - v(rfout_p)
+let st_vds_buf2r = -v(rfout_p)
 * lna_step: the switch M1 (a pfet from DN to DP, gate on STEPB), read from each end, and its gate
 * inverter M2 (pfet) and M3 (nfet) from STEP
 let st_vgs_stepm1 = v(xlna.xstep.stepb) - v(xlna.dp)
@@ -118,7 +132,7 @@ let st_vgs_stepm2 = v(step) - v(vdd)
 let st_vds_stepm2 = v(xlna.xstep.stepb) - v(vdd)
 let st_vgs_stepm3 = v(step)
 let st_vds_stepm3 = v(xlna.xstep.stepb)
-set st_devices = ( mn1 mn2 mp3 mp4 mp5 mp6 mn7 mn8 mf msp msc msd ms mr mp7 mv mp8 mvf mp9 mip min mpg mng mdr mvr mnb mse msu mpv mvfd mvrd buf1 buf2 stepm1 stepm1r stepm2 stepm3 )
+set st_devices = ( mn1 mn2 mp3 mp4 mp5 mp6 mn7 mn8 mf msp msc msd ms mr mp7 mv mp8 mvf mp9 mip min mpg mng mdr mvr mnb mse msu mpv mvfd mvrd buf1 buf2 pairp pairpr pairn pairnr buf1r buf2r stepm1 stepm1r stepm2 stepm3 )
 source $ROOT/benches/stressmeas.ctl
 .endc
 

@@ -117,6 +117,17 @@ MDR, MVR, MNB, MSU, MVFD, MVRD and the inverter's MIP (1.98 V). The start-up pul
 the followers' sinks at 1.82 V. With EN high the EN inverter (MIN's V_GS, MIP's V_DS) and the start-up cut MSE (V_GS) carry the whole
 supply by construction, as any logic gate on VDD does; that case was not run.
 
+With EN low the pair also holds the whole supply from gate to drain, and a blocker at the input swings
+its gate below VSS: its peak V_GD is 2.097 V at -15 dBm and 2.349 V at -5 dBm at ff_cold (the same bench
+with the pair read from its drain end, `--at en=0 --at pbl_dbm=-15,-5`). With EN high, lna_step's gate
+inverter carries the whole supply in either gain state (M3 from drain to source and M2 from gate to
+source with STEP low, the other way round with STEP high), as do the EN inverter and MSE (`--at
+pbl_dbm=-15`, and `--at step=1 --at pbl_dbm=-5`). In the low-gain mode (STEP high) the largest 1.9 GHz
+blocker that keeps every other device within 1.95 V at ff_cold is -5.0 dBm, where the follower's V_DS
+reads 1.944 V (1.956 V at -4.5 dBm); there the blocker also pulls lna_step's STEPB below VSS, so M2
+holds 2.055 V. An in-band 2.44 GHz signal of -15 dBm keeps every device of the signal path within
+1.934 V at ff_cold in both gain states and through a gain change (`gainchange`).
+
 ## Layout
 
 `lna_core` is drawn in 2724 um^2 (its bounding box, from `signoff run signoff/lna_core.toml`). The pair is

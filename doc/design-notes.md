@@ -675,3 +675,102 @@ signoff/lna.toml turnon startup --corner tt --samples 0` reads `turnon.idd_ma` 3
 `sink_startup` with them); `turnon.turnon_us` reads the first burst's 0.257 us, since a dead gain never
 moves. `signoff run signoff/lna.toml --only faults` was not run: the sink fault reruns `model` at every
 corner.
+
+## Gain change with a tone (`gainchange` at four corners, both edges, extracted core)
+
+`benches/gainchange.sp` starts the LNA from its operating point with a 2.44 GHz tone on at full
+amplitude, toggles STEP through the fixture's driver 40 ns later and runs 220 ns past the edge;
+`benches/gainmeas.ctl` reads the output envelope (the tone's amplitude over one cycle) and each device's
+largest |V_GS|, |V_DS| and |V_GD| over the run. A run holds one edge: `step = 0` is high to low gain,
+`step = 1` low to high, and the rows take both (`at = { step = [0, 1] }`).
+
+Tone level. The tone is the largest in-band signal at which the high-gain mode keeps every device
+within 1.95 V at ff_cold, less 0.5 dB. Before `lna_step` was merged (Ld 12.2 nH, STEP without effect),
+the pair's peak V_DS at ff_cold read 1.663 V at -30 dBm, 1.691 V at -27, 1.730 V at -24, 1.850 V at -18,
+1.905 V at -16 and 1.966 V at -14 (`signoff sim signoff/lna.toml gainchange --corner ff_cold --samples
+0 --at pav_dbm=-30,-27,-24`, then `-18,-16,-14`, on the first cut of the bench). With `lna_step` (step
+2669b28, Ld 11.8 nH) it read 1.904 V at -16 dBm, 1.934 V at -15 and 1.949 V at -14.5 (`--at
+pav_dbm=-16,-15,-14.5`); the pair's V_DS is the largest voltage at each level. The bench runs at
+-15 dBm.
+
+Two attempts failed before the kept form:
+1. Both edges in one run at a 10 ps step (60 ns of tone before the edge, 250 ns after it at first, then
+   50 and 230 ns): one edge took 28,014 time points and 129 to 138 s of analysis at tt, 137 to 201 s at
+   ff_cold beside two other runs, so both edges in one run would pass the 3 minute bound of one run.
+   Fix: one edge a run, 40 ns before and 220 ns after the edge, the rows running both.
+2. On a 12 ps step every low-to-high run stopped with "the envelope moves by 0.105 dB in the 20 ns before
+   the edge" (0.131 dB at ss_cold), where the 0.1 dB flatness check of the span before the edge bit.
+   Cause: 12 ps gives 34.15 points a cycle, so the 34-point envelope window is 0.45 % short of a cycle
+   and leaves a ripple of that size on the envelope, 0.08 dB from peak to peak (a scratch copy of the
+   tt run with 200 ns of tone, the envelope written out; the drift itself was 0.03 dB in 20 ns, from
+   the tone's slow shift of the bias: the supply current rose from 6.98 to 7.09 mA in 200 ns).
+   Fix: the step is a 34th of a cycle (12.06 ps), and `gainmeas.ctl` stops unless the step divides a
+   cycle into whole points.
+
+Results, `signoff sim signoff/lna.toml gainchange --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 3
+--out build/w/gc` (steps 2669b28 merged, before pd; ff_cold rerun after pd 574d7db was merged, the same
+figures to 0.1 mV):
+
+| corner | settle, high to low | settle, low to high | change of the envelope | largest voltage | pair V_GD | step switch |V_GS|, |V_GD| | follower V_DS | sink V_DS |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.80 ns | 0.77 ns | -9.96 / +10.13 dB | 1.746 V (pair V_DS) | 1.121 V | 1.472 / 1.481 V | 1.494 V | 0.990 V |
+| ss_hot | 0.88 ns | 0.84 ns | -8.07 / +8.25 dB | 1.563 V (pair V_DS) | 0.949 V | 1.298 / 1.303 V | 1.472 V | 0.791 V |
+| ss_cold | 0.85 ns | 0.71 ns | -7.20 / +7.55 dB | 1.648 V (pair V_DS) | 0.992 V | 1.403 / 1.444 V | 1.450 V | 0.815 V |
+| ff_cold | 0.63 ns | 0.62 ns | -10.94 / +11.09 dB | 1.934 V (pair V_DS) | 1.295 V | 1.655 / 1.655 V | 1.448 V | 1.191 V |
+
+The envelope settles within a nanosecond of the driver's edge at every corner, far inside the 200 ns
+budget: the step switch turns on or off through lna_step's own inverter in a few hundred picoseconds and
+the low-Q drain tank follows within a cycle or two. At -15 dBm the high-gain mode is in compression, so
+the change of the envelope (7.2 to 11.1 dB) is smaller than the small-signal step. The largest voltage is
+always the pair's V_DS in high gain, set by the tone and not by the edge. Each run took 105 to 127 s of
+analysis for 21,584 time points, three runs side by side; the slowest was ss_hot, low to high, at
+126.9 s (`rusage` in the run's log).
+
+## Device ratings in every mode under an out-of-band blocker (`blocker` at ff_cold)
+
+`benches/blocker.sp` now lists lna_step's switch M1 and its gate inverter M2 and M3 beside the bias
+devices, and reads the switch, the pair's two sides and the P side's follower and sink also from their
+drain ends, for V_GD (`stepm1r`, `pairpr`, `pairnr`, `buf1r`, `buf2r`). Each mode was run at ff_cold
+with `signoff sim signoff/lna.toml blocker --corner ff_cold --samples 0 --at pbl_dbm=LEVELS`, plus `--at
+step=1` (low gain) or `--at en=0` (off). The low-gain runs at -12 and -9 dBm were made before pd was
+merged (no follower in the list then); those at -9, -6, -3 and +3 dBm, and the high-gain runs at -15
+and -14.5 dBm, after it but before the drain-end reads; the runs at -4.5 and -5.0 dBm (low gain), -15
+dBm (high gain) and the off runs with every read. Each run took 79 to 126 s of analysis, one to three
+runs side by side.
+
+High gain (`--at pbl_dbm=-15,-14.5`, after pd 574d7db was merged): the pair's peak V_DS is 1.948 V at
+-15.0 dBm and 1.964 V at -14.5 dBm, and its V_GD 1.309 V at -15.0 dBm (a second run with the pair in the
+list, `--at pbl_dbm=-15`), so the limit stays -15.0 dBm, as before `lna_step`. The switch M1,
+off with its gate on VDD, sees at most 0.85 V; every other device that does not hold the whole supply
+stays within 1.65 V (MSC's V_DS).
+
+Low gain (`--at step=1 --at pbl_dbm=-12,-9`, then `-3,3`, `-9,-6`, `-4.5` and `-5.0`): the shunt
+across the drains keeps the pair's V_DS down (1.674 V at -12 dBm, 1.686 V at -9, 1.729 V at -6,
+1.774 V at -4.5, 1.834 V at -3, 2.002 V at +3). What binds is the P side's follower M1: its V_DS
+(VDD less the lowest RFOUT) is 1.606 V at -9 dBm, 1.892 V at -6 and 1.956 V at -4.5, then 1.972 V at
+-3 and +3, where the output reaches the ground rail. The switch M1, on with its gate near VSS, sees
+about 1.60 V from gate to the DP end and 1.66 V to the DN end at every level, and at -4.5 dBm the
+pair's V_GD is 1.25 V.
+At -5.0 dBm the follower's V_DS is 1.944 V, so the low-gain limit is -5.0 dBm, 10 dB above the
+high-gain mode's.
+
+Off (`--at en=0 --at pbl_dbm=-15,-5`): the drains sit at VDD and the gates at VSS, so the pair holds the
+whole supply from drain to source and from gate to drain at any level, and the blocker adds to it: its
+peak V_DS is 1.987 V at -15 dBm and 2.003 V at -5 dBm, and its V_GD, with the gate swinging below VSS,
+2.097 V at -15 dBm and 2.349 V at -5 dBm. No blocker level keeps the pair within 1.95 V in this mode.
+Every device that does not hold the whole supply stays within 1.82 V at -5 dBm (the sinks, whose
+source is on VSS and drain on the floating output, from drain to source and from gate to drain); the
+followers see 0.17 V. The pair's V_GD was not in the bench before this change, so the earlier note on
+EN low (1.987 V for the pair) read only its V_DS.
+
+Devices that hold the whole supply (1.98 V at ff_cold), for the datasheet's absolute maximum ratings:
+- high gain: lna_step's gate inverter, M3 from drain to source and M2 from gate to source; lna_bias's EN
+  inverter, MIP from drain to source and MIN from gate to source; MSE from gate to source;
+- low gain: the same, with lna_step's M2 from drain to source and M3 from gate to source;
+- off (STEP low): the pair from drain to source and from gate to drain; lna_step's M3 and M2 as in high
+  gain; from drain to source MN2, MP4 to MP7, MP9, MF, MS, MVF and MIN, and from gate to source MIP,
+  MPG, MNG, MDR, MVR, MNB, MSU, MPV, MVFD and MVRD (as `Devices over their rating with EN low` lists).
+Beyond the whole supply, in low gain the blocker pushes lna_step's STEPB below VSS through the switch's
+gate capacitance, which M3 (1 um wide) does not hold at 1.9 GHz: M2's V_DS reads 2.004 V at -12 dBm,
+2.025 V at -9, 2.049 V at -6 and 2.070 V at -3. In high gain STEPB rises 3 mV above VDD at -15 dBm
+(M3 1.983 V). This is lna_step's own node and was not changed here.

@@ -253,7 +253,13 @@ pair's drain-source voltages) and, for each name in the list variable `st_device
 and `bias_vds_max_v`. A missing or garbled vector, an empty device list or a window outside the run
 prints Error and quits with exit code 1. `benches/blocker.sp` drives a differential blocker of `pbl_dbm`
 available at `fbl` (1.9 GHz) from the operating point for 150 ns and lists every device of `lna_bias`
-and the replica.
+and the replica, the pair's two sides, the P side's follower and sink, and `lna_step`'s switch and
+gate inverter. A device whose V_GD matters is listed twice, the second time read from its drain end
+(a name ending in `r`: its |V_GS| there is |V_GD|). With `--at step=1` it runs in the low-gain mode,
+with `--at en=0` in the off mode, where it skips its dead-bias stop. Devices that hold the whole supply
+in a mode (the off device of each inverter; the pair and most of `lna_bias` with EN low) read 1.98 V at
+ff_cold whatever the blocker, so the worst-device figures name them, and the per-device lines show the
+rest.
 
 ### Gain change: `benches/gainmeas.ctl`
 
@@ -356,6 +362,15 @@ before the tone) the tone's start and the window at 10 ps (41 points a cycle), a
 before. The error control alone is not enough: a scratch run of this deck on the extracted core at
 tt with tmax = 2 ns throughout took steps of up to 75 ps in the window and read the gain 0.67 dB low.
 
+### `benches/gainchange.sp`
+
+The supply stands at vdd from the operating point (a dead bias there voids the run). A 2.44 GHz
+differential tone of `pav_dbm` (-15 dBm) available from the two 50 ohm source resistors starts at full
+amplitude at t = 0, and STEP takes its other level through the fixture's driver at `step_at` = 40 ns:
+`step` = 0 (the default) gives the high-to-low edge, `--at step=1` the low-to-high one, and the rows run
+both. The run ends 220 ns after the edge and takes a fixed step of a 34th of a tone cycle throughout,
+since the tone is on throughout. `gainmeas.ctl` measures it.
+
 ### `benches/startup.sp`
 
 `settle_us` is the time from the end of the ramp until the supply current stays within 2 % of its final
@@ -403,6 +418,7 @@ time on this machine (8 cores, 3 other workers):
 | `model` (six tones, about 2,540 points each: a coarse step through the 15 ns of settling, 5 ps after) | `signoff/lna.toml`, extracted core | 15,251 | 51.5 s | 56 s |
 | `model` before the coarse settling (4,975 points a tone at 5 ps) | the same | 29,850 | 86.9 s alone, 127.7 s beside another run | 91 s |
 | `idd` (1 us ramp, 5 us) | `signoff/lna.toml`, extracted core | 291 | 1.1 s | 7 s |
+| `gainchange` (one edge, 260 ns at 12.06 ps, each corner) | `signoff/lna.toml`, extracted core | 21,584 | 105 to 127 s, three runs side by side | 351 s for both edges at four corners with `-j 3` |
 | `blocker` (150 ns at 10 ps, ff_cold) | `signoff/lna.toml`, extracted core | 15,008 | 63 to 89 s | 77 s a level |
 | `two_tone` (seven levels, 10,008 points each) | `signoff/sweeps/iip3.toml`, extracted core | 70,056 | 153 s | 160 s |
 | `curves_startup` | `signoff/sweeps/datasheet.toml`, extracted core | 454 | 1.7 s | 7 s |
