@@ -15,9 +15,10 @@ initio-lna gainchange: output settling and device voltages when STEP toggles wit
 .param ramp=0
 .param tpre=40n tpost=220n
 .param step_at={tpre} tstop={tpre+tpost}
-* the step: a 34th of a tone cycle (12.06 ps), whose samples miss a peak by at most 0.5 % of the
-* swing's amplitude; the tone is on throughout, so the whole run takes it
-.param tstep={1/(34*fin)}
+* the step: a 28th of a tone cycle (14.64 ps), whose samples miss a peak by at most 0.7 % of the
+* swing's amplitude (2 mV on the pair's drains at ff_cold); the tone is on throughout, so the whole
+* run takes it, about 17,800 steps
+.param tstep={1/(28*fin)}
 
 * differential source: EMF vemf peak across 2 x rs, zero DC
 VSRCP SRCP 0 DC 0 SIN(0 {vemf/2} {fin} 0 0 0)

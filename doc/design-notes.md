@@ -690,10 +690,11 @@ the pair's peak V_DS at ff_cold read 1.663 V at -30 dBm, 1.691 V at -27, 1.730 V
 1.905 V at -16 and 1.966 V at -14 (`signoff sim signoff/lna.toml gainchange --corner ff_cold --samples
 0 --at pav_dbm=-30,-27,-24`, then `-18,-16,-14`, on the first cut of the bench). With `lna_step` (step
 2669b28, Ld 11.8 nH) it read 1.904 V at -16 dBm, 1.934 V at -15 and 1.949 V at -14.5 (`--at
-pav_dbm=-16,-15,-14.5`); the pair's V_DS is the largest voltage at each level. The bench runs at
+pav_dbm=-16,-15,-14.5`, on the 12 ps step of attempt 2 below); the pair's V_DS is the largest voltage
+at each level. The bench runs at
 -15 dBm.
 
-Two attempts failed before the kept form:
+Three attempts failed before the kept form:
 1. Both edges in one run at a 10 ps step (60 ns of tone before the edge, 250 ns after it at first, then
    50 and 230 ns): one edge took 28,014 time points and 129 to 138 s of analysis at tt, 137 to 201 s at
    ff_cold beside two other runs, so both edges in one run would pass the 3 minute bound of one run.
@@ -704,27 +705,33 @@ Two attempts failed before the kept form:
    and leaves a ripple of that size on the envelope, 0.08 dB from peak to peak (a scratch copy of the
    tt run with 200 ns of tone, the envelope written out; the drift itself was 0.03 dB in 20 ns, from
    the tone's slow shift of the bias: the supply current rose from 6.98 to 7.09 mA in 200 ns).
-   Fix: the step is a 34th of a cycle (12.06 ps), and `gainmeas.ctl` stops unless the step divides a
+   Fix: the step is a whole fraction of a cycle, and `gainmeas.ctl` stops unless the step divides a
    cycle into whole points.
+3. On the step of a 34th of a cycle (12.06 ps, 21,584 time points) a run took 105 to 127 s of analysis
+   with three runs side by side, and 157 to 174 s when the other workers loaded the machine too (`--out
+   build/w/gcf`, the same figures as below to 2 mV and 0.03 dB), near the 3 minute bound of one run.
+   Fix: a 28th of a cycle (14.64 ps), which misses a peak by at most 0.7 % of the swing, 2 mV on the
+   pair's drains at ff_cold.
 
-Results, `signoff sim signoff/lna.toml gainchange --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 3
---out build/w/gc` (steps 2669b28 merged, before pd; ff_cold rerun after pd 574d7db was merged, the same
-figures to 0.1 mV):
+Results on the kept form, with step 2669b28 and pd 574d7db merged (`signoff sim signoff/lna.toml
+gainchange --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 3 --out build/w/gc28`; both rows met):
 
-| corner | settle, high to low | settle, low to high | change of the envelope | largest voltage | pair V_GD | step switch |V_GS|, |V_GD| | follower V_DS | sink V_DS |
+| corner | settle, high to low | settle, low to high | change of the envelope | largest voltage | pair V_GD | step switch V_GS, V_GD | follower V_DS | sink V_DS |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.80 ns | 0.77 ns | -9.96 / +10.13 dB | 1.746 V (pair V_DS) | 1.121 V | 1.472 / 1.481 V | 1.494 V | 0.990 V |
-| ss_hot | 0.88 ns | 0.84 ns | -8.07 / +8.25 dB | 1.563 V (pair V_DS) | 0.949 V | 1.298 / 1.303 V | 1.472 V | 0.791 V |
-| ss_cold | 0.85 ns | 0.71 ns | -7.20 / +7.55 dB | 1.648 V (pair V_DS) | 0.992 V | 1.403 / 1.444 V | 1.450 V | 0.815 V |
-| ff_cold | 0.63 ns | 0.62 ns | -10.94 / +11.09 dB | 1.934 V (pair V_DS) | 1.295 V | 1.655 / 1.655 V | 1.448 V | 1.191 V |
+| tt | 0.79 ns | 0.76 ns | -9.95 / +10.14 dB | 1.745 V (pair V_DS) | 1.122 V | 1.472 / 1.480 V | 1.494 V | 0.988 V |
+| ss_hot | 0.87 ns | 0.84 ns | -8.07 / +8.27 dB | 1.562 V (pair V_DS) | 0.949 V | 1.297 / 1.303 V | 1.471 V | 0.789 V |
+| ss_cold | 0.85 ns | 0.71 ns | -7.19 / +7.57 dB | 1.648 V (pair V_DS) | 0.990 V | 1.403 / 1.445 V | 1.449 V | 0.816 V |
+| ff_cold | 0.63 ns | 0.62 ns | -10.92 / +11.10 dB | 1.933 V (pair V_DS) | 1.294 V | 1.655 / 1.655 V | 1.448 V | 1.192 V |
 
-The envelope settles within a nanosecond of the driver's edge at every corner, far inside the 200 ns
-budget: the step switch turns on or off through lna_step's own inverter in a few hundred picoseconds and
-the low-Q drain tank follows within a cycle or two. At -15 dBm the high-gain mode is in compression, so
-the change of the envelope (7.2 to 11.1 dB) is smaller than the small-signal step. The largest voltage is
-always the pair's V_DS in high gain, set by the tone and not by the edge. Each run took 105 to 127 s of
-analysis for 21,584 time points, three runs side by side; the slowest was ss_hot, low to high, at
-126.9 s (`rusage` in the run's log).
+Each figure is the larger of the two sides and of the two edges; the switch's columns are its largest
+magnitude from gate to either end. The envelope settles within a nanosecond of the driver's edge at
+every corner, far inside the 200 ns budget: the switch turns on or off through lna_step's own inverter
+in a few hundred picoseconds and the low-Q drain tank follows within a cycle or two. At -15 dBm the
+high-gain mode is in compression, so the change of the envelope (7.2 to 11.1 dB) is smaller than the
+small-signal step. The largest voltage is always the pair's V_DS in high gain, set by the tone and not
+by the edge. Each run took 112 to 123 s of analysis for 17,778 time points, three runs side by side;
+the slowest was ff_cold, low to high, at 123.4 s (`rusage` in the run's log), and the eight runs took
+6 min 8 s.
 
 ## Device ratings in every mode under an out-of-band blocker (`blocker` at ff_cold)
 
