@@ -122,12 +122,12 @@ let st_vgs_buf1r = v(xlna.dp) - v(vdd)
 let st_vds_buf1r = v(rfout_p) - v(vdd)
 let st_vgs_buf2r = v(xlna.nbias) - v(rfout_p)
 let st_vds_buf2r = -v(rfout_p)
-* lna_step: the switch M1 (a pfet from DN to DP, gate on STEPB), read from each end, and its gate
-* inverter M2 (pfet) and M3 (nfet) from STEP
-let st_vgs_stepm1 = v(xlna.xstep.stepb) - v(xlna.dp)
-let st_vds_stepm1 = v(xlna.dn) - v(xlna.dp)
-let st_vgs_stepm1r = v(xlna.xstep.stepb) - v(xlna.dn)
-let st_vds_stepm1r = v(xlna.dp) - v(xlna.dn)
+* lna_step: the switch M1 (a pfet from SA to SB, each behind R_S/2 from DP and DN, gate on STEPB),
+* read from each end, and its gate inverter M2 (pfet) and M3 (nfet) from STEP
+let st_vgs_stepm1 = v(xlna.xstep.stepb) - v(xlna.xstep.sa)
+let st_vds_stepm1 = v(xlna.xstep.sb) - v(xlna.xstep.sa)
+let st_vgs_stepm1r = v(xlna.xstep.stepb) - v(xlna.xstep.sb)
+let st_vds_stepm1r = v(xlna.xstep.sa) - v(xlna.xstep.sb)
 let st_vgs_stepm2 = v(step) - v(vdd)
 let st_vds_stepm2 = v(xlna.xstep.stepb) - v(vdd)
 let st_vgs_stepm3 = v(step)

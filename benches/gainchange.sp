@@ -28,7 +28,7 @@ VSRCN SRCN 0 DC 0 SIN(0 {vemf/2} {fin} 0 0 180)
 
 .control
 set num_threads=1
-save v(vdd) i(vsup) v(rfout_p) v(rfout_n) v(xlna.gp) v(xlna.gn) v(xlna.dp) v(xlna.dn) v(xlna.sp) v(xlna.sn) v(xlna.nbias) v(xlna.xstep.stepb)
+save v(vdd) i(vsup) v(rfout_p) v(rfout_n) v(xlna.gp) v(xlna.gn) v(xlna.dp) v(xlna.dn) v(xlna.sp) v(xlna.sn) v(xlna.nbias) v(xlna.xstep.stepb) v(xlna.xstep.sa) v(xlna.xstep.sb)
 op
 let gc_idd_ma = -1000*i(vsup)
 echo "gainchange: operating point $&gc_idd_ma mA"
@@ -68,10 +68,10 @@ let gm_vgd_buf_p_m2 = v(xlna.nbias) - v(rfout_p)
 let gm_vgs_buf_n_m2 = v(xlna.nbias)
 let gm_vds_buf_n_m2 = v(rfout_n)
 let gm_vgd_buf_n_m2 = v(xlna.nbias) - v(rfout_n)
-* the step switch (lna_step M1, a pfet from DN to DP, gate on STEPB)
-let gm_vgs_step_m1 = v(xlna.xstep.stepb) - v(xlna.dp)
-let gm_vds_step_m1 = v(xlna.dn) - v(xlna.dp)
-let gm_vgd_step_m1 = v(xlna.xstep.stepb) - v(xlna.dn)
+* the step switch (lna_step M1, a pfet from SA to SB, each behind R_S/2 from DP and DN, gate on STEPB)
+let gm_vgs_step_m1 = v(xlna.xstep.stepb) - v(xlna.xstep.sa)
+let gm_vds_step_m1 = v(xlna.xstep.sb) - v(xlna.xstep.sa)
+let gm_vgd_step_m1 = v(xlna.xstep.stepb) - v(xlna.xstep.sb)
 set gm_devices = ( pair_p pair_n buf_p_m1 buf_n_m1 buf_p_m2 buf_n_m2 step_m1 )
 source $ROOT/benches/gainmeas.ctl
 .endc
