@@ -4,20 +4,23 @@ initio-lna gainchange: output settling and device voltages when STEP toggles wit
 
 * tone: peak EMF across both sides for pav_dbm available into 2 rs. -15 dBm is an in-band signal
 * that a radio switches gain for: 0.5 dB below the largest at which the high-gain mode keeps every
-* device within 1.95 V at ff_cold (the pair's V_DS, 1.934 V; 1.949 V at -14.5 dBm)
+* device within 1.95 V at ff_cold (the pair's V_DS: 1.932 V; 1.949 V at -14.5 dBm on the first step
+* cell)
 .param fin={band_fc} pav_dbm=-15
 .param vemf={sqrt(16*rs*1e-3*10**(pav_dbm/10))}
 * one edge a run: STEP starts at step (0 high gain, 1 low gain) and takes the other level at step_at
 .param step_to={1-step}
 * timing: the supply stands at vdd from the operating point on; the tone starts at full amplitude at
-* t = 0 and the STEP edge comes tpre later, after the 20 ns span in which the tone must be flat;
-* tpost after the edge holds the 200 ns budget and the 20 ns final span
+* t = 0 and the STEP edge comes tpre later, after the 20 ns span in which the tone must be flat (the
+* tone rings up within 10 ns); tpost after the edge reads settling times up to 160 ns before the
+* 20 ns final span, where the envelope must be flat, and keeps one run within 3 minutes on a busy
+* machine
 .param ramp=0
-.param tpre=40n tpost=220n
+.param tpre=30n tpost=180n
 .param step_at={tpre} tstop={tpre+tpost}
 * the step: a 28th of a tone cycle (14.64 ps), whose samples miss a peak by at most 0.7 % of the
 * swing's amplitude (2 mV on the pair's drains at ff_cold); the tone is on throughout, so the whole
-* run takes it, about 17,800 steps
+* run takes it, about 14,400 steps
 .param tstep={1/(28*fin)}
 
 * differential source: EMF vemf peak across 2 x rs, zero DC

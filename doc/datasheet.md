@@ -124,9 +124,9 @@ inverter carries the whole supply in either gain state (M3 from drain to source 
 source with STEP low, the other way round with STEP high), as do the EN inverter and MSE (`--at
 pbl_dbm=-15`, and `--at step=1 --at pbl_dbm=-5`). In the low-gain mode (STEP high) the largest 1.9 GHz
 blocker that keeps every other device within 1.95 V at ff_cold is -5.0 dBm, where the follower's V_DS
-reads 1.944 V (1.956 V at -4.5 dBm); there the blocker also pulls lna_step's STEPB below VSS, so M2
-holds 2.055 V. An in-band 2.44 GHz signal of -15 dBm keeps every device of the signal path (pair,
-followers, sinks, step switch) within 1.933 V at ff_cold in both gain states and through a gain change
+reads 1.938 V (`--at step=1 --at pbl_dbm=-5`; 1.956 V at -4.5 dBm on the first step cell); there the
+blocker also pulls lna_step's STEPB below VSS, so M2 holds 2.121 V. An in-band 2.44 GHz signal of -15 dBm keeps every device of the signal path (pair,
+followers, sinks, step switch) within 1.932 V at ff_cold in both gain states and through a gain change
 (`signoff sim signoff/lna.toml gainchange --corner tt,ss_hot,ss_cold,ff_cold --samples 0`, extracted
 core).
 

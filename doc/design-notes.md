@@ -811,7 +811,7 @@ track the resistor corner without that cost, and was not tried.
 ## Gain change with a tone (`gainchange` at four corners, both edges, extracted core)
 
 `benches/gainchange.sp` starts the LNA from its operating point with a 2.44 GHz tone on at full
-amplitude, toggles STEP through the fixture's driver 40 ns later and runs 220 ns past the edge;
+amplitude, toggles STEP through the fixture's driver 30 ns later and runs 180 ns past the edge;
 `benches/gainmeas.ctl` reads the output envelope (the tone's amplitude over one cycle) and each device's
 largest |V_GS|, |V_DS| and |V_GD| over the run. A run holds one edge: `step = 0` is high to low gain,
 `step = 1` low to high, and the rows take both (`at = { step = [0, 1] }`).
@@ -826,7 +826,7 @@ pav_dbm=-16,-15,-14.5`, on the 12 ps step of attempt 2 below); the pair's V_DS i
 at each level. The bench runs at
 -15 dBm.
 
-Three attempts failed before the kept form:
+Four attempts failed before the kept form:
 1. Both edges in one run at a 10 ps step (60 ns of tone before the edge, 250 ns after it at first, then
    50 and 230 ns): one edge took 28,014 time points and 129 to 138 s of analysis at tt, 137 to 201 s at
    ff_cold beside two other runs, so both edges in one run would pass the 3 minute bound of one run.
@@ -845,25 +845,34 @@ Three attempts failed before the kept form:
    Fix: a 28th of a cycle (14.64 ps), which misses a peak by at most 0.7 % of the swing, 2 mV on the
    pair's drains at ff_cold.
 
-Results on the kept form, with step 2669b28 and pd 574d7db merged (`signoff sim signoff/lna.toml
-gainchange --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 3 --out build/w/gc28`; both rows met):
+4. The same step with the kept `lna_step` merged (step 9f0ab53 and 053be57) took 150 to 176 s of
+   analysis a run for 17,778 points with the machine loaded by the other workers (`--out build/w/gcs`).
+   Fix: 30 ns before the edge (the tone rings up within 10 ns, so the 20 ns flat span fits) and 180 ns
+   after it, which reads settling times up to 160 ns; a slower envelope still moving in the last 20 ns
+   stops the run. The figures moved by less than 1 mV and 0.1 ns against those runs.
+
+Results on the kept form, with step 9f0ab53 and 053be57 and pd 574d7db merged (`signoff sim
+signoff/lna.toml gainchange --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 3 --out build/w/gcw`;
+both rows met):
 
 | corner | settle, high to low | settle, low to high | change of the envelope | largest voltage | pair V_GD | step switch V_GS, V_GD | follower V_DS | sink V_DS |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.79 ns | 0.76 ns | -9.95 / +10.14 dB | 1.745 V (pair V_DS) | 1.122 V | 1.472 / 1.480 V | 1.494 V | 0.988 V |
-| ss_hot | 0.87 ns | 0.84 ns | -8.07 / +8.27 dB | 1.562 V (pair V_DS) | 0.949 V | 1.297 / 1.303 V | 1.471 V | 0.789 V |
-| ss_cold | 0.85 ns | 0.71 ns | -7.19 / +7.57 dB | 1.648 V (pair V_DS) | 0.990 V | 1.403 / 1.445 V | 1.449 V | 0.816 V |
-| ff_cold | 0.63 ns | 0.62 ns | -10.92 / +11.10 dB | 1.933 V (pair V_DS) | 1.294 V | 1.655 / 1.655 V | 1.448 V | 1.192 V |
+| tt | 0.84 ns | 0.81 ns | -10.34 / +10.52 dB | 1.741 V (pair V_DS) | 1.117 V | 1.428 / 1.425 V | 1.489 V | 0.986 V |
+| ss_hot | 1.15 ns | 0.96 ns | -9.10 / +9.29 dB | 1.554 V (pair V_DS) | 0.940 V | 1.254 / 1.243 V | 1.469 V | 0.784 V |
+| ss_cold | 1.02 ns | 0.83 ns | -8.47 / +8.82 dB | 1.641 V (pair V_DS) | 0.983 V | 1.363 / 1.360 V | 1.448 V | 0.810 V |
+| ff_cold | 0.77 ns | 0.77 ns | -10.78 / +10.96 dB | 1.932 V (pair V_DS) | 1.292 V | 1.614 / 1.619 V | 1.446 V | 1.191 V |
 
 Each figure is the larger of the two sides and of the two edges; the switch's columns are its largest
-magnitude from gate to either end. The envelope settles within a nanosecond of the driver's edge at
-every corner, far inside the 200 ns budget: the switch turns on or off through lna_step's own inverter
-in a few hundred picoseconds and the low-Q drain tank follows within a cycle or two. At -15 dBm the
-high-gain mode is in compression, so the change of the envelope (7.2 to 11.1 dB) is smaller than the
-small-signal step. The largest voltage is always the pair's V_DS in high gain, set by the tone and not
-by the edge. Each run took 112 to 123 s of analysis for 17,778 time points, three runs side by side;
-the slowest was ff_cold, low to high, at 123.4 s (`rusage` in the run's log), and the eight runs took
-6 min 8 s.
+magnitude from gate to either of its own ends. The envelope settles within about a nanosecond of the
+driver's edge at every corner, far inside the 200 ns budget: the switch turns on or off through
+lna_step's own inverter in a few hundred picoseconds and the low-Q drain tank follows within a few
+cycles. At -15 dBm the high-gain mode is in compression, so the change of the envelope (8.5 to 11.0 dB)
+is smaller than the small-signal step. The largest voltage is always the pair's V_DS in high gain, set
+by the tone and not by the edge. Each run took 102 to 146 s of analysis for 14,362 time points, three
+runs side by side on a machine shared with two other workers (load about 4.5); the slowest was tt, low
+to high, at 146.2 s (`rusage` in the run's log), and the eight runs took 6 min 16 s. The same form
+on the first `lna_step` (step 2669b28, `--out build/w/gc28`, 260 ns a run) read settling times of 0.62
+to 0.87 ns and at most 1.933 V.
 
 ## Device ratings in every mode under an out-of-band blocker (`blocker` at ff_cold)
 
@@ -902,6 +911,14 @@ source is on VSS and drain on the floating output, from drain to source and from
 followers see 0.17 V. The pair's V_GD was not in the bench before this change, so the earlier note on
 EN low (1.987 V for the pair) read only its V_DS.
 
+The runs above used the first `lna_step` (step 2669b28: the 42 um pfet alone across the drains, Ld
+11.8 nH). With its kept form merged (step 9f0ab53 and 053be57: R_S/2 of 33.7 ohm each side of an 84 um
+pfet, Ld 11.4 nH; the switch now read between its own ends SA and SB), the limits were checked again:
+in high gain the pair's V_DS reads 1.947 V at -15.0 dBm and 1.963 V at -14.5 dBm (`--at
+pbl_dbm=-15,-14.5`), so the limit stays -15.0 dBm; in low gain at -5.0 dBm the follower's V_DS reads
+1.938 V and the pair's 1.718 V (`--at step=1 --at pbl_dbm=-5`), so the limit is at least -5.0 dBm; -4.5
+dBm was not run again. The off mode does not involve the switch and was not run again.
+
 Devices that hold the whole supply (1.98 V at ff_cold), for the datasheet's absolute maximum ratings:
 - high gain: lna_step's gate inverter, M3 from drain to source and M2 from gate to source; lna_bias's EN
   inverter, MIP from drain to source and MIN from gate to source; MSE from gate to source;
@@ -911,5 +928,6 @@ Devices that hold the whole supply (1.98 V at ff_cold), for the datasheet's abso
   MPG, MNG, MDR, MVR, MNB, MSU, MPV, MVFD and MVRD (as `Devices over their rating with EN low` lists).
 Beyond the whole supply, in low gain the blocker pushes lna_step's STEPB below VSS through the switch's
 gate capacitance, which M3 (1 um wide) does not hold at 1.9 GHz: M2's V_DS reads 2.004 V at -12 dBm,
-2.025 V at -9, 2.049 V at -6 and 2.070 V at -3. In high gain STEPB rises 3 mV above VDD at -15 dBm
-(M3 1.983 V). This is lna_step's own node and was not changed here.
+2.025 V at -9, 2.049 V at -6 and 2.070 V at -3 with the first cell, and 2.121 V at -5 dBm with the kept
+one, whose switch is twice as wide. In high gain STEPB rises 3 mV above VDD at -15 dBm (M3 1.983 V).
+This is lna_step's own node and was not changed here.

@@ -366,9 +366,10 @@ tt with tmax = 2 ns throughout took steps of up to 75 ps in the window and read 
 
 The supply stands at vdd from the operating point (a dead bias there voids the run). A 2.44 GHz
 differential tone of `pav_dbm` (-15 dBm) available from the two 50 ohm source resistors starts at full
-amplitude at t = 0, and STEP takes its other level through the fixture's driver at `step_at` = 40 ns:
+amplitude at t = 0, and STEP takes its other level through the fixture's driver at `step_at` = 30 ns:
 `step` = 0 (the default) gives the high-to-low edge, `--at step=1` the low-to-high one, and the rows run
-both. The run ends 220 ns after the edge and takes a fixed step of a 28th of a tone cycle throughout,
+both. The run ends 180 ns after the edge (settling times up to 160 ns are read) and takes a fixed
+step of a 28th of a tone cycle throughout,
 since the tone is on throughout. `gainmeas.ctl` measures it.
 
 ### `benches/startup.sp`
@@ -418,7 +419,7 @@ time on this machine (8 cores, 3 other workers):
 | `model` (six tones, about 2,540 points each: a coarse step through the 15 ns of settling, 5 ps after) | `signoff/lna.toml`, extracted core | 15,251 | 51.5 s | 56 s |
 | `model` before the coarse settling (4,975 points a tone at 5 ps) | the same | 29,850 | 86.9 s alone, 127.7 s beside another run | 91 s |
 | `idd` (1 us ramp, 5 us) | `signoff/lna.toml`, extracted core | 291 | 1.1 s | 7 s |
-| `gainchange` (one edge, 260 ns at 14.64 ps, each corner) | `signoff/lna.toml`, extracted core | 17,778 | 112 to 123 s, three runs side by side | 368 s for both edges at four corners with `-j 3` |
+| `gainchange` (one edge, 210 ns at 14.64 ps, each corner) | `signoff/lna.toml`, extracted core | 14,362 | 102 to 146 s, three runs side by side beside other workers | 376 s for both edges at four corners with `-j 3` |
 | `blocker` (150 ns at 10 ps, ff_cold) | `signoff/lna.toml`, extracted core | 15,008 | 63 to 89 s | 77 s a level |
 | `two_tone` (seven levels, 10,008 points each) | `signoff/sweeps/iip3.toml`, extracted core | 70,056 | 153 s | 160 s |
 | `curves_startup` | `signoff/sweeps/datasheet.toml`, extracted core | 454 | 1.7 s | 7 s |
