@@ -62,10 +62,11 @@ idd-stress: netlist
 	signoff sim signoff/lna.toml idd --corner tt --schematic --samples 0
 
 # device voltages under an out-of-band blocker at ff_cold, BLOCKER_DBM available (a list with commas
-# sweeps it)
+# sweeps it); BLOCKER_AT sets the mode, for example "--at step=1" (low gain) or "--at en=0" (off)
 BLOCKER_DBM := -15.0
+BLOCKER_AT :=
 blocker: netlist layout
-	signoff sim signoff/lna.toml blocker --corner ff_cold --samples 0 --at pbl_dbm=$(BLOCKER_DBM)
+	signoff sim signoff/lna.toml blocker --corner ff_cold --samples 0 --at pbl_dbm=$(BLOCKER_DBM) $(BLOCKER_AT)
 
 model: netlist layout model-bench
 	signoff sim signoff/lna.toml $@ --corner tt
@@ -161,25 +162,31 @@ build/model/lna_model_tb: $(MODEL_SV)
 # record is written whether the runs pass or fail, and the target then fails if one did.
 IIP3_CORNERS := tt ss_cold
 IIP3_TABLE := pin_dbm fund_dbv im3_dbv iip3_dbm vds_max_v
+# the mode: IIP3_STEP=1 records the low-gain mode in its own file
+IIP3_STEP := 0
+IIP3_MODE = $(if $(filter 1,$(IIP3_STEP)),low,high)
+IIP3_RECORD = doc/runs/$(if $(filter 1,$(IIP3_STEP)),iip3-low-gain,iip3-cross-check).md
+IIP3_RUNS = build/iip3/$(IIP3_MODE)
 .PHONY: iip3-cross-check
 iip3-cross-check: netlist layout
-	@mkdir -p doc/runs build/iip3
+	@test "$(IIP3_STEP)" = 0 || test "$(IIP3_STEP)" = 1 || { echo "iip3-cross-check: IIP3_STEP must be 0 or 1, not '$(IIP3_STEP)'"; exit 2; }
+	@mkdir -p doc/runs $(IIP3_RUNS)
 	@failed=0; \
-	{ echo "# Two-tone IIP3 on transistors"; echo; \
-	  echo "Written by make iip3-cross-check from signoff/sweeps/iip3.toml (the two_tone bench, the whole LNA on the extracted lna_core); do not edit."; \
+	{ echo "# Two-tone IIP3 on transistors, $(IIP3_MODE)-gain mode"; echo; \
+	  echo "Written by make iip3-cross-check IIP3_STEP=$(IIP3_STEP) from signoff/sweeps/iip3.toml (the two_tone bench with STEP at $(IIP3_STEP), the whole LNA on the extracted lna_core); do not edit."; \
 	  for corner in $(IIP3_CORNERS); do \
-	    echo "running two_tone at $$corner" >&2; \
-	    rm -rf build/iip3/$$corner build/iip3/$$corner.txt; \
-	    signoff sim signoff/sweeps/iip3.toml two_tone --corner $$corner --out build/iip3/$$corner > build/iip3/$$corner.txt 2>&1; \
+	    echo "running two_tone at $$corner, STEP at $(IIP3_STEP)" >&2; \
+	    rm -rf $(IIP3_RUNS)/$$corner $(IIP3_RUNS)/$$corner.txt; \
+	    signoff sim signoff/sweeps/iip3.toml two_tone --corner $$corner --at step=$(IIP3_STEP) --out $(IIP3_RUNS)/$$corner > $(IIP3_RUNS)/$$corner.txt 2>&1; \
 	    status=$$?; \
 	    echo; \
-	    tclsh scripts/iip3_record.tcl $$corner build/iip3/$$corner.txt build/iip3/$$corner/spec/two_tone/$$corner/run.log $(IIP3_TABLE); \
+	    tclsh scripts/iip3_record.tcl $$corner $(IIP3_RUNS)/$$corner.txt $$(ls -d $(IIP3_RUNS)/$$corner/spec/two_tone/$${corner}_step_* | head -1)/run.log $(IIP3_TABLE); \
 	    checked=$$?; \
 	    echo; echo "signoff sim exit status at $$corner: $$status; record check: $$checked"; \
 	    if [ $$status -ne 0 ] || [ $$checked -ne 0 ]; then failed=1; fi; \
-	  done; } > doc/runs/iip3-cross-check.md; \
-	cat doc/runs/iip3-cross-check.md; \
-	if [ $$failed -ne 0 ]; then echo "iip3-cross-check: FAIL, see doc/runs/iip3-cross-check.md"; exit 1; fi
+	  done; } > $(IIP3_RECORD); \
+	cat $(IIP3_RECORD); \
+	if [ $$failed -ne 0 ]; then echo "iip3-cross-check: FAIL, see $(IIP3_RECORD)"; exit 1; fi
 
 # Crossed corners: the shortest bench of each block at the crossings of the specification's ranges that
 # the locked corners leave out, the whole LNA on the extracted core (signoff/sweeps/crossed.toml) and the
