@@ -67,7 +67,7 @@ def rows(path, depth=0):
         yield from rows(other, depth + 1)
 for row in rows(sys.argv[1]):
     at = row.get("at", {})
-    points = itertools.product(*[[f"{key}={value}" for value in values] for key, values in at.items()])
+    points = itertools.product(*[[f"{key}={value}" for value in (values if isinstance(values, list) else [values])] for key, values in at.items()])
     for point in points:
         print(row["name"] + (f" ({' '.join(point)})" if point else ""))
     }
