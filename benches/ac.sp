@@ -34,11 +34,17 @@ echo "peak_freq_ghz = $&peak_ghz"
 
 * the gain step: STEP high through its driver, gain at the band centre
 set gain_high = "$&gain_db"
+* the same gain from the source's EMF: a step that shunts the input pins lowers the pins' voltage too
+let gain_src = db(v(rfout_p, rfout_n) / v(srcp, srcn))
+meas ac gain_src_db find gain_src at=$&band_fc
+set gain_src_high = "$&gain_src_db"
 alter vstepi dc = 0
 ac lin 1 $&band_fc $&band_fc
 let gain_low = db(v(rfout_p, rfout_n) / v(rfin_p, rfin_n))
 let step = $gain_high - gain_low
 echo "gain_low_db = $&gain_low"
 echo "step_db = $&step"
+let step_src = $gain_src_high - db(v(rfout_p, rfout_n) / v(srcp, srcn))
+echo "step_src_db = $&step_src"
 .endc
 .end

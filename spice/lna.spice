@@ -11,6 +11,9 @@
 * drains (device, C_N, follower, wiring and lna_step's switch, off) near 2.43 GHz; 11.4 nH with the
 * switch in place, where 12.2 nH served without it.
 
+* gain step, input part: a switched shunt across the input pins, on with STEP high
+Xstepin VSS RFIN_P RFIN_N STEP lna_step_in
+
 * input match
 Xmatch RFIN_P RFIN_N LGP LGN lna_match
 XLgp LGP GGP ind_q10 L={lg}

@@ -16,7 +16,7 @@ N -200 260 -140 260 {lab=VSS}
 C {devices/lab_pin.sym} -140 260 0 1 {name=l2 lab=VSS}
 N -200 -260 200 -260 {lab=DP}
 N 200 -260 200 -230 {lab=DP}
-C {sky130_fd_pr/res_high_po.sym} 200 -200 0 0 {name=R1 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=3}
+C {sky130_fd_pr/res_high_po.sym} 200 -200 0 0 {name=R1 W=5.73 L=1.27 model=res_high_po spiceprefix=X mult=3}
 N 180 -200 140 -200 {lab=VDD}
 C {devices/lab_pin.sym} 140 -200 0 0 {name=l3 lab=VDD}
 N 200 -170 200 -130 {lab=SA}
@@ -28,7 +28,7 @@ N 160 -100 100 -100 {lab=STEPB}
 C {devices/lab_pin.sym} 100 -100 0 0 {name=l6 lab=STEPB}
 N 200 -70 200 -30 {lab=SB}
 C {devices/lab_pin.sym} 200 -50 0 1 {name=l7 lab=SB}
-C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=R2 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=3}
+C {sky130_fd_pr/res_high_po.sym} 200 0 0 0 {name=R2 W=5.73 L=1.27 model=res_high_po spiceprefix=X mult=3}
 N 180 0 140 0 {lab=VDD}
 C {devices/lab_pin.sym} 140 0 0 0 {name=l8 lab=VDD}
 N 200 30 200 60 {lab=DN}
@@ -50,13 +50,16 @@ N 460 -100 420 -100 {lab=STEP}
 N 460 0 420 0 {lab=STEP}
 N 420 -100 420 0 {lab=STEP}
 N 300 -50 420 -50 {lab=STEP}
-T {R1, R2: R_S/2, 33.7 ohm a side (three 101 ohm legs, res_high_po as R_D). In series with M1 they
-take about half the drain swing off the switch, whose own distortion at V_DS near 0 set the
-low-gain IIP3, and they follow R_D's resistor corner. Bodies on VDD, as in lna_load} -200 320 0 0 0.2 0.2 {}
+T {R1, R2: R_S/2, 48 ohm a side (three 144 ohm legs, res_high_po as R_D). In series with M1 they
+take about 60 % of the drain swing off the switch, whose own distortion at V_DS near 0 sets the
+low-gain IIP3, and they follow R_D's resistor corner. 48 rather than 33.7 ohm: lna_step_in takes
+part of the step ahead of the pair; 66 ohm gave the larger IIP3 but a step at the pins under 10.5 dB.
+Bodies on VDD, as in lna_load} -200 320 0 0 0.2 0.2 {}
 T {M1 switch: pfet, W 84 um (17 x 4.94 um), L 0.15, on with its gate at VSS (STEP high); R_on 68 ohm
-at tt (V_SG 1.4 V), so R_S/2 + R_on/2 is 67 ohm a side to the differential virtual ground: the 12 dB
-step. Its R_on falls at the fast corner and high supply as R_D does. Width from R_on x C_off: off,
-its terminals (31 fF each at tt) sit behind R_S/2 on each tank; 155 um with 45 ohm cost 0.4 dB of
-high-gain gain. Odd nf: equal junctions on both sides. Body on VDD} -200 420 0 0 0.2 0.2 {}
+at tt (V_SG 1.4 V), so R_S/2 + R_on/2 is 82 ohm a side to the differential virtual ground: 10.6 to
+11.3 dB at the pins, about 12 dB from the source with lna_step_in. Its R_on falls at the fast corner
+and high supply as R_D does. Width from R_on x C_off: off, its terminals (31 fF each at tt) sit behind
+R_S/2 on each tank; 155 um with 45 ohm cost 0.4 dB of high-gain gain, 134 um with 73 ohm 0.36 dB.
+Odd nf: equal junctions on both sides. Body on VDD} -200 420 0 0 0.2 0.2 {}
 T {M2, M3: inverter from VDD, STEP to STEPB; M2's
 2 kohm into M1's gate (about 0.1 pF) switches it in a few ns} 600 -80 0 0 0.2 0.2 {}

@@ -807,3 +807,127 @@ resistor corner. At the locked corners the two errors cancel; crossed, they add.
 larger share in R_S tracks R_D better but costs high-gain gain through the switch's junctions behind
 R_S (attempt 1 above: 0.36 to 0.52 dB); a gate drive that holds R_on to a res_high_po replica would
 track the resistor corner without that cost, and was not tried.
+
+## Part of the step ahead of the pair (`two_tone`, `ac`, `noise` and `sp` at STEP low and high, extracted core)
+
+The low-gain two-tone IIP3 should stand at least 3 dB above the high-gain one at tt and ss_cold. A
+new leaf cell `lna_step_in` shunts the input pins in the low-gain mode, R/2 - nfet - R/2 across
+RFIN_P and RFIN_N with the gate on STEP, and `lna_step`'s R_S/2 grew to take the drain step down to
+match. The shunt sits ahead of the blocking capacitors, where the pins rest at VSS: after them, at
+the gates' 0.72 V bias, a 20 um nfet with its body on VSS reads 110 ohm at tt and 720 ohm at ss_cold
+(scratch deck, V_GS = VDD), while with its channel at 0 V it reads 38 ohm at tt and 37 ohm at
+ss_cold, so about 19 ohm for the 40 um of the kept cell.
+
+`ac` now also prints `gain_src_db` and `step_src_db`, the gain and the step from the source's EMF.
+`ac.step_db`, which the `step` row reads, takes the gain from the pins' voltage, and a shunt across
+the pins lowers that voltage with the signal: it does not see the part of the step ahead of the pair.
+With the drain cell alone the two agree within 0.6 dB (the drain step moves the input impedance through
+the neutralization residual). Both are given below; the `step` row is unchanged.
+
+Each attempt was run with `signoff sim signoff/lna.toml ac --corner tt,ss_hot,ss_cold,ff_cold
+--samples 0 -j 3`; "before" is the gain before `lna_step` (20.10, 21.88, 21.93 and 18.64 dB). The
+two-tone runs are `signoff sim signoff/sweeps/iip3.toml two_tone --corner tt,ss_cold --at step=0,1
+-j 3 --out build/w/NAME`. With the drain cell alone at R_S/2 = 66 ohm (the input cell's gate on VSS,
+a scratch copy of `lna.spice`), `step_src_db` reads 8.95, 8.94, 9.08 and 8.78 dB at tt, ss_hot,
+ss_cold and ff_cold, which gives the input part's share in each attempt.
+1. Input: R/2 61 ohm (res_high_po W 5.73, L 0.88, two legs), nfet 20 um (5 x 4 um). Drain: R_S/2 66 ohm
+   (W 5.73, L 1.06, two legs), pfet 84 um as before, Ld 11.4 nH. `step_db` 9.38 (ff_cold) to 10.15 dB
+   (ss_cold), `step_src_db` 10.67 (ss_hot) to 11.64 dB (ff_cold), 11.15 at tt. High-gain gain 19.96,
+   21.69, 21.76 and 18.53 dB. Two-tone (`a1_tt`): at -55 dBm, high gain -2.65 dBm (tt) and -7.18 dBm
+   (ss_cold), low gain -0.49 and -4.84 dBm, so +2.16 and +2.34 dB; the low-gain IM3 slope from -55 to
+   -45 dBm is 1.58 (tt) and 2.03 (ss_cold).
+2. Input: R/2 54 ohm (L 0.63), nfet 40 um (9 x 4.44 um). Drain: pfet 134 um (27 x 4.96 um) for a
+   smaller share of the drop, R_S/2 73 ohm (L 1.31). High-gain gain 19.81, 21.49, 21.59 and 18.40 dB,
+   0.29 to 0.39 dB under "before", with the drain peak moved to 2.42 GHz at tt; Ld 11.0 and 10.7 nH (set
+   in `lna.spice` for the run) read
+   at best 21.52 dB at ss_hot (-0.36 dB) and 21.59 dB at ss_cold (-0.34 dB). Over the 0.3 dB budget:
+   the wider switch's junctions behind R_S load the tanks. Dropped, no two-tone run.
+3. The input of 2 with the drain of 1: `step_src_db` 11.12 to 12.29 dB, but the low-gain S11
+   (`signoff sim signoff/lna.toml sp --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --at step=1 -j 3`)
+   reads -9.76 dB at ss_cold, over -10 dB before any mismatch. Dropped.
+4. Input R/2 66 ohm (L 1.06, two legs) with the 40 um nfet, drain as in 1. The input part gives 2.35,
+   1.87, 2.00 and 3.04 dB at tt, ss_hot, ss_cold and ff_cold.
+   `step_db` 9.38 to 10.15 dB, under the `step` row's 10.5 dB at every corner; `step_src_db` 10.81
+   (ss_hot) to 11.82 dB (ff_cold), 11.30 at tt. Low-gain S11 (`sp --samples 10 --at step=1`) at most
+   -10.37 dB (ss_cold, sample 7), mu at least 1.370; low-gain NF 6.30 to 8.24 dB (ss_hot). Two-tone
+   (`a4_tt`): low gain +0.31 dBm (tt) and -5.04 dBm (ss_cold) at -55 dBm against -2.26 and -7.14 dBm
+   at high gain, so +2.57 and +2.10 dB. Not kept: the `step` row reads the pins (above).
+5. Input as in 4, drain R_S/2 48 ohm (W 5.73, L 1.27, three legs), so that the drain step alone holds
+   the `step` row. Kept; its figures follow.
+
+The kept point (attempt 5), high gain: `signoff sim signoff/lna.toml ac noise sp --corner
+tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/w/a5_hi`; low gain: `signoff sim
+signoff/lna.toml sp --corner tt,ss_hot,ss_cold,ff_cold --samples 10 --at step=1 -j 2 --out
+build/w/a5_splow` (S11, mu and mu_cm the worst of ten samples) and the `nf_low` row of the first run.
+
+| corner | gain before | gain, cells off | change | NF before | NF, cells off | change | `step_db` | `step_src_db` | S11 low | NF low |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 20.10 dB | 19.95 dB | -0.15 dB | 2.88 dB | 2.90 dB | +0.02 dB | 10.73 dB | 12.46 dB | -11.34 dB | 7.91 dB |
+| ss_hot | 21.88 dB | 21.69 dB | -0.19 dB | 3.87 dB | 3.90 dB | +0.03 dB | 11.16 dB | 11.85 dB | -10.83 dB | 8.68 dB |
+| ss_cold | 21.93 dB | 21.77 dB | -0.16 dB | 2.58 dB | 2.60 dB | +0.02 dB | 11.26 dB | 12.13 dB | -10.48 dB | 6.67 dB |
+| ff_cold | 18.64 dB | 18.53 dB | -0.11 dB | 2.00 dB | 2.01 dB | +0.01 dB | 10.65 dB | 13.05 dB | -11.48 dB | 6.95 dB |
+
+With the cells off, S11 reads at most -11.18 dB (ss_cold), mu at least 1.374 and S12 at most
+-46.39 dB (ss_hot), nominal; in the low-gain mode mu is at least 1.371 and mu_cm 1.395 (ss_hot,
+sample 8). The input cell draws no current. `tran` (low-gain power) was not run.
+
+Two-tone of the kept point (`signoff sim signoff/sweeps/iip3.toml two_tone --corner tt,ss_cold --at
+step=0,1 -j 3 --out build/w/a5_tt`), IIP3 at each level and the IM3 slope from the level before:
+
+| mode, corner | -55 dBm | -45 dBm | -40 dBm | -35 dBm | -30 dBm | -25 dBm | -20 dBm |
+|---|---|---|---|---|---|---|---|
+| high gain, tt | -2.29 dBm | -3.59 dBm (3.26) | -3.71 dBm (3.05) | -3.80 dBm (3.03) | -4.00 dBm (3.07) | -4.61 dBm (3.22) | -6.16 dBm (3.50) |
+| low gain, tt | -0.87 dBm | +5.11 dBm (1.80) | +7.79 dBm (1.93) | +8.64 dBm (2.66) | +7.37 dBm (3.51) | +7.14 dBm (3.09) | +7.83 dBm (2.72) |
+| high gain, ss_cold | -7.15 dBm | -7.06 dBm (2.98) | -7.17 dBm (3.04) | -7.42 dBm (3.09) | -7.39 dBm (2.97) | -8.19 dBm (3.26) | -9.42 dBm (3.23) |
+| low gain, ss_cold | -6.40 dBm | -0.43 dBm (1.81) | +3.80 dBm (1.31) | +3.18 dBm (3.25) | +5.23 dBm (2.18) | +3.29 dBm (3.78) | +0.87 dBm (4.00) |
+
+At -55 dBm the kept point's low-gain figure stands +1.42 dB (tt) and +0.75 dB (ss_cold) above the
+high-gain one, against +0.08 and -1.32 dB with the whole step at the drains, and short of +3 dB by
+1.6 and 2.3 dB; from -45 dBm up it stands at least 6.6 dB above. Attempt 4 (`a4_tt`, the same levels):
+
+| mode, corner | -55 dBm | -45 dBm | -40 dBm | -35 dBm | -30 dBm | -25 dBm | -20 dBm |
+|---|---|---|---|---|---|---|---|
+| high gain, tt | -2.26 dBm | -3.59 dBm (3.27) | -3.71 dBm (3.05) | -3.80 dBm (3.03) | -3.99 dBm (3.07) | -4.60 dBm (3.22) | -6.15 dBm (3.50) |
+| low gain, tt | +0.31 dBm | +7.22 dBm (1.62) | +7.22 dBm (3.00) | +6.10 dBm (3.45) | +5.21 dBm (3.35) | +4.86 dBm (3.14) | +5.31 dBm (2.81) |
+| high gain, ss_cold | -7.14 dBm | -7.05 dBm (2.98) | -7.17 dBm (3.04) | -7.41 dBm (3.09) | -7.38 dBm (2.97) | -8.18 dBm (3.26) | -9.41 dBm (3.23) |
+| low gain, ss_cold | -5.04 dBm | -0.12 dBm (2.02) | +2.52 dBm (1.95) | +2.06 dBm (3.19) | +6.22 dBm (1.34) | +9.96 dBm (1.51) | +4.08 dBm (5.37) |
+
+Which switch sets the low-gain figure, on attempt 1 (scratch: the cell's netlist in `build/` replaced
+by hand for one run, levels -55, -45 and -35 dBm, STEP high):
+
+| run | -55 dBm | -45 dBm | -35 dBm | IM3 slope, -55 to -45 dBm |
+|---|---|---|---|---|
+| attempt 1, tt | -0.49 dBm | +6.61 dBm | +6.19 dBm | 1.58 |
+| input nfet as an ideal 38 ohm, tt | +0.69 dBm | +7.06 dBm | +5.81 dBm | 1.73 |
+| input nfet as an ideal 38 ohm, ss_cold | -5.17 dBm | -0.14 dBm | +2.46 dBm | 1.99 |
+| drain pfet as an ideal 68 ohm, tt | +2.79 dBm | +1.31 dBm | +0.99 dBm | 3.30 |
+
+With a linear drain shunt the product falls 3 dB per dB and the pair, with the input part ahead of it,
+reads +1.0 to +2.8 dBm at tt, at least 3.6 dB above the high-gain -2.65 dBm. The drain pfet's
+|v| v product still sets the -55 dBm figure at both corners; the input nfet costs 1.2 dB at tt at
+20 um, hence 40 um in attempts 2 to 5.
+
+The lone switch (the 84 um pfet between two sources about a common level, gate on VSS, body on VDD,
+DC operating points at +v and -v; scratch decks run with `ngspice -b`). The odd chord conductance
+(i(+v) - i(-v))/2v falls from 16.011 mS by 1.0e-6 S at 2 mV, 1.0e-5 S at 16 mV and 9.8e-5 S at
+128 mV at tt (1.4 V), linear in |v|: a term in v |v|, which a device analytic at V_DS = 0 cannot have
+(its odd part changes as v^2). Body on 1.4 V instead reads 1.1e-4 S at 128 mV on 17.7 mS, about the
+same share, so the body's bias does not set it. At ss, -40 C, 1.25 V (a level assumed for the
+drains) and body on 1.62 V the conductance is 7.45 mS and it rises by 4.6e-4 S at 128 mV, 6.2 %,
+ten times the tt share with the opposite sign: the pfet is short of gate drive there, which is why
+ss_cold is the worse corner. At tt the sign also turns with L (equal R_on, W scaled with L): -0.61 % at 0.15 um, -0.07 % at 0.16, +0.34 % at 0.17,
++2.4 % at 0.3 and +2.9 % at 0.5 um; at ss_cold L = 0.16 and 0.17 um read +6.6 % and +7.0 %, so no
+length cancels it at both corners, and none was tried in the LNA. The 40 um input nfet with its
+channel at 0 V, V_GS = 1.8 V and body on VSS loses 3.0e-3 S of 52.4 mS at 128 mV (5.7 %) at tt,
+nine times the drain pfet's share there; its share of the input shunt's drop is an eighth.
+
+What is left. The drain pfet's |v| v product sets the low-gain figure at -55 dBm at both corners; the
+input part is capped near 3 dB by the low-gain S11 (by hand, a plain shunt across a 50 ohm source
+reaches -10 dB at about 3.3 dB), and a wider pfet costs high-gain gain through its junctions behind
+R_S.
+Attempt 4 comes within 0.4 dB (tt) and 0.9 dB (ss_cold) of the target with a step of 10.8 to 11.8 dB
+from the source, but 9.4 to 10.2 dB at the pins, which is what the `step` row reads. Whether the row
+should read the step from the source (`ac.step_src_db`) is the specification's to decide; attempt 4
+is the point to take if it does. Not tried: more gate drive for the drain switch at ss_cold (in the
+lone-switch deck it has 7.45 mS there against 16.0 mS at tt), and a series element in the input path
+in the low-gain mode, which would let the input part grow without the S11 cap.
