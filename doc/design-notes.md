@@ -921,13 +921,35 @@ length cancels it at both corners, and none was tried in the LNA. The 40 um inpu
 channel at 0 V, V_GS = 1.8 V and body on VSS loses 3.0e-3 S of 52.4 mS at 128 mV (5.7 %) at tt,
 nine times the drain pfet's share there; its share of the input shunt's drop is an eighth.
 
+6. After the kept point, scratch: the input of 4 and a drain pfet of 109 um (21 x 5.19 um, R_on about
+   52 ohm at tt) with R_S/2 56 ohm (W 5.73, L 1.70, three legs), so that the pfet takes 32 % of the
+   drop instead of 41 %. At Ld 11.4 and 11.2 nH (`a6_ac_11.4`, `a6_ac_11.2`) the high-gain gain reads
+   19.88, 21.59, 21.69 and 18.46 dB, and 19.90, 21.61, 21.69 and 18.49 dB: at 11.2 nH 0.20, 0.28,
+   0.24 and 0.16 dB under "before", and `step_db` 10.68, 11.24, 11.35 and 10.52 dB (`step_src_db`
+   11.92 to 12.94 dB). Two-tone at 11.2 nH (`a6_tt`, `-j 2`):
+
+| mode, corner | -55 dBm | -45 dBm | -40 dBm | -35 dBm | -30 dBm |
+|---|---|---|---|---|---|
+| high gain, tt | -2.09 dBm | -3.53 dBm (3.29) | -3.67 dBm (3.05) | -3.76 dBm (3.04) | -3.96 dBm (3.07) |
+| low gain, tt | -0.01 dBm | +6.55 dBm (1.69) | +7.28 dBm (2.71) | +6.43 dBm (3.34) | +5.50 dBm (3.37) |
+| high gain, ss_cold | -7.07 dBm | -7.00 dBm (2.99) | -7.11 dBm (3.04) | -7.35 dBm (3.09) | -7.32 dBm (2.97) |
+| low gain, ss_cold | -3.32 dBm | +2.01 dBm (1.93) | +5.22 dBm (1.72) | +3.08 dBm (3.86) | +8.53 dBm (0.82) |
+
+   At -55 dBm that is +2.08 dB at tt and +3.75 dB at ss_cold: the target holds at ss_cold and is
+   missed by 0.9 dB at tt. Not kept in this revision: it leaves 0.02 dB to the `step` row at ff_cold
+   and 0.02 dB to the 0.3 dB gain budget at ss_hot, and its S11, NF and mu were not run. A slightly
+   smaller R_S/2 would give the step its margin at some cost in IIP3; that is the next run.
+
+The model's bench still runs with the new cell (`signoff sim signoff/lna.toml model --corner tt
+--samples 0 -j 1 --out build/w/a5_model`, kept point): IIP3 -3.50 dBm, gain error 0.004 dB.
+
 What is left. The drain pfet's |v| v product sets the low-gain figure at -55 dBm at both corners; the
 input part is capped near 3 dB by the low-gain S11 (by hand, a plain shunt across a 50 ohm source
 reaches -10 dB at about 3.3 dB), and a wider pfet costs high-gain gain through its junctions behind
-R_S.
-Attempt 4 comes within 0.4 dB (tt) and 0.9 dB (ss_cold) of the target with a step of 10.8 to 11.8 dB
-from the source, but 9.4 to 10.2 dB at the pins, which is what the `step` row reads. Whether the row
-should read the step from the source (`ac.step_src_db`) is the specification's to decide; attempt 4
-is the point to take if it does. Not tried: more gate drive for the drain switch at ss_cold (in the
-lone-switch deck it has 7.45 mS there against 16.0 mS at tt), and a series element in the input path
-in the low-gain mode, which would let the input part grow without the S11 cap.
+R_S. Attempt 6 meets the target at ss_cold and misses it by 0.9 dB at tt, on the edge of the `step`
+row and of the gain budget. Attempt 4 comes within 0.4 dB (tt) and 0.9 dB (ss_cold) of it with a step
+of 10.8 to 11.8 dB from the source, but 9.4 to 10.2 dB at the pins, which is what the `step` row reads;
+whether the row should read the step from the source (`ac.step_src_db`) is the specification's to
+decide. Not tried: more gate drive for the drain switch at ss_cold (in the lone-switch deck it has
+7.45 mS there against 16.0 mS at tt), and a series element in the input path in the low-gain mode,
+which would let the input part grow without the S11 cap.
