@@ -937,7 +937,10 @@ nine times the drain pfet's share there; its share of the input shunt's drop is 
 
    At -55 dBm that is +2.08 dB at tt and +3.75 dB at ss_cold: the target holds at ss_cold and is
    missed by 0.9 dB at tt. Not kept in this revision: it leaves 0.02 dB to the `step` row at ff_cold
-   and 0.02 dB to the 0.3 dB gain budget at ss_hot, and its S11, NF and mu were not run. A slightly
+   and 0.02 dB to the 0.3 dB gain budget at ss_hot. With it (scratch, `noise sp --samples 0` and `sp
+   --samples 10 --at step=1`, `a6_hi` and `a6_splow`): NF 2.90, 3.91, 2.61 and 2.01 dB (+0.01 to
+   +0.04 dB), low-gain NF 6.74 to 8.76 dB (ss_hot), S11 at most -11.23 dB, low-gain S11 at most
+   -10.50 dB (ss_cold, sample 7), low-gain mu at least 1.371 and mu_cm 1.396 (ss_hot). A slightly
    smaller R_S/2 would give the step its margin at some cost in IIP3; that is the next run.
 
 The model's bench still runs with the new cell (`signoff sim signoff/lna.toml model --corner tt
