@@ -33,15 +33,19 @@ N 180 0 140 0 {lab=VDD}
 C {devices/lab_pin.sym} 140 0 0 0 {name=l8 lab=VDD}
 N 200 30 200 60 {lab=DN}
 N -200 60 200 60 {lab=DN}
-C {sky130_fd_pr/pfet_01v8.sym} 480 -100 0 0 {name=M2 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=M3 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 480 -100 0 0 {name=M2 W=8 L=0.15 nf=2 mult=1 ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0363 nrs=0.0363 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=M3 W=4 L=0.15 nf=2 mult=1 ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 500 -160 500 -130 {lab=VDD}
 C {devices/lab_pin.sym} 500 -160 0 1 {name=l9 lab=VDD}
 N 500 -100 540 -100 {lab=VDD}
 C {devices/lab_pin.sym} 540 -100 0 1 {name=l10 lab=VDD}
 N 500 -70 500 -30 {lab=STEPB}
-N 500 -50 560 -50 {lab=STEPB}
+N 500 -50 640 -50 {lab=STEPB}
 C {devices/lab_pin.sym} 560 -50 0 1 {name=l11 lab=STEPB}
+N 640 -50 640 -20 {lab=STEPB}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 10 0 0 {name=CSB model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+N 640 40 640 60 {lab=VSS}
+C {devices/lab_pin.sym} 640 60 0 1 {name=l14 lab=VSS}
 N 500 0 540 0 {lab=VSS}
 C {devices/lab_pin.sym} 540 0 0 1 {name=l12 lab=VSS}
 N 500 30 500 60 {lab=VSS}
@@ -61,5 +65,7 @@ at tt (V_SG 1.4 V), so R_S/2 + R_on/2 is 82 ohm a side to the differential virtu
 and high supply as R_D does. Width from R_on x C_off: off, its terminals (31 fF each at tt) sit behind
 R_S/2 on each tank; 155 um with 45 ohm cost 0.4 dB of high-gain gain, 134 um with 73 ohm 0.36 dB.
 Odd nf: equal junctions on both sides. Body on VDD} -200 420 0 0 0.2 0.2 {}
-T {M2, M3: inverter from VDD, STEP to STEPB; M2's
-2 kohm into M1's gate (about 0.1 pF) switches it in a few ns} 600 -80 0 0 0.2 0.2 {}
+T {M2, M3: inverter from VDD, STEP to STEPB, about 0.5 and 1 kohm into M1's gate (about 0.15 pF) and CSB,
+so M1 switches within a few ns. CSB, 20 x 20 um MIM (about 0.8 pF): holds STEPB against the drains'
+common-mode swing, which M1's gate capacitance couples onto it under a blocker; with M3 at 1 um and no
+CSB, STEPB fell below VSS and M2 held 2.1 V at -5 dBm in the low-gain mode} 700 -80 0 0 0.2 0.2 {}
