@@ -5,9 +5,9 @@ The design review of the plan was held before any circuit existed. Its readers h
 and worked only from the requirements and the plan, by hand, and reported only faults that they could show
 with a concrete failing case. A second round read the plan and the specification again, also without
 simulation, and a third read the layout step and the first cut as built. Later reviews read the built
-design, its repairs, and the change that wins back the noise and linearity headroom (the fifth round of
-the plan's review). The plan's fourth round, on the modes and the control logic, is not listed here
-until those are built. Each finding below has its fix,
+design, its repairs, the change that wins back the noise and linearity headroom (the fifth round of
+the plan's review), and the plan's fourth round, on the modes, the control logic and the balun, whose
+logic finding stands as not yet run until ``lna_ctrl`` is built. Each finding below has its fix,
 or the reason for none, and the test or run that covers it with its result. No limit was eased.
 
 The results are from the design as it now stands, with ``lna_core`` drawn. "signoff run" means
@@ -323,12 +323,82 @@ signoff/lna.toml`` on this revision unless a row says otherwise.
        is the upper and the lower band edge, where the centre would rank otherwise, a named frequency,
        and NaN, zero and garbled inputs, which fail.
 
+Fourth round: the modes, the control logic and the balun
+--------------------------------------------------------
+
+One reader, on the plan's power-down, gain step, control logic, balun and CPU budget, with the built
+design's netlists, by reading and hand calculation. The modes are built in ``lna_bias`` (EN),
+``lna_step`` and ``lna_step_in`` (STEP); the control logic, the model's modes and the balun are not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 24 38
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - M1
+     - The step switch, off, still loads the drains: a pfet sized for R_on alone (about 600 um) moves
+       the tank to 1.96 GHz and costs 1.4 dB of high-gain gain after Ld is retuned.
+     - High
+     - The drain switch is an 84 um pfet between two 48 ohm res_high_po halves across the drains, sized
+       from R_on x C_off; Ld retuned to 11.4 nH with both step cells in place and off. The input cell's
+       40 um nfet sits behind 66 ohm a side across the pins.
+     - ``ac`` and ``noise`` with STEP low at four corners against the figures before the step cells:
+       gain -0.11 to -0.19 dB, NF +0.01 to +0.03 dB (budgets 0.3 and 0.1 dB). Design notes, "The gain
+       step's switch: form, size and Ld" and "Part of the step ahead of the pair".
+   * - M2
+     - (a) The pair's own IIP3 caps the low-gain IIP3. (b) The neutralization residual moves the input
+       admittance when the drain gain changes, so a corner at -10 dB of S11 in high gain can read -6 dB
+       in low gain, and the budget left out the mismatch samples.
+     - High
+     - (a) The pair's two-tone IIP3 measured in both modes; part of the step (about 2 dB) taken ahead of
+       the pair by ``lna_step_in`` across the pins. (b) The low-gain ``sp`` at every corner and ten
+       samples.
+     - (a) ``make iip3-cross-check`` with ``IIP3_STEP=0`` and ``1``, at -55 dBm a tone: low gain
+       -0.87 dBm at tt and -6.40 dBm at ss_cold against -2.29 and -7.15 dBm in high gain, so +1.42 and
+       +0.75 dB, short of the +3 dB target (pending, ``pair_linearity``); from -45 dBm up the low-gain
+       figure stands 6.6 dB or more above. The low-level figure is set by the drain switch's IM3
+       product, which grows 2 dB per dB from a term in v|v| that the kit's model gives a MOSFET at
+       V_DS = 0. The model's low-gain IIP3 row is not yet run: the model's modes come with the logic.
+       (b) Rows ``s11_low``, ``mu_low`` and ``mu_cm_low`` in signoff run: S11 at most -10.48 dB
+       (ss_cold), mu at least 1.371, mu_cm at least 1.395.
+   * - M3
+     - Power-down leaves three current paths: the replica's follower driving DREP's charge into a VREP
+       pull-down, the start-up pull-up, and an RFOUT pull-down against followers at full V_GS.
+     - High
+     - EN low pulls DREP, VREP, NBIAS and NG to VSS and PG to VDD; a PMOS (MSE) cuts the start-up
+       pull-up and an NMOS (MSU) holds SU low, both on EN's complement from an inverter in
+       ``lna_bias``; RFOUT is left at the followers' high level.
+     - Rows ``off_current`` (tt) and the stretch rows at every corner and at ff, 1.98 V, 85 C: at most
+       about 2 nA at tt and 67 nA at ff, 85 C, from the ``off`` transient once DREP has settled. Rows
+       ``en_restart`` and ``en_sink_restart``: the reference and both sink shares restart from EN at
+       every corner, and the dead start-up fault is caught by ``en_restart`` as by ``startup_current``.
+   * - M4
+     - ``ready`` lies in five sequences of the control logic (a gain preset before ``rx_en``, requests
+       together, counts sized for the wrong clock, a stopped clock, a supply ramp with reset high).
+     - High
+     - Level-based logic with counts sized for 50 MHz, as in the plan.
+     - Not yet run: ``lna_ctrl`` and its benches are not built.
+   * - M5
+     - The CPU budget holds neither a turn-on bench with a tone throughout nor the logic at transistor
+       level with the tone on throughout.
+     - Medium
+     - ``turnon`` reads the bias on a coarse step with eleven short tone bursts at a fine step;
+       ``gainchange`` runs one edge a run; the restart rows read the short ``startup`` bench. The
+       function transient with the logic comes with ``lna_ctrl``.
+     - ``turnon``: 0.42 to 0.74 us against 2 us, about 80 to 125 s a run; ``gainchange``: about 90 to
+       130 s a run. Step counts and the clean clone's CI time in ``doc/measurements.md``. The logic's
+       part is not yet run.
+
 Fifth round: the noise and linearity headroom
 ---------------------------------------------
 
 One reader, on the headroom change against the plan, the built design's netlists and records, and the
-modes that follow, by reading and hand calculation. The modes are not built yet, so the rows that need
-them stand as not yet run.
+modes that follow, by reading and hand calculation. The modes' runs for H1 and H3 were made once the
+modes were built.
 
 .. list-table::
    :header-rows: 1
@@ -350,8 +420,9 @@ them stand as not yet run.
      - ``signoff sim signoff/sweeps/gain_step.toml gain_step --corner ss_cold,ff_cold --samples 10 --at
        rshunt=2,10,25,67,150``: with 67 ohm a side (a 10.6 to 14.4 dB step) the low-gain S11 is at most
        -11.8 dB (ff_cold), and it stays at -10 dB or better for steps up to 24.6 dB at ff_cold (design
-       notes, "Low-gain S11 and the drain step"), so the whole step can be taken at the drains. The low-gain ``sp`` of the modes in the circuit,
-       at every corner and sample, is not yet run: the modes are not built.
+       notes, "Low-gain S11 and the drain step"), so the whole step can be taken at the drains. With the
+       step cells built (about 10.7 to 11.3 dB at the drains, the rest across the pins), the low-gain
+       ``sp`` in signoff run at every corner and ten samples reads S11 at most -10.48 dB (ss_cold).
    * - H2
      - A new self-biased sink bias that stays dead after the ramp fails no row, since the supply still
        reads above the start-up row's 1 mA.
@@ -368,8 +439,9 @@ them stand as not yet run.
      - Every new gate line and start-up path is listed with the rail that EN low must pull it to (design
        notes, "Follower linearity fell with the resistor corner": PV to VDD, VF and VR to VSS, MP7 off
        with PG at VDD).
-     - Not yet run: the off-current transient at every corner and at ff, 1.98 V, 85 C comes with the
-       power-down.
+     - ``off`` transient in signoff run: the LNA draws at most about 2 nA at tt with EN low, and the
+       stretch rows print every corner and ff, 1.98 V, 85 C (67 nA); the sink branch's lines PV, VF and
+       VR are switched by MPV, MVFD and MVRD, and MP7 is off with PG at VDD.
    * - H4
      - The resistor and MIM corner, not the temperature, sets the IIP3 spread; a constant-gm sink
        current falls as 1/R^2 and gains nothing at the high-resistor corners, and at ss_hot the follower

@@ -1080,3 +1080,27 @@ whether the row should read the step from the source (`ac.step_src_db`) is the s
 decide. Not tried: more gate drive for the drain switch at ss_cold (in the lone-switch deck it has
 7.45 mS there against 16.0 mS at tt), and a series element in the input path in the low-gain mode,
 which would let the input part grow without the S11 cap.
+
+## The switch gate of lna_step fell below VSS under a blocker (`blocker` at ff_cold, low gain)
+
+In the low-gain mode a -5 dBm out-of-band blocker pulled lna_step's STEPB below VSS through the
+switch's gate capacitance, since the drains' common-mode swing reaches M1's channel and the 1 um M3
+could not hold the node at 1.9 GHz; M2 then held 2.121 V from drain to source (`signoff sim
+signoff/lna.toml blocker --corner ff_cold --samples 0 --at step=1 --at pbl_dbm=-5`). The inverter is
+now 8 um and 4 um wide, and a 20 x 20 um MIM (CSB) from STEPB to VSS holds the node; the figures of
+that run on the fixed cell are in the datasheet's absolute maximum ratings.
+
+## The restart from EN on the turnon bench took over three minutes (`signoff run signoff/lna.toml`, faults)
+
+`en_restart` and `en_sink_restart` first read `turnon`. Under the dead start-up fault that bench's runs
+took 163 to 193 s at ss_hot, ss_cold and ff_cold, since the dead reference leaves the tone bursts on a
+circuit with no bias, over the 3 minute bound for one run. The two rows now read `startup` with EN low
+through a 1 us supply ramp and rising at 5 us (`at = { en = 0, en_at = "5u", en_to = 1, tramp = "1u" }`),
+a run of a few seconds, which is also what "as after a supply ramp" asks. `turnon` still prints both
+currents.
+
+## A row with a single `at` value stopped the datasheet test (`tclsh tests/run.tcl`)
+
+The test that lists every row of `signoff/lna.toml` expected each `at` value to be a list, and the
+power-down's `at = { temp = 85 }` stopped it with a Python error. It now reads a single value as a sweep
+of one point, as signoff does.
