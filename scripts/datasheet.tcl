@@ -759,7 +759,7 @@ set part "Written by `make datasheet` (scripts/datasheet.tcl) from `signoff run 
 append part "verdict was SIGNOFF $verdict, and from `signoff sim signoff/sweeps/datasheet.toml` (benches curves_rf and\n"
 append part "curves_startup). Do not edit it by hand. The min and max columns are over every corner and mismatch\n"
 append part "sample that the row is judged at, and name the place of each. \"extracted core\" means the whole LNA\n"
-append part "simulated around the extracted layout of lna_core, with the other five cells from their schematics.\n\n"
+append part "simulated around the extracted layout of lna_core, with the other seven cells from their schematics.\n\n"
 append part "### Specification rows\n\n$table\n"
 append part "### Figures of the curve runs (extracted core)\n\n"
 append part "| corner | supply current (mA) | RFOUT DC level (V) | peak gain (dB) at (GHz) | gain at 2.44 GHz (dB) | low-gain mode's gain at 2.44 GHz (dB) | NF at 2.44 GHz (dB) | NF max 2.40-2.48 GHz (dB) | S11 min (dB) at (GHz) | mu min | mu_cm min |\n"

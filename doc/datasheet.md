@@ -2,9 +2,10 @@
 
 initio-lna is a differential low-noise amplifier for 2.40 to 2.48 GHz, delivered as hard IP for the
 receive path of a SKY130 radio chip. You feed it from a 100 ohm differential source and it drives the
-mixer's input (150 fF per side) through a source follower per side. It needs no bias current, enable
-or reference from you, because a self-biased constant-gm reference starts on its own when the supply
-comes up.
+mixer's input (150 fF per side) through a source follower per side. It needs no bias current or
+reference from you, because a self-biased constant-gm reference starts on its own when the supply
+comes up. Two logic inputs on its own supply set its mode: EN powers it down, and STEP drops its gain
+by 12 dB for strong signals.
 It runs from 1.62 to 1.98 V over -40 to 85 C.
 
 One gain stage does the work. A common-source nfet_01v8 pair with inductive source degeneration and no
@@ -38,11 +39,14 @@ Q = 10 at 2.44 GHz, outside the drawn core.
  DP - lna_buf - RFOUT_P -| 150 fF          DN - lna_buf - RFOUT_N -| 150 fF
  lna_bias -> DREP (replica MR in lna_core) -> follower -> VREP -> lna_gbias (R_B+-) -> GP, GN
  lna_bias (constant-gm share + V_GS/R share) -> NBIAS -> follower sinks
+ EN -> lna_bias: power-down of the reference, replica feed, pair and followers
+ STEP -> lna_step_in: RFIN_P - 66 ohm - nfet - 66 ohm - RFIN_N   (low gain: about 2 dB at the pins)
+ STEP -> lna_step:    DP - 48 ohm - pfet - 48 ohm - DN           (low gain: about 11 dB at the drains)
 ```
 
 The cells are the subcircuits of the SPICE view. `lna_core` (the pair, C_N, the gate-source MIMs C_ex
 and the replica MR) is drawn in Magic, and every transistor figure on this page simulates the whole LNA around
-its extracted layout. The other five cells are simulated from their schematics.
+its extracted layout. The other seven cells are simulated from their schematics.
 
 ## Pins
 
@@ -52,18 +56,56 @@ The ports of subcircuit `lna`, in order:
 |---|---|---|---|
 | VDD | supply | 1.62 to 1.98 V | the supply (its current is given per corner below) |
 | VSS | ground | 0 V | ground and substrate |
-| RFIN_P | input | no DC path on chip | the positive side of a 100 ohm differential source (50 ohm a side) |
-| RFIN_N | input | no DC path on chip | the negative side of that source |
+| RFIN_P | input | rests at VSS | the positive side of a 100 ohm differential source (50 ohm a side), DC level at VSS |
+| RFIN_N | input | rests at VSS | the negative side of that source |
 | RFOUT_P | output | set by the follower, given per corner below | the mixer's positive input, 150 fF |
 | RFOUT_N | output | the same as RFOUT_P | the mixer's negative input, 150 fF |
 | EN | input | VDD on, VSS off | the radio's control logic on the same VDD; high for receive, low for power-down |
 | STEP | input | VDD low gain, VSS high gain | the same logic; high for the low-gain mode |
 
-Each input is AC-coupled inside the IP by a 3.6 pF MIM capacitor (two 30 x 30 um cap_mim_m3_1, Cblk in
+The only DC path at the inputs is the low-gain shunt `lna_step_in` across the pins (66 ohm, an nfet
+switch and 66 ohm), whose switch's junctions tie the pins to VSS. Drive them from a source whose DC
+level is VSS (a balun with a grounded centre tap, or AC coupling), so that no DC current flows through
+the shunt in the low-gain mode. Each input is AC-coupled inside the IP by a 3.6 pF MIM capacitor (two 30 x 30 um cap_mim_m3_1, Cblk in
 `lna_match`), whose 18 ohm at 2.44 GHz is part of the input match. The gates are biased inside the IP, so
 your source's DC level does not reach them. The outputs are the sources of nfet followers with nfet
 sinks, DC-coupled. The characterised load is capacitive, so a load with a DC path to ground or to a
 supply moves the followers' bias and is not covered by this page.
+
+## Modes
+
+| EN | STEP | mode | what the IP does |
+|---|---|---|---|
+| high | low | high gain | the specification's rows, and every figure of this page unless a row says otherwise |
+| high | high | low gain | about 12 dB less gain from the source (rows `step` and `step_source`), the same bias and power |
+| low | either | off | no bias current; the pair, followers and reference are off |
+
+EN and STEP are CMOS inputs on VDD. Each drives a few gates inside the IP, and the benches drive them
+through a kit inverter (sky130_fd_sc_hd__inv_2) on the same supply. Hold EN low while VDD ramps if you
+want the IP off from the start; the reference starts when EN rises, exactly as after a supply ramp
+(rows `en_restart` and `en_sink_restart`).
+
+The low-gain mode takes its step in two places. `lna_step_in` shunts the input pins (about 2 dB, with the
+input match kept at -10 dB or better), and `lna_step` shunts the drains (about 10.7 to 11.3 dB, row
+`step`). Both shunts are off in the high-gain mode, where they cost at most 0.19 dB of gain and 0.03 dB
+of noise figure (design notes, "Part of the step ahead of the pair"). The step from the source is held
+between 10.5 and 13.5 dB at every corner. The pair's own linearity does not improve with the step as
+much as planned: at -55 dBm a tone, the transistors' two-tone IIP3 in the low-gain mode stands only
+1.4 dB (tt) and 0.8 dB (ss_cold) above the high-gain one, and from -45 dBm a tone it stands 6.6 dB or
+more above (`doc/runs/iip3-cross-check.md` and `doc/runs/iip3-low-gain.md`).
+
+With EN low the drains rise to VDD through the drain shunts, the followers' gates follow them, and each
+RFOUT floats up to the followers' high level. It reaches VDD - 0.41 V or more within 20 us of EN
+falling at every corner (the `off` bench) and settles near VDD - 0.1 V. That level, not a pull-down,
+is RFOUT's off level, so the mixer's input must tolerate it.
+
+| timing and current | value | row |
+|---|---|---|
+| turn-on, EN rising to gain within 0.5 dB of its final value | 0.42 us (ff_cold) to 0.74 us (ss_hot), at most 2 us | `turnon` |
+| gain change with a tone present, STEP edge to the output within 0.5 dB | about 1 ns at every corner, at most 200 ns | `gain_change_settle` |
+| supply current with EN low | about 2 nA at tt, at most 1 uA; 67 nA at ff, 1.98 V, 85 C | `off_current` and its stretch rows |
+
+The table under "Electrical characteristics" gives every mode's row over the corners.
 
 ## Operating conditions
 
@@ -137,7 +179,7 @@ core).
 `lna_core` is drawn in 2724 um^2 (its bounding box, from `signoff run signoff/lna_core.toml`). The pair is
 placed in common centroid with the replica's two halves at the centroid, and C_N+ and C_N- each in two
 halves in a cross-placed quad beside the array, with mirrored cross wires. Every finger group ends in
-dummy fingers, so every active finger sees the same diffusion edges. The other five cells are not
+dummy fingers, so every active finger sees the same diffusion edges. The other seven cells are not
 drawn yet.
 
 ## Electrical characteristics
@@ -153,7 +195,7 @@ Written by `make datasheet` (scripts/datasheet.tcl) from `signoff run signoff/ln
 verdict was SIGNOFF OPEN, and from `signoff sim signoff/sweeps/datasheet.toml` (benches curves_rf and
 curves_startup). Do not edit it by hand. The min and max columns are over every corner and mismatch
 sample that the row is judged at, and name the place of each. "extracted core" means the whole LNA
-simulated around the extracted layout of lna_core, with the other five cells from their schematics.
+simulated around the extracted layout of lna_core, with the other seven cells from their schematics.
 
 ### Specification rows
 
@@ -260,13 +302,14 @@ Where either has not been run, the plot says so.
 ## Using the SPICE view
 
 The SPICE view is `spice/lna.spice` (subcircuit `lna`, which includes `spice/ind_q10.spice`) with the
-six leaf cells netlisted from `xschem/` by `make netlist` into `build/`. Instantiate it as the benches do:
+eight leaf cells netlisted from `xschem/` by `make netlist` into `build/`. Drive EN and STEP from logic on
+VDD (the benches use a kit inverter, `benches/lna_fixture.spice`). Instantiate it as the benches do:
 
 ```
 .include $ROOT/spice/lna.spice
 
 Vdd VDD 0 {vdd}
-XLNA VDD 0 RFIN_P RFIN_N RFOUT_P RFOUT_N lna
+XLNA VDD 0 RFIN_P RFIN_N RFOUT_P RFOUT_N EN STEP lna
 
 Clp RFOUT_P 0 150f
 Cln RFOUT_N 0 150f
@@ -280,9 +323,9 @@ extracts `lna_core` from `build/layout/lna_core.gds` and simulates that in place
 
 In plain ngspice, write the project's path in place of `$ROOT`, load the kit with `.lib` (for example
 section `tt` of `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, written out as a full path),
-define `vdd` with `.param`, and include the six netlists `build/lna_core.spice`, `build/lna_bias.spice`,
-`build/lna_gbias.spice`, `build/lna_match.spice`, `build/lna_load.spice` and `build/lna_buf.spice`
-beside `spice/lna.spice`. Copy the kit's `$PDK_ROOT/sky130A/libs.tech/combined/spinit` to `.spiceinit`
+define `vdd` with `.param`, and include the eight netlists `build/lna_core.spice`, `build/lna_bias.spice`,
+`build/lna_gbias.spice`, `build/lna_match.spice`, `build/lna_load.spice`, `build/lna_buf.spice`,
+`build/lna_step.spice` and `build/lna_step_in.spice` beside `spice/lna.spice`. Copy the kit's `$PDK_ROOT/sky130A/libs.tech/combined/spinit` to `.spiceinit`
 in the folder where ngspice runs. Its `set ngbehavior=hsa` makes ngspice read `nf` as the kit's models
 expect, and without it the bias cell's wide PMOS finds no model. For the extracted core, run
 `signoff extract signoff/lna_core.toml lna_core` and include `build/extracted/lna_core.spice` in place
