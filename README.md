@@ -128,11 +128,11 @@ Other targets:
 
 | target | what it does |
 |---|---|
-| `make ac`, `make sp`, `make noise`, `make tran`, `make startup`, `make idd`, `make loop`, `make sinkloop`, `make neut`, `make model` | one bench at tt, each named after its bench |
+| `make ac`, `make sp`, `make noise`, `make tran`, `make startup`, `make idd`, `make loop`, `make sinkloop`, `make neut`, `make off`, `make turnon`, `make gainchange`, `make model` | one bench at tt, each named after its bench |
 | `make idd-stress` | the settled supply current at tt on the core's schematic, which carries the drawn diffusion-edge stress |
-| `make blocker` | the device voltages under a 1.9 GHz blocker at ff_cold (`BLOCKER_DBM`, -15.0 dBm available by default; a list with commas sweeps it) |
+| `make blocker` | the device voltages under a 1.9 GHz blocker at ff_cold (`BLOCKER_DBM`, -15.0 dBm available by default; a list with commas sweeps it; `BLOCKER_AT="--at step=1"` or `"--at en=0"` for the other modes) |
 | `make model-bench` | builds the model's Verilator bench `build/model/lna_model_tb` |
-| `make iip3-cross-check` | the two-tone IIP3 of the transistors at tt and ss_cold, recorded in `doc/runs/iip3-cross-check.md` |
+| `make iip3-cross-check` | the two-tone IIP3 of the transistors at tt and ss_cold, recorded in `doc/runs/iip3-cross-check.md`; with `IIP3_STEP=1`, in the low-gain mode, in `doc/runs/iip3-low-gain.md` |
 | `make crossed-corners` | the shortest benches at eight crossed corners, recorded in `doc/runs/crossed-corners.md` |
 | `make datasheet` | the sign-off run and the curve runs behind `doc/datasheet.md`, and its plots |
 | `make layout` | draws `lna_core` with Magic into `build/layout/` and prints its gate and source path resistance |
@@ -157,11 +157,11 @@ Other targets:
 
 | path | contents |
 |---|---|
-| `xschem/` | leaf cells `lna_core`, `lna_bias`, `lna_gbias`, `lna_match`, `lna_load`, `lna_buf`: a schematic and a symbol each |
+| `xschem/` | leaf cells `lna_core`, `lna_bias`, `lna_gbias`, `lna_match`, `lna_load`, `lna_buf`, `lna_step`, `lna_step_in`: a schematic and a symbol each |
 | `layout/lna_core.tcl` | the Magic script that draws `lna_core` |
 | `model/` | the complex-envelope model `lna_model.sv`, its Verilator bench, and the characteriser's deck `characterise.sp` |
 | `spice/` | top level `lna.spice` with the lumped inductors (`ind_q10.spice`), the drawn gate and source path resistances R_g and R_s, the replica loop's probe and the wire loads outside the core |
-| `benches/` | the bench fixture `lna_fixture.spice` (the LNA with its supply, source resistors and loads), the band (`band.spice`), the ngspice decks `ac`, `sp`, `noise`, `tran`, `startup`, `idd`, `loop`, `sinkloop`, `neut`, `core_neut` and the design bench `blocker`, and their measurement code |
+| `benches/` | the bench fixture `lna_fixture.spice` (the LNA with its supply, source resistors, loads and the drivers of EN and STEP), the band (`band.spice`), the ngspice decks `ac`, `sp`, `noise`, `tran`, `startup`, `idd`, `loop`, `sinkloop`, `neut`, `off`, `turnon`, `gainchange`, `core_neut` and the design bench `blocker`, and their measurement code |
 | `sweeps/` | decks of the design sweeps (`make review`), the low-gain check of the drain step (`gain_step`), the two-tone check and the datasheet's curves |
 | `scripts/` | the model's characteriser, the results table, the datasheet's plots, the records of the longer runs, KLayout's LVS netlist writer and the layout picture's generator |
 | `tests/` | `run.tcl` with known-answer cases in `tests/cases/`, and planted faults in `tests/faults/` |
