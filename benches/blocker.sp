@@ -132,9 +132,9 @@ let st_vgs_stepm2 = v(step) - v(vdd)
 let st_vds_stepm2 = v(xlna.xstep.stepb) - v(vdd)
 let st_vgs_stepm3 = v(step)
 let st_vds_stepm3 = v(xlna.xstep.stepb)
-let st_vgs_stepinm1 = v(step) - v(xlna.xstepin.xb)
+let st_vgs_stepinm1 = v(xlna.xstepin.g) - v(xlna.xstepin.xb)
 let st_vds_stepinm1 = v(xlna.xstepin.xa) - v(xlna.xstepin.xb)
-let st_vgs_stepinm1r = v(step) - v(xlna.xstepin.xa)
+let st_vgs_stepinm1r = v(xlna.xstepin.g) - v(xlna.xstepin.xa)
 let st_vds_stepinm1r = v(xlna.xstepin.xb) - v(xlna.xstepin.xa)
 set st_devices = ( mn1 mn2 mp3 mp4 mp5 mp6 mn7 mn8 mf msp msc msd ms mr mp7 mv mp8 mvf mp9 mip min mpg mng mdr mvr mnb mse msu mpv mvfd mvrd buf1 buf2 pairp pairpr pairn pairnr buf1r buf2r stepm1 stepm1r stepm2 stepm3 stepinm1 stepinm1r )
 source $ROOT/benches/stressmeas.ctl

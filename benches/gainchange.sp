@@ -31,7 +31,7 @@ VSRCN SRCN 0 DC 0 SIN(0 {vemf/2} {fin} 0 0 180)
 
 .control
 set num_threads=1
-save v(vdd) i(vsup) v(rfout_p) v(rfout_n) v(xlna.gp) v(xlna.gn) v(xlna.dp) v(xlna.dn) v(xlna.sp) v(xlna.sn) v(xlna.nbias) v(xlna.xstep.stepb) v(xlna.xstep.sa) v(xlna.xstep.sb)
+save v(vdd) i(vsup) v(rfout_p) v(rfout_n) v(xlna.gp) v(xlna.gn) v(xlna.dp) v(xlna.dn) v(xlna.sp) v(xlna.sn) v(xlna.nbias) v(xlna.xstep.stepb) v(xlna.xstep.sa) v(xlna.xstep.sb) v(xlna.xstepin.g) v(xlna.xstepin.xa) v(xlna.xstepin.xb)
 op
 let gc_idd_ma = -1000*i(vsup)
 echo "gainchange: operating point $&gc_idd_ma mA"
@@ -75,7 +75,11 @@ let gm_vgd_buf_n_m2 = v(xlna.nbias) - v(rfout_n)
 let gm_vgs_step_m1 = v(xlna.xstep.stepb) - v(xlna.xstep.sa)
 let gm_vds_step_m1 = v(xlna.xstep.sb) - v(xlna.xstep.sa)
 let gm_vgd_step_m1 = v(xlna.xstep.stepb) - v(xlna.xstep.sb)
-set gm_devices = ( pair_p pair_n buf_p_m1 buf_n_m1 buf_p_m2 buf_n_m2 step_m1 )
+* the input step switch (lna_step_in M1, an nfet from XA to XB, each behind R/2 from the pins, gate on G)
+let gm_vgs_stepin_m1 = v(xlna.xstepin.g) - v(xlna.xstepin.xb)
+let gm_vds_stepin_m1 = v(xlna.xstepin.xa) - v(xlna.xstepin.xb)
+let gm_vgd_stepin_m1 = v(xlna.xstepin.g) - v(xlna.xstepin.xa)
+set gm_devices = ( pair_p pair_n buf_p_m1 buf_n_m1 buf_p_m2 buf_n_m2 step_m1 stepin_m1 )
 source $ROOT/benches/gainmeas.ctl
 .endc
 
