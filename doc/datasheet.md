@@ -132,47 +132,36 @@ Rows that ask for mismatch add ten samples with fixed seeds at each of their cor
 ## Absolute maximum ratings
 
 The IP is built of the kit's 1.8 V devices, which are rated at 1.95 V between any two terminals. The
-supply range of the specification reaches 1.98 V, so wherever one device carries the whole supply, the
-top of the range exceeds that rating by 30 mV. In normal operation no device of the IP does: at ff_cold
-(1.98 V, -40 C) the pair's peak V_DS is 1.66 V with a -30 dBm tone in the band (`tran`, from the
-sign-off run), and with a blocker of up to -15.0 dBm the largest gate-source voltage of a bias device is
-1.19 V (the reference's PMOS gate line) and the largest drain-source voltage 1.65 V (the start-up
-stack's MSC), from the `blocker` bench. A large out-of-band signal swings the pair's drains further:
+supply range of the specification reaches 1.98 V, so every device that carries the whole supply
+exceeds that rating by 30 mV at the top of the range. In every mode some do, by construction:
+
+| mode | devices that hold the whole supply (1.98 V at ff_cold) |
+|---|---|
+| every mode | the inverters of `lna_bias` (EN, MIP and MIN) and of `lna_step` (STEP, M2 and M3), one of each pair from gate to source and the other from drain to source; the start-up cut MSE of `lna_bias` from gate to source while EN is high |
+| low gain | as above; lna_step's M2 also takes the blocker's dip of its gate line below VSS, 2.002 V at -1.5 dBm |
+| off (EN low) | the pair from drain to source and from gate to drain (its drains at VDD, its gates at VSS); in `lna_bias` the off devices MN2, MP4 to MP7, MP9, MF, MS and MVF from drain to source and the switches MPG, MPV, MNG, MDR, MVR, MNB, MSU, MVFD and MVRD from gate to source |
+
+The signal path holds no device at the whole supply in the two gain modes. Its largest voltages at
+ff_cold (1.98 V, -40 C), from the `blocker` bench (a 1.9 GHz tone from the operating point for 150 ns,
+the whole LNA around the extracted core), set the blocker ratings below:
 
 | quantity | rating | condition |
 |---|---|---|
-| supply VDD | 1.98 V | above it the devices' 1.95 V rating is exceeded by more than 30 mV where one device carries the whole supply |
-| out-of-band blocker at RFIN, differential, available from 100 ohm | -15.0 dBm at 1.9 GHz | the pair's peak V_DS is then 1.949 V at ff_cold; it reaches 1.952 V at -14.9 dBm and 1.961 V at -14.6 dBm |
+| supply VDD | 1.98 V | above it the devices that hold the whole supply exceed their 1.95 V rating by more than 30 mV |
+| out-of-band blocker at RFIN, high gain (STEP low), differential, available from 100 ohm | -15.0 dBm at 1.9 GHz | the pair's peak V_DS is then 1.945 V |
+| the same, low gain (STEP high) | -1.5 dBm at 1.9 GHz | the followers' peak V_DS is then 1.935 V (1.951 V at -1.0 dBm); the pair's V_DS 1.738 V, lna_step's switch 1.60 V (V_GS), lna_step_in's switch 1.76 V (V_GS) |
+| the same, off (EN low) | none | the pair already holds the whole supply; a -15 dBm blocker takes its V_GD to 2.095 V and its V_DS to 1.986 V |
 | temperature | -40 to 85 C | the range that the rows are judged over |
 
-The blocker figures are from `make blocker BLOCKER_DBM=-15,-14.9,-14.6` (a 1.9 GHz tone from the
-operating point for 150 ns, the whole LNA around the extracted core at ff_cold). A 1.9 GHz blocker is
-the nearest strong out-of-band signal, and the drain tanks, tuned to 2.44 GHz with a loaded Q near 0.7,
-pass it with little loss; at 5 GHz the same level moves the pair's V_DS only to 1.69 V (the same bench,
-run on the design before its last bias change).
-
-With EN low (power-down) the devices that hold the two rails apart carry the whole supply, so at
-1.98 V they exceed the 1.95 V rating by 30 mV, as the supply row above says. At ff_cold with EN low and a
--15.0 dBm blocker (`signoff sim signoff/lna.toml blocker --corner ff_cold --samples 0 --at en=0 --at
-pbl_dbm=-15.0`, schematic of the bias cells around the extracted core) these are: the pair, whose drains
-sit at VDD (peak V_DS 1.987 V); from drain to source the off devices of the bias, MN2, MP4 to MP7, MP9,
-MF, MS, MVF and the EN inverter's MIN (1.98 V); and from gate to source the on switches MPG, MPV, MNG,
-MDR, MVR, MNB, MSU, MVFD, MVRD and the inverter's MIP (1.98 V). The start-up pull-up MSP stays at 0.89 V,
-the followers' sinks at 1.82 V. With EN high the EN inverter (MIN's V_GS, MIP's V_DS) and the start-up cut MSE (V_GS) carry the whole
-supply by construction, as any logic gate on VDD does; that case was not run.
-
-With EN low the pair also holds the whole supply from gate to drain, and a blocker at the input swings
-its gate below VSS: its peak V_GD is 2.097 V at -15 dBm and 2.349 V at -5 dBm at ff_cold (the same bench
-with the pair read from its drain end, `--at en=0 --at pbl_dbm=-15,-5`). With EN high, lna_step's gate
-inverter carries the whole supply in either gain state (M3 from drain to source and M2 from gate to
-source with STEP low, the other way round with STEP high), as do the EN inverter and MSE (`--at
-pbl_dbm=-15`, and `--at step=1 --at pbl_dbm=-5`). In the low-gain mode (STEP high) the largest 1.9 GHz
-blocker that keeps every other device within 1.95 V at ff_cold is -5.0 dBm, where the follower's V_DS
-reads 1.938 V (`--at step=1 --at pbl_dbm=-5`; 1.956 V at -4.5 dBm on the first step cell); there the
-blocker also pulls lna_step's STEPB below VSS, so M2 holds 2.121 V. An in-band 2.44 GHz signal of -15 dBm keeps every device of the signal path (pair,
-followers, sinks, step switch) within 1.932 V at ff_cold in both gain states and through a gain change
-(`signoff sim signoff/lna.toml gainchange --corner tt,ss_hot,ss_cold,ff_cold --samples 0`, extracted
-core).
+The figures are from `make blocker BLOCKER_DBM=-15` (high gain), `make blocker BLOCKER_DBM=-2.5,-1.5
+BLOCKER_AT="--at step=1"` (low gain, with -1.0 dBm from the same bench on the cell before its gate
+divider) and `make blocker BLOCKER_AT="--at en=0"` (off). A 1.9 GHz blocker is the nearest strong
+out-of-band signal, and the drain tanks, tuned to 2.44 GHz with a loaded Q near 0.7, pass it with
+little loss; at 5 GHz the same level moves the pair's V_DS only to 1.69 V (the same bench, run on the
+design before its last bias change). In the low-gain mode the drain shunt keeps the pair's drains down,
+so the followers bind. In the band, a -15 dBm tone keeps every device of the signal path (the pair,
+the followers and their sinks, both step switches) within 1.93 V at ff_cold in both gain modes and
+through a gain change (row `gain_change_rating`).
 
 ## Layout
 

@@ -1104,3 +1104,15 @@ currents.
 The test that lists every row of `signoff/lna.toml` expected each `at` value to be a list, and the
 power-down's `at = { temp = 85 }` stopped it with a Python error. It now reads a single value as a sweep
 of one point, as signoff does.
+
+## lna_step_in's switch held the whole supply from gate to channel (`gainchange` and `blocker` at ff_cold)
+
+With its gate on STEP and its channel at the pins' 0 V, the input switch's V_GS in the low-gain mode
+was the whole VDD, 2.00 to 2.01 V at ff_cold under a -2.5 to -1 dBm blocker (`signoff sim
+signoff/lna.toml blocker --corner ff_cold --samples 0 --at pbl_dbm=-2.5,-1 --at step=1`), over the
+1.95 V rating that the gain-change row holds every step switch to. Its gate now sits on a res_high_po
+divider at nine tenths of STEP (10 and 90 kohm, 20 uA in the low-gain mode). Its V_GS reads 1.74 V in
+the gain change at ff_cold (`signoff sim signoff/lna.toml gainchange --corner ff_cold --samples 0 --at
+step=1`), the step from the source 11.80 to 13.04 dB and the low-gain S11 at most -10.64 dB over ten
+samples at ss_cold and ff_cold (`ac` at four corners, `sp --corner ss_cold,ff_cold --samples 10 --at
+step=1`).
