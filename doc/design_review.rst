@@ -358,9 +358,9 @@ design's netlists, by reading and hand calculation. The modes are built in ``lna
        the pair by ``lna_step_in`` across the pins. (b) The low-gain ``sp`` at every corner and ten
        samples.
      - (a) ``make iip3-cross-check`` with ``IIP3_STEP=0`` and ``1``, at -55 dBm a tone: low gain
-       -0.87 dBm at tt and -6.40 dBm at ss_cold against -2.29 and -7.15 dBm in high gain, so +1.42 and
-       +0.75 dB, short of the +3 dB target (pending, ``pair_linearity``); from -45 dBm up the low-gain
-       figure stands 6.6 dB or more above. The low-level figure is set by the drain switch's IM3
+       -1.59 dBm at tt and -6.00 dBm at ss_cold against -2.31 and -7.17 dBm in high gain, so +0.72 and
+       +1.17 dB, short of the +3 dB target (pending, ``pair_linearity``); from -45 dBm up the low-gain
+       figure stands 6.8 dB or more above. The low-level figure is set by the drain switch's IM3
        product, which grows 2 dB per dB from a term in v|v| that the kit's model gives a MOSFET at
        V_DS = 0. The model's low-gain IIP3 row is not yet run: the model's modes come with the logic.
        (b) Rows ``s11_low``, ``mu_low`` and ``mu_cm_low`` in signoff run: S11 at most -10.48 dB

@@ -91,7 +91,7 @@ input match kept at -10 dB or better), and `lna_step` shunts the drains (about 1
 of noise figure (design notes, "Part of the step ahead of the pair"). The step from the source is held
 between 10.5 and 13.5 dB at every corner. The pair's own linearity does not improve with the step as
 much as planned: at -55 dBm a tone, the transistors' two-tone IIP3 in the low-gain mode stands only
-1.4 dB (tt) and 0.8 dB (ss_cold) above the high-gain one, and from -45 dBm a tone it stands 6.6 dB or
+0.7 dB (tt) and 1.2 dB (ss_cold) above the high-gain one, and from -45 dBm a tone it stands 6.8 dB or
 more above (`doc/runs/iip3-cross-check.md` and `doc/runs/iip3-low-gain.md`).
 
 With EN low the drains rise to VDD through the drain shunts, the followers' gates follow them, and each
