@@ -1116,3 +1116,16 @@ the gain change at ff_cold (`signoff sim signoff/lna.toml gainchange --corner ff
 step=1`), the step from the source 11.80 to 13.04 dB and the low-gain S11 at most -10.64 dB over ten
 samples at ss_cold and ff_cold (`ac` at four corners, `sp --corner ss_cold,ff_cold --samples 10 --at
 step=1`).
+
+## The pair's low-gain linearity stays short of its target (`make iip3-cross-check`, both modes)
+
+With both step cells as built (the input switch's gate at nine tenths of STEP, lna_step's gate line
+held by CSB), the records `doc/runs/iip3-cross-check.md` (`make iip3-cross-check`) and
+`doc/runs/iip3-low-gain.md` (`make iip3-cross-check IIP3_STEP=1`) read, at -55 dBm a tone, -2.31 and
+-1.59 dBm at tt and -7.17 and -6.00 dBm at ss_cold in the high- and low-gain modes: +0.72 and +1.17 dB,
+against the +3 dB that the low-gain figure should stand above the high-gain one. The high-gain IM3
+falls 3 dB per dB; the low-gain one falls 1.8 dB per dB from -45 to -55 dBm, the switches' v|v| product
+of "Part of the step ahead of the pair". From -45 dBm a tone up the low-gain figure stands 6.8 dB or
+more above the high-gain one at both corners. The lower gate drive of the input switch cost about
+0.7 dB at tt against attempt 5 of that section (+1.42 dB). The item stays in `signoff/pending`
+(`pair_linearity`) with these figures.
