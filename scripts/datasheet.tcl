@@ -183,7 +183,11 @@ proc read_values {run} {
         if {[regexp {^(\w+), (\w+ of [0-9]+ samples)$} $where -> corner statistic]} {
             set sample ""
             set condition ""
-        } elseif {![regexp {^(\w+)(?: sample ([0-9]+))?((?: [A-Za-z_]\w*=[^ =]+)*)$} $where -> corner sample condition]} {
+        } elseif {[regexp {^(\w+)((?: [A-Za-z_]\w*=[^ =]+)*)(?: sample ([0-9]+))?((?: [A-Za-z_]\w*=[^ =]+)*)$} $where -> corner before sample after]} {
+            # signoff writes a swept row's condition before its sample number
+            if {$before ne "" && $after ne ""} { fail "$path line $n: unparsed place '$where'" }
+            set condition "$before$after"
+        } else {
             fail "$path line $n: unparsed place '$where'"
         }
         if {![finite $value]} { fail "$path line $n: value '$value' of $row is not a finite number" }

@@ -122,6 +122,22 @@ group datasheet {
         check {[llength [label_differences [concat $expected [lrange $expected 0 0]] $expected]] == 1} "a repeated row was not caught"
     }
 
+    test table_swept_samples {
+        # a swept row's samples come as "CORNER KEY=VALUE sample N": least and greatest with their
+        # places in both orders; a condition on both sides of the sample number fails
+        foreach {name values} {low_first {-11.6 -10.6} high_first {-10.6 -11.6}} {
+            set text [known_values]
+            set k 0
+            foreach value $values { append text "s11_low,ss_cold step=1 sample [incr k],$value,dB,schematic\n" }
+            set r [datasheet --table-only [scratch_run swept_$name $text]]
+            set low [expr {$name eq "low_first" ? 1 : 2}]
+            set high [expr {3 - $low}]
+            set about "differential S11 in the low-gain mode (STEP high), worst point of 2.40 to 2.48 GHz, every corner and mismatch sample"
+            prints $r [list "| s11_low (step=1) | $about | -11.6 (ss_cold, sample $low) | - | -10.6 (ss_cold, sample $high) | dB | at most -10 | ss_cold, 2 samples | extracted core |"]
+        }
+        refused [datasheet --table-only [scratch_run swept_twice "[known_values]s11_low,ss_cold step=1 sample 1 en=0,-11,dB,schematic\n"]] 1 {unparsed place}
+    }
+
     test table_statistic {
         # a row judged on mean plus three sigma gives the two ends of the band, quoted places with a comma,
         # in either order; a third value or a garbled quote fails

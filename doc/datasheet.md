@@ -190,23 +190,23 @@ simulated around the extracted layout of lna_core, with the other seven cells fr
 
 | row | conditions | min | typ (tt) | max | unit | limit | judged at | from |
 |---|---|---|---|---|---|---|---|---|
-| gain | voltage gain, input pins to mixer load (150 fF per side), differential, at 2.44 GHz | 18.64 (ff_cold) | 20.1 | 21.93 (ss_cold) | dB | at least 11 | 4 corners | extracted core |
-| nf | noise figure from .noise on the linearized circuit, worst point of 2.40 to 2.48 GHz | 1.997 (ff_cold) | 2.878 | 3.872 (ss_hot) | dB | at most 4.5 | 4 corners | extracted core |
-| s11 | differential S11, 100 ohm reference, mixer load in place, worst point of 2.40 to 2.48 GHz | -18.47 (ff_cold) | -15.62 | -11.28 (ss_cold) | dB | at most -8 | 4 corners | extracted core |
-| mu | differential stability factor mu, least value from 10 MHz to 20 GHz, every corner and mismatch sample | 1.363 (ss_hot, sample 3) | 1.468 (mean of 10 samples) | 1.623 (ff_cold, sample 5) |  | at least 1 | 4 corners, 10 samples | extracted core |
-| mu_cm | common-mode stability factor mu, least value from 10 MHz to 20 GHz, every corner and mismatch sample | 1.389 (ss_hot, sample 3) | 1.501 (mean of 10 samples) | 1.67 (ff_cold, sample 5) |  | at least 1 | 4 corners, 10 samples | extracted core |
-| s12 | differential S12 at 2.44 GHz, 100 ohm references, every corner with mismatch | -54.1 (tt, sample 1) | -53.97 (mean of 10 samples) | -45.94 (ss_hot, sample 8) | dB | at most -25 | 4 corners, 10 samples | extracted core |
-| iip3 | input third-order intercept, two-tone run of the complex-envelope model fitted at this corner | -7.536 (ss_cold) | -3.55 | -1.325 (ff_cold) | dBm | at least -12 | 4 corners | model |
-| power | supply power after start-up, from a transient, transistors | 11.65 (tt) | 11.65 | 11.65 (tt) | mW | at most 13 | tt | extracted core |
-| function_tt | 2.44 GHz tone gain, input pins to mixer load, transient after a supply ramp, typical corner | 20.09 (tt) | 20.09 | 20.09 (tt) | dB | at least 11 | tt | extracted core |
-| function | 2.44 GHz tone gain, input pins to mixer load, transient after a supply ramp, every corner | 18.63 (ff_cold) | 20.09 | 21.92 (ss_cold) | dB | at least 11 | 4 corners | extracted core |
-| startup_time (tramp=1u) | time from the end of the supply ramp until the supply current stays within 2% of its final value | 0.3836 (ff_cold) | 0.5762 | 1.247 (ss_hot) | us | at most 10 | 4 corners | extracted core |
+| gain | voltage gain, input pins to mixer load (150 fF per side), differential, at 2.44 GHz | 18.53 (ff_cold) | 19.95 | 21.77 (ss_cold) | dB | at least 11 | 4 corners | extracted core |
+| nf | noise figure from .noise on the linearized circuit, worst point of 2.40 to 2.48 GHz | 2.007 (ff_cold) | 2.895 | 3.898 (ss_hot) | dB | at most 4.5 | 4 corners | extracted core |
+| s11 | differential S11, 100 ohm reference, mixer load in place, worst point of 2.40 to 2.48 GHz | -17.72 (ff_cold) | -15.23 | -11.18 (ss_cold) | dB | at most -8 | 4 corners | extracted core |
+| mu | differential stability factor mu, least value from 10 MHz to 20 GHz, every corner and mismatch sample | 1.365 (ss_hot, sample 3) | 1.474 (mean of 10 samples) | 1.635 (ff_cold, sample 7) |  | at least 1 | 4 corners, 10 samples | extracted core |
+| mu_cm | common-mode stability factor mu, least value from 10 MHz to 20 GHz, every corner and mismatch sample | 1.393 (ss_hot, sample 3) | 1.51 (mean of 10 samples) | 1.684 (ff_cold, sample 7) |  | at least 1 | 4 corners, 10 samples | extracted core |
+| s12 | differential S12 at 2.44 GHz, 100 ohm references, every corner with mismatch | -54.31 (tt, sample 7) | -54.17 (mean of 10 samples) | -46.28 (ss_hot, sample 9) | dB | at most -25 | 4 corners, 10 samples | extracted core |
+| iip3 | input third-order intercept, two-tone run of the complex-envelope model fitted at this corner | -7.513 (ss_cold) | -3.495 | -1.318 (ff_cold) | dBm | at least -12 | 4 corners | model |
+| power | supply power after start-up, from a transient, transistors | 11.66 (tt) | 11.66 | 11.66 (tt) | mW | at most 13 | tt | extracted core |
+| function_tt | 2.44 GHz tone gain, input pins to mixer load, transient after a supply ramp, typical corner | 19.94 (tt) | 19.94 | 19.94 (tt) | dB | at least 11 | tt | extracted core |
+| function | 2.44 GHz tone gain, input pins to mixer load, transient after a supply ramp, every corner | 18.51 (ff_cold) | 19.94 | 21.75 (ss_cold) | dB | at least 11 | 4 corners | extracted core |
+| startup_time (tramp=1u) | time from the end of the supply ramp until the supply current stays within 2% of its final value | 0.5251 (ff_cold) | 0.777 | 1.193 (ss_cold) | us | at most 10 | 4 corners | extracted core |
 | startup_time (tramp=100u) | time from the end of the supply ramp until the supply current stays within 2% of its final value | 0 (tt) | 0 | 0 (tt) | us | at most 10 | 4 corners | extracted core |
-| startup_current (tramp=1u) | supply current after the ramp: the self-biased reference has left its zero-current state | 4.554 (ss_cold) | 6.458 | 7.229 (ff_cold) | mA | at least 1 | 4 corners | extracted core |
-| startup_current (tramp=100u) | supply current after the ramp: the self-biased reference has left its zero-current state | 4.554 (ss_cold) | 6.458 | 7.229 (ff_cold) | mA | at least 1 | 4 corners | extracted core |
-| model_gain | magnitude of the model's gain error against the transistor AC gain at 2.44 GHz, same corner | 0.0025 (ff_cold) | 0.0052 | 0.0095 (ss_cold) | dB | at most 0.5 | 4 corners | model |
-| nf_stretch | noise figure, typical corner, 2.40 to 2.48 GHz | 2.878 (tt) | 2.878 | 2.878 (tt) | dB | at most 3.0 (stretch goal) | tt | extracted core |
-| iip3_stretch | input third-order intercept, model, every corner | -7.536 (ss_cold) | -3.55 | -1.325 (ff_cold) | dBm | at least -8 (stretch goal) | 4 corners | model |
+| startup_current (tramp=1u) | supply current after the ramp: the self-biased reference has left its zero-current state | 4.556 (ss_cold) | 6.462 | 7.234 (ff_cold) | mA | at least 1 | 4 corners | extracted core |
+| startup_current (tramp=100u) | supply current after the ramp: the self-biased reference has left its zero-current state | 4.556 (ss_cold) | 6.462 | 7.234 (ff_cold) | mA | at least 1 | 4 corners | extracted core |
+| model_gain | magnitude of the model's gain error against the transistor AC gain at 2.44 GHz, same corner | 0.0022 (ff_cold) | 0.0042 | 0.0058 (ss_cold) | dB | at most 0.5 | 4 corners | model |
+| nf_stretch | noise figure, typical corner, 2.40 to 2.48 GHz | 2.895 (tt) | 2.895 | 2.895 (tt) | dB | at most 3.0 (stretch goal) | tt | extracted core |
+| iip3_stretch | input third-order intercept, model, every corner | -7.513 (ss_cold) | -3.495 | -1.318 (ff_cold) | dBm | at least -8 (stretch goal) | 4 corners | model |
 | logic_failures | failed checks of the self-checking bench of lna_ctrl around the LNA model | pending | pending | pending |  | at most 0 | - | - |
 | logic_reset | output bits of lna_ctrl that are unknown after reset, Icarus | pending | pending | pending |  | at most 0 | - | - |
 | flow_violations | routing, DRC and antenna violations of lna_ctrl after the stock OpenROAD flow | pending | pending | pending |  | at most 0 | - | - |
@@ -214,21 +214,38 @@ simulated around the extracted layout of lna_core, with the other seven cells fr
 | hold_slack_slow | worst hold slack of lna_ctrl at the slow corner, 5 % derate, routed | pending | pending | pending | ns | at least 0 | - | - |
 | setup_slack_fast | worst setup slack of lna_ctrl at the fast corner, 50 MHz, 5 % derate, routed | pending | pending | pending | ns | at least 0 | - | - |
 | hold_slack_fast | worst hold slack of lna_ctrl at the fast corner, 5 % derate, routed | pending | pending | pending | ns | at least 0 | - | - |
-| neut_residual | neutralization residual (Cgd_eff - C_N) / Cgd_eff of the pair at 2.44 GHz, every corner and mismatch sample; negative is over-neutralized | -19.95 (ss_cold, sample 8) | 2.176 (mean of 10 samples) | 19.93 (ff_cold, sample 2) | % | at least -25, at most 25 | 4 corners, 10 samples | extracted core |
-| replica_loop_pm | phase margin of the replica loop (DREP, follower, VREP, replica gate), Middlebrook's double injection at the replica's gate line, every corner | 60.57 (ss_hot) | 60.86 | 63.08 (ss_cold) | deg | at least 45 | 4 corners | extracted core |
-| sink_loop_pm | phase margin of the sink bias's V_GS/R loop (V_GS device, its drain, follower, resistor), Middlebrook's double injection at the follower's gate, every corner | 88.57 (ff_cold) | 88.82 | 89.25 (ss_cold) | deg | at least 45 | 4 corners | extracted core |
-| sink_startup (tramp=1u) | follower sink current a side after the supply ramp: both shares of the sink bias, the reference's and the V_GS/R branch's, have started | 0.8047 (ss_cold) | 0.9851 | 1.106 (ff_cold) | mA | at least 0.65 | 4 corners | extracted core |
-| sink_startup (tramp=100u) | follower sink current a side after the supply ramp: both shares of the sink bias, the reference's and the V_GS/R branch's, have started | 0.8047 (ss_cold) | 0.9851 | 1.106 (ff_cold) | mA | at least 0.65 | 4 corners | extracted core |
-| idd_spread | settled supply current after a supply ramp, mean plus three sigma over thirty mismatch samples (13 mW at 1.8 V) | 6.05 | 6.47 (mean) | 6.89 | mA | at most 7.22 (3sigma) | tt, 3sigma of 30 samples | extracted core |
+| neut_residual | neutralization residual (Cgd_eff - C_N) / Cgd_eff of the pair at 2.44 GHz, every corner and mismatch sample; negative is over-neutralized | -19.85 (ss_cold, sample 7) | 2.057 (mean of 10 samples) | 19.59 (ff_cold, sample 2) | % | at least -25, at most 25 | 4 corners, 10 samples | extracted core |
+| replica_loop_pm | phase margin of the replica loop (DREP, follower, VREP, replica gate), Middlebrook's double injection at the replica's gate line, every corner | 60.56 (ss_hot) | 60.85 | 63.07 (ss_cold) | deg | at least 45 | 4 corners | extracted core |
+| sink_loop_pm | phase margin of the sink bias's V_GS/R loop (V_GS device, its drain, follower, resistor), Middlebrook's double injection at the follower's gate, every corner | 88.55 (ff_cold) | 88.81 | 89.23 (ss_cold) | deg | at least 45 | 4 corners | extracted core |
+| sink_startup (tramp=1u) | follower sink current a side after the supply ramp: both shares of the sink bias, the reference's and the V_GS/R branch's, have started | 0.8049 (ss_cold) | 0.9852 | 1.107 (ff_cold) | mA | at least 0.65 | 4 corners | extracted core |
+| sink_startup (tramp=100u) | follower sink current a side after the supply ramp: both shares of the sink bias, the reference's and the V_GS/R branch's, have started | 0.8049 (ss_cold) | 0.9852 | 1.107 (ff_cold) | mA | at least 0.65 | 4 corners | extracted core |
+| idd_spread | settled supply current after a supply ramp, mean plus three sigma over thirty mismatch samples (13 mW at 1.8 V) | 6.098 | 6.436 (mean) | 6.774 | mA | at most 7.22 (3sigma) | tt, 3sigma of 30 samples | extracted core |
+| off_current | the LNA's own supply current with EN low, mean over 18 to 20 us after EN falls, from the transient; EN's driver not counted | 0.002065 (tt) | 0.002065 | 0.002065 (tt) | uA | at most 1 | tt | extracted core |
+| off_current_corners | the LNA's own supply current with EN low at every corner, reported beside the typical corner's budget | 0.001043 (ss_cold) | 0.002065 | 0.006614 (ss_hot) | uA | at most 1 (stretch goal) | 4 corners | extracted core |
+| off_current_hot (temp=85) | the LNA's own supply current with EN low at ff, 1.98 V, 85 C, reported | 0.06736 (ff_cold) | - | 0.06736 (ff_cold) | uA | at most 1 (stretch goal) | ff_cold | extracted core |
+| turnon | time from EN rising until the 2.44 GHz tone-burst gain stays within 0.5 dB of its final value, every corner | 0.4341 (ff_cold) | 0.5031 | 0.7357 (ss_hot) | us | at most 2 | 4 corners | extracted core |
+| en_restart (en=0 en_at=5u en_to=1 tramp=1u) | supply current 56 us after EN rises, the supply having ramped in 1 us with EN low: the reference restarts from EN as after a supply ramp | 4.556 (ss_cold) | 6.462 | 7.234 (ff_cold) | mA | at least 1 | 4 corners | extracted core |
+| en_sink_restart (en=0 en_at=5u en_to=1 tramp=1u) | follower sink current a side 56 us after EN rises, as en_restart: both shares of the sink bias restart from EN | 0.8049 (ss_cold) | 0.9852 | 1.107 (ff_cold) | mA | at least 0.65 | 4 corners | extracted core |
+| step | gain step, high-gain minus low-gain gain from the input pins to the load at 2.44 GHz (STEP low, then high), every corner; the part that lna_step_in takes across the pins is not in it | 10.65 (ff_cold) | 10.73 | 11.26 (ss_cold) | dB | at least 10.5, at most 13.5 | 4 corners | extracted core |
+| step_source | gain step from the source's EMF to the load at 2.44 GHz, both cells' parts, every corner: the step a receiver sees | 11.8 (ss_hot) | 12.43 | 13.04 (ff_cold) | dB | at least 10.5, at most 13.5 | 4 corners | extracted core |
+| s11_low (step=1) | differential S11 in the low-gain mode (STEP high), worst point of 2.40 to 2.48 GHz, every corner and mismatch sample | -11.71 (ff_cold, sample 2) | -11.53 (mean of 10 samples) | -10.64 (ss_cold, sample 4) | dB | at most -10 | 4 corners, 10 samples | extracted core |
+| mu_low (step=1) | differential stability factor mu in the low-gain mode, least value from 10 MHz to 20 GHz, every corner and mismatch sample | 1.372 (ss_hot, sample 3) | 1.489 (mean of 10 samples) | 1.67 (ff_cold, sample 7) |  | at least 1 | 4 corners, 10 samples | extracted core |
+| mu_cm_low (step=1) | common-mode stability factor mu in the low-gain mode, least value from 10 MHz to 20 GHz, every corner and mismatch sample | 1.399 (ss_hot, sample 3) | 1.519 (mean of 10 samples) | 1.696 (ff_cold, sample 7) |  | at least 1 | 4 corners, 10 samples | extracted core |
+| nf_low (step=1) | noise figure in the low-gain mode, from .noise on the linearized circuit, worst point of 2.40 to 2.48 GHz, every corner | 6.629 (ss_cold) | 7.875 | 8.636 (ss_hot) | dB | at most 10 | 4 corners | extracted core |
+| power_low (step=1) | supply power after start-up in the low-gain mode, from a transient, transistors | 11.68 (tt) | 11.68 | 11.68 (tt) | mW | at most 13 | tt | extracted core |
+| gain_change_settle (step=0) | time from the STEP edge until the output envelope of a 2.44 GHz tone stays within 0.5 dB of its final value, high to low gain (step = 0) and low to high (step = 1), every corner | 1.396 (ff_cold) | 1.821 | 2.743 (ss_hot) | ns | at most 200 | 4 corners | extracted core |
+| gain_change_settle (step=1) | time from the STEP edge until the output envelope of a 2.44 GHz tone stays within 0.5 dB of its final value, high to low gain (step = 0) and low to high (step = 1), every corner | 1.206 (ff_cold) | 1.382 | 1.601 (ss_hot) | ns | at most 200 | 4 corners | extracted core |
+| gain_change_rating (step=0) | largest |V_GS|, |V_DS| or |V_GD| of the pair, the followers, their sinks and the step switch over the gain change's run, both edges, every corner: the 1.8 V devices' rating | 1.551 (ss_hot) | 1.739 | 1.931 (ff_cold) | V | at most 1.95 | 4 corners | extracted core |
+| gain_change_rating (step=1) | largest |V_GS|, |V_DS| or |V_GD| of the pair, the followers, their sinks and the step switch over the gain change's run, both edges, every corner: the 1.8 V devices' rating | 1.552 (ss_hot) | 1.74 | 1.929 (ff_cold) | V | at most 1.95 | 4 corners | extracted core |
 
 ### Figures of the curve runs (extracted core)
 
-| corner | supply current (mA) | RFOUT DC level (V) | peak gain (dB) at (GHz) | gain at 2.44 GHz (dB) | NF at 2.44 GHz (dB) | NF max 2.40-2.48 GHz (dB) | S11 min (dB) at (GHz) | mu min | mu_cm min |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 6.458 | 0.6871 | 20.1 at 2.44 | 20.1 | 2.824 | 2.878 | -20.33 at 2.541 | 1.469 | 1.502 |
-| ss_hot | 5.776 | 0.4868 | 21.94 at 2.47 | 21.88 | 3.778 | 3.872 | -12.57 at 2.512 | 1.371 | 1.397 |
-| ss_cold | 4.554 | 0.5425 | 22.02 at 2.48 | 21.93 | 2.517 | 2.584 | -12.52 at 2.512 | 1.449 | 1.479 |
-| ff_cold | 7.229 | 0.9017 | 18.69 at 2.39 | 18.64 | 1.97 | 1.997 | -35.17 at 2.541 | 1.614 | 1.661 |
+| corner | supply current (mA) | RFOUT DC level (V) | peak gain (dB) at (GHz) | gain at 2.44 GHz (dB) | low-gain mode's gain at 2.44 GHz (dB) | NF at 2.44 GHz (dB) | NF max 2.40-2.48 GHz (dB) | S11 min (dB) at (GHz) | mu min | mu_cm min |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 6.462 | 0.6887 | 19.95 at 2.44 | 19.95 | 9.224 | 2.841 | 2.895 | -20.83 at 2.541 | 1.473 | 1.509 |
+| ss_hot | 5.779 | 0.4882 | 21.71 at 2.46 | 21.69 | 10.53 | 3.804 | 3.898 | -12.72 at 2.512 | 1.374 | 1.402 |
+| ss_cold | 4.556 | 0.5436 | 21.81 at 2.47 | 21.77 | 10.51 | 2.534 | 2.6 | -12.64 at 2.512 | 1.453 | 1.485 |
+| ff_cold | 7.234 | 0.9034 | 18.58 at 2.38 | 18.53 | 7.876 | 1.981 | 2.007 | -33.89 at 2.541 | 1.62 | 1.67 |
 
 The supply current and the DC level are those of the operating point.
 
@@ -236,8 +253,8 @@ The supply current and the DC level are those of the operating point.
 
 | corner | settling time after the ramp (us) | final supply current (mA) |
 |---|---|---|
-| tt | 0.5762 | 6.458 |
-| ss_cold | 1.113 | 4.554 |
+| tt | 0.777 | 6.462 |
+| ss_cold | 1.193 | 4.556 |
 
 ### Two-tone plots
 
