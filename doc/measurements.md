@@ -420,6 +420,11 @@ time on this machine (8 cores, 3 other workers):
 | `model` before the coarse settling (4,975 points a tone at 5 ps) | the same | 29,850 | 86.9 s alone, 127.7 s beside another run | 91 s |
 | `idd` (1 us ramp, 5 us) | `signoff/lna.toml`, extracted core | 291 | 1.1 s | 7 s |
 | `gainchange` (one edge, 210 ns at 14.64 ps, each corner) | `signoff/lna.toml`, extracted core | 14,362 | 102 to 146 s, three runs side by side beside other workers | 376 s for both edges at four corners with `-j 3` |
+| `off` (EN falls after the ramp, read at 18 to 20 us) | `signoff/lna.toml`, extracted core, in `signoff run -j 5` beside two other runs | 324 | 2.5 s | - |
+| `turnon` (EN rises; coarse step, eleven tone bursts at 10 ps) | the same | 12,882 (tt), 13,124 (ss_hot) | 89 s (tt), 98 s (ss_hot) | - |
+| `gainchange` (one edge a run, in the same sign-off run) | the same | 14,362 | 112 to 131 s (tt and ss_hot) | - |
+| `startup` with EN rising at 5 us (rows `en_restart`, `en_sink_restart`) | the same | 1,320 | 9.1 s | - |
+| `tran` with STEP high (row `power_low`) | the same | 11,126 | 71.8 s | - |
 | `blocker` (150 ns at 10 ps, ff_cold) | `signoff/lna.toml`, extracted core | 15,008 | 63 to 89 s | 77 s a level |
 | `two_tone` (seven levels, 10,008 points each) | `signoff/sweeps/iip3.toml`, extracted core | 70,056 | 153 s | 160 s |
 | `curves_startup` | `signoff/sweeps/datasheet.toml`, extracted core | 454 | 1.7 s | 7 s |
