@@ -766,7 +766,7 @@ append part "sample that the row is judged at, and name the place of each. \"ext
 append part "simulated around the extracted layout of lna_core, with the other seven cells from their schematics.\n\n"
 append part "### Specification rows\n\n$table\n"
 append part "### Figures of the curve runs (extracted core)\n\n"
-append part "| corner | supply current (mA) | RFOUT DC level (V) | peak gain (dB) at (GHz) | gain at 2.44 GHz (dB) | low-gain mode's gain at 2.44 GHz (dB) | NF at 2.44 GHz (dB) | NF max 2.40-2.48 GHz (dB) | S11 min (dB) at (GHz) | mu min | mu_cm min |\n"
+append part "| corner | supply current (mA) | RFOUT DC level (V) | peak gain (dB) at (GHz) | gain at 2.44 GHz (dB) | low-gain mode's gain at 2.44 GHz, pins to load (dB) | NF at 2.44 GHz (dB) | NF max 2.40-2.48 GHz (dB) | S11 min (dB) at (GHz) | mu min | mu_cm min |\n"
 append part "|---|---|---|---|---|---|---|---|---|---|---|\n"
 foreach corner $rf_corners {
     set f $figures($corner)

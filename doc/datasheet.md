@@ -240,7 +240,7 @@ simulated around the extracted layout of lna_core, with the other seven cells fr
 
 ### Figures of the curve runs (extracted core)
 
-| corner | supply current (mA) | RFOUT DC level (V) | peak gain (dB) at (GHz) | gain at 2.44 GHz (dB) | low-gain mode's gain at 2.44 GHz (dB) | NF at 2.44 GHz (dB) | NF max 2.40-2.48 GHz (dB) | S11 min (dB) at (GHz) | mu min | mu_cm min |
+| corner | supply current (mA) | RFOUT DC level (V) | peak gain (dB) at (GHz) | gain at 2.44 GHz (dB) | low-gain mode's gain at 2.44 GHz, pins to load (dB) | NF at 2.44 GHz (dB) | NF max 2.40-2.48 GHz (dB) | S11 min (dB) at (GHz) | mu min | mu_cm min |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt | 6.462 | 0.6887 | 19.95 at 2.44 | 19.95 | 9.224 | 2.841 | 2.895 | -20.83 at 2.541 | 1.473 | 1.509 |
 | ss_hot | 5.779 | 0.4882 | 21.71 at 2.46 | 21.69 | 10.53 | 3.804 | 3.898 | -12.72 at 2.512 | 1.374 | 1.402 |
