@@ -446,8 +446,8 @@ datasheet's column label changed after it) with an empty HOME, on this machine's
 took 717 s: the tests, KLayout's LVS, `signoff run signoff/lna.toml` with 418 s of rows and 202 s of
 faults, and `signoff run signoff/lna_core.toml`. That is within the 12 minutes asked of it, by 3 s;
 the modes' transients (`gainchange` at two edges and four corners, `turnon` at four corners) are most
-of the growth from 365 s. `make` in a fresh clone of commit 66ba5ab took 141 s, its netlists, layout
-and model bench included. The longest single run of that CI run is the characteriser at one corner,
+of the growth from 365 s. `make` in a fresh clone of commit 66ba5ab with an empty HOME took 141 s, its netlists, layout
+and model bench included, and `make test` after it in the same clone 640 s, both with exit status 0. The longest single run of that CI run is the characteriser at one corner,
 about 125 s from its deck to its last log line, then `gainchange` at 96 to 108 s a run; every run is
 under 3 minutes.
 
