@@ -103,18 +103,8 @@ group power_down {
     test benches_source {
         # each bench sets every input that its control file reads, and sources it;
         # doc/measurements.md names every input
-        set page [read_file [file join $::root doc measurements.md]]
-        foreach {bench ctl prefix} {off offmeas om turnon bursts bs turnon turnmeas tn} {
-            set text [read_file [file join $::root benches $bench.sp]]
-            set program [read_file [file join $::root benches $ctl.ctl]]
-            check {[string match {\*ng_script*} $program]} "$ctl.ctl does not begin with *ng_script"
-            set names [ctl_inputs $program $prefix]
-            check {[llength $names] > 0} "$ctl.ctl reads no inputs"
-            foreach name $names {
-                check {[regexp -line "^let $name = " $text]} "$bench.sp does not set $name"
-                check {[string first "`$name`" $page] >= 0} "doc/measurements.md does not name $name"
-            }
-            check {[regexp -line "^source \\\$ROOT/benches/$ctl.ctl\$" $text]} "$bench.sp does not source $ctl.ctl"
+        foreach {deck ctl prefix} {off.sp offmeas om turnon.sp bursts bs turnon.sp turnmeas tn} {
+            deck_runs_ctl $deck $ctl $prefix
         }
     }
 }

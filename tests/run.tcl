@@ -127,6 +127,22 @@ proc ctl_inputs {program prefix} {
     lsort -unique [regexp -all -inline -line "\\m${prefix}_\\w+" [join $lines "\n"]]
 }
 
+# Checks that benches/DECK sets every input that benches/CTL.ctl reads (names PREFIX_*), sources the
+# file, and that doc/measurements.md names every input.
+proc deck_runs_ctl {deck ctl prefix} {
+    set program [read_file [file join $::root benches $ctl.ctl]]
+    set text [read_file [file join $::root benches $deck]]
+    set page [read_file [file join $::root doc measurements.md]]
+    check {[string match {\*ng_script*} $program]} "$ctl.ctl does not begin with *ng_script"
+    set names [ctl_inputs $program $prefix]
+    check {[llength $names] > 0} "$ctl.ctl reads no inputs"
+    foreach name $names {
+        check {[regexp -line "^let $name = " $text]} "$deck does not set $name"
+        check {[string first "`$name`" $page] >= 0} "doc/measurements.md does not name $name"
+    }
+    check {[regexp -line "^source \\\$ROOT/benches/$ctl.ctl\$" $text]} "$deck does not source $ctl.ctl"
+}
+
 # ---- ngspice ----
 # Runs tests/cases/DECK.sp in a folder of its own. Returns a dict: deck, code, output, figures
 # (name -> printed value, as "name = value" lines), errors (lines starting with Error or Fatal),

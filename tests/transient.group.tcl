@@ -152,20 +152,8 @@ group transient {
     test benches_source {
         # each bench sets every input that its control file reads, and sources it;
         # doc/measurements.md names every input
-        set guide [file join $::root doc measurements.md]
-        foreach {bench ctl prefix} {tran tranmeas tm tran twopart tp start startmeas sm} {
-            set deck [file join $::root benches [expr {$bench eq "start" ? "startup" : $bench}].sp]
-            set program [read_file [file join $::root benches $ctl.ctl]]
-            set text [read_file $deck]
-            set page [read_file $guide]
-            check {[string match {\*ng_script*} $program]} "$ctl.ctl does not begin with *ng_script"
-            set names [ctl_inputs $program $prefix]
-            check {[llength $names] > 0} "$ctl.ctl reads no inputs"
-            foreach name $names {
-                check {[regexp -line "^let $name = " $text]} "[file tail $deck] does not set $name"
-                check {[string first "`$name`" $page] >= 0} "doc/measurements.md does not name $name"
-            }
-            check {[regexp -line "^source \\\$ROOT/benches/$ctl.ctl\$" $text]} "[file tail $deck] does not source $ctl.ctl"
+        foreach {deck ctl prefix} {tran.sp tranmeas tm tran.sp twopart tp startup.sp startmeas sm} {
+            deck_runs_ctl $deck $ctl $prefix
         }
     }
 }
