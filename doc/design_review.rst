@@ -354,7 +354,7 @@ design's netlists, by reading and hand calculation. The modes are built in ``lna
        admittance when the drain gain changes, so a corner at -10 dB of S11 in high gain can read -6 dB
        in low gain, and the budget left out the mismatch samples.
      - High
-     - (a) The pair's two-tone IIP3 measured in both modes; part of the step (about 2 dB) taken ahead of
+     - (a) The pair's two-tone IIP3 measured in both modes; part of the step (0.6 to 2.4 dB over the corners) taken ahead of
        the pair by ``lna_step_in`` across the pins. (b) The low-gain ``sp`` at every corner and ten
        samples.
      - (a) ``make iip3-cross-check`` with ``IIP3_STEP=0`` and ``1``, at -55 dBm a tone: low gain

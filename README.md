@@ -33,7 +33,7 @@ pins and across the drains.
  lna_bias -> DREP (replica MR in lna_core) -> follower -> VREP -> lna_gbias (R_B+-) -> GP, GN
  lna_bias (constant-gm share + V_GS/R share) -> NBIAS -> follower sinks
  EN -> lna_bias: power-down of the reference, replica feed, pair and followers
- STEP -> lna_step_in: RFIN_P - 66 ohm - nfet - 66 ohm - RFIN_N   (low gain: about 2 dB at the pins)
+ STEP -> lna_step_in: RFIN_P - 66 ohm - nfet - 66 ohm - RFIN_N   (low gain: 0.6 to 2.4 dB at the pins)
  STEP -> lna_step:    DP - 48 ohm - pfet - 48 ohm - DN           (low gain: about 11 dB at the drains)
 ```
 

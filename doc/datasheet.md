@@ -40,7 +40,7 @@ Q = 10 at 2.44 GHz, outside the drawn core.
  lna_bias -> DREP (replica MR in lna_core) -> follower -> VREP -> lna_gbias (R_B+-) -> GP, GN
  lna_bias (constant-gm share + V_GS/R share) -> NBIAS -> follower sinks
  EN -> lna_bias: power-down of the reference, replica feed, pair and followers
- STEP -> lna_step_in: RFIN_P - 66 ohm - nfet - 66 ohm - RFIN_N   (low gain: about 2 dB at the pins)
+ STEP -> lna_step_in: RFIN_P - 66 ohm - nfet - 66 ohm - RFIN_N   (low gain: 0.6 to 2.4 dB at the pins)
  STEP -> lna_step:    DP - 48 ohm - pfet - 48 ohm - DN           (low gain: about 11 dB at the drains)
 ```
 
@@ -85,25 +85,31 @@ through a kit inverter (sky130_fd_sc_hd__inv_2) on the same supply. Hold EN low 
 want the IP off from the start; the reference starts when EN rises, exactly as after a supply ramp
 (rows `en_restart` and `en_sink_restart`).
 
-The low-gain mode takes its step in two places. `lna_step_in` shunts the input pins (about 2 dB, with the
-input match kept at -10 dB or better), and `lna_step` shunts the drains (about 10.7 to 11.3 dB, row
-`step`). Both shunts are off in the high-gain mode, where they cost at most 0.19 dB of gain and 0.03 dB
+The low-gain mode takes its step in two places. `lna_step_in` shunts the input pins (0.6 to 2.4 dB, with
+the input match kept at -10 dB or better), and `lna_step` shunts the drains (10.65 to 11.26 dB, row
+`step`; 11.80 to 13.04 dB from the source, row `step_source`, both from the sign-off run, extracted
+core). Both shunts are off in the high-gain mode, where they cost at most 0.19 dB of gain and 0.03 dB
 of noise figure (design notes, "Part of the step ahead of the pair"). The step from the source is held
 between 10.5 and 13.5 dB at every corner. The pair's own linearity does not improve with the step as
-much as planned: at -55 dBm a tone, the transistors' two-tone IIP3 in the low-gain mode stands only
-0.7 dB (tt) and 1.2 dB (ss_cold) above the high-gain one, and from -45 dBm a tone it stands 6.8 dB or
+much as planned: at -55 dBm a tone, the transistors' two-tone IIP3 in the low-gain mode (extracted
+core) stands only 0.7 dB (tt) and 1.2 dB (ss_cold) above the high-gain one, and from -45 dBm a tone it stands 6.8 dB or
 more above (`doc/runs/iip3-cross-check.md` and `doc/runs/iip3-low-gain.md`).
 
 With EN low the drains rise to VDD through the drain shunts, the followers' gates follow them, and each
-RFOUT floats up to the followers' high level. It reaches VDD - 0.41 V or more within 20 us of EN
-falling at every corner (the `off` bench) and settles near VDD - 0.1 V. That level, not a pull-down,
-is RFOUT's off level, so the mixer's input must tolerate it.
+RFOUT floats up to the followers' high level. 20 us after EN falls it reads 1.58 V at tt, 1.46 V at
+ss_hot, 1.21 V at ss_cold (VDD - 0.41 V), 1.69 V at ff_cold and 1.94 V at ff, 1.98 V, 85 C (the `off`
+bench in `signoff run signoff/lna.toml`, extracted core), and it still rises: an operating point with
+EN low puts it at 1.71 V (VDD - 0.09 V) at tt (a design run of the power-down, design notes). That
+level, not a pull-down, is RFOUT's off level, so the mixer's input must tolerate it.
+
+The figures below are from `signoff run signoff/lna.toml` on this revision, the whole LNA around the
+extracted core.
 
 | timing and current | value | row |
 |---|---|---|
-| turn-on, EN rising to gain within 0.5 dB of its final value | 0.42 us (ff_cold) to 0.74 us (ss_hot), at most 2 us | `turnon` |
-| gain change with a tone present, STEP edge to the output within 0.5 dB | about 1 ns at every corner, at most 200 ns | `gain_change_settle` |
-| supply current with EN low | about 2 nA at tt, at most 1 uA; 67 nA at ff, 1.98 V, 85 C | `off_current` and its stretch rows |
+| turn-on, EN rising to gain within 0.5 dB of its final value | 0.43 us (ff_cold) to 0.74 us (ss_hot), at most 2 us | `turnon` |
+| gain change with a tone present, STEP edge to the output within 0.5 dB | 1.2 ns (ff_cold) to 2.7 ns (ss_hot), both edges, at most 200 ns | `gain_change_settle` |
+| supply current with EN low | 2.1 nA at tt (at most 1 uA), 1.0 to 6.6 nA at the other corners, 67 nA at ff, 1.98 V, 85 C | `off_current` and its stretch rows |
 
 The table under "Electrical characteristics" gives every mode's row over the corners.
 

@@ -1129,3 +1129,17 @@ of "Part of the step ahead of the pair". From -45 dBm a tone up the low-gain fig
 more above the high-gain one at both corners. The lower gate drive of the input switch cost about
 0.7 dB at tt against attempt 5 of that section (+1.42 dB). The item stays in `signoff/pending`
 (`pair_linearity`) with these figures.
+
+## The datasheet could not read a swept row's samples (`tclsh scripts/datasheet.tcl --reuse`)
+
+The low-gain rows are swept (`at = { step = 1 }`) and sampled, and signoff writes their places as
+"ss_cold step=1 sample 4", the condition before the sample number. The datasheet script read only
+"CORNER sample N KEY=VALUE" and stopped with "unparsed place". It now takes the condition on either side
+of the sample number, and a test (`datasheet/table_swept_samples`) checks both orders of two values and
+that a condition on both sides still fails.
+
+## The curve deck lost its noise plot behind a second ac run (`signoff sim signoff/sweeps/datasheet.toml curves_rf --corner tt`)
+
+The low-gain gain curve first ran as a second `ac` before the noise analysis, and the noise plot the
+deck names as `noise1` then held no frequency sweep, so `rfmeas.ctl` stopped. The low-gain `ac` now
+runs after the noise analysis, with STEP set back to its first level before the S-parameters.
