@@ -441,15 +441,16 @@ from 1 ns before the fit window; against the fixed step throughout, its IIP3 mov
 -3.195 dBm at tt and from -7.979 to -7.985 dBm at ss_cold, and its gain error stayed under 0.01 dB
 (`signoff sim signoff/lna.toml model --corner CORNER --samples 0 -j 1`).
 
-On a fresh clone of this revision (commit 64df843; only documents, the step-count rows above and the
-datasheet's column label changed after it) with an empty HOME, on this machine's 8 cores, `.ci/run`
-took 717 s: the tests, KLayout's LVS, `signoff run signoff/lna.toml` with 418 s of rows and 202 s of
-faults, and `signoff run signoff/lna_core.toml`. That is within the 12 minutes asked of it, by 3 s;
-the modes' transients (`gainchange` at two edges and four corners, `turnon` at four corners) are most
-of the growth from 365 s. `make` in a fresh clone of commit 66ba5ab with an empty HOME took 141 s, its netlists, layout
-and model bench included, and `make test` after it in the same clone 640 s, both with exit status 0. The longest single run of that CI run is the characteriser at one corner,
-about 125 s from its deck to its last log line, then `gainchange` at 96 to 108 s a run; every run is
-under 3 minutes.
+On a fresh clone of this revision (commit 477cf44; only this paragraph changed after it) with an empty
+HOME, on this machine's 8 cores, `.ci/run` took 695 s: the tests, KLayout's LVS, `signoff run
+signoff/lna.toml` with 380 s of rows and 221 s of faults, and `signoff run signoff/lna_core.toml`. That
+is within the 12 minutes asked of it by 25 s; the modes' transients (`gainchange` at two edges and four
+corners, `turnon` at four corners) are most of the growth from 365 s. `make` in the same clone, after
+`.ci/run` and with another empty HOME, took 143 s with exit status 0 (its netlists and layout were
+already built there); in a fresh clone of commit 66ba5ab it took 141 s from nothing, and `make test`
+after it 640 s. The longest single run of that CI run is the characteriser at one corner, 116 to 121 s
+from its deck to its last log line, then `gainchange` at up to 90 s a run; every run is under 3
+minutes.
 
 ## The model's characteriser: `scripts/characterise.tcl`
 
