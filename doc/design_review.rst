@@ -322,6 +322,12 @@ signoff/lna.toml`` on this revision unless a row says otherwise.
      - ``noise`` at tt ranks at 2.48 GHz. ``tests/noise_blocks.group.tcl`` checks tables whose worst point
        is the upper and the lower band edge, where the centre would rank otherwise, a named frequency,
        and NaN, zero and garbled inputs, which fail.
+   * - N4
+     - Documents overclaimed: blocker ratings hold at ff_cold only; a supply dip with EN high leaves the
+       LNA off for tens of us; the -55 dBm two-tone IIP3 is unsettled.
+     - Medium
+     - Datasheet and README corrected.
+     - Later scratch runs, none kept.
 
 Fourth round: the modes, the control logic and the balun
 --------------------------------------------------------

@@ -4,8 +4,8 @@ initio-lna is a differential low-noise amplifier for 2.40 to 2.48 GHz, delivered
 receive path of a SKY130 radio chip. You feed it from a 100 ohm differential source and it drives the
 mixer's input (150 fF per side) through a source follower per side. It needs no bias current or
 reference from you, because a self-biased constant-gm reference starts on its own when the supply
-comes up. Two logic inputs on its own supply set its mode: EN powers it down, and STEP drops its gain
-by 12 dB for strong signals.
+comes up from 0 V. Two logic inputs on its own supply set its mode: EN powers it down, and STEP drops
+its gain by 12 dB for strong signals.
 It runs from 1.62 to 1.98 V over -40 to 85 C.
 
 One gain stage does the work. A common-source nfet_01v8 pair with inductive source degeneration and no
@@ -122,6 +122,7 @@ The table under "Electrical characteristics" gives every mode's row over the cor
 | source | 100 ohm differential, 50 ohm a side |
 | load | 150 fF per side, RFOUT_P and RFOUT_N to ground |
 | supply ramp | the start-up rows are judged with 1 us and 100 us ramps from 0 V |
+| supply dip | if VDD falls below 1.62 V without reaching 0 V, hold EN low until VDD is back in range, then raise it, and the reference restarts as after a ramp. With EN held high through such a dip it stays off far longer than the start-up time at 1.62 V and -40 C |
 
 Every binding row is judged at four corners of the kit, which move the resistors and MIM capacitors with
 the devices:
@@ -149,13 +150,15 @@ exceeds that rating by 30 mV at the top of the range. In every mode some do, by 
 
 The signal path holds no device at the whole supply in the two gain modes. Its largest voltages at
 ff_cold (1.98 V, -40 C), from the `blocker` bench (a 1.9 GHz tone from the operating point for 150 ns,
-the whole LNA around the extracted core), set the blocker ratings below:
+the whole LNA around the extracted core), set the blocker ratings below, and they hold at ff_cold
+only: at 1.98 V and -40 C typical and slow devices have more gain, and the same blocker takes the pair
+(high gain) and the followers (low gain) above 1.95 V.
 
 | quantity | rating | condition |
 |---|---|---|
 | supply VDD | 1.98 V | above it the devices that hold the whole supply exceed their 1.95 V rating by more than 30 mV |
-| out-of-band blocker at RFIN, high gain (STEP low), differential, available from 100 ohm | -15.0 dBm at 1.9 GHz | the pair's peak V_DS is then 1.945 V |
-| the same, low gain (STEP high) | -1.5 dBm at 1.9 GHz | the followers' peak V_DS is then 1.935 V (1.951 V at -1.0 dBm); the pair's V_DS 1.738 V, lna_step's switch 1.60 V (V_GS), lna_step_in's switch 1.76 V (V_GS) |
+| out-of-band blocker at RFIN, high gain (STEP low), differential, available from 100 ohm | -15.0 dBm at 1.9 GHz | at ff_cold only; the pair's peak V_DS is then 1.945 V |
+| the same, low gain (STEP high) | -1.5 dBm at 1.9 GHz | at ff_cold only; the followers' peak V_DS is then 1.935 V (1.951 V at -1.0 dBm); the pair's V_DS 1.738 V, lna_step's switch 1.60 V (V_GS), lna_step_in's switch 1.76 V (V_GS) |
 | the same, off (EN low) | none | the pair already holds the whole supply; a -15 dBm blocker takes its V_GD to 2.095 V and its V_DS to 1.986 V |
 | temperature | -40 to 85 C | the range that the rows are judged over |
 
@@ -167,7 +170,8 @@ little loss; at 5 GHz the same level moves the pair's V_DS only to 1.69 V (the s
 design before its last bias change). In the low-gain mode the drain shunt keeps the pair's drains down,
 so the followers bind. In the band, a -15 dBm tone keeps every device of the signal path (the pair,
 the followers and their sinks, both step switches) within 1.93 V at ff_cold in both gain modes and
-through a gain change (row `gain_change_rating`).
+through a gain change (row `gain_change_rating`); in high gain this too holds at ff_cold only, since
+at 1.98 V and -40 C slow devices take the pair above 1.95 V.
 
 ## Layout
 
@@ -392,5 +396,7 @@ under the IIP3. Above that their higher orders add to the products (the two-tone
 
 The model's gain agrees with the transistors' `.ac` gain within 0.01 dB at every corner (row
 `model_gain` above). Its IIP3 comes from a single-tone fit. The transistors' own two-tone run
-(`make iip3-cross-check`, tones at 2.44 and 2.46 GHz, -55 dBm each) gives -3.92 dBm at tt and -7.45 dBm
-at ss_cold, where the model gives -3.55 and -7.54 dBm (`signoff run signoff/lna.toml`).
+(`make iip3-cross-check`, tones at 2.44 and 2.46 GHz) gives, at -45 dBm a tone, -3.58 dBm at tt and
+-7.06 dBm at ss_cold (`doc/runs/iip3-cross-check.md`), where the model gives -3.49 and -7.51 dBm
+(`signoff run signoff/lna.toml`). The record's -55 dBm point is not settled: there the IM3 product (-148 dBV
+at tt) reads differently with the run's window and time step.
