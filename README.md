@@ -95,7 +95,7 @@ prints it alone). Over thirty samples at tt the supply current has a mean of 6.4
 model's IIP3 is at least -7.51 dBm. The step cells, off, cost 0.11 to 0.19 dB of gain and 0.01 to
 0.03 dB of NF against the figures before them (`doc/design-notes.md`, "Part of the step ahead of the
 pair"). In the same sign-off run the replica loop crosses unity at 69 to
-136 MHz and the sink bias's loop at 7.8 to 14.5 MHz. The transistors' own two-tone IIP3 (`make iip3-cross-check`, tones at
+136 MHz and the sink bias's loop at 7.8 to 14.5 MHz. The transistors' own two-tone IIP3 (`make iip3-cross-check`, extracted core, tones at
 2.44 and 2.46 GHz, -45 dBm each) is -3.58 dBm at tt and -7.06 dBm at ss_cold, beside the model's -3.49
 and -7.51 dBm. At -55 dBm a tone the record is not settled; there the low-gain mode
 (`make iip3-cross-check IIP3_STEP=1`) stands +0.72 dB (tt) and +1.17 dB (ss_cold) above high gain,

@@ -152,7 +152,8 @@ The signal path holds no device at the whole supply in the two gain modes. Its l
 ff_cold (1.98 V, -40 C), from the `blocker` bench (a 1.9 GHz tone from the operating point for 150 ns,
 the whole LNA around the extracted core), set the blocker ratings below, and they hold at ff_cold
 only: at 1.98 V and -40 C typical and slow devices have more gain, and the same blocker takes the pair
-(high gain) and the followers (low gain) above 1.95 V.
+(high gain) and the followers (low gain) above 1.95 V (design runs around the extracted core; the
+`blocker` bench runs at ff_cold alone).
 
 | quantity | rating | condition |
 |---|---|---|
@@ -396,7 +397,7 @@ under the IIP3. Above that their higher orders add to the products (the two-tone
 
 The model's gain agrees with the transistors' `.ac` gain within 0.01 dB at every corner (row
 `model_gain` above). Its IIP3 comes from a single-tone fit. The transistors' own two-tone run
-(`make iip3-cross-check`, tones at 2.44 and 2.46 GHz) gives, at -45 dBm a tone, -3.58 dBm at tt and
+(`make iip3-cross-check`, extracted core, tones at 2.44 and 2.46 GHz) gives, at -45 dBm a tone, -3.58 dBm at tt and
 -7.06 dBm at ss_cold (`doc/runs/iip3-cross-check.md`), where the model gives -3.49 and -7.51 dBm
 (`signoff run signoff/lna.toml`). The record's -55 dBm point is not settled: there the IM3 product (-148 dBV
 at tt) reads differently with the run's window and time step.

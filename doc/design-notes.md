@@ -1143,3 +1143,13 @@ that a condition on both sides still fails.
 The low-gain gain curve first ran as a second `ac` before the noise analysis, and the noise plot the
 deck names as `noise1` then held no frequency sweep, so `rfmeas.ctl` stopped. The low-gain `ac` now
 runs after the noise analysis, with STEP set back to its first level before the S-parameters.
+
+## The reference stayed off for tens of microseconds after a supply dip (design runs, extracted core)
+
+A dip of VDD to 0.5 to 0.8 V that did not reach 0 V, with EN held high, left the LNA at a few percent of
+its supply current for 12 to 68 us after VDD returned at 1.62 V and -40 C, where a ramp from 0 V starts
+it within 1.6 us. Cause: the V_GS/R branch keeps its own state through the dip and holds NBIAS near
+0.75 V, and the start-up pull-up MSP has its gate on NBIAS, so SU charges by leakage alone. Fix, for
+now, in the datasheet's operating conditions: hold EN low through the dip and raise it once VDD is back
+in range, which restarts the reference as after a ramp. The circuit is unchanged and no bench keeps
+the dip.
