@@ -452,6 +452,14 @@ after it 640 s. The longest single run of that CI run is the characteriser at on
 from its deck to its last log line, then `gainchange` at up to 90 s a run; every run is under 3
 minutes.
 
+The same circuits again, documents changed only: on a fresh clone of commit 7e18399 with an empty HOME,
+`.ci/run` took 745 s (rows 472 s, faults 174 s), over the 12 minutes by 25 s, and `make` then `make
+test` in a second fresh clone took 178 s and 661 s, both with exit status 0. On commit 41d128c (only
+this paragraph changed after it) `.ci/run` took 697 s (rows 390 s, faults 210 s) and `make` after it
+in the same clone 166 s, both with exit status 0; the characteriser was again the longest run, at most
+143 s a corner over both CI runs. The spread between the two CI runs is of the machine, not the
+design: 12 minutes is met only by about 20 s, and the plan's 20 minutes on 8 cores by over 8.
+
 ## The model's characteriser: `scripts/characterise.tcl`
 
 ```
