@@ -458,7 +458,7 @@ test` in a second fresh clone took 178 s and 661 s, both with exit status 0. On 
 this paragraph changed after it) `.ci/run` took 697 s (rows 390 s, faults 210 s) and `make` after it
 in the same clone 166 s, both with exit status 0; the characteriser was again the longest run, at most
 143 s a corner over both CI runs. The spread between the two CI runs is of the machine, not the
-design: 12 minutes is met only by about 20 s, and the plan's 20 minutes on 8 cores by over 8.
+design: 12 minutes is met only by about 20 s, and the plan's 20 minutes on 8 cores by over 7.
 
 ## The model's characteriser: `scripts/characterise.tcl`
 
